@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# Makefile  Build, tests and sign-off of SOPLA
+# ----------------------------------------------------------------------------
+
+PYTHON ?= python3
+
+.PHONY: all build test signoff trim clean
+
+all: build
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+build: ctrl
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+test: build
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sopla.toml
+
+signoff: build
+	signoff run signoff/sopla.toml
+
+# The trim procedure on the whole circuit at the typical corner
+trim: build
+	signoff sim signoff/sopla.toml trim --corner tt
+
+clean:
+	rm -rf build spec
+
+include mk/search.mk
+include mk/ctrl.mk

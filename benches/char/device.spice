@@ -1,0 +1,116 @@
+* SOPLA input device, cascode and passive characterisation at 4 GHz
+* ----------------------------------------------------------------------------
+* device.spice  M1, M1-M2 stack and passive characterisation
+* ----------------------------------------------------------------------------
+* The corner (models, .temp, .param vdd) comes from corner.spice in the run
+* folder, written by python3 -m sopla.char.
+
+.include corner.spice
+
+.param vds1      = 0.5
+.param vd_stack  = 1.25
+
+* ---------------------------------------------------------------- bias ------
+Vgb    gb   0  0.85
+Vcb    cb   0  1.5
+
+* ------------------------------------------------- M1 alone, two drives -----
+* a: gate driven, b: drain driven
+Vga    ga   gb 0 ac 1
+Vda    da   0  {vds1}
+Xa     da   ga 0  0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+Vgbb   gbb  gb 0
+Vdb    db   0  {vds1} ac 1
+Xb     db   gbb 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+* ------------------------------------ M1-M2 stack, gate, source, drain -----
+* Ports g, s and d are driven one at a time, bulk and vcas held at AC ground.
+Vgg    gg   gb 0 ac 1
+Vsg    sg   0  0
+Vdg    dg   0  {vd_stack}
+X1g    xg   gg sg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2g    dg   cb xg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+Vgs    gs   gb 0
+Vss    ss   0  0 ac 1
+Vds    ds   0  {vd_stack}
+X1s    xs   gs ss 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2s    ds   cb xs 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+Vgd    gd   gb 0
+Vsd    sd   0  0
+Vdd    dd   0  {vd_stack} ac 1
+X1d    xd   gd sd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2d    dd   cb xd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+
+* ------------------------------------------------------------ passives -----
+* MIM squares of 10 and 30 um, res_high_po strips of 10 and 20 um
+Vmim10 cm10 0  0 ac 1
+Xmim10 cm10 0  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Vmim30 cm30 0  0 ac 1
+Xmim30 cm30 0  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+Vr10   r10  0  0.1
+Xr10   r10  0  0 sky130_fd_pr__res_high_po_5p73 l=10
+Vr20   r20  0  0.1
+Xr20   r20  0  0 sky130_fd_pr__res_high_po_5p73 l=20
+
+.control
+set numdgt=10
+
+* gate bias for 6 mA, then the cascode gate for 0.5 V at M1's drain
+dc Vgb 0.4 1.4 2m
+meas dc vgs_found find v(gb) when i(vda)=-6e-3
+set vgs = $&vgs_found
+alter Vgb dc = $vgs
+dc Vcb 0.8 1.8 2m
+meas dc vcas_found find v(cb) when v(xg)=0.5
+set vcas = $&vcas_found
+alter Vcb dc = $vcas
+
+* operating point
+op
+let id1      = -i(vda)
+let id_stack = -i(vdg)
+let vx       = v(xg)
+let gm1_op   = @m.xa.msky130_fd_pr__nfet_01v8[gm]
+let gds1_op  = @m.xa.msky130_fd_pr__nfet_01v8[gds]
+let cgg1_op  = @m.xa.msky130_fd_pr__nfet_01v8[cgg]
+let vdsat1   = @m.x1g.msky130_fd_pr__nfet_01v8[vdsat]
+let vds1_op  = @m.x1g.msky130_fd_pr__nfet_01v8[vds]
+let vdsat2   = @m.x2g.msky130_fd_pr__nfet_01v8[vdsat]
+let vds2_op  = @m.x2g.msky130_fd_pr__nfet_01v8[vds]
+let gm2_op   = @m.x2g.msky130_fd_pr__nfet_01v8[gm]
+let r10      = 0.1 / -i(vr10)
+let r20      = 0.1 / -i(vr20)
+echo vgs = $vgs
+echo vcas = $vcas
+print id1 id_stack vx gm1_op gds1_op cgg1_op vdsat1 vds1_op vdsat2 vds2_op gm2_op r10 r20
+
+* small-signal admittances at f_char
+ac lin 1 4e9 4e9
+let y_m1_gg = -i(vga)
+let y_m1_dg = -i(vda)
+let y_m1_gd = -i(vgbb)
+let y_m1_dd = -i(vdb)
+let y_gg = -i(vgg)
+let y_sg = -i(vsg)
+let y_dg = -i(vdg)
+let y_gs = -i(vgs)
+let y_ss = -i(vss)
+let y_ds = -i(vds)
+let y_gd = -i(vgd)
+let y_sd = -i(vsd)
+let y_dd = -i(vdd)
+let y_mim10 = -i(vmim10)
+let y_mim30 = -i(vmim30)
+let freq = real(frequency)
+print freq
+foreach name y_m1_gg y_m1_dg y_m1_gd y_m1_dd y_gg y_sg y_dg y_gs y_ss y_ds y_gd y_sd y_dd y_mim10 y_mim30
+  let re_$name = real($name)
+  let im_$name = imag($name)
+  print re_$name im_$name
+end
+.endc
+
+.end

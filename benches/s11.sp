@@ -1,0 +1,83 @@
+s11 bench
+* ----------------------------------------------------------------------------
+* s11.sp  Input match over the passive extremes at codes 0, 4, 7
+* ----------------------------------------------------------------------------
+* Coils move by their tol parameter. The MIMs CT and Cdc move by a parallel
+* element of +-10% of their kit value at this corner, from tn and across gi-g.
+.include dut.spice
+
+.param tl1=1 tlg=1 tls=1 xct=0 xcdc=0 code=4
+.param cmim_ct  = {sw_cap_mim_ca*(ct_w+sw_cap_mim_dw*1e6)*(ct_l+sw_cap_mim_dw*1e6)}
+.param cmim_cdc = {sw_cap_mim_ca*(cdc_w+sw_cap_mim_dw*1e6)*(cdc_l+sw_cap_mim_dw*1e6)}
+
+* supply and ports
+Vsup  vext 0 {vdd}
+XBOND vext vdd fx_bond
+VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
+XPIN  rfsrc 0 fx_pad
+XPOUT rfout 0 fx_pad
+XCPL  rfout rfo fx_couple
+VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
+
+* static logic levels, normal mode
+Vt0   t0 0 {vdd*(code-2*floor(code/2))}
+Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2   t2 0 {vdd*floor(code/4)}
+Ven   en 0 0
+
+XDUT  rfsrc rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls}
+
+* MIM extremes
+CXCT  xdut.tn 0          {xct*cmim_ct}
+CXCDC xdut.gi xdut.g     {xcdc*cmim_cdc}
+
+.control
+set num_threads=1
+let worst_tol = -100
+let worst_nom = -100
+let runs = 0
+foreach code 0 4 7
+  alterparam code = $code
+  alterparam tl1 = 1
+  alterparam tlg = 1
+  alterparam tls = 1
+  alterparam xct = 0
+  alterparam xcdc = 0
+  reset
+  sp lin 18 3.1e9 4.8e9
+  let s11 = db(s_1_1)
+  let w = vecmax(s11)
+  echo "nominal code $code worst s11 $&w dB"
+  if w > worst_nom
+    let worst_nom = w
+  end
+  foreach a 0.9 1.1
+    foreach b 0.9 1.1
+      foreach c 0.9 1.1
+        foreach d -0.1 0.1
+          foreach e -0.1 0.1
+            alterparam tl1 = $a
+            alterparam tlg = $b
+            alterparam tls = $c
+            alterparam xct = $d
+            alterparam xcdc = $e
+            reset
+            sp lin 18 3.1e9 4.8e9
+            let s11 = db(s_1_1)
+            let w = vecmax(s11)
+            let runs = runs + 1
+            if w > worst_tol
+              let worst_tol = w
+              echo "new worst: code $code l1 $a lg $b ls $c ct $d cdc $e s11 $&w dB"
+            end
+          end
+        end
+      end
+    end
+  end
+end
+echo "s11_runs = $&runs"
+echo "s11_nom_db = $&worst_nom"
+echo "s11_tol_db = $&worst_tol"
+.endc
+.end

@@ -1,0 +1,41 @@
+stab bench
+* ----------------------------------------------------------------------------
+* stab.sp  Two-port S from 0.1 to 20 GHz at every code, both modes
+* ----------------------------------------------------------------------------
+* Writes one S file a code and mode for benches/stab_post.py.
+.include dut.spice
+
+.param code=4 mode=0
+
+Vsup  vext 0 {vdd}
+XBOND vext vdd fx_bond
+VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
+XPIN  rfsrc 0 fx_pad
+XPOUT rfout 0 fx_pad
+XCPL  rfout rfo fx_couple
+VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
+
+Vt0   t0 0 {vdd*(code-2*floor(code/2))}
+Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2   t2 0 {vdd*floor(code/4)}
+Ven   en 0 {vdd*mode}
+
+XDUT  rfsrc rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach mode 0 1
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam code = $code
+    alterparam mode = $mode
+    reset
+    sp dec 40 0.1e9 20e9
+    wrdata stab_m{$mode}_c{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
+    destroy all
+  end
+end
+echo "stab_files = 16"
+.endc
+.end

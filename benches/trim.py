@@ -1,0 +1,329 @@
+# ----------------------------------------------------------------------------
+# trim.py  Tester's trim of the whole circuit, then AC gain
+# ----------------------------------------------------------------------------
+"""Command bench of the trim rows.
+
+The tester's DC steps on vcal, one transient per test frequency in which the
+co-simulated register takes each code over the serial port, the procedure's
+code choice, then AC at that code and at the reset code. Runs under signoff
+(SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD) and exits non-zero
+when a simulation fails.
+"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sopla import design, procedure, rf  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Serial write and tone timing
+# ----------------------------------------------------------------------------
+SCLK_PERIOD  = 5e-9       # 200 MHz
+EDGE         = 100e-12
+RESET_END    = 3e-9
+FIRST_WRITE  = 10e-9
+WRITE_TIME   = procedure.FRAME_PERIODS * SCLK_PERIOD
+ENABLE_WAIT  = 40e-9      # detector bias after det_en first rises
+CODE_WAIT    = 8e-9       # five filter constants of 2 ns, and margin
+TONE_TIME    = 16e-9
+TONE_RAMP    = 1e-9
+READ_TIME    = 4e-9
+POINTS       = 20         # a period of the tone
+VCAL_STEP    = 0.03
+
+
+def fail(message: str) -> None:
+    print(f"trim: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment() -> dict:
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        fail(f"{', '.join(missing)} not set; the bench runs under signoff")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+    }
+
+
+def preamble(env: dict, title: str) -> str:
+    return (f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
+            f".include {ROOT}/benches/dut.spice\n")
+
+
+def run(env: dict, name: str, text: str) -> str:
+    """Run one deck in the bench's folder and return its output."""
+    deck = env["dir"] / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], capture_output=True,
+                            text=True, env=dict(os.environ, ROOT=str(ROOT)), check=False)
+    log = result.stdout + result.stderr
+    (env["dir"] / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*(Error|error)\b", line)]
+    if result.returncode != 0 or errors:
+        fail(f"{name}: ngspice failed ({errors[:3] or result.returncode}); see {name}.log")
+    return log
+
+
+def values(log: str, name: str, names) -> dict[str, float]:
+    found = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([a-z0-9_]+)\s*=\s*([-+0-9.eE]+)", line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = float(match.group(2))
+    missing = [item for item in names if item not in found]
+    if missing:
+        fail(f"{name}: no value printed for {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Square-law steps
+# ----------------------------------------------------------------------------
+STATIC_PORTS = """
+Vsup  vext 0 {vdd}
+XBOND vext vdd fx_bond
+XPOUT rfout 0 fx_pad
+XCPL  rfout rfo fx_couple
+"""
+
+
+def calibration(env: dict) -> dict[str, float]:
+    """DC readings of the test-mode check and the vcal steps, code 4."""
+    text = preamble(env, "trim bench: vcal steps") + STATIC_PORTS + f"""
+RIN   rfin 0 50
+XPIN  rfin 0 fx_pad
+RLOAD rfo 0 50
+Vt0   t0 0 0
+Vt1   t1 0 0
+Vt2   t2 0 {{vdd}}
+Ven   en 0 {{vdd}}
+VFRC  frc 0 0
+RFRC  frc vcal 1e12
+XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+
+.control
+set num_threads=1
+op
+let vs = v(vext)
+let v0 = v(vcal)
+let d0 = v(det_ref)
+let r0 = v(det_rf)
+echo "vdd = $&vs"
+echo "vcal_open = $&v0"
+echo "det_ref_idle = $&d0"
+echo "det_rf_idle = $&r0"
+set vopen = $&v0
+alter rfrc = 1
+alter vfrc dc = $vopen + {VCAL_STEP}
+op
+let vp = v(vcal)
+let dp = v(det_ref)
+echo "vcal_plus = $&vp"
+echo "det_ref_plus = $&dp"
+alter vfrc dc = $vopen - {VCAL_STEP}
+op
+let vm = v(vcal)
+let dm = v(det_ref)
+echo "vcal_minus = $&vm"
+echo "det_ref_minus = $&dm"
+.endc
+.end
+"""
+    names = ("vdd", "vcal_open", "det_ref_idle", "det_rf_idle", "vcal_plus", "det_ref_plus",
+             "vcal_minus", "det_ref_minus")
+    return values(run(env, "calibration", text), "calibration", names)
+
+
+# ----------------------------------------------------------------------------
+# Serial writes under a gated tone
+# ----------------------------------------------------------------------------
+def schedule() -> tuple[list, list, float, float]:
+    """Writes, tone windows and the idle read time of one transient."""
+    writes, tones = [], []
+    start = FIRST_WRITE
+    for code in procedure.CODES:
+        writes.append((start, code, 1))
+        wait = ENABLE_WAIT if code == procedure.CODES[0] else CODE_WAIT
+        tone_on = start + WRITE_TIME + wait
+        tones.append((code, tone_on))
+        start = tone_on + TONE_TIME + TONE_RAMP
+    idle_read = tones[0][1] - 1e-9
+    return writes, tones, idle_read, start
+
+
+def envelope(tones) -> str:
+    points = [(0.0, 0.0)]
+    for _, tone_on in tones:
+        points += [(tone_on, 0.0), (tone_on + TONE_RAMP, 1.0),
+                   (tone_on + TONE_TIME - TONE_RAMP, 1.0), (tone_on + TONE_TIME, 0.0)]
+    return procedure.pwl_text(points)
+
+
+def sweep(env: dict, label: str, frequency: float) -> dict[str, float]:
+    """det_rf idle and at every code, the tone at frequency and P_av."""
+    vdd = env["vdd"]
+    writes, tones, idle_read, stop = schedule()
+    pins = procedure.frame_waveforms(writes, SCLK_PERIOD, EDGE, vdd)
+    reset = procedure.pwl_text([(0.0, 0.0), (RESET_END, 0.0), (RESET_END + EDGE, vdd)])
+    amplitude = 2.0 * (100.0 * 1e-3 * 10 ** (design.P_AV_DBM / 10)) ** 0.5
+    step = 1.0 / (POINTS * frequency)
+
+    reads = [f"meas tran det_rf_off_{label} avg v(det_rf) from={idle_read - READ_TIME:.6g} "
+             f"to={idle_read:.6g}"]
+    for code, tone_on in tones:
+        end = tone_on + TONE_TIME - TONE_RAMP
+        reads.append(f"meas tran det_rf_c{code}_{label} avg v(det_rf) "
+                     f"from={end - READ_TIME:.6g} to={end:.6g}")
+
+    text = preamble(env, f"trim bench: serial writes at {label}") + STATIC_PORTS + f"""
+.include {ROOT}/benches/ctrl_cosim.spice
+
+* tone through 50 ohm, gated by env
+Venv  env 0 {envelope(tones)}
+BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{frequency:.6g}*time)
+RSRC  tone rfin 50
+XPIN  rfin 0 fx_pad
+RLOAD rfo 0 50
+
+* logic pins through 50 ohm
+Vsclk sclk_src 0 {procedure.pwl_text(pins["sclk"])}
+Vsdi  sdi_src 0 {procedure.pwl_text(pins["sdi"])}
+Vsle  sle_src 0 {procedure.pwl_text(pins["sle"])}
+Vrst  rst_src 0 {reset}
+XLCK  sclk_src sclk fx_logic
+XLDI  sdi_src sdi fx_logic
+XLLE  sle_src sle fx_logic
+XLRS  rst_src rst_n fx_logic
+
+* the tester's vcal pin is open
+XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
+XDUT  rfin rfout vdd 0 trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+
+.control
+set num_threads=1
+save v(det_rf) v(det_ref) v(trim0) v(trim1) v(trim2) v(det_en)
+tran {step:.6g} {stop:.6g} 0 {step:.6g}
+{chr(10).join(reads)}
+meas tran det_ref_tran avg v(det_ref) from={idle_read - READ_TIME:.6g} to={idle_read:.6g}
+.endc
+.end
+"""
+    names = [f"det_rf_off_{label}"] + [f"det_rf_c{code}_{label}" for code in procedure.CODES]
+    return values(run(env, f"sweep_{label}", text), f"sweep_{label}", names)
+
+
+# ----------------------------------------------------------------------------
+# AC gain at the chosen and the reset code
+# ----------------------------------------------------------------------------
+def ac(env: dict, code: int) -> dict[str, float]:
+    bits = [(code >> index) & 1 for index in range(3)]
+    text = preamble(env, "trim bench: AC") + STATIC_PORTS + f"""
+.param b0={bits[0]} b1={bits[1]} b2={bits[2]} mode=0
+VIN   rfin 0 dc 0 ac 1 portnum 1 z0 50
+XPIN  rfin 0 fx_pad
+VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
+Vt0   t0 0 {{vdd*b0}}
+Vt1   t1 0 {{vdd*b1}}
+Vt2   t2 0 {{vdd*b2}}
+Ven   en 0 {{vdd*mode}}
+XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let m1 = v(xdut.xcore.xlna.n1) - v(xdut.s) - @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = v(xdut.d) - v(xdut.xcore.xlna.n1) - @m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m1mv = m1*1000
+let m2mv = m2*1000
+echo "vds_margin_m1_mv = $&m1mv"
+echo "vds_margin_m2_mv = $&m2mv"
+sp lin 18 3.1e9 4.8e9
+wrdata ac_trimmed.dat s_2_1
+destroy all
+alterparam b0 = 0
+alterparam b1 = 0
+alterparam b2 = 1
+reset
+sp lin 18 3.1e9 4.8e9
+wrdata ac_reset.dat s_2_1
+destroy all
+alterparam b0 = {bits[0]}
+alterparam b1 = {bits[1]}
+alterparam b2 = {bits[2]}
+alterparam mode = 1
+reset
+sp lin 18 3.1e9 4.8e9
+wrdata ac_test_mode.dat s_2_1
+.endc
+.end
+"""
+    return values(run(env, "ac", text), "ac", ("vds_margin_m1_mv", "vds_margin_m2_mv"))
+
+
+def gain(env: dict, name: str):
+    frequencies, vectors = rf.read_wrdata(env["dir"] / name, ["s_2_1"])
+    return frequencies, 20.0 * np.log10(np.abs(vectors["s_2_1"]))
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+def main() -> int:
+    env = environment()
+    started = time.time()
+
+    readings = calibration(env)
+    for label, frequency in procedure.FREQUENCIES.items():
+        readings.update(sweep(env, label, frequency))
+    with open(env["dir"] / "readings.txt", "w") as handle:
+        for name, value in readings.items():
+            handle.write(f"{name} = {value:.9g}\n")
+
+    try:
+        result = procedure.run_procedure(readings, design.K2_DESIGN, design.ALPHA,
+                                         design.DV_FLOOR, design.P_AV_DBM)
+    except procedure.ProcedureError as error:
+        fail(f"procedure stopped: {error}")
+    for code, gains in result.gains_db.items():
+        print(f"code {code}: detector gain " + ", ".join(f"{value:.2f}" for value in gains)
+              + " dB at 3.3, 4.0, 4.6 GHz")
+    print(f"procedure: {result.reason}")
+
+    margins = ac(env, result.code)
+    frequencies, trimmed = gain(env, "ac_trimmed.dat")
+    _, untrimmed = gain(env, "ac_reset.dat")
+    _, test_mode = gain(env, "ac_test_mode.dat")
+    at_4g = int(abs(frequencies - 4e9).argmin())
+
+    print(f"code = {result.code}")
+    print(f"flagged = {int(result.flagged)}")
+    print(f"k2 = {result.k2:.4f}")
+    print(f"s21_min_db = {rf.minimum_point(trimmed, frequencies, rf.BAND)[0]:.4f}")
+    print(f"s21_flat_db = {rf.flatness_db(trimmed, frequencies, rf.BAND):.4f}")
+    print(f"s21_min_untrimmed_db = {rf.minimum_point(untrimmed, frequencies, rf.BAND)[0]:.4f}")
+    print(f"s21_flat_untrimmed_db = {rf.flatness_db(untrimmed, frequencies, rf.BAND):.4f}")
+    print(f"mode_delta_db = {abs(test_mode[at_4g] - trimmed[at_4g]):.4f}")
+    print(f"vds_margin_m1_mv = {margins['vds_margin_m1_mv']:.1f}")
+    print(f"vds_margin_m2_mv = {margins['vds_margin_m2_mv']:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* sopla_det.spice  Matched square-law detectors under cascodes
+* ----------------------------------------------------------------------------
+* det_rf taps rfout through Cdet; det_ref takes the tester's steps on vcal.
+* Both gates sit on the replica's vdb through equal Rb, and both drains are
+* held at the replica's drain level by cascodes on idet, so the DC steps and
+* the RF see one square law.
+
+.subckt sopla_det rfout vcal det_rf det_ref idet vdd gnd
+
+* replica stack fed by idet
+XMR   vdb vdb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRC  idet idet vdb gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.3 as=2.3 pd=4.6 ps=4.6
+
+* RF detector
+* Cdet: 200 fF against about 20 fF of gate, so rfout sees under 20 fF
+XCD   gr   rfout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Rb: 10 kohm, so Rb (Cdet + Cg) is about 2 ns
+XRB1  vdb  gr   gnd sky130_fd_pr__res_high_po_0p35 l=9.8
+XMD1  n1   gr   gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1  det_rf idet n1 gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drain load 10 kohm with 200 fF, a 2 ns filter
+XRD1  vdd  det_rf gnd sky130_fd_pr__res_high_po_0p35 l=9.8
+XCF1  det_rf gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* reference detector, a separate copy of the same devices
+XRB2  vdb  vcal gnd sky130_fd_pr__res_high_po_0p35 l=9.8
+XMD2  n2   vcal gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC2  det_ref idet n2 gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRD2  vdd  det_ref gnd sky130_fd_pr__res_high_po_0p35 l=9.8
+XCF2  det_ref gnd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ends sopla_det

@@ -1,0 +1,17 @@
+# ----------------------------------------------------------------------------
+# search.mk  Device characterisation and network search targets
+# ----------------------------------------------------------------------------
+
+CHAR_DEVICE := build/char/device.json
+
+.PHONY: char search
+
+char: $(CHAR_DEVICE)
+
+$(CHAR_DEVICE): benches/char/device.spice sopla/char.py signoff/sopla.limits.toml
+	python3 -m sopla.char --out $@
+
+search: cir/sopla_values.spice
+
+cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice sopla/search.py
+	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"

@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# char.py  Device and passive characterisation at the sign-off corners
+# ----------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "char" / "device.spice"
+LIMITS = ROOT / "signoff" / "sopla.limits.toml"
+OUTPUT = ROOT / "build" / "char" / "device.json"
+
+FREQUENCY = 4e9
+MIM_SIDES = (10.0, 30.0)
+STRIP_LENGTHS = (10.0, 20.0)
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
+
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|undefined parameter|not available", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+PRINTED = ("vgs", "vcas", "id1", "id_stack", "vx", "gm1_op", "gds1_op", "cgg1_op", "vdsat1", "vds1_op",
+           "vdsat2", "vds2_op", "gm2_op", "r10", "r20", "freq")
+ADMITTANCES = ("y_m1_gg", "y_m1_dg", "y_m1_gd", "y_m1_dd", "y_gg", "y_sg", "y_dg", "y_gs", "y_ss", "y_ds",
+               "y_gd", "y_sd", "y_dd", "y_mim10", "y_mim30")
+STACK_PORTS = ("g", "s", "d")
+
+
+# ---------------------------------------------------------------- corners ----
+
+def read_corners(path=LIMITS):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"limits file {path} not found")
+    corners = tomllib.loads(path.read_text()).get("corner")
+    if not corners:
+        raise ValueError(f"{path}: no [[corner]] entries")
+    for corner in corners:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise ValueError(f"{path}: a corner has no '{key}'")
+    return corners
+
+
+def pdk_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    library = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not library.is_file():
+        raise FileNotFoundError(f"{library} not found")
+    return library
+
+
+def library_section(library, name):
+    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
+    if not match:
+        raise ValueError(f"{library}: no section {name}")
+    lines = []
+    for line in match[1].split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            lines += library_section(library.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            lines.append(f".include {library.parent / words[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    return lines
+
+
+def corner_header(corner, library):
+    """Model cards for a corner, with the passive corner swapped into the process section."""
+    lines = library_section(library, corner["process"])
+    res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
+    if res != "typ" or cap != "typ":
+        text = "\n".join(lines)
+        if "res_nom" not in text or "cap_nom" not in text:
+            raise ValueError(f"section {corner['process']} names no passive corner to replace")
+        res_name = "typical" if res == "typ" else res
+        cap_name = "typical" if cap == "typ" else cap
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res_name}__cap_{cap_name}")
+        lines = text.split("\n")
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+# -------------------------------------------------------------------- run ----
+
+def run_corner(corner, library, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(corner, library))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed at corner {corner['name']} (exit {result.returncode}), see {folder / 'run.log'}")
+    problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
+    if problems:
+        raise RuntimeError(f"ngspice reported errors at corner {corner['name']}: {problems[0]}")
+    return parse_log(log, corner["name"])
+
+
+def parse_log(text, name="?"):
+    values = {key: float(number) for key, number in VALUE.findall(text)}
+    wanted = list(PRINTED) + [f"{part}_{key}" for key in ADMITTANCES for part in ("re", "im")]
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise ValueError(f"corner {name}: the characterisation run printed no {', '.join(missing)}")
+    return values
+
+
+# ---------------------------------------------------------------- extract ----
+
+def extract(values, corner):
+    omega = 2 * math.pi * values["freq"]
+    if abs(values["freq"] - FREQUENCY) > 1.0:
+        raise ValueError(f"corner {corner['name']}: AC ran at {values['freq']} Hz, not {FREQUENCY} Hz")
+
+    def admittance(key):
+        return complex(values[f"re_{key}"], values[f"im_{key}"])
+
+    # mim: C = ca (side + dw)^2 on two squares
+    roots = [math.sqrt(admittance(f"y_mim{int(side)}").imag / omega) for side in MIM_SIDES]
+    root_ca = (roots[1] - roots[0]) / (MIM_SIDES[1] - MIM_SIDES[0])
+    mim_dw = roots[0] / root_ca - MIM_SIDES[0]
+
+    # strip: R = r0 + r_per_um l
+    r_per_um = (values["r20"] - values["r10"]) / (STRIP_LENGTHS[1] - STRIP_LENGTHS[0])
+    r0 = values["r10"] - r_per_um * STRIP_LENGTHS[0]
+
+    cgg = admittance("y_m1_gg").imag / omega
+    cgd = -admittance("y_m1_gd").imag / omega
+    stack = [[admittance(f"y_{row}{column}") for column in STACK_PORTS] for row in STACK_PORTS]
+    return {
+        "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
+        "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
+        "vgs": values["vgs"], "vcas": values["vcas"], "id": values["id1"], "id_stack": values["id_stack"],
+        "vds1": values["vds1_op"], "vdsat1": values["vdsat1"], "vds2": values["vds2_op"], "vdsat2": values["vdsat2"],
+        "gm": admittance("y_m1_dg").real, "gds": admittance("y_m1_dd").real,
+        "cgs": cgg - cgd, "cgd": cgd, "cgg": cgg,
+        "gm2": values["gm2_op"], "cd": stack[2][2].imag / omega,
+        "stack_g": [[entry.real for entry in row] for row in stack],
+        "stack_c": [[entry.imag / omega for entry in row] for row in stack],
+        "mim_ca": root_ca ** 2 * 1e15, "mim_dw": mim_dw,
+        "strip_r0": r0, "strip_r_per_um": r_per_um,
+    }
+
+
+# ------------------------------------------------------------------- main ----
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopla.char")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--out", default=str(OUTPUT))
+    arguments = parser.parse_args(argv)
+
+    corners = read_corners(arguments.limits)
+    library = pdk_library()
+    output = Path(arguments.out)
+    folder = output.parent
+
+    with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
+        runs = {corner["name"]: pool.submit(run_corner, corner, library, folder / corner["name"])
+                for corner in corners}
+        data = {name: extract(run.result(), next(c for c in corners if c["name"] == name))
+                for name, run in runs.items()}
+
+    record = {
+        "generated_by": "python3 -m sopla.char",
+        "frequency_hz": FREQUENCY,
+        "units": "A, V, S, F, ohm; mim_ca in fF/um2, mim_dw and lengths in um; stack ports g, s, d",
+        "corners": data,
+    }
+    output.write_text(json.dumps(record, indent=2) + "\n")
+
+    print(f"{'corner':8} {'vgs':>6} {'vcas':>6} {'gm mS':>6} {'cgs fF':>7} {'cgd fF':>7} {'cd fF':>6} "
+          f"{'fT GHz':>6} {'mim':>6} {'strip':>6}")
+    for name, entry in data.items():
+        f_t = entry["gm"] / (2 * math.pi * entry["cgg"]) / 1e9
+        print(f"{name:8} {entry['vgs']:6.3f} {entry['vcas']:6.3f} {entry['gm'] * 1e3:6.1f} {entry['cgs'] * 1e15:7.1f} "
+              f"{entry['cgd'] * 1e15:7.1f} {entry['cd'] * 1e15:6.1f} {f_t:6.1f} {entry['mim_ca']:6.3f} "
+              f"{entry['strip_r0'] + 20 * entry['strip_r_per_um']:6.1f}")
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

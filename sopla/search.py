@@ -1,0 +1,674 @@
+# ----------------------------------------------------------------------------
+# search.py  Tolerance-constrained search of the input and load networks
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+ROOT = Path(__file__).resolve().parent.parent
+DEVICE_FILE = ROOT / "build" / "char" / "device.json"
+VALUES_FILE = ROOT / "cir" / "sopla_values.spice"
+NETWORK_DECK = ROOT / "benches" / "char" / "network.spice"
+NETWORK_FOLDER = ROOT / "build" / "search" / "network"
+
+# ------------------------------------------------------------- targets ------
+BAND_LOW          = 3.1e9
+BAND_HIGH         = 4.8e9
+BAND_POINTS       = 11
+Z0                = 50.0
+S11_BOUND_DB      = -7.0
+GAIN_AIM_DB       = 10.0
+GAIN_FLOOR_DB     = 8.0
+FLATNESS_BOUND_DB = 3.0
+BUFFER_LOSS_DB    = 2.5
+TOLERANCE         = 0.10
+
+# ---------------------------------------------------- fixed elements ------
+COIL_Q            = 10.0
+COIL_F0           = 4e9
+C_PAD             = 100e-15
+R_GATE            = 20e3
+C_BUFFER          = 300e-15
+C_WIRE_TN         = 15e-15
+C_WIRE_G          = 10e-15
+C_WIRE_S          = 10e-15
+C_WIRE_D          = 25e-15
+TRIM_UNITS        = 7
+TRIM_CODE         = 4
+TRIM_SIDE_UM      = 3.0
+TRIM_OFF_C        = 5e-15
+STRIPS            = 4
+STRIP_WIDTH_UM    = 5.73
+STRIP_HEAD_UM     = 2.08
+POLY_CAP_PER_UM2  = 0.106e-15
+ID_BIAS           = 6e-3
+DROP_LIMIT        = 0.55
+MIM_MAX_WIDTH_UM  = 30.0
+MIM_BOTTOM_AREA   = 12.37e-18
+MIM_BOTTOM_EDGE   = 40.99e-18
+STRIP_MIN_UM      = 1.0
+REQ_TARGETS       = (100.0, 110.0, 90.0, 120.0, 80.0)
+MODEL_S11_ERROR_DB  = 1.0
+MODEL_GAIN_ERROR_DB = 0.5
+
+# ------------------------------------------------------ search ranges ------
+L_RANGE           = (0.2e-9, 8e-9)
+CT_RANGE          = (50e-15, 3e-12)
+CDC_RANGE         = (3e-12, 5e-12)
+LD_RANGE          = (0.3e-9, 8e-9)
+CL_RANGE          = (20e-15, 1e-12)
+
+NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+NODES = ("rfin", "tn", "gi", "g", "s", "d")
+RFIN, TN, GI, G, S, D = range(len(NODES))
+INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc")
+LOAD_PARTS = ("ld", "cl")
+DEVICE_KEYS = ("process", "res", "cap", "vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_g", "stack_c",
+               "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
+
+
+# ----------------------------------------------------------- data types ----
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    process: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+    vgs: float
+    vcas: float
+    gm: float
+    cgs: float
+    cgd: float
+    cd: float
+    stack_g: np.ndarray
+    stack_c: np.ndarray
+    mim_ca: float
+    mim_dw: float
+    strip_r0: float
+    strip_r_per_um: float
+
+
+@dataclass(frozen=True)
+class Kit:
+    mim_ca: float
+    mim_dw: float
+
+
+@dataclass(frozen=True)
+class Design:
+    l1: float
+    ct: float
+    lg: float
+    ls: float
+    cdc: float
+    rl: float
+    ld: float
+    cl: float
+
+
+@dataclass(frozen=True)
+class Spread:
+    devices: tuple
+    mims: tuple
+    corner: np.ndarray
+    mim: np.ndarray
+    signs: np.ndarray
+    load_signs: np.ndarray
+    typical: Device
+
+
+# ------------------------------------------------------------ inputs ------
+
+def band(f_low=BAND_LOW, f_high=BAND_HIGH, points=BAND_POINTS):
+    if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low <= 0:
+        raise ValueError(f"band edges must be positive numbers, got {f_low} and {f_high}")
+    if f_low >= f_high:
+        raise ValueError(f"reversed band: low edge {f_low:g} Hz is not below high edge {f_high:g} Hz")
+    if points < 2:
+        raise ValueError(f"a band needs at least 2 points, got {points}")
+    return np.linspace(f_low, f_high, points)
+
+
+def load_devices(source=DEVICE_FILE):
+    """Corner devices from a characterisation record (path or dict), every value checked."""
+    if isinstance(source, dict):
+        record, where = source, "device data"
+    else:
+        path = Path(source)
+        if not path.is_file():
+            raise FileNotFoundError(f"device data {path} not found; run make char")
+        record, where = json.loads(path.read_text()), str(path)
+    corners = record.get("corners")
+    if not isinstance(corners, dict) or not corners:
+        raise ValueError(f"{where}: no corners")
+
+    devices = {}
+    for name, entry in corners.items():
+        missing = [key for key in DEVICE_KEYS if key not in entry]
+        if missing:
+            raise ValueError(f"{where}: corner {name} has no {', '.join(missing)}")
+        numbers = {}
+        for key in DEVICE_KEYS[3:]:
+            expected = (3, 3) if key.startswith("stack") else ()
+            try:
+                value = np.asarray(entry[key], dtype=float)
+            except (TypeError, ValueError):
+                value = np.full(1, np.nan)
+            if value.shape != expected or not np.all(np.isfinite(value)):
+                raise ValueError(f"{where}: corner {name} has a bad {key}: {entry[key]!r}")
+            numbers[key] = value if expected else float(value)
+        for key in ("gm", "cgs", "mim_ca", "strip_r_per_um"):
+            if numbers[key] <= 0:
+                raise ValueError(f"{where}: corner {name} has {key} = {numbers[key]}, which must be positive")
+        devices[name] = Device(name=name, process=entry["process"], res=entry["res"], cap=entry["cap"],
+                               mim_ca=numbers.pop("mim_ca") * 1e-15, **numbers)
+    return devices
+
+
+def nominal_device(devices):
+    for device in devices.values():
+        if device.process == "tt" and device.res == "typ" and device.cap == "typ":
+            return device
+    raise ValueError("device data has no typical corner (process tt with typical res and cap)")
+
+
+def read_kit():
+    """Nominal MIM density (F/um2) and edge growth (um) from the kit's parameter file."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root, "sky130A", "libs.tech", "combined", "continuous", "parameters_cap_nom.spice")
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} not found")
+    text = path.read_text()
+    found = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"^\.param\s+{key}\s*=\s*\{{\s*({NUMBER})", text, re.M)
+        if not match:
+            raise ValueError(f"{path}: no value for {key}")
+        found[key] = float(match[1])
+    return Kit(mim_ca=found["sw_cap_mim_ca"], mim_dw=found["sw_cap_mim_dw"] * 1e6)
+
+
+# -------------------------------------------------------------- passives ----
+
+def mim_sides(capacitance, kit):
+    """Sides (um) of a cap_mim_m3_1 of the given nominal value, width held to the rule."""
+    side = math.sqrt(capacitance / kit.mim_ca) - kit.mim_dw
+    if side <= MIM_MAX_WIDTH_UM:
+        return side, side
+    width = MIM_MAX_WIDTH_UM
+    return width, capacitance / (kit.mim_ca * (width + kit.mim_dw)) - kit.mim_dw
+
+
+def mim_capacitance(width, length, mim_ca, mim_dw):
+    return mim_ca * (width + mim_dw) * (length + mim_dw)
+
+
+def mim_bottom(capacitance, kit):
+    """Metal 3 bottom plate to substrate, from Magic's extraction values for metal 3."""
+    width, length = mim_sides(capacitance, kit)
+    return MIM_BOTTOM_AREA * width * length + MIM_BOTTOM_EDGE * 2 * (width + length)
+
+
+def mim_at(capacitance, kit, corner):
+    """A MIM sized for a nominal value, evaluated with a corner's density and edge growth."""
+    width, length = mim_sides(capacitance, kit)
+    return mim_capacitance(width, length, corner.mim_ca, corner.mim_dw)
+
+
+def strip_length(rl, device):
+    """Body length (um) of one res_high_po_5p73 strip so that four in parallel give rl."""
+    length = (STRIPS * rl - device.strip_r0) / device.strip_r_per_um
+    if length <= 0:
+        raise ValueError(f"RL of {rl:.1f} ohm is below four strip heads ({device.strip_r0 / STRIPS:.1f} ohm)")
+    return length
+
+
+def strip_resistance(length, device):
+    return (device.strip_r0 + device.strip_r_per_um * length) / STRIPS
+
+
+def strip_capacitance(length):
+    return STRIPS * POLY_CAP_PER_UM2 * STRIP_WIDTH_UM * (length + STRIP_HEAD_UM)
+
+
+def coil_resistance(inductance):
+    return 2 * math.pi * COIL_F0 * inductance / COIL_Q
+
+
+def req(device, ls):
+    return device.gm / device.cgs * ls
+
+
+# ---------------------------------------------------------------- spread ----
+
+def mim_corners(devices):
+    """One device record for each capacitor corner present (low, typ, high)."""
+    found = {}
+    for device in devices.values():
+        found.setdefault(device.cap, device)
+    return tuple(found[cap] for cap in ("low", "typ", "high") if cap in found)
+
+
+def make_spread(devices, tolerance=True, typical=None):
+    """Every device corner against every MIM corner and every passive extreme.
+
+    RL is drawn at typical, so the typical device sets the strip length in every corner.
+    """
+    corners = tuple(devices.values())
+    mims = mim_corners(devices)
+    levels = (-1.0, 1.0) if tolerance else (0.0,)
+    rows = list(itertools.product(range(len(corners)), range(len(mims)),
+                                  itertools.product(levels, repeat=len(INPUT_PARTS))))
+    return Spread(devices=corners, mims=mims,
+                  corner=np.array([row[0] for row in rows]),
+                  mim=np.array([row[1] for row in rows]),
+                  signs=np.array([row[2] for row in rows]),
+                  load_signs=np.array(list(itertools.product(levels, repeat=len(LOAD_PARTS)))),
+                  typical=typical or nominal_device(devices))
+
+
+def scenario_label(spread, index, load_index=None):
+    corner = spread.devices[spread.corner[index]].name
+    mim = spread.mims[spread.mim[index]].cap
+    signs = list(zip(INPUT_PARTS, spread.signs[index]))
+    if load_index is not None:
+        signs += list(zip(LOAD_PARTS, spread.load_signs[load_index]))
+    moved = " ".join(f"{part}{'+' if sign > 0 else '-'}" for part, sign in signs if sign)
+    return f"{corner}, mim {mim}" + (f", {moved}" if moved else "")
+
+
+# --------------------------------------------------------------- network ----
+
+def stamp(matrix, a, b, admittance):
+    matrix[..., a, a] += admittance
+    if b is not None:
+        matrix[..., b, b] += admittance
+        matrix[..., a, b] -= admittance
+        matrix[..., b, a] -= admittance
+
+
+def coil_admittance(inductance, omega):
+    inductance = np.asarray(inductance)[..., None]
+    return 1.0 / (coil_resistance(1.0) * inductance + 1j * omega * inductance)
+
+
+def input_solution(frequencies, design, spread, kit):
+    """Columns rfin and d of the impedance matrix, source included, load left off."""
+    omega = 2 * np.pi * np.asarray(frequencies)
+    count = len(spread.corner)
+    moved = {part: getattr(design, part) * (1 + TOLERANCE * spread.signs[:, k])
+             for k, part in enumerate(INPUT_PARTS)}
+    factor = {part: np.array([mim_at(getattr(design, part), kit, mim) / getattr(design, part)
+                              for mim in spread.mims])[spread.mim] for part in ("ct", "cdc")}
+
+    matrix = np.zeros((count, len(omega), len(NODES), len(NODES)), dtype=complex)
+    jw = 1j * omega[None, :]
+    stamp(matrix, RFIN, None, 1.0 / Z0 + jw * C_PAD)
+    stamp(matrix, RFIN, TN, coil_admittance(moved["l1"], omega))
+    stamp(matrix, TN, None, jw * (moved["ct"] * factor["ct"])[:, None] + jw * C_WIRE_TN)
+    stamp(matrix, TN, GI, coil_admittance(moved["lg"], omega))
+    stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
+    stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit))
+    stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G)
+    stamp(matrix, S, None, coil_admittance(moved["ls"], omega) + jw * C_WIRE_S)
+    stamp(matrix, D, None, jw * C_WIRE_D)
+
+    conductance = np.stack([device.stack_g for device in spread.devices])[spread.corner]
+    capacitance = np.stack([device.stack_c for device in spread.devices])[spread.corner]
+    matrix[..., G:D + 1, G:D + 1] += conductance[:, None] + 1j * omega[None, :, None, None] * capacitance[:, None]
+
+    return solve_ports(matrix, RFIN, D)
+
+
+def solve_ports(matrix, source, output):
+    """Impedance matrix entries between the source and output nodes of a nodal matrix."""
+    drive = np.zeros(matrix.shape[:-1] + (2,), dtype=complex)
+    drive[..., source, 0] = 1.0
+    drive[..., output, 1] = 1.0
+    solution = np.linalg.solve(matrix, drive)
+    return {"z00": solution[..., source, 0], "zd0": solution[..., output, 0],
+            "z0d": solution[..., source, 1], "zdd": solution[..., output, 1]}
+
+
+def load_admittance(frequencies, design, spread, kit, load_signs):
+    """Admittance at d of the load, buffer, trim bank and strips, shape (scenario, load, frequency)."""
+    omega = 2 * np.pi * np.asarray(frequencies)[None, None, :]
+    ld = design.ld * (1 + TOLERANCE * load_signs[:, 0])[None, :, None]
+    cl_moved = design.cl * (1 + TOLERANCE * load_signs[:, 1])[None, :, None]
+    cl_factor = np.array([mim_at(design.cl, kit, mim) / design.cl for mim in spread.mims])[spread.mim]
+    unit = np.array([mim_at(mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw), kit, mim)
+                     for mim in spread.mims])[spread.mim]
+
+    length = strip_length(design.rl, spread.typical)
+    rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
+    strip = strip_capacitance(length)
+
+    fixed = C_BUFFER + TRIM_CODE * unit + (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C + strip / 2
+    node_ld = 1j * omega * strip / 2 + 1.0 / (coil_resistance(ld) + 1j * omega * ld)
+    return (1j * omega * (cl_moved * cl_factor[:, None, None] + fixed[:, None, None])
+            + 1.0 / (rl[:, None, None] + 1.0 / node_ld))
+
+
+def respond(solution, admittance):
+    """S11 and gain to node d (2 Vd / Vs) once a load admittance is placed at d."""
+    z00, zd0, z0d, zdd = (solution[key][:, None, :] for key in ("z00", "zd0", "z0d", "zdd"))
+    denominator = 1 + zdd * admittance
+    gain = 2.0 / Z0 * zd0 / denominator
+    z_loaded = z00 - z0d * zd0 * admittance / denominator
+    z_in = z_loaded / (1 - z_loaded / Z0)
+    return (z_in - Z0) / (z_in + Z0), gain
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
+
+
+# ----------------------------------------------------------- worst case ----
+
+def worst(values, labels, larger_is_worse=True):
+    """The worst value and its label. Ties keep the first."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or values.size != len(labels):
+        raise ValueError(f"{values.size} values against {len(labels)} labels")
+    if np.any(np.isnan(values)):
+        raise ValueError(f"not a number at {labels[int(np.flatnonzero(np.isnan(values))[0])]}")
+    index = int(np.argmax(values) if larger_is_worse else np.argmin(values))
+    return float(values[index]), labels[index]
+
+
+@dataclass(frozen=True)
+class Figures:
+    s11_db: float
+    s11_where: str
+    gain_db: float
+    gain_where: str
+    flatness_db: float
+    flatness_where: str
+    nominal_s11_db: dict
+    req_ohm: dict
+
+
+def evaluate(design, devices, kit, frequencies, tolerance=True):
+    spread = make_spread(devices, tolerance)
+    solution = input_solution(frequencies, design, spread, kit)
+    admittance = load_admittance(frequencies, design, spread, kit, spread.load_signs)
+    s11, gain = respond(solution, admittance)
+    s11_db = db(s11)
+    gain_db = db(gain) - BUFFER_LOSS_DB
+
+    cases = [(index, load) for index in range(len(spread.corner)) for load in range(len(spread.load_signs))]
+    labels = [scenario_label(spread, index, load) for index, load in cases]
+    points = [f"{label}, {frequency / 1e9:.2f} GHz" for label in labels for frequency in frequencies]
+    s11_worst, s11_where = worst(s11_db.reshape(-1), points)
+    gain_worst, gain_where = worst(gain_db.reshape(-1), points, larger_is_worse=False)
+    flatness = gain_db.max(axis=-1) - gain_db.min(axis=-1)
+    flatness_worst, flatness_where = worst(flatness.reshape(-1), labels)
+
+    nominal_s11 = {}
+    for name, device in devices.items():
+        alone = make_spread({name: device}, tolerance=False, typical=nominal_device(devices))
+        s11 = respond(input_solution(frequencies, design, alone, kit),
+                      load_admittance(frequencies, design, alone, kit, alone.load_signs))[0]
+        nominal_s11[name] = float(db(s11).max())
+    return Figures(s11_worst, s11_where, gain_worst, gain_where, flatness_worst, flatness_where,
+                   nominal_s11, {name: req(device, design.ls) for name, device in devices.items()})
+
+
+# ---------------------------------------------------------------- search ----
+
+def refine(cost, starts):
+    best = None
+    for start in starts:
+        result = minimize(cost, np.array(start), method="Nelder-Mead",
+                          options={"maxiter": 600, "xatol": 1e-4, "fatol": 1e-4})
+        if best is None or result.fun < best.fun:
+            best = result
+    return best
+
+
+def search_input(devices, kit, frequencies, design, grid=True):
+    """L1, CT, Lg and Cdc for the least worst-case S11, with Ls and the load held."""
+    spread = make_spread(devices)
+    lower = np.log([L_RANGE[0], CT_RANGE[0], L_RANGE[0], CDC_RANGE[0]])
+    upper = np.log([L_RANGE[1], CT_RANGE[1], L_RANGE[1], CDC_RANGE[1]])
+    nominal_load = np.zeros((1, len(LOAD_PARTS)))
+
+    def unpack(x):
+        l1, ct, lg, cdc = np.exp(np.clip(x, lower, upper))
+        return replace(design, l1=l1, ct=ct, lg=lg, cdc=cdc)
+
+    def cost(x):
+        trial = unpack(x)
+        solution = input_solution(frequencies, trial, spread, kit)
+        admittance = load_admittance(frequencies, trial, spread, kit, nominal_load)
+        return float(db(respond(solution, admittance)[0]).max())
+
+    starts = [np.log([design.l1, design.ct, design.lg, design.cdc])]
+    if grid:
+        points = itertools.product(np.geomspace(0.3e-9, 6e-9, 8), np.geomspace(0.1e-12, 2e-12, 8),
+                                   np.geomspace(0.3e-9, 6e-9, 8), (4e-12,))
+        scored = sorted((cost(np.log(point)), tuple(np.log(point))) for point in points)
+        starts = [start for _, start in scored[:3]]
+    best = refine(cost, starts)
+    return unpack(best.x), float(best.fun)
+
+
+def search_load(devices, kit, frequencies, design, grid=True):
+    """RL, Ld and CL for the widest margin on both the gain aim and the flatness bound."""
+    spread = make_spread(devices)
+    solution = input_solution(frequencies, design, spread, kit)
+    rl_min = strip_resistance(STRIP_MIN_UM, nominal_device(devices))
+    lower = np.log([LD_RANGE[0], CL_RANGE[0]])
+    upper = np.log([LD_RANGE[1], CL_RANGE[1]])
+
+    def unpack(x):
+        share = float(np.clip(x[0], 0.0, 1.0))
+        ld, cl = np.exp(np.clip(x[1:], lower, upper))
+        rl_max = DROP_LIMIT / ID_BIAS - coil_resistance(ld)
+        return replace(design, rl=rl_min + share * (rl_max - rl_min), ld=ld, cl=cl)
+
+    def cost(x):
+        trial = unpack(x)
+        admittance = load_admittance(frequencies, trial, spread, kit, spread.load_signs)
+        gain_db = db(respond(solution, admittance)[1]) - BUFFER_LOSS_DB
+        flatness = (gain_db.max(axis=-1) - gain_db.min(axis=-1)).max()
+        return -min(gain_db.min() - GAIN_AIM_DB, FLATNESS_BOUND_DB - flatness)
+
+    rl_max = DROP_LIMIT / ID_BIAS - coil_resistance(design.ld)
+    starts = [np.array([(design.rl - rl_min) / (rl_max - rl_min), np.log(design.ld), np.log(design.cl)])]
+    if grid:
+        points = itertools.product(np.linspace(0, 1, 6), np.geomspace(0.5e-9, 6e-9, 10),
+                                   np.geomspace(20e-15, 800e-15, 8))
+        scored = sorted((cost(np.array([share, np.log(ld), np.log(cl)])), (share, np.log(ld), np.log(cl)))
+                        for share, ld, cl in points)
+        starts = [start for _, start in scored[:3]]
+    return unpack(refine(cost, starts).x)
+
+
+def search(devices, kit, frequencies):
+    """Input network at the first Req that meets the S11 bound, then the load, then both again."""
+    nominal = nominal_device(devices)
+    for target in REQ_TARGETS:
+        design = Design(l1=1e-9, ct=0.5e-12, lg=2e-9, ls=target * nominal.cgs / nominal.gm, cdc=4e-12,
+                        rl=50.0, ld=1.5e-9, cl=50e-15)
+        design, s11_db = search_input(devices, kit, frequencies, design)
+        if s11_db <= S11_BOUND_DB:
+            break
+    design = search_load(devices, kit, frequencies, design)
+
+    # second pass with the load in place, since Cgd couples it into S11
+    design, _ = search_input(devices, kit, frequencies, design, grid=False)
+    return search_load(devices, kit, frequencies, design, grid=False)
+
+
+# ---------------------------------------------------------------- layout ----
+
+def realise(design, devices, kit):
+    """Drawn sizes on a 0.01 um grid, and the design that those sizes give back."""
+    nominal = nominal_device(devices)
+    sizes = {}
+    for part in ("ct", "cdc", "cl"):
+        width, length = mim_sides(getattr(design, part), kit)
+        sizes[f"{part}_w"], sizes[f"{part}_l"] = round(width, 2), round(length, 2)
+    sizes["rl_l"] = round(strip_length(design.rl, nominal), 2)
+    drawn = replace(design, **{part: mim_capacitance(sizes[f"{part}_w"], sizes[f"{part}_l"], kit.mim_ca, kit.mim_dw)
+                               for part in ("ct", "cdc", "cl")},
+                    rl=strip_resistance(sizes["rl_l"], nominal))
+    return sizes, drawn
+
+
+def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDER):
+    """The drawn networks around transistors in ngspice at typical, against the model."""
+    from sopla import char
+    nominal = nominal_device(devices)
+    corner = {"name": nominal.name, "process": nominal.process, "res": nominal.res, "cap": nominal.cap,
+              "temp": nominal.temp, "vdd": nominal.vdd}
+    parameters = {"l1": design.l1, "lg": design.lg, "ls": design.ls, "ld": design.ld, **sizes,
+                  "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "coil_q": COIL_Q, "coil_f0": COIL_F0,
+                  "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit), "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G,
+                  "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D, "c_buffer": C_BUFFER,
+                  "c_trim_off": (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C, "trim_side": TRIM_SIDE_UM}
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(char.corner_header(corner, char.pdk_library()))
+    (folder / "values.spice").write_text("".join(f".param {name} = {value}\n" for name, value in parameters.items()))
+    (folder / ".spiceinit").write_text(char.SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", str(NETWORK_DECK)], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    if result.returncode != 0 or char.ERROR.search(log):
+        raise RuntimeError(f"network check run failed, see {folder / 'run.log'}")
+    return parse_network_log(log, frequencies)
+
+
+def parse_network_log(log, frequencies):
+    strip = re.search(rf"^\s*r_strip\s*=\s*({NUMBER})\s*$", log, re.M)
+    rows = re.findall(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", log, re.M)
+    if not strip:
+        raise ValueError("network check printed no r_strip")
+    if len(rows) != len(frequencies):
+        raise ValueError(f"network check printed {len(rows)} frequency points, not {len(frequencies)}")
+    table = np.array([[float(value) for value in row[1:]] for row in rows])
+    if not np.allclose(table[:, 0], frequencies, rtol=1e-6):
+        raise ValueError("network check ran at other frequencies than the band points")
+    return {"r_strip": float(strip[1]), "s11_db": table[:, 1], "gain_db": table[:, 2] - BUFFER_LOSS_DB}
+
+
+def compare_network(measured, design, devices, kit, frequencies):
+    """Transistor run against the model at typical with nominal passives."""
+    nominal = nominal_device(devices)
+    expected_strip = STRIPS * design.rl
+    if abs(measured["r_strip"] - expected_strip) > 0.005 * expected_strip:
+        raise RuntimeError(f"one RL strip measures {measured['r_strip']:.2f} ohm, not {expected_strip:.2f} ohm")
+    spread = make_spread({nominal.name: nominal}, tolerance=False)
+    s11, gain = respond(input_solution(frequencies, design, spread, kit),
+                        load_admittance(frequencies, design, spread, kit, spread.load_signs))
+    model = {"s11_db": db(s11)[0, 0], "gain_db": db(gain)[0, 0] - BUFFER_LOSS_DB}
+    s11_error = abs(measured["s11_db"].max() - model["s11_db"].max())
+    gain_error = np.abs(measured["gain_db"] - model["gain_db"]).max()
+    if s11_error > MODEL_S11_ERROR_DB or gain_error > MODEL_GAIN_ERROR_DB:
+        raise RuntimeError(f"the network model is off the transistors at typical by {s11_error:.2f} dB "
+                           f"of worst S11 and {gain_error:.2f} dB of gain")
+    return model
+
+
+# ---------------------------------------------------------------- output ----
+
+def values_text(design, sizes, figures, command):
+    rows = [("l1", design.l1, "H"), ("lg", design.lg, "H"), ("ls", design.ls, "H"), ("ld", design.ld, "H"),
+            ("ct_w", sizes["ct_w"], "um"), ("ct_l", sizes["ct_l"], "um"),
+            ("cdc_w", sizes["cdc_w"], "um"), ("cdc_l", sizes["cdc_l"], "um"),
+            ("cl_w", sizes["cl_w"], "um"), ("cl_l", sizes["cl_l"], "um"),
+            ("rl_l", sizes["rl_l"], "um")]
+    lines = [
+        "* " + "-" * 76,
+        "* sopla_values.spice  Input and load network values from the search",
+        "* " + "-" * 76,
+        f"* Generated by `{command}` (python3 -m sopla.search) from build/char/device.json.",
+        "* Do not edit by hand.",
+        "",
+    ]
+    for name, value, unit in rows:
+        text = f"{value:.4e}" if unit == "H" else f"{value:.2f}"
+        lines.append(f".param {name:<6} = {text:<11} $ {unit}")
+    lines += [
+        "",
+        f"* Typical values: CT {design.ct * 1e15:.0f} fF, Cdc {design.cdc * 1e15:.0f} fF, "
+        f"CL {design.cl * 1e15:.0f} fF, RL {design.rl:.1f} ohm (four strips in parallel)",
+        f"* predicted worst S11   {figures.s11_db:6.2f} dB at {figures.s11_where}",
+        f"* predicted gain floor  {figures.gain_db:6.2f} dB at {figures.gain_where}",
+        f"* predicted flatness    {figures.flatness_db:6.2f} dB at {figures.flatness_where}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sopla.search")
+    parser.add_argument("--device", default=str(DEVICE_FILE))
+    parser.add_argument("--out", default=str(VALUES_FILE))
+    parser.add_argument("--command", default="make search", help="command named in the written file's header")
+    arguments = parser.parse_args(argv)
+
+    devices = load_devices(arguments.device)
+    kit = read_kit()
+    nominal = nominal_device(devices)
+    if abs(nominal.mim_ca - kit.mim_ca) > 0.005 * kit.mim_ca:
+        raise RuntimeError(f"MIM density at typical measures {nominal.mim_ca:.4g} F/um2 "
+                           f"against {kit.mim_ca:.4g} F/um2 in the kit's parameter file")
+    frequencies = band()
+
+    # search, draw, then judge what is drawn
+    design = search(devices, kit, frequencies)
+    sizes, drawn = realise(design, devices, kit)
+    figures = evaluate(drawn, devices, kit, frequencies)
+    measured = check_network(drawn, sizes, devices, kit, frequencies)
+    model = compare_network(measured, drawn, devices, kit, frequencies)
+    drop = ID_BIAS * (drawn.rl + coil_resistance(drawn.ld))
+
+    print("Req:        " + ", ".join(f"{name} {value:.0f} ohm" for name, value in figures.req_ohm.items()))
+    print("S11, nominal passives: " + ", ".join(f"{name} {value:.2f} dB"
+                                                for name, value in figures.nominal_s11_db.items()))
+    print(f"DC drop:    {drop:.3f} V at {ID_BIAS * 1e3:.0f} mA (limit {DROP_LIMIT} V)")
+    print(f"typical, transistors against model: worst S11 {measured['s11_db'].max():.2f} / "
+          f"{model['s11_db'].max():.2f} dB, gain {measured['gain_db'].min():.2f} to {measured['gain_db'].max():.2f} / "
+          f"{model['gain_db'].min():.2f} to {model['gain_db'].max():.2f} dB, one strip {measured['r_strip']:.2f} ohm")
+
+    misses = []
+    if figures.s11_db > S11_BOUND_DB:
+        misses.append(f"worst S11 above {S11_BOUND_DB} dB")
+    if figures.gain_db < GAIN_FLOOR_DB:
+        misses.append(f"gain floor below {GAIN_FLOOR_DB} dB")
+    if figures.flatness_db > FLATNESS_BOUND_DB:
+        misses.append(f"flatness above {FLATNESS_BOUND_DB} dB")
+    if drop > DROP_LIMIT + 1e-9:
+        misses.append(f"DC drop above {DROP_LIMIT} V")
+    if misses:
+        print("not written: " + ", ".join(misses))
+    else:
+        Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command))
+        print(f"wrote {arguments.out}")
+
+    print(f"predicted worst S11   {figures.s11_db:6.2f} dB (bound {S11_BOUND_DB} dB) at {figures.s11_where}")
+    print(f"predicted gain floor  {figures.gain_db:6.2f} dB (aim {GAIN_AIM_DB} dB) at {figures.gain_where}")
+    print(f"predicted flatness    {figures.flatness_db:6.2f} dB (bound {FLATNESS_BOUND_DB} dB) at {figures.flatness_where}")
+    return 1 if misses else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

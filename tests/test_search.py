@@ -1,0 +1,202 @@
+# ----------------------------------------------------------------------------
+# test_search.py  Network search and characterisation arithmetic
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from sopla import char, search
+
+CASES = Path(__file__).parent / "cases"
+KIT = search.Kit(mim_ca=2e-15, mim_dw=0.15)
+
+
+def device_record():
+    return json.loads((CASES / "search_device.json").read_text())
+
+
+# ------------------------------------------------------- known answers ----
+
+def test_series_l_shunt_c_into_resistor():
+    frequency, inductance, capacitance, resistance = 4e9, 2e-9, 0.5e-12, 100.0
+    omega = 2 * math.pi * frequency
+
+    matrix = np.zeros((1, 1, 2, 2), dtype=complex)
+    search.stamp(matrix, 0, None, 1 / search.Z0)
+    search.stamp(matrix, 0, 1, 1 / (1j * omega * inductance))
+    search.stamp(matrix, 1, None, 1j * omega * capacitance + 1 / resistance)
+    s11, gain = search.respond(search.solve_ports(matrix, 0, 1), np.zeros((1, 1, 1)))
+
+    # by hand: Zin = jwL + (R || C), gain 2 Vout / Vs = 2 Zp / (50 + Zin)
+    shunt = 1 / (1 / resistance + 1j * omega * capacitance)
+    z_in = 1j * omega * inductance + shunt
+    assert shunt == pytest.approx(38.7727 - 48.7232j, abs=1e-3)
+    assert z_in == pytest.approx(38.7727 + 1.5423j, abs=1e-3)
+    assert s11[0, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-9)
+    assert s11[0, 0, 0] == pytest.approx(-0.12613 + 0.01957j, abs=1e-4)
+    assert gain[0, 0, 0] == pytest.approx(0.85420 - 1.11255j, abs=1e-4)
+
+    # the same resistor placed afterwards as the load at the output node
+    matrix = np.zeros((1, 1, 2, 2), dtype=complex)
+    search.stamp(matrix, 0, None, 1 / search.Z0)
+    search.stamp(matrix, 0, 1, 1 / (1j * omega * inductance))
+    search.stamp(matrix, 1, None, 1j * omega * capacitance)
+    s11, gain = search.respond(search.solve_ports(matrix, 0, 1), np.full((1, 1, 1), 1 / resistance))
+    assert s11[0, 0, 0] == pytest.approx(-0.12613 + 0.01957j, abs=1e-4)
+    assert gain[0, 0, 0] == pytest.approx(0.85420 - 1.11255j, abs=1e-4)
+
+
+def test_input_ladder_with_resistive_gate():
+    # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder
+    record = device_record()
+    entry = record["corners"]["tt"]
+    entry["stack_g"] = [[0.01, 0, 0], [0, 0, 0], [0, 0, 0]]
+    entry["stack_c"] = [[0, 0, 0], [0, 0, 0], [0, 0, 0]]
+    entry["mim_ca"], entry["mim_dw"] = KIT.mim_ca * 1e15, KIT.mim_dw
+    devices = search.load_devices(record)
+    design = search.Design(l1=2e-9, ct=0.4e-12, lg=6e-9, ls=0.4e-9, cdc=4e-12, rl=40.0, ld=1.5e-9, cl=50e-15)
+    frequency = 4e9
+    spread = search.make_spread(devices, tolerance=False)
+    s11, _ = search.respond(search.input_solution([frequency], design, spread, KIT),
+                            search.load_admittance([frequency], design, spread, KIT, spread.load_signs))
+
+    omega = 2 * math.pi * frequency
+
+    def coil(inductance):
+        return omega * inductance / search.COIL_Q + 1j * omega * inductance
+
+    # Cdc of 4 pF is drawn 30 x 66.03 um, its bottom plate on gi
+    assert search.mim_bottom(design.cdc, KIT) == pytest.approx(
+        12.37e-18 * 30 * 66.03 + 40.99e-18 * 2 * (30 + 66.03), rel=1e-4)
+    bottom = search.mim_bottom(design.cdc, KIT)
+    gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G)
+    node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
+    branch = coil(design.lg) + 1 / node_gi
+    node_tn = 1j * omega * (design.ct + search.C_WIRE_TN) + 1 / branch
+    z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
+    assert s11[0, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
+
+
+def test_char_extraction_known_values():
+    omega = 2 * math.pi * 4e9
+    values = {key: 0.0 for key in char.PRINTED}
+    values.update({f"{part}_{key}": 0.0 for key in char.ADMITTANCES for part in ("re", "im")})
+    values.update(freq=4e9, vgs=0.87, vcas=1.42, id1=6e-3, r10=640.0, r20=1200.0)
+    values.update(re_y_m1_dg=0.055, im_y_m1_gg=omega * 250e-15, im_y_m1_gd=-omega * 50e-15,
+                  re_y_m1_dd=3.8e-3, im_y_dd=omega * 120e-15,
+                  im_y_mim10=omega * 2e-15 * 10.15 ** 2, im_y_mim30=omega * 2e-15 * 30.15 ** 2)
+    entry = char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
+    assert entry["cgd"] == pytest.approx(50e-15, rel=1e-9)
+    assert entry["cgs"] == pytest.approx(200e-15, rel=1e-9)
+    assert entry["gm"] == pytest.approx(0.055)
+    assert entry["cd"] == pytest.approx(120e-15, rel=1e-9)
+    assert entry["mim_ca"] == pytest.approx(2.0, rel=1e-9)
+    assert entry["mim_dw"] == pytest.approx(0.15, rel=1e-6)
+    assert entry["strip_r_per_um"] == pytest.approx(56.0)
+    assert entry["strip_r0"] == pytest.approx(80.0)
+
+
+def test_passive_sizing_round_trip():
+    width, length = search.mim_sides(5e-12, KIT)
+    assert width == search.MIM_MAX_WIDTH_UM
+    assert search.mim_capacitance(width, length, KIT.mim_ca, KIT.mim_dw) == pytest.approx(5e-12)
+    width, length = search.mim_sides(500e-15, KIT)
+    assert width == pytest.approx(length)
+    assert search.mim_capacitance(width, length, KIT.mim_ca, KIT.mim_dw) == pytest.approx(500e-15)
+
+    device = search.load_devices(device_record())["tt"]
+    assert search.strip_resistance(search.strip_length(60.0, device), device) == pytest.approx(60.0)
+    with pytest.raises(ValueError, match="strip heads"):
+        search.strip_length(10.0, device)
+
+
+# -------------------------------------------------------------- errors ----
+
+def test_reversed_band_fails():
+    with pytest.raises(ValueError, match="reversed band"):
+        search.band(4.8e9, 3.1e9)
+    with pytest.raises(ValueError, match="reversed band"):
+        search.band(4e9, 4e9)
+    assert search.band()[[0, -1]] == pytest.approx([3.1e9, 4.8e9])
+    assert len(search.band()) == 11
+
+
+def test_missing_device_value_is_named():
+    record = device_record()
+    del record["corners"]["tt"]["cgs"]
+    with pytest.raises(ValueError, match=r"corner tt has no cgs"):
+        search.load_devices(record)
+
+
+def test_garbled_device_value_is_named():
+    record = device_record()
+    record["corners"]["tt"]["gm"] = "fast"
+    with pytest.raises(ValueError, match=r"bad gm"):
+        search.load_devices(record)
+    record = device_record()
+    record["corners"]["tt"]["stack_c"] = record["corners"]["tt"]["stack_c"][:2]
+    with pytest.raises(ValueError, match=r"bad stack_c"):
+        search.load_devices(record)
+
+
+def test_missing_device_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError, match="make char"):
+        search.load_devices(tmp_path / "device.json")
+
+
+def test_no_typical_corner_fails():
+    record = device_record()
+    record["corners"]["tt"]["process"] = "ss"
+    with pytest.raises(ValueError, match="no typical corner"):
+        search.nominal_device(search.load_devices(record))
+
+
+def test_truncated_char_log_fails():
+    text = (CASES / "search_char_truncated.log").read_text()
+    with pytest.raises(ValueError, match="printed no vdsat1"):
+        char.parse_log(text, "tt")
+
+
+def test_short_network_log_fails():
+    rows = "".join(f"{index}\t{3.1e9 + index * 0.17e9:e}\t-12.0\t14.0\n" for index in range(10))
+    with pytest.raises(ValueError, match="10 frequency points, not 11"):
+        search.parse_network_log("r_strip = 129.4\n" + rows, search.band())
+    with pytest.raises(ValueError, match="no r_strip"):
+        search.parse_network_log(rows, search.band())
+
+
+# ---------------------------------------------------------- worst case ----
+
+def test_worst_picks_largest_in_both_orders():
+    assert search.worst([-8.0, -6.5], ["a", "b"]) == (-6.5, "b")
+    assert search.worst([-6.5, -8.0], ["b", "a"]) == (-6.5, "b")
+
+
+def test_worst_picks_smallest_in_both_orders():
+    assert search.worst([10.2, 9.1], ["a", "b"], larger_is_worse=False) == (9.1, "b")
+    assert search.worst([9.1, 10.2], ["b", "a"], larger_is_worse=False) == (9.1, "b")
+
+
+def test_worst_rejects_nan_and_mismatch():
+    with pytest.raises(ValueError, match="not a number at b"):
+        search.worst([1.0, float("nan")], ["a", "b"])
+    with pytest.raises(ValueError, match="2 values against 3 labels"):
+        search.worst([1.0, 2.0], ["a", "b", "c"])
+
+
+def test_spread_covers_every_extreme():
+    record = device_record()
+    hot = copy.deepcopy(record["corners"]["tt"])
+    hot.update(process="ss", res="high", cap="high", mim_ca=2.23, mim_dw=0.245)
+    record["corners"]["ss_hot"] = hot
+    spread = search.make_spread(search.load_devices(record))
+    assert len(spread.corner) == 2 * 2 * 2 ** len(search.INPUT_PARTS)
+    assert len(spread.load_signs) == 2 ** len(search.LOAD_PARTS)
+    assert [mim.cap for mim in spread.mims] == ["typ", "high"]
+    assert len(set(map(tuple, spread.signs))) == 2 ** len(search.INPUT_PARTS)
+    assert set(np.unique(spread.signs)) == {-1.0, 1.0}
