@@ -6,43 +6,43 @@
 
 * beta multiplier, K = 4
 * long channels keep the square law, so Iref is 1/(2 k' (W/L) Rs^2)
-XMA   vn  vn  gnd gnd sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB1  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB2  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB3  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMB4  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA   vn  vn  gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB3  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB4  vp  vn  rs  gnd sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rs: about 3 kohm for 50 uA
 XRS   rs  gnd gnd sky130_fd_pr__res_high_po_1p41 l=11
-XPA   vn  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=4.6 as=4.6 pd=9.2 ps=9.2
-XPB   vp  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=4.6 as=4.6 pd=9.2 ps=9.2
+XPA   vn  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XPB   vp  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * start-up
 * A mirror leg lifts x once the loop carries current, which turns the
 * injector off. Only the weak pull-down, a few uA, stays on after start.
-XPSU  x   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=4.6 as=4.6 pd=9.2 ps=9.2
-XNPD  x   vdd gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPSU  x   vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XNPD  x   vdd gnd gnd sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPINJ vn  x   vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 gate bias
 * 150 uA into a 1/40 replica of M1 gives 6 mA in M1
-XP1   vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8 w=112 l=1 ad=16.2 as=16.2 pd=30 ps=30
-XR1   vb1 vb1 gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XP1   vb1 vp  vdd vdd sky130_fd_pr__pfet_01v8 w=122 l=1 ad=35.38 as=35.38 pd=244.58 ps=244.58
+XR1   vb1 vb1 gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascode gate
 * two stacked diodes at 50 uA put vcas near 1.4 V
-XP2   vcas vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=4.6 as=4.6 pd=9.2 ps=9.2
-XC2A  vcas vcas c2  gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.3 as=2.3 pd=4.6 ps=4.6
-XC2B  c2   c2   gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.3 as=2.3 pd=4.6 ps=4.6
+XP2   vcas vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XC2A  vcas vcas c2  gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XC2B  c2   c2   gnd gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * buffer gate bias
-* 117 uA into a 1/30 replica of M3 gives 3.5 mA in M3
-XP3   vbb vp  vdd vdd sky130_fd_pr__pfet_01v8 w=75 l=1 ad=10.9 as=10.9 pd=20 ps=20
-XR3   vbb vbb gnd gnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 133 uA into a 1/30 replica of M3 gives 4 mA in M3
+XP3   vbb vp  vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+XR3   vbb vbb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * detector current, 50 uA, gated by det_en
-XP4   pd  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=4.6 as=4.6 pd=9.2 ps=9.2
-XSW   idet enb pd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP4   pd  vp  vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XSW   idet enb pd  vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XIP   enb det_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIN   enb det_en gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XIN   enb det_en gnd gnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends sopla_bias

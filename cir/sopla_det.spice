@@ -3,14 +3,17 @@
 * ----------------------------------------------------------------------------
 * det_rf taps rfout through Cdet; det_ref takes the tester's steps on vcal.
 * Both gates sit on the replica's vdb through equal Rb, and both drains are
-* held at the replica's drain level by cascodes on idet, so the DC steps and
-* the RF see one square law.
+* held still by cascodes whose gates sit on idet, so the DC steps and the RF
+* see one square law.
 
 .subckt sopla_det rfout vcal det_rf det_ref idet vdd gnd
 
 * replica stack fed by idet
 XMR   vdb vdb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMRC  idet idet vdb gnd sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=2.3 as=2.3 pd=4.6 ps=4.6
+* Rc: 6 kohm lifts the cascode gates 0.3 V above vdb, which leaves the
+* detectors about 0.25 V of drain and keeps the stack under 1.1 V for the
+* idet mirror at 1.71 V and -40 C
+XRC   idet vdb  gnd sky130_fd_pr__res_high_po_0p35 l=8.5
 
 * RF detector
 * Cdet: 200 fF against about 20 fF of gate, so rfout sees under 20 fF

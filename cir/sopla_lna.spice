@@ -15,9 +15,9 @@ XRG   vb1 g    gnd sky130_fd_pr__res_high_po_0p35 l=26
 
 * input device and cascode
 * M1: 200 um at 30 uA/um sets fT near 32 GHz and gm near 50 mS at 6 mA
-XM1   n1  g    s    gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.4 as=30.4 pd=12.2 ps=12.2
+XM1   n1  g    s    gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * M2: same size as M1 so the shared diffusion is one strip
-XM2   d   vcas n1   gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=30.4 as=30.4 pd=12.2 ps=12.2
+XM2   d   vcas n1   gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * vcas bypass, 2 pF keeps the cascode gate still to 20 GHz
 XCB1  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB2  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16

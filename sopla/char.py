@@ -19,9 +19,12 @@ LIMITS = ROOT / "signoff" / "sopla.limits.toml"
 OUTPUT = ROOT / "build" / "char" / "device.json"
 
 FREQUENCY = 4e9
+ID_TARGET = 6e-3
+VDS_TARGET = 0.5
 MIM_SIDES = (10.0, 30.0)
 STRIP_LENGTHS = (10.0, 20.0)
 
+# ngspice start-up as the sign-off runs use it
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -29,7 +32,7 @@ set ng_nomodcheck
 
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                    r"no such command|unable to open|undefined parameter|not available", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 PRINTED = ("vgs", "vcas", "id1", "id_stack", "vx", "gm1_op", "gds1_op", "cgg1_op", "vdsat1", "vds1_op",
            "vdsat2", "vds2_op", "gm2_op", "r10", "r20", "freq")
@@ -109,7 +112,8 @@ def run_corner(corner, library, folder):
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
-        raise RuntimeError(f"ngspice failed at corner {corner['name']} (exit {result.returncode}), see {folder / 'run.log'}")
+        raise RuntimeError(f"ngspice failed at corner {corner['name']} (exit {result.returncode}), "
+                           f"see {folder / 'run.log'}")
     problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if problems:
         raise RuntimeError(f"ngspice reported errors at corner {corner['name']}: {problems[0]}")
@@ -131,6 +135,9 @@ def extract(values, corner):
     omega = 2 * math.pi * values["freq"]
     if abs(values["freq"] - FREQUENCY) > 1.0:
         raise ValueError(f"corner {corner['name']}: AC ran at {values['freq']} Hz, not {FREQUENCY} Hz")
+    if abs(values["id1"] - ID_TARGET) > 0.01 * ID_TARGET or abs(values["vx"] - VDS_TARGET) > 0.01:
+        raise ValueError(f"corner {corner['name']}: bias search ended at {values['id1'] * 1e3:.3f} mA "
+                         f"and {values['vx']:.3f} V at M1's drain")
 
     def admittance(key):
         return complex(values[f"re_{key}"], values[f"im_{key}"])
@@ -189,13 +196,15 @@ def main(argv=None):
     }
     output.write_text(json.dumps(record, indent=2) + "\n")
 
-    print(f"{'corner':8} {'vgs':>6} {'vcas':>6} {'gm mS':>6} {'cgs fF':>7} {'cgd fF':>7} {'cd fF':>6} "
-          f"{'fT GHz':>6} {'mim':>6} {'strip':>6}")
+    print(f"{'corner':8} {'vgs V':>6} {'vcas V':>6} {'gm mS':>6} {'cgs fF':>6} {'cgd fF':>6} {'cd fF':>6} "
+          f"{'fT GHz':>6} {'M1 mV':>6} {'M2 mV':>6} {'fF/um2':>6} {'R20':>6}")
     for name, entry in data.items():
         f_t = entry["gm"] / (2 * math.pi * entry["cgg"]) / 1e9
-        print(f"{name:8} {entry['vgs']:6.3f} {entry['vcas']:6.3f} {entry['gm'] * 1e3:6.1f} {entry['cgs'] * 1e15:7.1f} "
-              f"{entry['cgd'] * 1e15:7.1f} {entry['cd'] * 1e15:6.1f} {f_t:6.1f} {entry['mim_ca']:6.3f} "
-              f"{entry['strip_r0'] + 20 * entry['strip_r_per_um']:6.1f}")
+        print(f"{name:8} {entry['vgs']:6.3f} {entry['vcas']:6.3f} {entry['gm'] * 1e3:6.1f} {entry['cgs'] * 1e15:6.1f} "
+              f"{entry['cgd'] * 1e15:6.1f} {entry['cd'] * 1e15:6.1f} {f_t:6.1f} "
+              f"{(entry['vds1'] - entry['vdsat1']) * 1e3:6.0f} {(entry['vds2'] - entry['vdsat2']) * 1e3:6.0f} "
+              f"{entry['mim_ca']:6.3f} {entry['strip_r0'] + 20 * entry['strip_r_per_um']:6.1f}")
+    print("M1 and M2 columns are VDS - VDSAT, R20 is one 20 um strip in ohm")
     print(f"wrote {output}")
     return 0
 

@@ -8,13 +8,13 @@ Constant       Value       Source
 =============  ==========  ===================================================
 ALPHA          0.938       |v(gr) / v(rfout)| at 4 GHz, AC of the whole
                            circuit, schematic, tt, code 4, test mode
-K2_DESIGN      9.7 V/V^2   det bench at tt, schematic, from the vcal steps
+K2_DESIGN      7.5 V/V^2   det bench at tt, schematic, from the vcal steps
 DV_FLOOR       0.5 mV      a fifth of the drop expected at 8 dB of gain
 P_AV_DBM       -30 dBm     the tester's source
 =============  ==========  ===================================================
 """
 
 ALPHA     = 0.938
-K2_DESIGN = 9.7      # V/V^2
+K2_DESIGN = 7.5      # V/V^2
 DV_FLOOR  = 0.5e-3   # V
 P_AV_DBM  = -30.0    # dBm

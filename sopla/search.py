@@ -16,65 +16,82 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
+from sopla import char
+
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_FILE = ROOT / "build" / "char" / "device.json"
 VALUES_FILE = ROOT / "cir" / "sopla_values.spice"
 NETWORK_DECK = ROOT / "benches" / "char" / "network.spice"
 NETWORK_FOLDER = ROOT / "build" / "search" / "network"
 
-# ------------------------------------------------------------- targets ------
-BAND_LOW          = 3.1e9
-BAND_HIGH         = 4.8e9
-BAND_POINTS       = 11
-Z0                = 50.0
-S11_BOUND_DB      = -7.0
-GAIN_AIM_DB       = 10.0
-GAIN_FLOOR_DB     = 8.0
-FLATNESS_BOUND_DB = 3.0
-BUFFER_LOSS_DB    = 2.5
-TOLERANCE         = 0.10
+# ------------------------------------------------------------- targets ----
+BAND_LOW            = 3.1e9
+BAND_HIGH           = 4.8e9
+BAND_POINTS         = 11
+Z0                  = 50.0
+S11_BOUND_DB        = -7.0
+GAIN_AIM_DB         = 10.0
+GAIN_FLOOR_DB       = 8.0
+FLATNESS_BOUND_DB   = 3.0
+BUFFER_LOSS_DB      = 2.5
+TOLERANCE           = 0.10
+ID_BIAS             = 6e-3
+DROP_LIMIT          = 0.55
 
-# ---------------------------------------------------- fixed elements ------
-COIL_Q            = 10.0
-COIL_F0           = 4e9
-C_PAD             = 100e-15
-R_GATE            = 20e3
-C_BUFFER          = 300e-15
-C_WIRE_TN         = 15e-15
-C_WIRE_G          = 10e-15
-C_WIRE_S          = 10e-15
-C_WIRE_D          = 25e-15
-TRIM_UNITS        = 7
-TRIM_CODE         = 4
-TRIM_SIDE_UM      = 3.0
-TRIM_OFF_C        = 5e-15
-STRIPS            = 4
-STRIP_WIDTH_UM    = 5.73
-STRIP_HEAD_UM     = 2.08
-POLY_CAP_PER_UM2  = 0.106e-15
-ID_BIAS           = 6e-3
-DROP_LIMIT        = 0.55
-MIM_MAX_WIDTH_UM  = 30.0
-MIM_BOTTOM_AREA   = 12.37e-18
-MIM_BOTTOM_EDGE   = 40.99e-18
-STRIP_MIN_UM      = 1.0
-REQ_TARGETS       = (100.0, 110.0, 90.0, 120.0, 80.0)
+# Noise and S11 both improve as Req rises, so the highest target is tried first.
+REQ_TARGETS         = (120.0, 110.0, 100.0, 90.0, 80.0)
+
+# ------------------------------------------------------ fixed elements ----
+COIL_Q              = 10.0
+COIL_F0             = 4e9
+C_PAD               = 100e-15
+R_GATE              = 20e3
+C_BUFFER            = 300e-15
+C_WIRE_TN           = 15e-15
+C_WIRE_G            = 10e-15
+C_WIRE_S            = 10e-15
+C_WIRE_D            = 25e-15
+
+# trim bank at its reset code
+# An off unit is its MIM in series with the open switch's drain, taken as 5 fF.
+TRIM_UNITS          = 7
+TRIM_CODE           = 4
+TRIM_SIDE_UM        = 3.0
+TRIM_OFF_C          = 5e-15
+
+# load resistor strips
+# Poly to substrate over field oxide, from the kit's res_high_po model.
+STRIPS              = 4
+STRIP_WIDTH_UM      = 5.73
+STRIP_HEAD_UM       = 2.08
+STRIP_MIN_UM        = 1.0
+POLY_CAP_PER_UM2    = 0.106e-15
+
+# MIM drawing
+# KLayout's capm.6 flags a MIM wider than 40 um both ways, so one side stays at 30 um.
+# The bottom plate load is Magic's metal 3 to substrate area and fringe capacitance.
+MIM_MAX_WIDTH_UM    = 30.0
+MIM_BOTTOM_AREA     = 12.37e-18
+MIM_BOTTOM_EDGE     = 40.99e-18
+
+# model against transistors at typical
 MODEL_S11_ERROR_DB  = 1.0
 MODEL_GAIN_ERROR_DB = 0.5
 
-# ------------------------------------------------------ search ranges ------
-L_RANGE           = (0.2e-9, 8e-9)
-CT_RANGE          = (50e-15, 3e-12)
-CDC_RANGE         = (3e-12, 5e-12)
-LD_RANGE          = (0.3e-9, 8e-9)
-CL_RANGE          = (20e-15, 1e-12)
+# ------------------------------------------------------- search ranges ----
+L_RANGE             = (0.2e-9, 8e-9)
+CT_RANGE            = (50e-15, 3e-12)
+CDC_RANGE           = (3e-12, 5e-12)
+LD_RANGE            = (0.3e-9, 8e-9)
+CL_RANGE            = (20e-15, 1e-12)
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 NODES = ("rfin", "tn", "gi", "g", "s", "d")
 RFIN, TN, GI, G, S, D = range(len(NODES))
 INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc")
 LOAD_PARTS = ("ld", "cl")
-DEVICE_KEYS = ("process", "res", "cap", "vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_g", "stack_c",
+CORNER_KEYS = ("process", "res", "cap")
+DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_g", "stack_c",
                "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
 
 
@@ -158,11 +175,11 @@ def load_devices(source=DEVICE_FILE):
 
     devices = {}
     for name, entry in corners.items():
-        missing = [key for key in DEVICE_KEYS if key not in entry]
+        missing = [key for key in CORNER_KEYS + DEVICE_KEYS if key not in entry]
         if missing:
             raise ValueError(f"{where}: corner {name} has no {', '.join(missing)}")
         numbers = {}
-        for key in DEVICE_KEYS[3:]:
+        for key in DEVICE_KEYS:
             expected = (3, 3) if key.startswith("stack") else ()
             try:
                 value = np.asarray(entry[key], dtype=float)
@@ -447,7 +464,6 @@ def search_input(devices, kit, frequencies, design, grid=True):
     spread = make_spread(devices)
     lower = np.log([L_RANGE[0], CT_RANGE[0], L_RANGE[0], CDC_RANGE[0]])
     upper = np.log([L_RANGE[1], CT_RANGE[1], L_RANGE[1], CDC_RANGE[1]])
-    nominal_load = np.zeros((1, len(LOAD_PARTS)))
 
     def unpack(x):
         l1, ct, lg, cdc = np.exp(np.clip(x, lower, upper))
@@ -456,7 +472,7 @@ def search_input(devices, kit, frequencies, design, grid=True):
     def cost(x):
         trial = unpack(x)
         solution = input_solution(frequencies, trial, spread, kit)
-        admittance = load_admittance(frequencies, trial, spread, kit, nominal_load)
+        admittance = load_admittance(frequencies, trial, spread, kit, spread.load_signs)
         return float(db(respond(solution, admittance)[0]).max())
 
     starts = [np.log([design.l1, design.ct, design.lg, design.cdc])]
@@ -502,19 +518,42 @@ def search_load(devices, kit, frequencies, design, grid=True):
 
 
 def search(devices, kit, frequencies):
-    """Input network at the first Req that meets the S11 bound, then the load, then both again."""
+    """Both networks at the first Req target whose drawn result meets every bound, else the best."""
     nominal = nominal_device(devices)
+    tried = []
     for target in REQ_TARGETS:
         design = Design(l1=1e-9, ct=0.5e-12, lg=2e-9, ls=target * nominal.cgs / nominal.gm, cdc=4e-12,
                         rl=50.0, ld=1.5e-9, cl=50e-15)
-        design, s11_db = search_input(devices, kit, frequencies, design)
-        if s11_db <= S11_BOUND_DB:
-            break
-    design = search_load(devices, kit, frequencies, design)
+        design, _ = search_input(devices, kit, frequencies, design)
+        design = search_load(devices, kit, frequencies, design)
 
-    # second pass with the load in place, since Cgd couples it into S11
-    design, _ = search_input(devices, kit, frequencies, design, grid=False)
-    return search_load(devices, kit, frequencies, design, grid=False)
+        # second pass with the load in place, since Cgd couples it into S11
+        design, _ = search_input(devices, kit, frequencies, design, grid=False)
+        design = search_load(devices, kit, frequencies, design, grid=False)
+
+        sizes, drawn = realise(design, devices, kit)
+        figures = evaluate(drawn, devices, kit, frequencies)
+        if not misses(figures, drawn):
+            return target, sizes, drawn, figures
+        tried.append((target, sizes, drawn, figures))
+    return min(tried, key=lambda result: result[3].s11_db)
+
+
+def drop(design):
+    return ID_BIAS * (design.rl + coil_resistance(design.ld))
+
+
+def misses(figures, design):
+    found = []
+    if figures.s11_db > S11_BOUND_DB:
+        found.append(f"worst S11 above {S11_BOUND_DB} dB")
+    if figures.gain_db < GAIN_FLOOR_DB:
+        found.append(f"gain floor below {GAIN_FLOOR_DB} dB")
+    if figures.flatness_db > FLATNESS_BOUND_DB:
+        found.append(f"flatness above {FLATNESS_BOUND_DB} dB")
+    if drop(design) > DROP_LIMIT + 1e-9:
+        found.append(f"DC drop above {DROP_LIMIT} V")
+    return found
 
 
 # ---------------------------------------------------------------- layout ----
@@ -534,16 +573,16 @@ def realise(design, devices, kit):
 
 
 def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDER):
-    """The drawn networks around transistors in ngspice at typical, against the model."""
-    from sopla import char
+    """The drawn networks around transistors in ngspice at typical, and one RL strip."""
     nominal = nominal_device(devices)
     corner = {"name": nominal.name, "process": nominal.process, "res": nominal.res, "cap": nominal.cap,
               "temp": nominal.temp, "vdd": nominal.vdd}
     parameters = {"l1": design.l1, "lg": design.lg, "ls": design.ls, "ld": design.ld, **sizes,
                   "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "coil_q": COIL_Q, "coil_f0": COIL_F0,
-                  "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit), "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G,
-                  "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D, "c_buffer": C_BUFFER,
-                  "c_trim_off": (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C, "trim_side": TRIM_SIDE_UM}
+                  "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit),
+                  "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D,
+                  "c_buffer": C_BUFFER, "c_trim_off": (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C,
+                  "trim_side": TRIM_SIDE_UM}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(char.corner_header(corner, char.pdk_library()))
     (folder / "values.spice").write_text("".join(f".param {name} = {value}\n" for name, value in parameters.items()))
@@ -634,40 +673,31 @@ def main(argv=None):
     frequencies = band()
 
     # search, draw, then judge what is drawn
-    design = search(devices, kit, frequencies)
-    sizes, drawn = realise(design, devices, kit)
-    figures = evaluate(drawn, devices, kit, frequencies)
+    target, sizes, drawn, figures = search(devices, kit, frequencies)
     measured = check_network(drawn, sizes, devices, kit, frequencies)
     model = compare_network(measured, drawn, devices, kit, frequencies)
-    drop = ID_BIAS * (drawn.rl + coil_resistance(drawn.ld))
 
+    print(f"Req target: {target:.0f} ohm at typical")
     print("Req:        " + ", ".join(f"{name} {value:.0f} ohm" for name, value in figures.req_ohm.items()))
     print("S11, nominal passives: " + ", ".join(f"{name} {value:.2f} dB"
                                                 for name, value in figures.nominal_s11_db.items()))
-    print(f"DC drop:    {drop:.3f} V at {ID_BIAS * 1e3:.0f} mA (limit {DROP_LIMIT} V)")
+    print(f"DC drop:    {drop(drawn):.3f} V at {ID_BIAS * 1e3:.0f} mA (limit {DROP_LIMIT} V)")
     print(f"typical, transistors against model: worst S11 {measured['s11_db'].max():.2f} / "
           f"{model['s11_db'].max():.2f} dB, gain {measured['gain_db'].min():.2f} to {measured['gain_db'].max():.2f} / "
           f"{model['gain_db'].min():.2f} to {model['gain_db'].max():.2f} dB, one strip {measured['r_strip']:.2f} ohm")
 
-    misses = []
-    if figures.s11_db > S11_BOUND_DB:
-        misses.append(f"worst S11 above {S11_BOUND_DB} dB")
-    if figures.gain_db < GAIN_FLOOR_DB:
-        misses.append(f"gain floor below {GAIN_FLOOR_DB} dB")
-    if figures.flatness_db > FLATNESS_BOUND_DB:
-        misses.append(f"flatness above {FLATNESS_BOUND_DB} dB")
-    if drop > DROP_LIMIT + 1e-9:
-        misses.append(f"DC drop above {DROP_LIMIT} V")
-    if misses:
-        print("not written: " + ", ".join(misses))
+    missed = misses(figures, drawn)
+    if missed:
+        print("not written: " + ", ".join(missed))
     else:
         Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command))
         print(f"wrote {arguments.out}")
 
     print(f"predicted worst S11   {figures.s11_db:6.2f} dB (bound {S11_BOUND_DB} dB) at {figures.s11_where}")
     print(f"predicted gain floor  {figures.gain_db:6.2f} dB (aim {GAIN_AIM_DB} dB) at {figures.gain_where}")
-    print(f"predicted flatness    {figures.flatness_db:6.2f} dB (bound {FLATNESS_BOUND_DB} dB) at {figures.flatness_where}")
-    return 1 if misses else 0
+    print(f"predicted flatness    {figures.flatness_db:6.2f} dB (bound {FLATNESS_BOUND_DB} dB) "
+          f"at {figures.flatness_where}")
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

@@ -86,7 +86,7 @@ def test_char_extraction_known_values():
     omega = 2 * math.pi * 4e9
     values = {key: 0.0 for key in char.PRINTED}
     values.update({f"{part}_{key}": 0.0 for key in char.ADMITTANCES for part in ("re", "im")})
-    values.update(freq=4e9, vgs=0.87, vcas=1.42, id1=6e-3, r10=640.0, r20=1200.0)
+    values.update(freq=4e9, vgs=0.87, vcas=1.42, id1=6e-3, vx=0.5, r10=640.0, r20=1200.0)
     values.update(re_y_m1_dg=0.055, im_y_m1_gg=omega * 250e-15, im_y_m1_gd=-omega * 50e-15,
                   re_y_m1_dd=3.8e-3, im_y_dd=omega * 120e-15,
                   im_y_mim10=omega * 2e-15 * 10.15 ** 2, im_y_mim30=omega * 2e-15 * 30.15 ** 2)
@@ -99,6 +99,10 @@ def test_char_extraction_known_values():
     assert entry["mim_dw"] == pytest.approx(0.15, rel=1e-6)
     assert entry["strip_r_per_um"] == pytest.approx(56.0)
     assert entry["strip_r0"] == pytest.approx(80.0)
+
+    values["id1"] = 3e-3
+    with pytest.raises(ValueError, match="bias search ended at 3.000 mA"):
+        char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
 
 
 def test_passive_sizing_round_trip():
@@ -200,3 +204,12 @@ def test_spread_covers_every_extreme():
     assert [mim.cap for mim in spread.mims] == ["typ", "high"]
     assert len(set(map(tuple, spread.signs))) == 2 ** len(search.INPUT_PARTS)
     assert set(np.unique(spread.signs)) == {-1.0, 1.0}
+
+
+def test_network_check_rejects_a_wrong_strip():
+    devices = search.load_devices(device_record())
+    design = search.Design(l1=2.6e-9, ct=0.56e-12, lg=7e-9, ls=0.44e-9, cdc=3e-12, rl=32.3, ld=1.45e-9, cl=20e-15)
+    frequencies = search.band()
+    measured = {"r_strip": 2 * search.STRIPS * design.rl, "s11_db": np.full(11, -11.0), "gain_db": np.full(11, 14.0)}
+    with pytest.raises(RuntimeError, match="strip measures"):
+        search.compare_network(measured, design, devices, KIT, frequencies)

@@ -14,6 +14,9 @@
 Vgb    gb   0  0.85
 Vcb    cb   0  1.5
 
+* Forty 5 um fingers with 0.29 um diffusions give 20 drain and 21 source
+* strips. M2's source is M1's drain diffusion, so it is counted once, on M1.
+
 * ------------------------------------------------- M1 alone, two drives -----
 * a: gate driven, b: drain driven
 Vga    ga   gb 0 ac 1
@@ -30,19 +33,19 @@ Vgg    gg   gb 0 ac 1
 Vsg    sg   0  0
 Vdg    dg   0  {vd_stack}
 X1g    xg   gg sg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2g    dg   cb xg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2g    dg   cb xg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
 
 Vgs    gs   gb 0
 Vss    ss   0  0 ac 1
 Vds    ds   0  {vd_stack}
 X1s    xs   gs ss 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2s    ds   cb xs 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2s    ds   cb xs 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
 
 Vgd    gd   gb 0
 Vsd    sd   0  0
 Vdd    dd   0  {vd_stack} ac 1
 X1d    xd   gd sd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2d    dd   cb xd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2d    dd   cb xd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
 
 * ------------------------------------------------------------ passives -----
 * MIM squares of 10 and 30 um, res_high_po strips of 10 and 20 um
@@ -87,7 +90,7 @@ echo vgs = $vgs
 echo vcas = $vcas
 print id1 id_stack vx gm1_op gds1_op cgg1_op vdsat1 vds1_op vdsat2 vds2_op gm2_op r10 r20
 
-* small-signal admittances at f_char
+* admittances at 4 GHz, from the currents into each port
 ac lin 1 4e9 4e9
 let y_m1_gg = -i(vga)
 let y_m1_dg = -i(vda)

@@ -28,8 +28,9 @@ Vb1    vb1  0    {vgs_bias}
 Cg     g    0    {c_wire_g}
 
 * ------------------------------------------------------ stage ------------
+* M2's source is M1's drain diffusion, so it is counted once, on M1.
 XM1    x    g    s    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XM2    d    vcas x    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM2    d    vcas x    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
 Vcas   vcas 0    {vcas_bias}
 XLS    s    0    net_coil l={ls}
 Cs     s    0    {c_wire_s}
