@@ -15,6 +15,6 @@ XRBB  vbb bg   gnd sky130_fd_pr__res_high_po_0p35 l=26
 * M3: 4 mA at 33 uA/um gives gm near 33 mS into 25 ohm (diode and load)
 XM3   rfout bg gnd gnd sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 * M4: pfet diode with 1/gm near 50 ohm at 4 mA sets the output resistance
-XM4   rfout rfout vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM4   rfout rfout vdd vdd sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
 
 .ends sopla_buf

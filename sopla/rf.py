@@ -165,11 +165,18 @@ def flatness_db(gain_db, f_hz=None, band=None) -> float:
 
 
 def output_resistance(s22, z0: float = Z0) -> np.ndarray:
-    """Real part of Zout = z0 (1 + S22) / (1 - S22)."""
+    """Parallel output resistance 1 / Re(Yout), Yout = (1 - S22) / (z0 (1 + S22)).
+
+    The shunt capacitance of the pad and the devices is left out, so the
+    figure is the buffer's resistance whatever the frequency it is read at.
+    """
     s22 = np.asarray(s22, dtype=complex)
-    if np.any(s22 == 1.0):
-        raise ValueError("S22 = 1 is an open output with no finite resistance")
-    return np.real(z0 * (1.0 + s22) / (1.0 - s22))
+    if np.any(s22 == -1.0):
+        raise ValueError("S22 = -1 is a shorted output with no admittance")
+    conductance = np.real((1.0 - s22) / (z0 * (1.0 + s22)))
+    if np.any(conductance <= 0.0):
+        raise ValueError("Re(Yout) is zero or negative, so the output is open or active")
+    return 1.0 / conductance
 
 
 # ----------------------------------------------------------------------------

@@ -153,16 +153,24 @@ def test_flatness_band_without_frequencies_fails():
         rf.flatness_db([1.0, 2.0], band=rf.BAND)
 
 
-@pytest.mark.parametrize("s22, resistance", [(0.0, 50.0), (1 / 3, 100.0), (-1 / 3, 25.0),
-                                             (1j, 0.0), (0.2 + 0.1j, 50 * 0.95 / 0.65)])
+def _s22_of(impedance):
+    return (impedance - 50.0) / (impedance + 50.0)
+
+
+@pytest.mark.parametrize("s22, resistance", [
+    (0.0, 50.0), (1 / 3, 100.0), (-1 / 3, 25.0),
+    # 100 ohm with a shunt capacitor of 10 mS: Z = 50 - 50j, so Re(Z) is half the resistance
+    (_s22_of(1 / (0.01 + 0.01j)), 100.0),
+    # 0.2 + 0.1j: (0.8 - 0.1j) / (1.2 + 0.1j) = (0.95 - 0.2j) / 1.45
+    (0.2 + 0.1j, 50 * 1.45 / 0.95)])
 def test_output_resistance(s22, resistance):
-    # 0.2 + 0.1j: (1.2 + 0.1j) / (0.8 - 0.1j) = (0.95 + 0.2j) / 0.65
-    assert rf.output_resistance(s22) == pytest.approx(resistance, abs=1e-9)
+    assert rf.output_resistance(s22) == pytest.approx(resistance, rel=1e-9)
 
 
-def test_output_resistance_open_fails():
-    with pytest.raises(ValueError, match="open"):
-        rf.output_resistance([0.5, 1.0])
+@pytest.mark.parametrize("s22, message", [([0.5, 1j], "open"), ([-1.0], "shorted")])
+def test_output_resistance_reactive_or_shorted_fails(s22, message):
+    with pytest.raises(ValueError, match=message):
+        rf.output_resistance(s22)
 
 
 # ----------------------------------------------------------------------------
