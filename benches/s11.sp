@@ -27,15 +27,23 @@ Ven   en 0 0
 
 XDUT  rfsrc rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls}
 
+* the search's predicted worst, carried as a node voltage
+VPRED pred 0 {search_s11_db}
+
 * MIM extremes
 CXCT  xdut.tn 0          {xct*cmim_ct}
 CXCDC xdut.gi xdut.g     {xcdc*cmim_cdc}
 
 .control
 set num_threads=1
+op
+let predicted = v(pred)
+set predicted = $&predicted
+setplot const
 let worst_tol = -100
 let worst_nom = -100
 let runs = 0
+let cdc_runs = 0
 foreach code 0 4 7
   alterparam code = $code
   alterparam tl1 = 1
@@ -66,6 +74,9 @@ foreach code 0 4 7
             let s11 = db(s_1_1)
             let w = vecmax(s11)
             let runs = runs + 1
+            if $e ne 0
+              let cdc_runs = cdc_runs + 1
+            end
             if w > worst_tol
               let worst_tol = w
               echo "new worst: code $code l1 $a lg $b ls $c ct $d cdc $e s11 $&w dB"
@@ -77,6 +88,8 @@ foreach code 0 4 7
   end
 end
 echo "s11_runs = $&runs"
+echo "s11_cdc_runs = $&cdc_runs"
+echo "s11_search_db = $predicted"
 echo "s11_nom_db = $&worst_nom"
 echo "s11_tol_db = $&worst_tol"
 .endc

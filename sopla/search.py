@@ -646,6 +646,7 @@ def values_text(design, sizes, figures, command):
     for name, value, unit in rows:
         text = f"{value:.4e}" if unit == "H" else f"{value:.2f}"
         lines.append(f".param {name:<6} = {text:<11} $ {unit}")
+    lines.append(f".param search_s11_db = {figures.s11_db:.2f}  $ dB, predicted worst S11 over the spread")
     lines += [
         "",
         f"* Typical values: CT {design.ct * 1e15:.0f} fF, Cdc {design.cdc * 1e15:.0f} fF, "

@@ -1,0 +1,129 @@
+=====================
+SOPLA Design Failures
+=====================
+
+Each note gives a failure met while the first transistor-level SOPLA was
+brought up, the run that showed it, its cause and its fix. Figures are from
+the schematic. Runs are named by the command that made them.
+
+1. Buffer gain short of its budget
+==================================
+
+The buffer gave -5.6 dB from node d to rfout at tt where the gain chain
+budgets -2.5 dB, so S21 stood near 10 dB (an AC probe deck derived from
+``signoff sim signoff/sopla.toml s11 --corner tt``). M3 was 60 um wide at
+3.3 mA, and its gm of 21 mS was far below the 33 mS that 25 ohm of load needs,
+because a narrow device at that current runs at a high overdrive.
+
+M3 was widened to 120 um and its bias raised to 4 mA. The buffer now gives
+-3.4 dB and S21 rose by about 2.2 dB.
+
+2. Detectors out of test mode at ss_cold
+========================================
+
+At ss_cold det_rf idled at 1.54 V with VDD at 1.71 V, less than the 0.2 V
+drop that the procedure takes as proof of test mode, so the trim and det
+benches stopped (``signoff run signoff/sopla.toml``, ss_cold). The replica
+stack of two diode-connected nfets needed about 1.4 V at -40 C, which left the
+idet mirror in triode and the detectors at about 17 uA.
+
+The cascode gates are now lifted above vdb by a resistor (Rc) in place of the
+second diode, and the idet switch was widened. The stack needs about 1.25 V,
+and det_rf idles 0.28 V below VDD at ss_cold.
+
+3. Detector square law compressed near triode
+=============================================
+
+With Rc at 6 kohm the detectors kept only 0.25 V of drain against a VDSAT of
+0.17 V, and K2 fell from 9.7 to 4.4 V/V^2 at tt, below half its design value
+(``signoff sim signoff/sopla.toml det --corner tt``). Rc was raised to 9 kohm,
+which gives about 0.4 V of drain. K2 is 7.5 V/V^2 at tt and lies between 6.3
+and 11.7 V/V^2 over the corners, inside the procedure's window.
+
+4. Trim readings taken before the detector bias settled
+=======================================================
+
+At ss_hot the trim bench read dV of 0.43 mV, under the procedure's floor, and
+negative for most codes (``signoff run signoff/sopla.toml``, ss_hot). det_rf
+still moved by about 2 mV for 120 ns after det_en first rose, while the bench
+read the source-off level 40 ns after that write. The bench now waits 160 ns
+after the first write before it reads the source-off level. A tester must wait
+as long.
+
+5. Tone source loaded by the port's own 50 ohm
+==============================================
+
+The first det bench added a tone source through 50 ohm beside the .sp port
+source, whose own 50 ohm stays in the circuit in transient. The tone reached
+rfin halved, and the detector gain read about 2.5 dB below S21. The det bench
+now drives the tone from the port source itself (its ``sin`` waveform), and
+the trim bench's transients have no port source.
+
+6. Output resistance over the corners (open)
+============================================
+
+The buffer's output resistance, taken as 1 / Re(Yout) from S22 at 4 GHz, is
+47.7 ohm at tt, 57 ohm at ss_cold and ss_hot and 35 ohm at ff_cold
+(``signoff run signoff/sopla.toml``, stab bench). The project holds it to
+50 ohm within 20%, so ff_cold misses. The first figure, the real part of Zout,
+also counted the pad and drain capacitance and read 41 ohm at tt; it was
+replaced by the parallel resistance.
+
+The pfet diode sets 1/gm4. Over the locked corners its gm moves by about 1.6
+times, because the constant-gm bias raises the buffer current where the bias
+resistors are low (ff) and the pfet's mobility is highest at -40 C. Three
+attempts are recorded below.
+
+=========  ==============================================  ==========================
+Attempt    Change                                          Output resistance (ohm)
+=========  ==============================================  ==========================
+1          M4 200 um                                       30 (ff_cold) to 50 (ss_cold)
+2          M4 260 um with 25 ohm of poly in its source     43 (ff_cold) to 72 (ss_hot)
+3          M4 150 um, no source resistor                   35 (ff_cold) to 58 (ss_cold)
+=========  ==============================================  ==========================
+
+The source resistor did not narrow the spread, because the locked corners pair
+the fast devices with low resistors. Attempt 3 is kept. A bias for the buffer
+that tracks the pfet's gm, rather than the nfets', is the remaining way in.
+
+7. K2 of a tone against K2 of the steps (open)
+==============================================
+
+The detk2 bench compares K2 of the RF detector under a 4 GHz tone of about
+30 mV on its gate with K2 from the 30 mV vcal steps on the reference detector
+(``signoff run signoff/sopla.toml``, detk2 bench). The design review asks for
+0.1 dB. Three attempts are recorded below.
+
+=========  ==============================================  ==========================
+Attempt    Change                                          K2 match over corners (dB)
+=========  ==============================================  ==========================
+1          cascodes of 4/0.5 um, drains not bypassed       0.05 (ss_hot) to 0.28 (ff_cold)
+2          100 fF MIM on each detector drain               0.26 (ff_cold) and 0.34 (tt)
+3          cascodes of 16/0.5 um, drains not bypassed      0.13 (ss_cold) to 0.29 (ss_hot)
+=========  ==============================================  ==========================
+
+Attempt 1 is kept. The difference does not depend on the amplitude from 20 to
+50 mV, so fourth-order terms do not explain it. It moves with frequency
+(-0.14 dB at 1 GHz, +0.13 dB at 4 GHz at ff_cold), and the drain bypass moved
+it by 8%, so the detector's drain swing at RF is the likely cause. The
+detector-derived gain still lies within 0.36 dB of S21 at every corner and
+0.6 dB over the mismatch samples, against the specification's 1.5 dB.
+
+8. Noise temperature of an instance temp
+========================================
+
+ngspice 45 accepts ``temp=16.85`` on a resistor, but .noise then runs that
+resistor at 290 K plus the nominal temperature in Celsius, 317 K. The noise
+bench therefore makes its source and load resistors noiseless (``noisy=0``)
+and adds the source's noise at 290 K by arithmetic (``sopla.rf.nf_db_added``).
+A matched 3 dB pad through the same path gives 3.01 dB in the tests.
+
+9. Req of 100 ohm left no S11 margin
+====================================
+
+Once the bottom-plate load of Cdc on gi was modelled, a search at Req of
+100 ohm only just reached the search's own -7 dB bound (``make search``). The
+search now tries 120, 110, 100, 90 and 80 ohm in that order and took 120 ohm,
+with a predicted worst S11 of -7.53 dB. On the transistors s11_tol_db is -6.9
+dB at ss_hot against the specification's -6 dB, so about 0.6 dB of the search's
+margin is taken by what its network model omits.
