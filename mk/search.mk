@@ -4,7 +4,7 @@
 
 CHAR_DEVICE := build/char/device.json
 
-.PHONY: char search
+.PHONY: char search search_rebuilt
 
 char: $(CHAR_DEVICE)
 
@@ -14,4 +14,14 @@ $(CHAR_DEVICE): benches/char/device.spice sopla/char.py signoff/sopla.limits.tom
 search: cir/sopla_values.spice
 
 cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice sopla/search.py
+	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
+
+# The search again into build/, for the sign-off's rebuilt check against the
+# committed values
+SEARCH_REBUILT := build/search/sopla_values.spice
+
+search_rebuilt: $(SEARCH_REBUILT)
+
+$(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice sopla/search.py
+	mkdir -p $(@D)
 	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
