@@ -59,7 +59,7 @@ ff_cold, and from ``make test``, unless the row names another run.
      - high
      - The plan's minutes added to about 121 CPU-minutes for CI.
      - Budgets a bench, faults aimed at short benches.
-     - Whole sign-off run: 11.3 CPU-minutes on the schematic. The run inside
+     - Whole sign-off run: 13.4 CPU-minutes on the schematic. The run inside
        two CPUs is recorded in the README.
    * - R6
      - medium
@@ -74,7 +74,7 @@ ff_cold, and from ``make test``, unless the row names another run.
      - The buffer rectifies the tone, and the detector gate's dip decays
        slowly, so an early reading is low.
      - Rb (Cdet + Cg) is about 2 ns. Benches wait before they read.
-     - det bench with 50 ns and 200 ns windows: det_err_50ns_db 0.10 to 0.24
+     - det bench with 50 ns and 200 ns windows: det_err_50ns_db 0.04 to 0.38
        dB, det_err_db 0.09 to 0.36 dB. The trim bench waits 160 ns after
        det_en first rises (SOPLA Design Failures, section 4).
    * - R8
@@ -84,7 +84,8 @@ ff_cold, and from ``make test``, unless the row names another run.
      - The search spans the MIM corners times +-10% and takes device data
        from all four corners, with its own bound at -7 dB.
      - s11 bench prints the search's prediction (-7.53 dB) beside
-       s11_tol_db: -6.92 dB at ss_hot, -7.0 to -8.2 dB elsewhere.
+       s11_tol_db: -6.92 dB at ss_hot, -6.97 dB at ss_cold, -7.73 dB at tt
+       and -8.17 dB at ff_cold.
    * - R9
      - medium
      - Test mode not taken, a negative dV, no code in the guard, and tied

@@ -52,14 +52,14 @@ trim procedure picks from the detectors. Every figure is from that run.
 | S21 after trim, worst in band (dB)      | at least 8   | 12.73  | 11.20 (ss_cold)         | met    |
 | S21 flatness after trim (dB)            | at most 3    | 0.84   | 1.52 (ff_cold)          | met    |
 | S21 untrimmed, code 4 (dB)              | printed      | 12.62  | 11.11 (ss_cold)         | -      |
-| S11, passives at +-10% (dB)             | at most -6   | -8.17  | -6.92 (ss_hot)          | met    |
+| S11, passives at +-10% (dB)             | at most -6   | -7.73  | -6.92 (ss_hot)          | met    |
 | S11, nominal passives (dB)              | at most -7   | -10.52 | -9.23 (ss_hot)          | met    |
-| NF (dB)                                 | at most 6    | 2.94   | 4.40 (ss_hot)           | met    |
+| NF (dB)                                 | at most 6    | 3.39   | 4.40 (ss_hot)           | met    |
 | K, 0.1 to 20 GHz, every code and mode   | above 1      | 45.9   | 33.5 (ff_cold)          | met    |
-| Detector gain against AC S21 (dB)       | at most 1.5  | 0.09   | 0.36 (ff_cold)          | met    |
+| Detector gain against AC S21 (dB)       | at most 1.5  | 0.10   | 0.36 (ff_cold)          | met    |
 | The same, 5 mismatch samples (dB)       | at most 1.5  | -      | 0.60 (ff_cold)          | met    |
 | Supply power, code 4, detectors on (mW) | at most 28   | 17.4   | -                       | met    |
-| Start-up settling after the ramp (us)   | at most 5    | 0.07   | 0.47 (ss_cold)          | met    |
+| Start-up settling after the ramp (us)   | at most 5    | 0.18   | 0.47 (ss_cold)          | met    |
 | Output resistance (ohm)                 | 40 to 60     | 47.7   | 35.0 (ff_cold)          | open   |
 | K2 of a tone against the steps (dB)     | at most 0.1  | 0.15   | 0.28 (ff_cold)          | open   |
 | Model S21 against transistors           | at most 1 dB | -      | -                       | not built |
@@ -105,8 +105,8 @@ packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest).
 The CPU time of each bench at tt on the schematic was measured with
 `/usr/bin/time signoff sim signoff/sopla.toml BENCH --corner tt --samples 0`
 on one core. The whole `signoff run signoff/sopla.toml`, with the four
-corners, the 20 mismatch runs of det and the two planted faults, took 11.3
-CPU-minutes and 1.7 minutes of wall time on 8 cores.
+corners, the 20 mismatch runs of det, the rebuilt search and the two planted
+faults, took 13.4 CPU-minutes and 1.9 minutes of wall time on 8 cores.
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
