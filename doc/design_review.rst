@@ -59,8 +59,9 @@ ff_cold, and from ``make test``, unless the row names another run.
      - high
      - The plan's minutes added to about 121 CPU-minutes for CI.
      - Budgets a bench, faults aimed at short benches.
-     - Whole sign-off run: 13.4 CPU-minutes on the schematic. The run inside
-       two CPUs is recorded in the README.
+     - Whole sign-off run: 13.4 CPU-minutes on the schematic. The whole of
+       .ci/run held to two CPUs (taskset -c 0,1) took 6.4 minutes of wall
+       time and 11.1 CPU-minutes.
    * - R6
      - medium
      - Cc against M3's input divides the signal and the buffer costs more

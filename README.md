@@ -107,6 +107,9 @@ The CPU time of each bench at tt on the schematic was measured with
 on one core. The whole `signoff run signoff/sopla.toml`, with the four
 corners, the 20 mismatch runs of det, the rebuilt search and the two planted
 faults, took 13.4 CPU-minutes and 1.9 minutes of wall time on 8 cores.
+The whole of `.ci/run` on a clean clone, held to two CPUs by `taskset -c 0,1`
+and with an empty HOME, took 6.4 minutes of wall time and 11.1 CPU-minutes,
+against the budget of 60 CPU-minutes.
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
