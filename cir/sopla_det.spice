@@ -9,18 +9,23 @@
 .subckt sopla_det rfout vcal det_rf det_ref idet vdd gnd
 
 * replica stack fed by idet
+* MR: a copy of each detector, so vdb sets their current to idet's
 XMR   vdb vdb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Rc: 6 kohm lifts the cascode gates 0.3 V above vdb, which leaves the
-* detectors about 0.25 V of drain and keeps the stack under 1.1 V for the
+* Rc: 9 kohm lifts the cascode gates 0.4 V above vdb, which leaves the
+* detectors about 0.4 V of drain and keeps the stack near 1.25 V for the
 * idet mirror at 1.71 V and -40 C
 XRC   idet vdb  gnd sky130_fd_pr__res_high_po_0p35 l=8.5
 
 * RF detector
-* Cdet: 200 fF against about 20 fF of gate, so rfout sees under 20 fF
-XCD   gr   rfout sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* Cdet: 200 fF against about 20 fF of gate, so rfout sees under 20 fF.
+* Its bottom plate is on gr to keep the plate's substrate load off rfout.
+XCD   rfout gr  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Rb: 10 kohm, so Rb (Cdet + Cg) is about 2 ns
 XRB1  vdb  gr   gnd sky130_fd_pr__res_high_po_0p35 l=9.8
+* MD: 4/0.5 um at 45 uA, in moderate inversion for a large K2, with
+* L of 0.5 um for matching
 XMD1  n1   gr   gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MC: the detector's size, so its drain sits near vdb + 0.4 V - VGS
 XMC1  det_rf idet n1 gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * drain load 10 kohm with 200 fF, a 2 ns filter
 XRD1  vdd  det_rf gnd sky130_fd_pr__res_high_po_0p35 l=9.8

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * sopla_lna.spice  Source-degenerated cascode input stage and its load
 * ----------------------------------------------------------------------------
-* Network values (ct, cdc, cl, rl) come from cir/sopla_values.spice.
+* Network values (ct, cdc, cl, rl) come from cir/sopla_values.spice. A MIM's
+* first terminal is its top plate.
 
 .subckt sopla_lna tn gi g s d ld vb1 vcas vdd gnd
 
@@ -9,12 +10,12 @@
 * CT: shunt arm of the T network, from the search
 XCT   tn  gnd  sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
 * Cdc: DC block, bottom plate on gi to keep its substrate load off the gate
-XCDC  gi  g    sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
+XCDC  g   gi   sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
 * Rg: 24 kohm gate bias, far above Req so it costs under 0.1 dB of NF
 XRG   vb1 g    gnd sky130_fd_pr__res_high_po_0p35 l=26
 
 * input device and cascode
-* M1: 200 um at 30 uA/um sets fT near 32 GHz and gm near 50 mS at 6 mA
+* M1: 200 um at 30 uA/um sets fT near 35 GHz and gm near 55 mS at 6 mA
 XM1   n1  g    s    gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * M2: same size as M1 so the shared diffusion is one strip
 XM2   d   vcas n1   gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
