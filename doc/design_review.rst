@@ -111,7 +111,10 @@ ff_cold, and from ``make test``, unless the row names another run.
        source's noise is added at 290 K by arithmetic.
      - tests/test_rf.py: test_noiseless_source_gives_the_pad_loss, a matched
        3 dB pad gives 3.01 dB. ngspice's instance temp was found to run at
-       317 K (SOPLA Design Failures, section 8).
+       317 K (SOPLA Design Failures, section 8). The poly resistors make
+       noise in .noise: at tt, 4 GHz and code 4 the four RL strips give 6.7%
+       of the output noise power and Rg 1.1%, against 18% from M1's channel
+       (a noise run of the noise bench's deck with per-device output).
    * - R12
      - low
      - A circuit slip carried into the model moves both sides of model_s21.
