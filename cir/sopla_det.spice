@@ -12,17 +12,17 @@
 * MR: a copy of each detector, so vdb sets their current to idet's
 XMR   vdb vdb gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Rc: 9 kohm lifts the cascode gates 0.4 V above vdb, which leaves the
-* detectors about 0.4 V of drain and keeps the stack near 1.25 V for the
-* idet mirror at 1.71 V and -40 C
+* detectors 0.35 V of drain against a VDSAT of 0.17 V and keeps the stack
+* near 1.25 V for the idet mirror at 1.71 V and -40 C
 XRC   idet vdb  gnd sky130_fd_pr__res_high_po_0p35 l=8.5
 
 * RF detector
-* Cdet: 200 fF against about 20 fF of gate, so rfout sees under 20 fF.
+* Cdet: 200 fF against about 14 fF of gate, so rfout sees under 20 fF.
 * Its bottom plate is on gr to keep the plate's substrate load off rfout.
 XCD   rfout gr  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Rb: 10 kohm, so Rb (Cdet + Cg) is about 2 ns
 XRB1  vdb  gr   gnd sky130_fd_pr__res_high_po_0p35 l=9.8
-* MD: 4/0.5 um at 45 uA, in moderate inversion for a large K2, with
+* MD: 4/0.5 um at 41 uA, in moderate inversion for a large K2, with
 * L of 0.5 um for matching
 XMD1  n1   gr   gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MC: the detector's size, so its drain sits near vdb + 0.4 V - VGS

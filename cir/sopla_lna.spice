@@ -11,7 +11,7 @@
 XCT   tn  gnd  sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
 * Cdc: DC block, bottom plate on gi to keep its substrate load off the gate
 XCDC  g   gi   sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
-* Rg: 24 kohm gate bias, far above Req so it costs under 0.1 dB of NF
+* Rg: 25 kohm gate bias, far above Req so it costs under 0.1 dB of NF
 XRG   vb1 g    gnd sky130_fd_pr__res_high_po_0p35 l=26
 
 * input device and cascode

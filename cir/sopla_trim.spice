@@ -18,7 +18,7 @@ XU6  d t2 vdd gnd sopla_trim_unit
 .subckt sopla_trim_unit d t vdd gnd
 * unit MIM, 3 x 3 um for 20 fF
 XC   d   p   sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* switch: Ron about 120 ohm, so Ron C w is 0.07 at 4.8 GHz
+* switch: Ron near 53 ohm at tt, so Ron C w is 0.03 at 4.8 GHz
 XMS  p   t   gnd gnd sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 * plate hold: minimum pfet, off while the switch conducts
 XMH  p   t   vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -39,7 +39,7 @@ det_ref    output     reference detector, DC, at VDD in normal mode
 After reset the register holds code 4 with det_en low, so the amplifier works
 unprogrammed. In normal mode the detectors draw no current and det_rf and
 det_ref sit at VDD. In test mode each detector and the replica draw about
-50 uA, and det_rf and det_ref idle 0.28 to 0.47 V below VDD. The gain differs
+41 uA at tt, and det_rf and det_ref idle 0.28 to 0.47 V below VDD. The gain differs
 between the modes by less than 0.02 dB at 4 GHz.
 
 4. Production trim
@@ -61,5 +61,6 @@ The tester's procedure is ``sopla.procedure``. It runs in test mode.
    flagged.
 
 The tester must wait at least 160 ns after det_en first rises before it reads
-the source-off level, and about 10 ns after a code is written or the tone
-switched.
+the source-off level. The trim bench then waits 8 ns after each code is
+written before the tone, and averages det_rf from 11 to 15 ns after the tone
+is switched on.

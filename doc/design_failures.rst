@@ -15,8 +15,10 @@ budgets -2.5 dB, so S21 stood near 10 dB (an AC probe deck derived from
 3.3 mA, and its gm of 21 mS was far below the 33 mS that 25 ohm of load needs,
 because a narrow device at that current runs at a high overdrive.
 
-M3 was widened to 120 um and its bias raised to 4 mA. The buffer now gives
--3.4 dB and S21 rose by about 2.2 dB.
+M3 was widened to 120 um and its bias raised to about 4 mA. With M4 then at
+200 um the buffer gave -3.4 dB in the circuit and S21 rose by about 2.2 dB.
+With M4 at 150 um (section 6) the buffer bench gives -2.2 dB at tt
+(``signoff run signoff/sopla.toml``, buf bench).
 
 2. Detectors out of test mode at ss_cold
 ========================================
@@ -127,3 +129,16 @@ search now tries 120, 110, 100, 90 and 80 ohm in that order and took 120 ohm,
 with a predicted worst S11 of -7.53 dB. On the transistors s11_tol_db is -6.9
 dB at ss_hot against the specification's -6 dB, so about 0.6 dB of the search's
 margin is taken by what its network model omits.
+
+10. Junction perimeters of the multi-finger devices
+===================================================
+
+The first netlists gave M1 and M2 a drain and source perimeter of 12.2 um,
+as if only the contact strips' ends counted. Forty fingers of 5 um need about
+212 um, because the kit's models count the gate edge in the perimeter, so the
+sidewall capacitance at node d and at the cascode node was undercounted. The
+characterisation deck of the search showed the gap. Every MOSFET now carries
+areas and perimeters worked out from its fingers: a drain strip of 0.29 um by
+the finger width for each pair of fingers, and a perimeter of twice the strip's
+width plus length. The trim switches and the buffer's devices had the same
+slip and were mended with them.

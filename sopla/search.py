@@ -47,10 +47,7 @@ COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
 C_BUFFER            = 300e-15
-C_WIRE_TN           = 15e-15
-C_WIRE_G            = 10e-15
-C_WIRE_S            = 10e-15
-C_WIRE_D            = 25e-15
+WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 
 # trim bank at its reset code
 # An off unit is its MIM in series with the open switch's drain, taken as 5 fF.
@@ -149,6 +146,34 @@ class Spread:
 
 
 # ------------------------------------------------------------ inputs ------
+
+
+# ----------------------------------------------------------- wire loads ----
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d")):
+    """Estimated wire capacitance to ground of each node, from the netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the wire loads {path}: {error.strerror}") from error
+    loads = {}
+    for line in text.splitlines():
+        match = re.match(r"^C\w+\s+(\S+)\s+gnd\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", line.strip())
+        if match:
+            loads[match.group(1)] = float(match.group(2)) * SCALE[match.group(3)]
+    missing = [node for node in nodes if node not in loads]
+    if missing:
+        raise ValueError(f"{path}: no wire load for {', '.join(missing)}")
+    return loads
+
+
+WIRES               = wire_loads()
+C_WIRE_TN           = WIRES["tn"]
+C_WIRE_G            = WIRES["g"]
+C_WIRE_S            = WIRES["s"]
+C_WIRE_D            = WIRES["d"]
 
 def band(f_low=BAND_LOW, f_high=BAND_HIGH, points=BAND_POINTS):
     if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low <= 0:

@@ -213,3 +213,15 @@ def test_network_check_rejects_a_wrong_strip():
     measured = {"r_strip": 2 * search.STRIPS * design.rl, "s11_db": np.full(11, -11.0), "gain_db": np.full(11, 14.0)}
     with pytest.raises(RuntimeError, match="strip measures"):
         search.compare_network(measured, design, devices, KIT, frequencies)
+
+
+def test_wire_loads_come_from_the_netlist():
+    assert search.C_WIRE_TN == pytest.approx(15e-15)
+    assert search.C_WIRE_D == pytest.approx(25e-15)
+
+
+def test_missing_wire_load_is_named(tmp_path):
+    wires = tmp_path / "wires.spice"
+    wires.write_text(".subckt sopla_wires tn g s d rfout vdd gnd\nCtn tn gnd 15f\nCg g gnd 10f\n.ends\n")
+    with pytest.raises(ValueError, match="s, d"):
+        search.wire_loads(wires)
