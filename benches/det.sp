@@ -11,9 +11,10 @@ det bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
+XRET  vss 0 fx_return
 VIN   rfsrc 0 dc 0 ac 1 sin(0 {2*sqrt(100*pav)} {fin} {ton}) portnum 1 z0 50
-XPIN  rfsrc 0 fx_pad
-XPOUT rfout 0 fx_pad
+XPIN  rfsrc vss fx_pad
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -27,7 +28,7 @@ Ven   en 0 {vdd}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
 
-XDUT  rfsrc rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -4,8 +4,8 @@
 * The 50 ohm ports themselves are sources of each deck (portnum for .sp).
 
 * RF pad, 100 fF
-.subckt fx_pad n gnd
-Cpad n gnd 100f
+.subckt fx_pad n ref
+Cpad n ref 100f
 .ends fx_pad
 
 * supply bond, 1 nH and 0.1 ohm
@@ -13,6 +13,12 @@ Cpad n gnd 100f
 Lb ext m 1n
 Rb m chip 0.1
 .ends fx_bond
+
+* ground return of several bonds in parallel, 0.5 nH and 0.1 ohm
+.subckt fx_return chip ext
+Lr chip m 0.5n
+Rr m ext 0.1
+.ends fx_return
 
 * output AC coupling to the 50 ohm load port
 .subckt fx_couple chip ext

@@ -12,10 +12,11 @@ noise bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
+XRET  vss 0 fx_return
 VIN   src 0 dc 0 ac 1
 RSRC  src rfin 50 noisy=0
-XPIN  rfin 0 fx_pad
-XPOUT rfout 0 fx_pad
+XPIN  rfin vss fx_pad
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50 noisy=0
 
@@ -24,7 +25,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -11,9 +11,10 @@ power bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
+XRET  vss 0 fx_return
 RIN   rfin 0 50
-XPIN  rfin 0 fx_pad
-XPOUT rfout 0 fx_pad
+XPIN  rfin vss fx_pad
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50
 
@@ -31,7 +32,7 @@ XLLE  sle_src sle fx_logic
 XLRS  rst_src rst_n fx_logic
 
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
-XDUT  rfin rfout vdd 0 trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

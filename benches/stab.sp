@@ -9,9 +9,10 @@ stab bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
+XRET  vss 0 fx_return
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfsrc 0 fx_pad
-XPOUT rfout 0 fx_pad
+XPIN  rfsrc vss fx_pad
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -20,7 +21,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 {vdd*mode}
 
-XDUT  rfsrc rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

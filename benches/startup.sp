@@ -12,9 +12,10 @@ startup bench
 
 Vsup  vext 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 XBOND vext vdd fx_bond
+XRET  vss 0 fx_return
 RIN   rfin 0 50
-XPIN  rfin 0 fx_pad
-XPOUT rfout 0 fx_pad
+XPIN  rfin vss fx_pad
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50
 
@@ -24,7 +25,7 @@ Vt0   t0 0 0
 Vt1   t1 0 0
 Ven   en 0 0
 
-XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .save @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]

@@ -96,7 +96,8 @@ def values(log: str, name: str, names) -> dict[str, float]:
 STATIC_PORTS = """
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XPOUT rfout 0 fx_pad
+XRET  vss 0 fx_return
+XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 """
 
@@ -105,7 +106,7 @@ def calibration(env: dict) -> dict[str, float]:
     """DC readings of the test-mode check and the vcal steps, code 4."""
     text = preamble(env, "trim bench: vcal steps") + STATIC_PORTS + f"""
 RIN   rfin 0 50
-XPIN  rfin 0 fx_pad
+XPIN  rfin vss fx_pad
 RLOAD rfo 0 50
 Vt0   t0 0 0
 Vt1   t1 0 0
@@ -113,7 +114,7 @@ Vt2   t2 0 {{vdd}}
 Ven   en 0 {{vdd}}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
-XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1
@@ -196,7 +197,7 @@ def sweep(env: dict, label: str, frequency: float) -> dict[str, float]:
 Venv  env 0 {envelope(tones)}
 BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{frequency:.6g}*time)
 RSRC  tone rfin 50
-XPIN  rfin 0 fx_pad
+XPIN  rfin vss fx_pad
 RLOAD rfo 0 50
 
 * logic pins through 50 ohm
@@ -211,7 +212,7 @@ XLRS  rst_src rst_n fx_logic
 
 * the tester's vcal pin is open
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
-XDUT  rfin rfout vdd 0 trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1
@@ -234,13 +235,13 @@ def ac(env: dict, code: int) -> dict[str, float]:
     text = preamble(env, "trim bench: AC") + STATIC_PORTS + f"""
 .param b0={bits[0]} b1={bits[1]} b2={bits[2]} mode=0
 VIN   rfin 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfin 0 fx_pad
+XPIN  rfin vss fx_pad
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 Vt0   t0 0 {{vdd*b0}}
 Vt1   t1 0 {{vdd*b1}}
 Vt2   t2 0 {{vdd*b2}}
 Ven   en 0 {{vdd*mode}}
-XDUT  rfin rfout vdd 0 t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -3,24 +3,24 @@
 * ----------------------------------------------------------------------------
 * tl1 tlg tls tld scale the coils for the passive extremes.
 
-.subckt sopla_ana rfin rfout vdd gnd trim0 trim1 trim2 det_en vcal det_rf det_ref
+.subckt sopla_ana rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref
 + tl1=1 tlg=1 tls=1 tld=1
 
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdd gnd sopla_core
-XBIAS vdd gnd en vb1 vcas vbb idet sopla_bias
-XDET  rfout vcal det_rf det_ref idet vdd gnd sopla_det
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdd vss sopla_core
+XBIAS vdd vss en vb1 vcas vbb idet sopla_bias
+XDET  rfout vcal det_rf det_ref idet vdd vss sopla_det
 
 * coils, off the drawn core
 XL1   rfin tn  sopla_coil l={l1} tol={tl1}
 XLG   tn   gi  sopla_coil l={lg} tol={tlg}
-XLS   s    gnd sopla_coil l={ls} tol={tls}
+XLS   s    0   sopla_coil l={ls} tol={tls}
 XLD   ld   vdd sopla_coil l={ld} tol={tld}
 
 * switch-gate and mode drivers
-XB0   trim0  gnd gnd vdd vdd t0 sky130_fd_sc_hd__buf_2
-XB1   trim1  gnd gnd vdd vdd t1 sky130_fd_sc_hd__buf_2
-XB2   trim2  gnd gnd vdd vdd t2 sky130_fd_sc_hd__buf_2
-XBEN  det_en gnd gnd vdd vdd en sky130_fd_sc_hd__buf_2
+XB0   trim0  vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
+XB1   trim1  vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
+XB2   trim2  vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
+XBEN  det_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
 
-XWIRE tn g s d rfout vdd gnd sopla_wires
+XWIRE tn g s d rfout vdd vss sopla_wires
 .ends sopla_ana

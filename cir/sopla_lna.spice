@@ -4,34 +4,34 @@
 * Network values (ct, cdc, cl, rl) come from cir/sopla_values.spice. A MIM's
 * first terminal is its top plate.
 
-.subckt sopla_lna tn gi g s d ld vb1 vcas vdd gnd
+.subckt sopla_lna tn gi g s d ld vb1 vcas vdd vss
 
 * input network capacitors
 * CT: shunt arm of the T network, from the search
-XCT   tn  gnd  sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
+XCT   tn  vss  sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
 * Cdc: DC block, bottom plate on gi to keep its substrate load off the gate
 XCDC  g   gi   sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
 * Rg: 25 kohm gate bias, far above Req so it costs under 0.1 dB of NF
-XRG   vb1 g    gnd sky130_fd_pr__res_high_po_0p35 l=26
+XRG   vb1 g    vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * input device and cascode
 * M1: 200 um at 30 uA/um sets fT near 35 GHz and gm near 55 mS at 6 mA
-XM1   n1  g    s    gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM1   n1  g    s    vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * M2: same size as M1 so the shared diffusion is one strip
-XM2   d   vcas n1   gnd sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM2   d   vcas n1   vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * vcas bypass, 2 pF keeps the cascode gate still to 20 GHz
-XCB1  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCB2  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCB3  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCB4  vcas gnd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB1  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB2  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB3  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB4  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * shunt-peaked load
 * RL: four parallel strips of 5.73 um to carry 6 mA at low current density
-XRL1  d   ld   gnd sky130_fd_pr__res_high_po_5p73 l={rl_l}
-XRL2  d   ld   gnd sky130_fd_pr__res_high_po_5p73 l={rl_l}
-XRL3  d   ld   gnd sky130_fd_pr__res_high_po_5p73 l={rl_l}
-XRL4  d   ld   gnd sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL1  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL2  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL3  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL4  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 * CL: tunes the peak of the load with Ld, from the search
-XCL   d   gnd  sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
+XCL   d   vss  sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
 
 .ends sopla_lna

@@ -160,7 +160,7 @@ def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d")):
         raise ValueError(f"cannot read the wire loads {path}: {error.strerror}") from error
     loads = {}
     for line in text.splitlines():
-        match = re.match(r"^C\w+\s+(\S+)\s+gnd\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", line.strip())
+        match = re.match(r"^C\w+\s+(\S+)\s+vss\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", line.strip())
         if match:
             loads[match.group(1)] = float(match.group(2)) * SCALE[match.group(3)]
     missing = [node for node in nodes if node not in loads]

@@ -222,6 +222,6 @@ def test_wire_loads_come_from_the_netlist():
 
 def test_missing_wire_load_is_named(tmp_path):
     wires = tmp_path / "wires.spice"
-    wires.write_text(".subckt sopla_wires tn g s d rfout vdd gnd\nCtn tn gnd 15f\nCg g gnd 10f\n.ends\n")
+    wires.write_text(".subckt sopla_wires tn g s d rfout vdd vss\nCtn tn vss 15f\nCg g vss 10f\n.ends\n")
     with pytest.raises(ValueError, match="s, d"):
         search.wire_loads(wires)
