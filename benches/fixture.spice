@@ -15,9 +15,10 @@ Rb m chip 0.1
 .ends fx_bond
 
 * ground return of several bonds in parallel, 0.5 nH and 0.1 ohm
-.subckt fx_return chip ext
-Lr chip m 0.5n
-Rr m ext 0.1
+* With on=0 it is a short, for the benches that judge the chip alone.
+.subckt fx_return chip ext on=1
+Lr chip m {0.5n*on + 1e-15}
+Rr m ext {0.1*on + 1e-6}
 .ends fx_return
 
 * output AC coupling to the 50 ohm load port

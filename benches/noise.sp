@@ -12,7 +12,7 @@ noise bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return
+XRET  vss 0 fx_return on=0
 VIN   src 0 dc 0 ac 1
 RSRC  src rfin 50 noisy=0
 XPIN  rfin vss fx_pad

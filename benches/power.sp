@@ -11,7 +11,7 @@ power bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return
+XRET  vss 0 fx_return on=0
 RIN   rfin 0 50
 XPIN  rfin vss fx_pad
 XPOUT rfout vss fx_pad

@@ -9,7 +9,7 @@ stab bench
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return
+XRET  vss 0 fx_return on=0
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vss fx_pad
 XPOUT rfout vss fx_pad

@@ -12,7 +12,7 @@ startup bench
 
 Vsup  vext 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return
+XRET  vss 0 fx_return on=0
 RIN   rfin 0 50
 XPIN  rfin vss fx_pad
 XPOUT rfout vss fx_pad

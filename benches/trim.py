@@ -96,7 +96,7 @@ def values(log: str, name: str, names) -> dict[str, float]:
 STATIC_PORTS = """
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return
+XRET  vss 0 fx_return on=0
 XPOUT rfout vss fx_pad
 XCPL  rfout rfo fx_couple
 """
