@@ -26,11 +26,16 @@ XCB3  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB4  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * shunt-peaked load
-* RL: four parallel strips of 5.73 um to carry 6 mA at low current density
+* RL: eight parallel strips of 5.73 um, so RL can fall to about 20 ohm and
+* the load's Q of about 2 lets the bank steer its peak
 XRL1  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XRL2  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XRL3  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XRL4  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL5  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL6  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL7  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XRL8  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 * CL: tunes the peak of the load with Ld, from the search
 XCL   d   vss  sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
 

@@ -46,19 +46,27 @@ COIL_Q              = 10.0
 COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
-C_BUFFER            = 300e-15
+C_BUFFER            = 160e-15
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
+TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 
-# trim bank at its reset code
-# An off unit is its MIM in series with the open switch's drain, taken as 5 fF.
+# trim bank
+# An off unit is its MIM in series with the open switch's drain junction and
+# gate overlap, about 15 fF for the 24 um switch.
 TRIM_UNITS          = 7
 TRIM_CODE           = 4
-TRIM_SIDE_UM        = 3.0
-TRIM_OFF_C          = 5e-15
+TRIM_CODES          = tuple(range(TRIM_UNITS + 1))
+TRIM_SWITCH_OFF_C   = 15e-15
+
+# trim procedure as the tester runs it
+TEST_FREQUENCIES    = (3.3e9, 4.0e9, 4.6e9)
+TRIM_GUARD_DB       = 2.0
+INTERIOR_MARGIN_DB  = 0.5
+RESET_FLOOR_DB      = 10.0
 
 # load resistor strips
 # Poly to substrate over field oxide, from the kit's res_high_po model.
-STRIPS              = 4
+STRIPS              = 8
 STRIP_WIDTH_UM      = 5.73
 STRIP_HEAD_UM       = 2.08
 STRIP_MIN_UM        = 1.0
@@ -169,7 +177,23 @@ def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d")):
     return loads
 
 
+def trim_side(path=TRIM_FILE):
+    """Side (um) of the square unit MIM of the trim bank, from the netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the trim bank {path}: {error.strerror}") from error
+    match = re.search(r"^XC\s+d\s+p\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
+    if not match:
+        raise ValueError(f"{path}: no unit MIM line 'XC d p sky130_fd_pr__cap_mim_m3_1 w=.. l=..'")
+    width, length = float(match[1]), float(match[2])
+    if width != length or width <= 0:
+        raise ValueError(f"{path}: the unit MIM must be square, got {width} by {length} um")
+    return width
+
+
 WIRES               = wire_loads()
+TRIM_SIDE_UM        = trim_side()
 C_WIRE_TN           = WIRES["tn"]
 C_WIRE_G            = WIRES["g"]
 C_WIRE_S            = WIRES["s"]
@@ -257,6 +281,12 @@ def mim_sides(capacitance, kit):
     return width, capacitance / (kit.mim_ca * (width + kit.mim_dw)) - kit.mim_dw
 
 
+def trim_off(kit):
+    """An off trim unit at typical: its MIM in series with the open switch."""
+    unit = mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw)
+    return unit * TRIM_SWITCH_OFF_C / (unit + TRIM_SWITCH_OFF_C)
+
+
 def mim_capacitance(width, length, mim_ca, mim_dw):
     return mim_ca * (width + mim_dw) * (length + mim_dw)
 
@@ -274,10 +304,10 @@ def mim_at(capacitance, kit, corner):
 
 
 def strip_length(rl, device):
-    """Body length (um) of one res_high_po_5p73 strip so that four in parallel give rl."""
+    """Body length (um) of one res_high_po_5p73 strip so that STRIPS in parallel give rl."""
     length = (STRIPS * rl - device.strip_r0) / device.strip_r_per_um
     if length <= 0:
-        raise ValueError(f"RL of {rl:.1f} ohm is below four strip heads ({device.strip_r0 / STRIPS:.1f} ohm)")
+        raise ValueError(f"RL of {rl:.1f} ohm is below the heads of {STRIPS} strips ({device.strip_r0 / STRIPS:.1f} ohm)")
     return length
 
 
@@ -388,8 +418,10 @@ def solve_ports(matrix, source, output):
             "z0d": solution[..., source, 1], "zdd": solution[..., output, 1]}
 
 
-def load_admittance(frequencies, design, spread, kit, load_signs):
+def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE):
     """Admittance at d of the load, buffer, trim bank and strips, shape (scenario, load, frequency)."""
+    if code not in TRIM_CODES:
+        raise ValueError(f"trim code must be one of {TRIM_CODES}, got {code!r}")
     omega = 2 * np.pi * np.asarray(frequencies)[None, None, :]
     ld = design.ld * (1 + TOLERANCE * load_signs[:, 0])[None, :, None]
     cl_moved = design.cl * (1 + TOLERANCE * load_signs[:, 1])[None, :, None]
@@ -401,7 +433,8 @@ def load_admittance(frequencies, design, spread, kit, load_signs):
     rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
     strip = strip_capacitance(length)
 
-    fixed = C_BUFFER + TRIM_CODE * unit + (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C + strip / 2
+    off = unit * TRIM_SWITCH_OFF_C / (unit + TRIM_SWITCH_OFF_C)
+    fixed = C_BUFFER + code * unit + (TRIM_UNITS - code) * off + strip / 2
     node_ld = 1j * omega * strip / 2 + 1.0 / (coil_resistance(ld) + 1j * omega * ld)
     return (1j * omega * (cl_moved * cl_factor[:, None, None] + fixed[:, None, None])
             + 1.0 / (rl[:, None, None] + 1.0 / node_ld))
@@ -434,6 +467,42 @@ def worst(values, labels, larger_is_worse=True):
     return float(values[index]), labels[index]
 
 
+# ------------------------------------------------------------------ trim ----
+
+def code_gains(design, spread, kit, frequencies, solution=None):
+    """Gain in dB of every trim code, shape (code, scenario, load, frequency)."""
+    if solution is None:
+        solution = input_solution(frequencies, design, spread, kit)
+    return np.stack([db(respond(solution, load_admittance(frequencies, design, spread, kit,
+                                                          spread.load_signs, code))[1]) - BUFFER_LOSS_DB
+                     for code in TRIM_CODES])
+
+
+def chosen_codes(test_gains, guard_db=TRIM_GUARD_DB):
+    """The tester's code from gains at the test frequencies, shape (code, ...) to (...).
+
+    The code with the highest least gain among those whose spread stays inside
+    the guard, ties to the code nearest the reset code; the least spread where
+    no code fits the guard.
+    """
+    test_gains = np.asarray(test_gains, dtype=float)
+    if test_gains.shape[0] != len(TRIM_CODES) or not np.all(np.isfinite(test_gains)):
+        raise ValueError(f"expected finite gains of {len(TRIM_CODES)} codes, got shape {test_gains.shape}")
+    least = test_gains.min(axis=-1)
+    spread = test_gains.max(axis=-1) - least
+    codes = np.array(TRIM_CODES, dtype=float).reshape((-1,) + (1,) * (least.ndim - 1))
+    preference = 1e-6 * np.abs(codes - TRIM_CODE)
+    score = np.where(spread <= guard_db, least, -np.inf) - preference
+    inside = np.isfinite(score).any(axis=0)
+    return np.where(inside, score.argmax(axis=0), (-spread - preference).argmax(axis=0))
+
+
+def interior_margin(test_gains, code):
+    """How far the least gain of both end codes lies below the chosen code's, in dB."""
+    least = np.asarray(test_gains, dtype=float).min(axis=-1)
+    return float(least[code] - max(least[TRIM_CODES[0]], least[TRIM_CODES[-1]]))
+
+
 @dataclass(frozen=True)
 class Figures:
     s11_db: float
@@ -444,15 +513,53 @@ class Figures:
     flatness_where: str
     nominal_s11_db: dict
     req_ohm: dict
+    codes: dict
+    interior_db: dict
+    reset_gain_db: dict
+
+
+class Corners:
+    """Per-corner runs at nominal passives, with the input solved once."""
+
+    def __init__(self, devices, kit, frequencies, design):
+        nominal = nominal_device(devices)
+        self.frequencies = np.asarray(frequencies)
+        self.test = np.array(TEST_FREQUENCIES)
+        self.spreads = {name: make_spread({name: device}, tolerance=False, typical=nominal)
+                        for name, device in devices.items()}
+        self.solutions = {name: (input_solution(self.frequencies, design, spread, kit),
+                                 input_solution(self.test, design, spread, kit))
+                          for name, spread in self.spreads.items()}
+        self.kit = kit
+
+    def trim(self, design):
+        """Chosen code, interior margin and reset-code floor at each corner."""
+        codes, interior, reset = {}, {}, {}
+        for name, spread in self.spreads.items():
+            band, test = self.solutions[name]
+            gains = code_gains(design, spread, self.kit, self.test, test)[:, 0, 0, :]
+            code = int(chosen_codes(gains))
+            codes[name] = code
+            interior[name] = interior_margin(gains, code)
+            reset[name] = float(code_gains(design, spread, self.kit, self.frequencies, band)[TRIM_CODE].min())
+        return codes, interior, reset
+
+
+def trimmed_gains(design, spread, kit, frequencies, solutions):
+    """Band gain of the code that the tester picks in each scenario, shape (scenario, load, frequency)."""
+    band, test = solutions
+    picked = chosen_codes(code_gains(design, spread, kit, np.array(TEST_FREQUENCIES), test))
+    return np.take_along_axis(code_gains(design, spread, kit, frequencies, band), picked[None, ..., None],
+                              axis=0)[0]
 
 
 def evaluate(design, devices, kit, frequencies, tolerance=True):
     spread = make_spread(devices, tolerance)
-    solution = input_solution(frequencies, design, spread, kit)
+    solutions = (input_solution(frequencies, design, spread, kit),
+                 input_solution(np.array(TEST_FREQUENCIES), design, spread, kit))
     admittance = load_admittance(frequencies, design, spread, kit, spread.load_signs)
-    s11, gain = respond(solution, admittance)
-    s11_db = db(s11)
-    gain_db = db(gain) - BUFFER_LOSS_DB
+    s11_db = db(respond(solutions[0], admittance)[0])
+    gain_db = trimmed_gains(design, spread, kit, frequencies, solutions)
 
     cases = [(index, load) for index in range(len(spread.corner)) for load in range(len(spread.load_signs))]
     labels = [scenario_label(spread, index, load) for index, load in cases]
@@ -468,8 +575,10 @@ def evaluate(design, devices, kit, frequencies, tolerance=True):
         s11 = respond(input_solution(frequencies, design, alone, kit),
                       load_admittance(frequencies, design, alone, kit, alone.load_signs))[0]
         nominal_s11[name] = float(db(s11).max())
+    codes, interior, reset = Corners(devices, kit, frequencies, design).trim(design)
     return Figures(s11_worst, s11_where, gain_worst, gain_where, flatness_worst, flatness_where,
-                   nominal_s11, {name: req(device, design.ls) for name, device in devices.items()})
+                   nominal_s11, {name: req(device, design.ls) for name, device in devices.items()},
+                   codes, interior, reset)
 
 
 # ---------------------------------------------------------------- search ----
@@ -511,9 +620,17 @@ def search_input(devices, kit, frequencies, design, grid=True):
 
 
 def search_load(devices, kit, frequencies, design, grid=True):
-    """RL, Ld and CL for the widest margin on both the gain aim and the flatness bound."""
+    """RL, Ld and CL for the widest margin on the trimmed gain and flatness, the trim's reach and the reset code.
+
+    In every scenario of the spread the code is the one that the tester's
+    procedure picks. At nominal passives the pick must lie inside the code
+    range at every corner, with both end codes INTERIOR_MARGIN_DB or more
+    below it, and the reset code alone must keep RESET_FLOOR_DB.
+    """
     spread = make_spread(devices)
-    solution = input_solution(frequencies, design, spread, kit)
+    solutions = (input_solution(frequencies, design, spread, kit),
+                 input_solution(np.array(TEST_FREQUENCIES), design, spread, kit))
+    corners = Corners(devices, kit, frequencies, design)
     rl_min = strip_resistance(STRIP_MIN_UM, nominal_device(devices))
     lower = np.log([LD_RANGE[0], CL_RANGE[0]])
     upper = np.log([LD_RANGE[1], CL_RANGE[1]])
@@ -526,10 +643,11 @@ def search_load(devices, kit, frequencies, design, grid=True):
 
     def cost(x):
         trial = unpack(x)
-        admittance = load_admittance(frequencies, trial, spread, kit, spread.load_signs)
-        gain_db = db(respond(solution, admittance)[1]) - BUFFER_LOSS_DB
+        gain_db = trimmed_gains(trial, spread, kit, frequencies, solutions)
         flatness = (gain_db.max(axis=-1) - gain_db.min(axis=-1)).max()
-        return -min(gain_db.min() - GAIN_AIM_DB, FLATNESS_BOUND_DB - flatness)
+        _, interior, reset = corners.trim(trial)
+        return -min(gain_db.min() - GAIN_AIM_DB, FLATNESS_BOUND_DB - flatness,
+                    min(interior.values()) - INTERIOR_MARGIN_DB, min(reset.values()) - RESET_FLOOR_DB)
 
     rl_max = DROP_LIMIT / ID_BIAS - coil_resistance(design.ld)
     starts = [np.array([(design.rl - rl_min) / (rl_max - rl_min), np.log(design.ld), np.log(design.cl)])]
@@ -573,7 +691,11 @@ def misses(figures, design):
     if figures.s11_db > S11_BOUND_DB:
         found.append(f"worst S11 above {S11_BOUND_DB} dB")
     if figures.gain_db < GAIN_FLOOR_DB:
-        found.append(f"gain floor below {GAIN_FLOOR_DB} dB")
+        found.append(f"trimmed gain floor below {GAIN_FLOOR_DB} dB")
+    if min(figures.interior_db.values()) < INTERIOR_MARGIN_DB:
+        found.append(f"an end code within {INTERIOR_MARGIN_DB} dB of the chosen code at nominal passives")
+    if min(figures.reset_gain_db.values()) < GAIN_FLOOR_DB:
+        found.append(f"reset code below {GAIN_FLOOR_DB} dB")
     if figures.flatness_db > FLATNESS_BOUND_DB:
         found.append(f"flatness above {FLATNESS_BOUND_DB} dB")
     if drop(design) > DROP_LIMIT + 1e-9:
@@ -606,7 +728,7 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
                   "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "coil_q": COIL_Q, "coil_f0": COIL_F0,
                   "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit),
                   "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D,
-                  "c_buffer": C_BUFFER, "c_trim_off": (TRIM_UNITS - TRIM_CODE) * TRIM_OFF_C,
+                  "c_buffer": C_BUFFER, "c_trim_off": (TRIM_UNITS - TRIM_CODE) * trim_off(kit),
                   "trim_side": TRIM_SIDE_UM}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(char.corner_header(corner, char.pdk_library()))
@@ -654,6 +776,18 @@ def compare_network(measured, design, devices, kit, frequencies):
 
 # ---------------------------------------------------------------- output ----
 
+def range_edges(design):
+    """A line for each load value that the search left on an edge of its range."""
+    notes = []
+    for name, value, (low, high) in (("Ld", design.ld, LD_RANGE), ("CL", design.cl, CL_RANGE)):
+        if value <= low * 1.01:
+            notes.append(f"{name} sits on the low edge of its range: node d holds more capacitance than the "
+                         f"load's peak wants, and the trim bank, not {name}, places the peak")
+        elif value >= high * 0.99:
+            notes.append(f"{name} sits on the high edge of its range")
+    return notes
+
+
 def values_text(design, sizes, figures, command):
     rows = [("l1", design.l1, "H"), ("lg", design.lg, "H"), ("ls", design.ls, "H"), ("ld", design.ld, "H"),
             ("ct_w", sizes["ct_w"], "um"), ("ct_l", sizes["ct_l"], "um"),
@@ -675,11 +809,15 @@ def values_text(design, sizes, figures, command):
     lines += [
         "",
         f"* Typical values: CT {design.ct * 1e15:.0f} fF, Cdc {design.cdc * 1e15:.0f} fF, "
-        f"CL {design.cl * 1e15:.0f} fF, RL {design.rl:.1f} ohm (four strips in parallel)",
+        f"CL {design.cl * 1e15:.0f} fF, RL {design.rl:.1f} ohm ({STRIPS} strips in parallel)",
         f"* predicted worst S11   {figures.s11_db:6.2f} dB at {figures.s11_where}",
-        f"* predicted gain floor  {figures.gain_db:6.2f} dB at {figures.gain_where}",
-        f"* predicted flatness    {figures.flatness_db:6.2f} dB at {figures.flatness_where}",
+        f"* predicted gain floor  {figures.gain_db:6.2f} dB after trim at {figures.gain_where}",
+        f"* predicted flatness    {figures.flatness_db:6.2f} dB after trim at {figures.flatness_where}",
+        "* predicted trim at nominal passives (code, end codes below it, reset code floor):",
     ]
+    lines += [f"*   {name:<8} code {figures.codes[name]}, {figures.interior_db[name]:5.2f} dB, "
+              f"{figures.reset_gain_db[name]:6.2f} dB" for name in figures.codes]
+    lines += [f"* {note}" for note in range_edges(design)]
     return "\n".join(lines) + "\n"
 
 
@@ -723,6 +861,9 @@ def main(argv=None):
     print(f"predicted gain floor  {figures.gain_db:6.2f} dB (aim {GAIN_AIM_DB} dB) at {figures.gain_where}")
     print(f"predicted flatness    {figures.flatness_db:6.2f} dB (bound {FLATNESS_BOUND_DB} dB) "
           f"at {figures.flatness_where}")
+    for name in figures.codes:
+        print(f"trim at {name:<8} code {figures.codes[name]}, end codes {figures.interior_db[name]:.2f} dB "
+              f"below it (at least {INTERIOR_MARGIN_DB}), reset code {figures.reset_gain_db[name]:.2f} dB")
     return 1 if missed else 0
 
 

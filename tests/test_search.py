@@ -115,8 +115,8 @@ def test_passive_sizing_round_trip():
 
     device = search.load_devices(device_record())["tt"]
     assert search.strip_resistance(search.strip_length(60.0, device), device) == pytest.approx(60.0)
-    with pytest.raises(ValueError, match="strip heads"):
-        search.strip_length(10.0, device)
+    with pytest.raises(ValueError, match="heads of 8 strips"):
+        search.strip_length(0.9 * device.strip_r0 / search.STRIPS, device)
 
 
 # -------------------------------------------------------------- errors ----
@@ -225,3 +225,77 @@ def test_missing_wire_load_is_named(tmp_path):
     wires.write_text(".subckt sopla_wires tn g s d rfout vdd vss\nCtn tn vss 15f\nCg g vss 10f\n.ends\n")
     with pytest.raises(ValueError, match="s, d"):
         search.wire_loads(wires)
+
+
+# ------------------------------------------------------------------ trim ----
+
+def ramp_gains(best):
+    """Test-point gains of eight codes whose least gain peaks at code best."""
+    codes = np.arange(8, dtype=float)[:, None]
+    return np.array([[10.0, 10.5, 11.0]]) - 0.3 * np.abs(codes - best)
+
+
+@pytest.mark.parametrize("best", [1, 6])
+def test_chosen_code_is_the_highest_least_gain(best):
+    assert int(search.chosen_codes(ramp_gains(best))) == best
+    reversed_codes = ramp_gains(best)[::-1]
+    assert int(search.chosen_codes(reversed_codes)) == 7 - best
+
+
+def test_chosen_code_skips_a_code_outside_the_guard():
+    gains = ramp_gains(5)
+    gains[5] = [12.0, 13.0, 15.0]     # higher least gain, spread 3 dB
+    assert int(search.chosen_codes(gains)) in (4, 6)
+
+
+def test_chosen_code_with_no_code_in_the_guard_takes_the_least_spread():
+    gains = np.array([[10.0, 12.5 + 0.1 * abs(code - 2), 13.0 + 0.1 * abs(code - 2)] for code in range(8)])
+    assert int(search.chosen_codes(gains)) == 2
+
+
+def test_chosen_code_ties_go_to_the_reset_code():
+    assert int(search.chosen_codes(np.full((8, 3), 11.0))) == search.TRIM_CODE
+
+
+@pytest.mark.parametrize("gains", [np.full((7, 3), 11.0), np.full((8, 3), np.nan)])
+def test_chosen_code_rejects_bad_gains(gains):
+    with pytest.raises(ValueError):
+        search.chosen_codes(gains)
+
+
+def test_interior_margin_by_hand():
+    gains = ramp_gains(3)
+    # least gains 10 - 0.3 |code - 3|: code 0 at 9.1, code 7 at 8.8, chosen at 10.0
+    assert search.interior_margin(gains, 3) == pytest.approx(0.9, abs=1e-12)
+    assert search.interior_margin(gains, 0) == pytest.approx(0.0, abs=1e-12)
+    assert search.interior_margin(gains, 7) == pytest.approx(-0.3, abs=1e-12)
+
+
+def test_trim_codes_add_capacitance_at_node_d():
+    record = device_record()
+    devices = search.load_devices(record)
+    spread = search.make_spread(devices, tolerance=False)
+    design = search.Design(l1=2e-9, ct=0.5e-12, lg=6e-9, ls=0.4e-9, cdc=3e-12, rl=25.0, ld=1.8e-9, cl=20e-15)
+    omega = 2 * math.pi * 4e9
+    low, high = (search.load_admittance([4e9], design, spread, KIT, spread.load_signs, code)[0, 0, 0]
+                 for code in (0, 7))
+    unit = search.mim_at(search.mim_capacitance(search.TRIM_SIDE_UM, search.TRIM_SIDE_UM,
+                                                KIT.mim_ca, KIT.mim_dw), KIT, spread.mims[0])
+    off = unit * search.TRIM_SWITCH_OFF_C / (unit + search.TRIM_SWITCH_OFF_C)
+    assert (high - low).imag / omega == pytest.approx(7 * (unit - off), rel=1e-9)
+    with pytest.raises(ValueError):
+        search.load_admittance([4e9], design, spread, KIT, spread.load_signs, 8)
+
+
+def test_trim_side_from_the_netlist(tmp_path):
+    netlist = tmp_path / "trim.spice"
+    netlist.write_text(".subckt u d t vdd vss\nXC   d   p   sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5\n.ends\n")
+    assert search.trim_side(netlist) == 6.5
+    netlist.write_text("XC   d   p   sky130_fd_pr__cap_mim_m3_1 w=6.5 l=5\n")
+    with pytest.raises(ValueError, match="square"):
+        search.trim_side(netlist)
+    netlist.write_text("* no unit\n")
+    with pytest.raises(ValueError, match="no unit MIM"):
+        search.trim_side(netlist)
+    with pytest.raises(ValueError, match="cannot read"):
+        search.trim_side(tmp_path / "missing.spice")

@@ -47,6 +47,10 @@ XR1    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR2    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR3    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR4    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XR5    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XR6    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XR7    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
+XR8    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XLD    ld   vdd  net_coil l={ld}
 Vdd    vdd  0    {vdd}
 
