@@ -3,8 +3,9 @@ det bench
 * det.sp  Detector-derived gain against AC S21 at 4 GHz, code 4
 * ----------------------------------------------------------------------------
 * Test mode with static logic levels. The tester's steps on vcal are DC
-* operating points, the -30 dBm tone is a transient read at the end of a
-* 50 ns and a 200 ns window, and S21 comes from .sp in the same deck.
+* operating points, the -30 dBm tone is a transient read 100 ns and 200 ns
+* after it starts (the tester's first wait and half of it), and S21 comes
+* from .sp in the same deck.
 .include dut.spice
 
 .param pav=1e-6 fin=4e9 ton=20n
@@ -66,13 +67,13 @@ destroy all
 * tone from the port source, whose 50 ohm stays in series, on at ton
 tran 12.5p 220n 0 12.5p
 meas tran off avg v(det_rf) from=14n to=19n
-meas tran on50 avg v(det_rf) from=66n to=70n
+meas tran on100 avg v(det_rf) from=116n to=120n
 meas tran on200 avg v(det_rf) from=216n to=220n
-meas tran a50 avg v(det_rf) from=62n to=66n
+meas tran a100 avg v(det_rf) from=112n to=116n
 meas tran a200 avg v(det_rf) from=212n to=216n
-let slope50 = (on50-a50)/4n*1e-6
+let slope100 = (on100-a100)/4n*1e-6
 let slope200 = (on200-a200)/4n*1e-6
-echo "slope of det_rf at the end of 50 ns: $&slope50 V/us, of 200 ns: $&slope200 V/us"
+echo "slope of det_rf at the end of 100 ns: $&slope100 V/us, of 200 ns: $&slope200 V/us"
 echo "vdd = $vsup" > readings.txt
 echo "vcal_open = $vopen" >> readings.txt
 echo "vcal_plus = $vplus" >> readings.txt
@@ -81,7 +82,7 @@ echo "det_ref_idle = $dref0" >> readings.txt
 echo "det_ref_plus = $drefp" >> readings.txt
 echo "det_ref_minus = $drefm" >> readings.txt
 echo "det_rf_idle = $&off" >> readings.txt
-echo "det_rf_on_50ns = $&on50" >> readings.txt
+echo "det_rf_on_100ns = $&on100" >> readings.txt
 echo "det_rf_on_200ns = $&on200" >> readings.txt
 echo "s21_ac_db = $s21db" >> readings.txt
 echo "pav_w = 1e-6" >> readings.txt

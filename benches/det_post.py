@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sopla import design, procedure  # noqa: E402
 
 REQUIRED = ("vdd", "vcal_open", "vcal_plus", "vcal_minus", "det_ref_idle", "det_ref_plus",
-            "det_ref_minus", "det_rf_idle", "det_rf_on_50ns", "det_rf_on_200ns", "s21_ac_db")
+            "det_ref_minus", "det_rf_idle", "det_rf_on_100ns", "det_rf_on_200ns", "s21_ac_db")
 
 
 def read(path: Path) -> dict[str, float]:
@@ -37,7 +37,7 @@ def main() -> int:
     print(f"k2 = {k2:.4f}")
 
     errors = {}
-    for window in ("50ns", "200ns"):
+    for window in ("100ns", "200ns"):
         drop = readings["det_rf_idle"] - readings[f"det_rf_on_{window}"]
         if not drop > design.DV_FLOOR:
             raise SystemExit(f"det_rf drop {drop * 1e3:.3f} mV after {window} is below the floor")
@@ -46,7 +46,7 @@ def main() -> int:
         print(f"window {window}: dV {drop * 1e3:.3f} mV, detector gain {gain:.3f} dB, "
               f"AC S21 {s21:.3f} dB, error {errors[window]:.3f} dB")
 
-    print(f"det_err_50ns_db = {errors['50ns']:.4f}")
+    print(f"det_err_100ns_db = {errors['100ns']:.4f}")
     print(f"det_err_db = {errors['200ns']:.4f}")
     return 0
 

@@ -1,15 +1,6 @@
 # ----------------------------------------------------------------------------
 # trim.py  Tester's trim of the whole circuit, then AC gain
 # ----------------------------------------------------------------------------
-"""Command bench of the trim rows.
-
-The tester's DC steps on vcal, one transient per test frequency in which the
-co-simulated register takes each code over the serial port, the procedure's
-code choice, then AC at that code and at the reset code. Runs under signoff
-(SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD) and exits non-zero
-when a simulation fails.
-"""
-
 import os
 import re
 import subprocess
@@ -27,14 +18,17 @@ from sopla import design, procedure, rf  # noqa: E402
 # ----------------------------------------------------------------------------
 # Serial write and tone timing
 # ----------------------------------------------------------------------------
+# The tone stays on while codes 1 to 7 are written, so the bias networks
+# behind Cc and Cdc settle once for each frequency and a new code only has to
+# re-settle its own change of amplitude. The waits are the datasheet's.
 SCLK_PERIOD  = 5e-9       # 200 MHz
 EDGE         = 100e-12
 RESET_END    = 3e-9
 FIRST_WRITE  = 10e-9
 WRITE_TIME   = procedure.FRAME_PERIODS * SCLK_PERIOD
 ENABLE_WAIT  = 160e-9     # detector bias settles about 120 ns after det_en rises (ss_hot)
-CODE_WAIT    = 8e-9       # five filter constants of 2 ns, and margin
-TONE_TIME    = 16e-9
+TONE_WAIT    = design.TONE_WAIT
+CODE_WAIT    = design.CODE_WAIT
 TONE_RAMP    = 1e-9
 READ_TIME    = 4e-9
 POINTS       = 20         # a period of the tone
@@ -51,11 +45,19 @@ def environment() -> dict:
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         fail(f"{', '.join(missing)} not set; the bench runs under signoff")
+    # Ld at its tolerance extremes, for the crossing runs
+    try:
+        tld = float(os.environ.get("SIGNOFF_TLD", "1"))
+    except ValueError:
+        fail(f"SIGNOFF_TLD is not a number: {os.environ['SIGNOFF_TLD']!r}")
+    if not 0.5 < tld < 1.5:
+        fail(f"SIGNOFF_TLD of {tld} is not a coil tolerance")
     return {
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "header": os.environ["SIGNOFF_HEADER"],
         "netlist": os.environ["SIGNOFF_NETLIST"],
         "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "tld": tld,
     }
 
 
@@ -114,7 +116,7 @@ Vt2   t2 0 {{vdd}}
 Ven   en 0 {{vdd}}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -150,51 +152,45 @@ echo "det_ref_minus = $&dm"
 
 
 # ----------------------------------------------------------------------------
-# Serial writes under a gated tone
+# Serial writes under a held tone
 # ----------------------------------------------------------------------------
-def schedule() -> tuple[list, list, float, float]:
-    """Writes, tone windows and the idle read time of one transient."""
-    writes, tones = [], []
-    start = FIRST_WRITE
-    for code in procedure.CODES:
+def schedule() -> tuple[list, float, float, list, float]:
+    """Writes, idle read end, tone start, read ends of each code and the stop time."""
+    writes = [(FIRST_WRITE, procedure.CODES[0], 1)]
+    idle_read = FIRST_WRITE + WRITE_TIME + ENABLE_WAIT
+    tone_on = idle_read + 1e-9
+    reads = [(procedure.CODES[0], tone_on + TONE_RAMP + TONE_WAIT, TONE_WAIT)]
+    for code in procedure.CODES[1:]:
+        start = reads[-1][1] + 1e-9
         writes.append((start, code, 1))
-        wait = ENABLE_WAIT if code == procedure.CODES[0] else CODE_WAIT
-        tone_on = start + WRITE_TIME + wait
-        tones.append((code, tone_on))
-        start = tone_on + TONE_TIME + TONE_RAMP
-    idle_read = tones[0][1] - 1e-9
-    return writes, tones, idle_read, start
-
-
-def envelope(tones) -> str:
-    points = [(0.0, 0.0)]
-    for _, tone_on in tones:
-        points += [(tone_on, 0.0), (tone_on + TONE_RAMP, 1.0),
-                   (tone_on + TONE_TIME - TONE_RAMP, 1.0), (tone_on + TONE_TIME, 0.0)]
-    return procedure.pwl_text(points)
+        reads.append((code, start + WRITE_TIME + CODE_WAIT, CODE_WAIT))
+    return writes, idle_read, tone_on, reads, reads[-1][1] + 1e-9
 
 
 def sweep(env: dict, label: str, frequency: float) -> dict[str, float]:
-    """det_rf idle and at every code, the tone at frequency and P_av."""
+    """det_rf idle and at every code under the held tone, with an early and a final window."""
     vdd = env["vdd"]
-    writes, tones, idle_read, stop = schedule()
+    writes, idle_read, tone_on, reads, stop = schedule()
     pins = procedure.frame_waveforms(writes, SCLK_PERIOD, EDGE, vdd)
     reset = procedure.pwl_text([(0.0, 0.0), (RESET_END, 0.0), (RESET_END + EDGE, vdd)])
+    envelope = procedure.pwl_text([(0.0, 0.0), (tone_on, 0.0), (tone_on + TONE_RAMP, 1.0)])
     amplitude = 2.0 * (100.0 * 1e-3 * 10 ** (design.P_AV_DBM / 10)) ** 0.5
     step = 1.0 / (POINTS * frequency)
 
-    reads = [f"meas tran det_rf_off_{label} avg v(det_rf) from={idle_read - READ_TIME:.6g} "
+    lines = [f"meas tran det_rf_off_{label} avg v(det_rf) from={idle_read - READ_TIME:.6g} "
              f"to={idle_read:.6g}"]
-    for code, tone_on in tones:
-        end = tone_on + TONE_TIME - TONE_RAMP
-        reads.append(f"meas tran det_rf_c{code}_{label} avg v(det_rf) "
+    for code, end, wait in reads:
+        early = end - wait / 2
+        lines.append(f"meas tran det_rf_c{code}_{label} avg v(det_rf) "
                      f"from={end - READ_TIME:.6g} to={end:.6g}")
+        lines.append(f"meas tran early_c{code}_{label} avg v(det_rf) "
+                     f"from={early - READ_TIME:.6g} to={early:.6g}")
 
     text = preamble(env, f"trim bench: serial writes at {label}") + STATIC_PORTS + f"""
 .include {ROOT}/benches/ctrl_cosim.spice
 
-* tone through 50 ohm, gated by env
-Venv  env 0 {envelope(tones)}
+* tone through 50 ohm, held on from tone_on
+Venv  env 0 {envelope}
 BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{frequency:.6g}*time)
 RSRC  tone rfin 50
 XPIN  rfin vss fx_pad
@@ -212,28 +208,60 @@ XLRS  rst_src rst_n fx_logic
 
 * the tester's vcal pin is open
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
-XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
-save v(det_rf) v(det_ref) v(trim0) v(trim1) v(trim2) v(det_en)
+save v(det_rf)
 tran {step:.6g} {stop:.6g} 0 {step:.6g}
-{chr(10).join(reads)}
-meas tran det_ref_tran avg v(det_ref) from={idle_read - READ_TIME:.6g} to={idle_read:.6g}
+{chr(10).join(lines)}
 .endc
 .end
 """
-    names = [f"det_rf_off_{label}"] + [f"det_rf_c{code}_{label}" for code in procedure.CODES]
+    names = [f"det_rf_off_{label}"]
+    names += [f"{kind}_c{code}_{label}" for code in procedure.CODES for kind in ("det_rf", "early")]
     return values(run(env, f"sweep_{label}", text), f"sweep_{label}", names)
 
 
+def settling_db(readings: dict) -> float:
+    """Worst change of a code's reading between its early and final window, in dB of gain."""
+    worst = 0.0
+    for label in procedure.FREQUENCIES:
+        idle = readings[f"det_rf_off_{label}"]
+        for code in procedure.CODES:
+            final = idle - readings[f"det_rf_c{code}_{label}"]
+            early = idle - readings[f"early_c{code}_{label}"]
+            if not (final > design.DV_FLOOR and early > design.DV_FLOOR):
+                fail(f"code {code} at {label}: drops of {early * 1e3:.3f} and {final * 1e3:.3f} mV "
+                     f"are under the floor")
+            worst = max(worst, abs(10.0 * np.log10(final / early)))
+    return worst
+
+
 # ----------------------------------------------------------------------------
-# AC gain at the chosen and the reset code
+# AC gain at the chosen code, the reset code and both end codes
 # ----------------------------------------------------------------------------
+AC_RUNS = (("trimmed", "chosen", 0, 0), ("reset", procedure.RESET_CODE, 0, 0), ("test_mode", "chosen", 1, 0),
+           ("code0", 0, 0, 0), ("code7", 7, 0, 0), ("return", "chosen", 0, 1))
+
+
 def ac(env: dict, code: int) -> dict[str, float]:
-    bits = [(code >> index) & 1 for index in range(3)]
-    text = preamble(env, "trim bench: AC") + STATIC_PORTS + f"""
-.param b0={bits[0]} b1={bits[1]} b2={bits[2]} mode=0
+    chosen = [(code >> index) & 1 for index in range(3)]
+    runs = []
+    for name, which, mode, ground in AC_RUNS:
+        value = code if which == "chosen" else which
+        bits = [(value >> index) & 1 for index in range(3)]
+        runs.append(f"""alterparam b0 = {bits[0]}
+alterparam b1 = {bits[1]}
+alterparam b2 = {bits[2]}
+alterparam mode = {mode}
+alterparam ground = {ground}
+reset
+sp lin 18 3.1e9 4.8e9
+wrdata ac_{name}.dat s_2_1
+destroy all""")
+    text = preamble(env, "trim bench: AC") + STATIC_PORTS.replace("fx_return on=0", "fx_return on={ground}") + f"""
+.param b0={chosen[0]} b1={chosen[1]} b2={chosen[2]} mode=0 ground=0
 VIN   rfin 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfin vss fx_pad
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
@@ -241,7 +269,7 @@ Vt0   t0 0 {{vdd*b0}}
 Vt1   t1 0 {{vdd*b1}}
 Vt2   t2 0 {{vdd*b2}}
 Ven   en 0 {{vdd*mode}}
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -254,23 +282,8 @@ let m1mv = m1*1000
 let m2mv = m2*1000
 echo "vds_margin_m1_mv = $&m1mv"
 echo "vds_margin_m2_mv = $&m2mv"
-sp lin 18 3.1e9 4.8e9
-wrdata ac_trimmed.dat s_2_1
 destroy all
-alterparam b0 = 0
-alterparam b1 = 0
-alterparam b2 = 1
-reset
-sp lin 18 3.1e9 4.8e9
-wrdata ac_reset.dat s_2_1
-destroy all
-alterparam b0 = {bits[0]}
-alterparam b1 = {bits[1]}
-alterparam b2 = {bits[2]}
-alterparam mode = 1
-reset
-sp lin 18 3.1e9 4.8e9
-wrdata ac_test_mode.dat s_2_1
+{chr(10).join(runs)}
 .endc
 .end
 """
@@ -278,8 +291,15 @@ wrdata ac_test_mode.dat s_2_1
 
 
 def gain(env: dict, name: str):
-    frequencies, vectors = rf.read_wrdata(env["dir"] / name, ["s_2_1"])
+    frequencies, vectors = rf.read_wrdata(env["dir"] / f"ac_{name}.dat", ["s_2_1"])
     return frequencies, 20.0 * np.log10(np.abs(vectors["s_2_1"]))
+
+
+def at(frequencies, values, frequency: float) -> float:
+    index = int(abs(frequencies - frequency).argmin())
+    if abs(frequencies[index] - frequency) > 1e6:
+        fail(f"no AC point at {frequency / 1e9:.2f} GHz")
+    return float(values[index])
 
 
 # ----------------------------------------------------------------------------
@@ -292,12 +312,15 @@ def main() -> int:
     readings = calibration(env)
     for label, frequency in procedure.FREQUENCIES.items():
         readings.update(sweep(env, label, frequency))
+    settled = settling_db(readings)
     with open(env["dir"] / "readings.txt", "w") as handle:
         for name, value in readings.items():
-            handle.write(f"{name} = {value:.9g}\n")
+            if not name.startswith("early_"):
+                handle.write(f"{name} = {value:.9g}\n")
 
+    tester = {name: value for name, value in readings.items() if not name.startswith("early_")}
     try:
-        result = procedure.run_procedure(readings, design.K2_DESIGN, design.ALPHA,
+        result = procedure.run_procedure(tester, design.K2_DESIGN, design.ALPHA,
                                          design.DV_FLOOR, design.P_AV_DBM)
     except procedure.ProcedureError as error:
         fail(f"procedure stopped: {error}")
@@ -307,19 +330,33 @@ def main() -> int:
     print(f"procedure: {result.reason}")
 
     margins = ac(env, result.code)
-    frequencies, trimmed = gain(env, "ac_trimmed.dat")
-    _, untrimmed = gain(env, "ac_reset.dat")
-    _, test_mode = gain(env, "ac_test_mode.dat")
-    at_4g = int(abs(frequencies - 4e9).argmin())
+    curves = {name: gain(env, name) for name, *_ in AC_RUNS}
+    frequencies, trimmed = curves["trimmed"]
+    least = {code: min(gains) for code, gains in result.gains_db.items()}
+    detector_4g = result.gains_db[result.code][list(procedure.FREQUENCIES).index("4p0g")]
+
+    def floor(name):
+        return rf.minimum_point(curves[name][1], frequencies, rf.BAND)[0]
+
+    def flat(name):
+        return rf.flatness_db(curves[name][1], frequencies, rf.BAND)
 
     print(f"code = {result.code}")
     print(f"flagged = {int(result.flagged)}")
     print(f"k2 = {result.k2:.4f}")
-    print(f"s21_min_db = {rf.minimum_point(trimmed, frequencies, rf.BAND)[0]:.4f}")
-    print(f"s21_flat_db = {rf.flatness_db(trimmed, frequencies, rf.BAND):.4f}")
-    print(f"s21_min_untrimmed_db = {rf.minimum_point(untrimmed, frequencies, rf.BAND)[0]:.4f}")
-    print(f"s21_flat_untrimmed_db = {rf.flatness_db(untrimmed, frequencies, rf.BAND):.4f}")
-    print(f"mode_delta_db = {abs(test_mode[at_4g] - trimmed[at_4g]):.4f}")
+    print(f"s21_min_db = {floor('trimmed'):.4f}")
+    print(f"s21_flat_db = {flat('trimmed'):.4f}")
+    print(f"s21_min_untrimmed_db = {floor('reset'):.4f}")
+    print(f"s21_flat_untrimmed_db = {flat('reset'):.4f}")
+    print(f"s21_min_return_db = {floor('return'):.4f}")
+    print(f"s21_flat_return_db = {flat('return'):.4f}")
+    print(f"mode_delta_db = {abs(at(frequencies, curves['test_mode'][1], 4e9) - at(frequencies, trimmed, 4e9)):.4f}")
+    print(f"det_err_db = {abs(detector_4g - at(frequencies, trimmed, 4e9)):.4f}")
+    print(f"settle_db = {settled:.4f}")
+    print(f"interior_db = {least[result.code] - max(least[procedure.CODES[0]], least[procedure.CODES[-1]]):.4f}")
+    for label, frequency in (("3p3", 3.3e9), ("4p6", 4.6e9)):
+        leverage = at(frequencies, curves["code7"][1], frequency) - at(frequencies, curves["code0"][1], frequency)
+        print(f"leverage_{label}_db = {leverage:.4f}")
     print(f"vds_margin_m1_mv = {margins['vds_margin_m1_mv']:.1f}")
     print(f"vds_margin_m2_mv = {margins['vds_margin_m2_mv']:.1f}")
     print(f"wall_s = {time.time() - started:.1f}")
