@@ -2,13 +2,15 @@ s11 bench
 * ----------------------------------------------------------------------------
 * s11.sp  Input match over the passive extremes at codes 0, 4, 7
 * ----------------------------------------------------------------------------
-* Coils move by their tol parameter. The MIMs CT and Cdc move by a parallel
-* element of +-10% of their kit value at this corner, from tn and across gi-g.
+* Coils move by their tol parameter. The MIMs CT, Cdc and CL move by a parallel
+* element of +-10% of their kit value at this corner, from tn, across gi-g and
+* from d. Ld and CL are moved on the worst case of the input extremes.
 .include dut.spice
 
-.param tl1=1 tlg=1 tls=1 xct=0 xcdc=0 code=4
+.param tl1=1 tlg=1 tls=1 tld=1 xct=0 xcdc=0 xcl=0 code=4
 .param cmim_ct  = {sw_cap_mim_ca*(ct_w+sw_cap_mim_dw*1e6)*(ct_l+sw_cap_mim_dw*1e6)}
 .param cmim_cdc = {sw_cap_mim_ca*(cdc_w+sw_cap_mim_dw*1e6)*(cdc_l+sw_cap_mim_dw*1e6)}
+.param cmim_cl  = {sw_cap_mim_ca*(cl_w+sw_cap_mim_dw*1e6)*(cl_l+sw_cap_mim_dw*1e6)}
 
 * supply and ports
 Vsup  vext 0 {vdd}
@@ -26,7 +28,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls}
+XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
 
 * the search's predicted worst, carried as a node voltage
 VPRED pred 0 {search_s11_db}
@@ -34,6 +36,7 @@ VPRED pred 0 {search_s11_db}
 * MIM extremes
 CXCT  xdut.tn 0          {xct*cmim_ct}
 CXCDC xdut.gi xdut.g     {xcdc*cmim_cdc}
+CXCL  xdut.d 0           {xcl*cmim_cl}
 
 .control
 set num_threads=1
@@ -45,6 +48,14 @@ let worst_tol = -100
 let worst_nom = -100
 let runs = 0
 let cdc_runs = 0
+let load_runs = 0
+let worst_input = -100
+set worst_code = 4
+set worst_l1 = 1
+set worst_lg = 1
+set worst_ls = 1
+set worst_ct = 0
+set worst_cdc = 0
 foreach code 0 4 7
   alterparam code = $code
   alterparam tl1 = 1
@@ -80,6 +91,12 @@ foreach code 0 4 7
             end
             if w > worst_tol
               let worst_tol = w
+              set worst_code = $code
+              set worst_l1 = $a
+              set worst_lg = $b
+              set worst_ls = $c
+              set worst_ct = $d
+              set worst_cdc = $e
               echo "new worst: code $code l1 $a lg $b ls $c ct $d cdc $e s11 $&w dB"
             end
           end
@@ -88,7 +105,33 @@ foreach code 0 4 7
     end
   end
 end
+let worst_input = worst_tol
+
+* Ld and CL extremes on the worst input case
+alterparam code = $worst_code
+alterparam tl1 = $worst_l1
+alterparam tlg = $worst_lg
+alterparam tls = $worst_ls
+alterparam xct = $worst_ct
+alterparam xcdc = $worst_cdc
+foreach ldx 0.9 1.1
+  foreach clx -0.1 0.1
+    alterparam tld = $ldx
+    alterparam xcl = $clx
+    reset
+    sp lin 18 3.1e9 4.8e9
+    let s11 = db(s_1_1)
+    let w = vecmax(s11)
+    let load_runs = load_runs + 1
+    echo "load extremes: code $worst_code ld $ldx cl $clx s11 $&w dB"
+    if w > worst_tol
+      let worst_tol = w
+    end
+  end
+end
 echo "s11_runs = $&runs"
+echo "s11_load_runs = $&load_runs"
+echo "s11_input_db = $&worst_input"
 echo "s11_cdc_runs = $&cdc_runs"
 echo "s11_search_db = $predicted"
 echo "s11_nom_db = $&worst_nom"

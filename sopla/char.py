@@ -15,14 +15,25 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "char" / "device.spice"
+BIAS = ROOT / "cir" / "sopla_bias.spice"
 LIMITS = ROOT / "signoff" / "sopla.limits.toml"
 OUTPUT = ROOT / "build" / "char" / "device.json"
 
 FREQUENCY = 4e9
-ID_TARGET = 6e-3
-VDS_TARGET = 0.5
+BAND_EDGES = {"lo": 3.1e9, "hi": 4.8e9}
+ID_RANGE = (2e-3, 12e-3)
+VDS_MIN = 0.3
 MIM_SIDES = (10.0, 30.0)
 STRIP_LENGTHS = (10.0, 20.0)
+
+# Crossings of the acceptance ranges outside the locked corners. The bias block
+# moves M1's current with the resistor corner, so fast transistors with high
+# passives carry the least gm of the fast corners.
+CROSSINGS = (
+    {"name": "ff_hot",  "process": "ff", "vdd": 1.71, "temp": 85, "res": "low",  "cap": "low"},
+    {"name": "ss_low",  "process": "ss", "vdd": 1.71, "temp": 85, "res": "low",  "cap": "low"},
+    {"name": "ff_high", "process": "ff", "vdd": 1.89, "temp": 27, "res": "high", "cap": "high"},
+)
 
 # ngspice start-up as the sign-off runs use it
 SPICEINIT = """set num_threads=1
@@ -39,6 +50,7 @@ PRINTED = ("vgs", "vcas", "id1", "id_stack", "vx", "gm1_op", "gds1_op", "cgg1_op
 ADMITTANCES = ("y_m1_gg", "y_m1_dg", "y_m1_gd", "y_m1_dd", "y_gg", "y_sg", "y_dg", "y_gs", "y_ss", "y_ds",
                "y_gd", "y_sd", "y_dd", "y_mim10", "y_mim30")
 STACK_PORTS = ("g", "s", "d")
+STACK_ADMITTANCES = tuple(f"y_{row}{column}" for row in STACK_PORTS for column in STACK_PORTS)
 
 
 # ---------------------------------------------------------------- corners ----
@@ -105,6 +117,7 @@ def corner_header(corner, library):
 def run_corner(corner, library, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(corner, library))
+    (folder / "cells.spice").write_text(f".include {BIAS}\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
@@ -123,6 +136,8 @@ def run_corner(corner, library, folder):
 def parse_log(text, name="?"):
     values = {key: float(number) for key, number in VALUE.findall(text)}
     wanted = list(PRINTED) + [f"{part}_{key}" for key in ADMITTANCES for part in ("re", "im")]
+    wanted += [f"freq_{edge}" for edge in BAND_EDGES]
+    wanted += [f"{part}_{edge}_{key}" for edge in BAND_EDGES for key in STACK_ADMITTANCES for part in ("re", "im")]
     missing = [key for key in wanted if key not in values]
     if missing:
         raise ValueError(f"corner {name}: the characterisation run printed no {', '.join(missing)}")
@@ -135,12 +150,22 @@ def extract(values, corner):
     omega = 2 * math.pi * values["freq"]
     if abs(values["freq"] - FREQUENCY) > 1.0:
         raise ValueError(f"corner {corner['name']}: AC ran at {values['freq']} Hz, not {FREQUENCY} Hz")
-    if abs(values["id1"] - ID_TARGET) > 0.01 * ID_TARGET or abs(values["vx"] - VDS_TARGET) > 0.01:
-        raise ValueError(f"corner {corner['name']}: bias search ended at {values['id1'] * 1e3:.3f} mA "
+    if not ID_RANGE[0] <= values["id1"] <= ID_RANGE[1] or values["vx"] < VDS_MIN:
+        raise ValueError(f"corner {corner['name']}: the bias block gives {values['id1'] * 1e3:.3f} mA "
                          f"and {values['vx']:.3f} V at M1's drain")
+
+    for edge, frequency in BAND_EDGES.items():
+        if abs(values[f"freq_{edge}"] - frequency) > 1.0:
+            raise ValueError(f"corner {corner['name']}: AC ran at {values[f'freq_{edge}']} Hz, not {frequency} Hz")
 
     def admittance(key):
         return complex(values[f"re_{key}"], values[f"im_{key}"])
+
+    # stack at the low edge, 4 GHz and the high edge
+    band = []
+    for prefix, frequency in (("lo_", BAND_EDGES["lo"]), ("", FREQUENCY), ("hi_", BAND_EDGES["hi"])):
+        matrix = [[admittance(f"{prefix}y_{row}{column}") for column in STACK_PORTS] for row in STACK_PORTS]
+        band.append((matrix, 2 * math.pi * frequency))
 
     # mim: C = ca (side + dw)^2 on two squares
     roots = [math.sqrt(admittance(f"y_mim{int(side)}").imag / omega) for side in MIM_SIDES]
@@ -164,6 +189,9 @@ def extract(values, corner):
         "gm2": values["gm2_op"], "cd": stack[2][2].imag / omega,
         "stack_g": [[entry.real for entry in row] for row in stack],
         "stack_c": [[entry.imag / omega for entry in row] for row in stack],
+        "stack_f": [BAND_EDGES["lo"], FREQUENCY, BAND_EDGES["hi"]],
+        "stack_g_band": [[[entry.real for entry in row] for row in matrix] for matrix, _ in band],
+        "stack_c_band": [[[entry.imag / w for entry in row] for row in matrix] for matrix, w in band],
         "mim_ca": root_ca ** 2 * 1e15, "mim_dw": mim_dw,
         "strip_r0": r0, "strip_r_per_um": r_per_um,
     }
@@ -175,14 +203,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sopla.char")
     parser.add_argument("--limits", default=str(LIMITS))
     parser.add_argument("--out", default=str(OUTPUT))
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
 
-    corners = read_corners(arguments.limits)
+    corners = read_corners(arguments.limits) + [dict(crossing) for crossing in CROSSINGS]
     library = pdk_library()
     output = Path(arguments.out)
     folder = output.parent
 
-    with ThreadPoolExecutor(max_workers=min(len(corners), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(corners), arguments.jobs))) as pool:
         runs = {corner["name"]: pool.submit(run_corner, corner, library, folder / corner["name"])
                 for corner in corners}
         data = {name: extract(run.result(), next(c for c in corners if c["name"] == name))
@@ -196,11 +225,11 @@ def main(argv=None):
     }
     output.write_text(json.dumps(record, indent=2) + "\n")
 
-    print(f"{'corner':8} {'vgs V':>6} {'vcas V':>6} {'gm mS':>6} {'cgs fF':>6} {'cgd fF':>6} {'cd fF':>6} "
+    print(f"{'corner':8} {'id mA':>6} {'vgs V':>6} {'vcas V':>6} {'gm mS':>6} {'cgs fF':>6} {'cgd fF':>6} {'cd fF':>6} "
           f"{'fT GHz':>6} {'M1 mV':>6} {'M2 mV':>6} {'fF/um2':>6} {'R20':>6}")
     for name, entry in data.items():
         f_t = entry["gm"] / (2 * math.pi * entry["cgg"]) / 1e9
-        print(f"{name:8} {entry['vgs']:6.3f} {entry['vcas']:6.3f} {entry['gm'] * 1e3:6.1f} {entry['cgs'] * 1e15:6.1f} "
+        print(f"{name:8} {entry['id'] * 1e3:6.2f} {entry['vgs']:6.3f} {entry['vcas']:6.3f} {entry['gm'] * 1e3:6.1f} {entry['cgs'] * 1e15:6.1f} "
               f"{entry['cgd'] * 1e15:6.1f} {entry['cd'] * 1e15:6.1f} {f_t:6.1f} "
               f"{(entry['vds1'] - entry['vdsat1']) * 1e3:6.0f} {(entry['vds2'] - entry['vdsat2']) * 1e3:6.0f} "
               f"{entry['mim_ca']:6.3f} {entry['strip_r0'] + 20 * entry['strip_r_per_um']:6.1f}")

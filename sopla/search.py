@@ -39,7 +39,7 @@ ID_BIAS             = 6e-3
 DROP_LIMIT          = 0.55
 
 # Noise and S11 both improve as Req rises, so the highest target is tried first.
-REQ_TARGETS         = (120.0, 110.0, 100.0, 90.0, 80.0)
+REQ_TARGETS         = (140.0, 130.0, 120.0, 110.0, 100.0, 90.0, 80.0)
 
 # ------------------------------------------------------ fixed elements ----
 COIL_Q              = 10.0
@@ -79,6 +79,10 @@ MIM_MAX_WIDTH_UM    = 30.0
 MIM_BOTTOM_AREA     = 12.37e-18
 MIM_BOTTOM_EDGE     = 40.99e-18
 
+# The kit's MIM model has no bottom plate, so the schematic carries none of the
+# plate load that the drawn core will. The search holds S11 with and without it.
+PLATE_LOADS         = (1.0, 0.0)
+
 # model against transistors at typical
 MODEL_S11_ERROR_DB  = 1.0
 MODEL_GAIN_ERROR_DB = 0.5
@@ -96,8 +100,9 @@ RFIN, TN, GI, G, S, D = range(len(NODES))
 INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc")
 LOAD_PARTS = ("ld", "cl")
 CORNER_KEYS = ("process", "res", "cap")
-DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_g", "stack_c",
+DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_f", "stack_g_band", "stack_c_band",
                "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
+SHAPES = {"stack_f": (3,), "stack_g_band": (3, 3, 3), "stack_c_band": (3, 3, 3)}
 
 
 # ----------------------------------------------------------- data types ----
@@ -116,8 +121,9 @@ class Device:
     cgs: float
     cgd: float
     cd: float
-    stack_g: np.ndarray
-    stack_c: np.ndarray
+    stack_f: np.ndarray
+    stack_g_band: np.ndarray
+    stack_c_band: np.ndarray
     mim_ca: float
     mim_dw: float
     strip_r0: float
@@ -148,6 +154,7 @@ class Spread:
     mims: tuple
     corner: np.ndarray
     mim: np.ndarray
+    plate: np.ndarray
     signs: np.ndarray
     load_signs: np.ndarray
     typical: Device
@@ -229,7 +236,7 @@ def load_devices(source=DEVICE_FILE):
             raise ValueError(f"{where}: corner {name} has no {', '.join(missing)}")
         numbers = {}
         for key in DEVICE_KEYS:
-            expected = (3, 3) if key.startswith("stack") else ()
+            expected = SHAPES.get(key, ())
             try:
                 value = np.asarray(entry[key], dtype=float)
             except (TypeError, ValueError):
@@ -240,6 +247,9 @@ def load_devices(source=DEVICE_FILE):
         for key in ("gm", "cgs", "mim_ca", "strip_r_per_um"):
             if numbers[key] <= 0:
                 raise ValueError(f"{where}: corner {name} has {key} = {numbers[key]}, which must be positive")
+        if numbers["stack_f"][0] <= 0 or np.any(np.diff(numbers["stack_f"]) <= 0):
+            raise ValueError(f"{where}: corner {name} has stack_f {entry['stack_f']!r}, "
+                             f"which must be positive and rising")
         devices[name] = Device(name=name, process=entry["process"], res=entry["res"], cap=entry["cap"],
                                mim_ca=numbers.pop("mim_ca") * 1e-15, **numbers)
     return devices
@@ -338,19 +348,20 @@ def mim_corners(devices):
 
 
 def make_spread(devices, tolerance=True, typical=None):
-    """Every device corner against every MIM corner and every passive extreme.
+    """Every device corner against every MIM corner, plate load and passive extreme.
 
     RL is drawn at typical, so the typical device sets the strip length in every corner.
     """
     corners = tuple(devices.values())
     mims = mim_corners(devices)
     levels = (-1.0, 1.0) if tolerance else (0.0,)
-    rows = list(itertools.product(range(len(corners)), range(len(mims)),
+    rows = list(itertools.product(range(len(corners)), range(len(mims)), PLATE_LOADS,
                                   itertools.product(levels, repeat=len(INPUT_PARTS))))
     return Spread(devices=corners, mims=mims,
                   corner=np.array([row[0] for row in rows]),
                   mim=np.array([row[1] for row in rows]),
-                  signs=np.array([row[2] for row in rows]),
+                  plate=np.array([row[2] for row in rows]),
+                  signs=np.array([row[3] for row in rows]),
                   load_signs=np.array(list(itertools.product(levels, repeat=len(LOAD_PARTS)))),
                   typical=typical or nominal_device(devices))
 
@@ -362,7 +373,8 @@ def scenario_label(spread, index, load_index=None):
     if load_index is not None:
         signs += list(zip(LOAD_PARTS, spread.load_signs[load_index]))
     moved = " ".join(f"{part}{'+' if sign > 0 else '-'}" for part, sign in signs if sign)
-    return f"{corner}, mim {mim}" + (f", {moved}" if moved else "")
+    plate = "" if spread.plate[index] else ", no plate load"
+    return f"{corner}, mim {mim}{plate}" + (f", {moved}" if moved else "")
 
 
 # --------------------------------------------------------------- network ----
@@ -378,6 +390,20 @@ def stamp(matrix, a, b, admittance):
 def coil_admittance(inductance, omega):
     inductance = np.asarray(inductance)[..., None]
     return 1.0 / (coil_resistance(1.0) * inductance + 1j * omega * inductance)
+
+
+def stack_admittance(device, frequencies):
+    """Stack admittance (g, s, d) at each frequency, quadratic through the three characterised points."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    points = device.stack_f
+    weights = np.ones((len(frequencies), len(points)))
+    for k in range(len(points)):
+        for m in range(len(points)):
+            if m != k:
+                weights[:, k] *= (frequencies - points[m]) / (points[k] - points[m])
+    conductance = np.einsum("fk,kij->fij", weights, device.stack_g_band)
+    capacitance = np.einsum("fk,kij->fij", weights, device.stack_c_band)
+    return conductance + 1j * 2 * np.pi * frequencies[:, None, None] * capacitance
 
 
 def input_solution(frequencies, design, spread, kit):
@@ -396,14 +422,13 @@ def input_solution(frequencies, design, spread, kit):
     stamp(matrix, TN, None, jw * (moved["ct"] * factor["ct"])[:, None] + jw * C_WIRE_TN)
     stamp(matrix, TN, GI, coil_admittance(moved["lg"], omega))
     stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
-    stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit))
+    stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * spread.plate[:, None])
     stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G)
     stamp(matrix, S, None, coil_admittance(moved["ls"], omega) + jw * C_WIRE_S)
     stamp(matrix, D, None, jw * C_WIRE_D)
 
-    conductance = np.stack([device.stack_g for device in spread.devices])[spread.corner]
-    capacitance = np.stack([device.stack_c for device in spread.devices])[spread.corner]
-    matrix[..., G:D + 1, G:D + 1] += conductance[:, None] + 1j * omega[None, :, None, None] * capacitance[:, None]
+    stack = np.stack([stack_admittance(device, frequencies) for device in spread.devices])[spread.corner]
+    matrix[..., G:D + 1, G:D + 1] += stack
 
     return solve_ports(matrix, RFIN, D)
 
@@ -765,7 +790,10 @@ def compare_network(measured, design, devices, kit, frequencies):
     spread = make_spread({nominal.name: nominal}, tolerance=False)
     s11, gain = respond(input_solution(frequencies, design, spread, kit),
                         load_admittance(frequencies, design, spread, kit, spread.load_signs))
-    model = {"s11_db": db(s11)[0, 0], "gain_db": db(gain)[0, 0] - BUFFER_LOSS_DB}
+
+    # the check's deck carries the plate load
+    drawn = int(np.flatnonzero(spread.plate == 1.0)[0])
+    model = {"s11_db": db(s11)[drawn, 0], "gain_db": db(gain)[drawn, 0] - BUFFER_LOSS_DB}
     s11_error = abs(measured["s11_db"].max() - model["s11_db"].max())
     gain_error = np.abs(measured["gain_db"] - model["gain_db"]).max()
     if s11_error > MODEL_S11_ERROR_DB or gain_error > MODEL_GAIN_ERROR_DB:

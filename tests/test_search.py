@@ -55,8 +55,8 @@ def test_input_ladder_with_resistive_gate():
     # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder
     record = device_record()
     entry = record["corners"]["tt"]
-    entry["stack_g"] = [[0.01, 0, 0], [0, 0, 0], [0, 0, 0]]
-    entry["stack_c"] = [[0, 0, 0], [0, 0, 0], [0, 0, 0]]
+    entry["stack_g_band"] = [[[0.01, 0, 0], [0, 0, 0], [0, 0, 0]]] * 3
+    entry["stack_c_band"] = [[[0, 0, 0], [0, 0, 0], [0, 0, 0]]] * 3
     entry["mim_ca"], entry["mim_dw"] = KIT.mim_ca * 1e15, KIT.mim_dw
     devices = search.load_devices(record)
     design = search.Design(l1=2e-9, ct=0.4e-12, lg=6e-9, ls=0.4e-9, cdc=4e-12, rl=40.0, ld=1.5e-9, cl=50e-15)
@@ -73,20 +73,51 @@ def test_input_ladder_with_resistive_gate():
     # Cdc of 4 pF is drawn 30 x 66.03 um, its bottom plate on gi
     assert search.mim_bottom(design.cdc, KIT) == pytest.approx(
         12.37e-18 * 30 * 66.03 + 40.99e-18 * 2 * (30 + 66.03), rel=1e-4)
-    bottom = search.mim_bottom(design.cdc, KIT)
-    gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G)
-    node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
-    branch = coil(design.lg) + 1 / node_gi
-    node_tn = 1j * omega * (design.ct + search.C_WIRE_TN) + 1 / branch
-    z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
-    assert s11[0, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
+    # one row with the drawn plate load, one without it as on the schematic
+    assert list(spread.plate) == [1.0, 0.0]
+    for row, bottom in enumerate((search.mim_bottom(design.cdc, KIT), 0.0)):
+        gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G)
+        node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
+        branch = coil(design.lg) + 1 / node_gi
+        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN) + 1 / branch
+        z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
+        assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
+    assert abs(s11[0, 0, 0] - s11[1, 0, 0]) > 1e-3
+
+
+def test_stack_admittance_follows_the_band():
+    # G rises as f squared and C stays put, so the quadratic must be exact between the points
+    record = device_record()
+    entry = record["corners"]["tt"]
+    points = np.array([3.1e9, 4e9, 4.8e9])
+    conductance = np.array([[0.1e-3, -0.05e-3, 0], [-45e-3, 56e-3, 0], [44e-3, -55e-3, 0.3e-3]])
+    capacitance = np.array([[283e-15, -198e-15, -3e-15], [-134e-15, 203e-15, 1e-15], [-280e-15, 305e-15, 103e-15]])
+    entry["stack_f"] = points.tolist()
+    entry["stack_g_band"] = [(conductance * (1 + (f / 4e9) ** 2)).tolist() for f in points]
+    entry["stack_c_band"] = [capacitance.tolist()] * 3
+    device = search.load_devices(record)["tt"]
+
+    frequencies = np.array([3.1e9, 3.5e9, 4.45e9])
+    admittance = search.stack_admittance(device, frequencies)
+    for k, frequency in enumerate(frequencies):
+        expected = conductance * (1 + (frequency / 4e9) ** 2) + 1j * 2 * math.pi * frequency * capacitance
+        assert admittance[k] == pytest.approx(expected, rel=1e-9, abs=1e-12)
+
+    # by hand at 3.5 GHz: Ygg = 0.1 mS (1 + 0.765625) + j 2 pi 3.5 GHz 283 fF
+    assert admittance[1, 0, 0] == pytest.approx(0.17656e-3 + 6.2235e-3j, rel=1e-4)
+    assert admittance[1, 2, 0].real == pytest.approx(77.688e-3, rel=1e-4)
 
 
 def test_char_extraction_known_values():
     omega = 2 * math.pi * 4e9
     values = {key: 0.0 for key in char.PRINTED}
     values.update({f"{part}_{key}": 0.0 for key in char.ADMITTANCES for part in ("re", "im")})
-    values.update(freq=4e9, vgs=0.87, vcas=1.42, id1=6e-3, vx=0.5, r10=640.0, r20=1200.0)
+    values.update({f"{part}_{edge}_{key}": 0.0 for edge in char.BAND_EDGES for key in char.STACK_ADMITTANCES
+                   for part in ("re", "im")})
+    values.update(freq=4e9, freq_lo=3.1e9, freq_hi=4.8e9, vgs=0.87, vcas=1.42, id1=5.4e-3, vx=0.55,
+                  r10=640.0, r20=1200.0)
+    values.update(re_lo_y_gg=0.09e-3, re_hi_y_gg=0.21e-3, im_lo_y_dd=2 * math.pi * 3.1e9 * 121e-15,
+                  re_lo_y_dg=44e-3, im_hi_y_dg=-2 * math.pi * 4.8e9 * 280e-15)
     values.update(re_y_m1_dg=0.055, im_y_m1_gg=omega * 250e-15, im_y_m1_gd=-omega * 50e-15,
                   re_y_m1_dd=3.8e-3, im_y_dd=omega * 120e-15,
                   im_y_mim10=omega * 2e-15 * 10.15 ** 2, im_y_mim30=omega * 2e-15 * 30.15 ** 2)
@@ -100,8 +131,19 @@ def test_char_extraction_known_values():
     assert entry["strip_r_per_um"] == pytest.approx(56.0)
     assert entry["strip_r0"] == pytest.approx(80.0)
 
-    values["id1"] = 3e-3
-    with pytest.raises(ValueError, match="bias search ended at 3.000 mA"):
+    # band points in order low edge, 4 GHz, high edge, rows and columns g, s, d
+    assert entry["stack_f"] == [3.1e9, 4e9, 4.8e9]
+    assert [matrix[0][0] for matrix in entry["stack_g_band"]] == pytest.approx([0.09e-3, 0.0, 0.21e-3])
+    assert entry["stack_g_band"][0][2][0] == pytest.approx(44e-3)
+    assert entry["stack_c_band"][0][2][2] == pytest.approx(121e-15, rel=1e-9)
+    assert entry["stack_c_band"][2][2][0] == pytest.approx(-280e-15, rel=1e-9)
+    assert entry["stack_c_band"][1][2][2] == pytest.approx(120e-15, rel=1e-9)
+
+    values["id1"] = 1e-3
+    with pytest.raises(ValueError, match="bias block gives 1.000 mA"):
+        char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
+    values["id1"], values["freq_hi"] = 5.4e-3, 4e9
+    with pytest.raises(ValueError, match="not 4800000000.0 Hz"):
         char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
 
 
@@ -143,8 +185,26 @@ def test_garbled_device_value_is_named():
     with pytest.raises(ValueError, match=r"bad gm"):
         search.load_devices(record)
     record = device_record()
-    record["corners"]["tt"]["stack_c"] = record["corners"]["tt"]["stack_c"][:2]
-    with pytest.raises(ValueError, match=r"bad stack_c"):
+    record["corners"]["tt"]["stack_c_band"] = record["corners"]["tt"]["stack_c_band"][:2]
+    with pytest.raises(ValueError, match=r"bad stack_c_band"):
+        search.load_devices(record)
+    record = device_record()
+    record["corners"]["tt"]["stack_g_band"][1][2][0] = "nan"
+    with pytest.raises(ValueError, match=r"bad stack_g_band"):
+        search.load_devices(record)
+
+
+def test_missing_band_admittance_is_named():
+    record = device_record()
+    del record["corners"]["tt"]["stack_f"]
+    with pytest.raises(ValueError, match=r"corner tt has no stack_f"):
+        search.load_devices(record)
+
+
+def test_falling_band_frequencies_fail():
+    record = device_record()
+    record["corners"]["tt"]["stack_f"] = [4.8e9, 4e9, 3.1e9]
+    with pytest.raises(ValueError, match=r"stack_f .* must be positive and rising"):
         search.load_devices(record)
 
 
@@ -164,6 +224,8 @@ def test_truncated_char_log_fails():
     text = (CASES / "search_char_truncated.log").read_text()
     with pytest.raises(ValueError, match="printed no vdsat1"):
         char.parse_log(text, "tt")
+    with pytest.raises(ValueError, match=r"printed no re_y_m1_gg.*freq_lo, freq_hi, re_lo_y_gg"):
+        char.parse_log("".join(f"{key} = 1.0\n" for key in char.PRINTED), "tt")
 
 
 def test_short_network_log_fails():
@@ -199,7 +261,8 @@ def test_spread_covers_every_extreme():
     hot.update(process="ss", res="high", cap="high", mim_ca=2.23, mim_dw=0.245)
     record["corners"]["ss_hot"] = hot
     spread = search.make_spread(search.load_devices(record))
-    assert len(spread.corner) == 2 * 2 * 2 ** len(search.INPUT_PARTS)
+    assert len(spread.corner) == 2 * 2 * len(search.PLATE_LOADS) * 2 ** len(search.INPUT_PARTS)
+    assert sorted(set(spread.plate)) == [0.0, 1.0]
     assert len(spread.load_signs) == 2 ** len(search.LOAD_PARTS)
     assert [mim.cap for mim in spread.mims] == ["typ", "high"]
     assert len(set(map(tuple, spread.signs))) == 2 ** len(search.INPUT_PARTS)

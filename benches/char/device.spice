@@ -2,15 +2,20 @@
 * ----------------------------------------------------------------------------
 * device.spice  M1, M1-M2 stack and passive characterisation
 * ----------------------------------------------------------------------------
-* The corner (models, .temp, .param vdd) comes from corner.spice in the run
-* folder, written by python3 -m sopla.char.
+* The corner (models, .temp, .param vdd) comes from corner.spice and the bias
+* block from cells.spice in the run folder, both written by python3 -m sopla.char.
 
 .include corner.spice
+.include cells.spice
 
 .param vds1      = 0.5
-.param vd_stack  = 1.25
+.param vd_stack  = {vdd - 0.25}
 
 * ---------------------------------------------------------------- bias ------
+* M1 and M2 take the gate voltages that the bias block gives at this corner,
+* copied onto quiet sources so that every port below sees an AC ground.
+Vsup   vsup 0  {vdd}
+XBIAS  vsup 0  0 vb1 vbc vbb idet sopla_bias
 Vgb    gb   0  0.85
 Vcb    cb   0  1.5
 
@@ -61,15 +66,19 @@ Xr20   r20  0  0 sky130_fd_pr__res_high_po_5p73 l=20
 .control
 set numdgt=10
 
-* gate bias for 6 mA, then the cascode gate for 0.5 V at M1's drain
-dc Vgb 0.4 1.4 2m
-meas dc vgs_found find v(gb) when i(vda)=-6e-3
+* gate and cascode bias from the bias block, then M1 alone at the stack's drain voltage
+op
+let vgs_found  = v(vb1)
+let vcas_found = v(vbc)
 set vgs = $&vgs_found
-alter Vgb dc = $vgs
-dc Vcb 0.8 1.8 2m
-meas dc vcas_found find v(cb) when v(xg)=0.5
 set vcas = $&vcas_found
+alter Vgb dc = $vgs
 alter Vcb dc = $vcas
+op
+let vx_found = v(xg)
+set vds1 = $&vx_found
+alter Vda dc = $vds1
+alter Vdb dc = $vds1
 
 * operating point
 op
@@ -113,6 +122,29 @@ foreach name y_m1_gg y_m1_dg y_m1_gd y_m1_dd y_gg y_sg y_dg y_gs y_ss y_ds y_gd 
   let re_$name = real($name)
   let im_$name = imag($name)
   print re_$name im_$name
+end
+
+* stack admittances at the band edges, for their frequency dependence
+ac lin 1 3.1e9 3.1e9
+foreach port gg sg dg gs ss ds gd sd dd
+  let re_lo_y_$port = real(-i(v$port))
+  let im_lo_y_$port = imag(-i(v$port))
+end
+let freq_lo = real(frequency)
+print freq_lo
+foreach name y_gg y_sg y_dg y_gs y_ss y_ds y_gd y_sd y_dd
+  print re_lo_$name im_lo_$name
+end
+
+ac lin 1 4.8e9 4.8e9
+foreach port gg sg dg gs ss ds gd sd dd
+  let re_hi_y_$port = real(-i(v$port))
+  let im_hi_y_$port = imag(-i(v$port))
+end
+let freq_hi = real(frequency)
+print freq_hi
+foreach name y_gg y_sg y_dg y_gs y_ss y_ds y_gd y_sd y_dd
+  print re_hi_$name im_hi_$name
 end
 .endc
 
