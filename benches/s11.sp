@@ -4,16 +4,17 @@ s11 bench
 * ----------------------------------------------------------------------------
 * Coils move by their tol parameter. The MIMs CT and Cdc move by a parallel
 * element of +-10% of their kit value at this corner, from tn and across gi-g.
+* s11_return_db is the nominal case with the fixture's ground return in place.
 .include dut.spice
 
-.param tl1=1 tlg=1 tls=1 xct=0 xcdc=0 code=4
+.param tl1=1 tlg=1 tls=1 xct=0 xcdc=0 code=4 ret=0
 .param cmim_ct  = {sw_cap_mim_ca*(ct_w+sw_cap_mim_dw*1e6)*(ct_l+sw_cap_mim_dw*1e6)}
 .param cmim_cdc = {sw_cap_mim_ca*(cdc_w+sw_cap_mim_dw*1e6)*(cdc_l+sw_cap_mim_dw*1e6)}
 
 * supply and ports
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XRET  vss 0 fx_return on={ret}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vss fx_pad
 XPOUT rfout vss fx_pad
@@ -43,6 +44,7 @@ set predicted = $&predicted
 setplot const
 let worst_tol = -100
 let worst_nom = -100
+let worst_ret = -100
 let runs = 0
 let cdc_runs = 0
 foreach code 0 4 7
@@ -60,6 +62,18 @@ foreach code 0 4 7
   if w > worst_nom
     let worst_nom = w
   end
+
+  alterparam ret = 1
+  reset
+  sp lin 18 3.1e9 4.8e9
+  let s11 = db(s_1_1)
+  let w = vecmax(s11)
+  echo "ground return code $code worst s11 $&w dB"
+  if w > worst_ret
+    let worst_ret = w
+  end
+  alterparam ret = 0
+
   foreach a 0.9 1.1
     foreach b 0.9 1.1
       foreach c 0.9 1.1
@@ -93,5 +107,6 @@ echo "s11_cdc_runs = $&cdc_runs"
 echo "s11_search_db = $predicted"
 echo "s11_nom_db = $&worst_nom"
 echo "s11_tol_db = $&worst_tol"
+echo "s11_return_db = $&worst_ret"
 .endc
 .end

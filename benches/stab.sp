@@ -1,15 +1,15 @@
 stab bench
 * ----------------------------------------------------------------------------
-* stab.sp  Two-port S from 0.1 to 20 GHz at every code, both modes
+* stab.sp  Two-port S at every code and mode, with and without the ground return
 * ----------------------------------------------------------------------------
-* Writes one S file a code and mode for benches/stab_post.py.
+* Writes one S file a return, mode and code for benches/stab_post.py.
 .include dut.spice
 
-.param code=4 mode=0
+.param code=4 mode=0 ret=0
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XRET  vss 0 fx_return on={ret}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vss fx_pad
 XPOUT rfout vss fx_pad
@@ -27,16 +27,19 @@ XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach mode 0 1
-  foreach code 0 1 2 3 4 5 6 7
-    alterparam code = $code
-    alterparam mode = $mode
-    reset
-    sp dec 40 0.1e9 20e9
-    wrdata stab_m{$mode}_c{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
-    destroy all
+foreach ret 0 1
+  foreach mode 0 1
+    foreach code 0 1 2 3 4 5 6 7
+      alterparam ret = $ret
+      alterparam code = $code
+      alterparam mode = $mode
+      reset
+      sp dec 40 0.1e9 20e9
+      wrdata stab_r{$ret}_m{$mode}_c{$code}.dat s_1_1 s_2_1 s_1_2 s_2_2
+      destroy all
+    end
   end
 end
-echo "stab_files = 16"
+echo "stab_files = 32"
 .endc
 .end
