@@ -26,8 +26,8 @@ det_rf_off_FREQ    det_rf with the source off, read once for FREQ
 det_rf_cN_FREQ     det_rf at code N with the source on at FREQ
 =================  ===========================================================
 
-The same file may carry the design constants below. Options of the command
-line take precedence over them.
+The same file may carry the design constants below. An option of the command
+line takes precedence over the file, and the file over ``sopla.design``.
 
 =================  ===========================================================
 Name               Constant
@@ -51,6 +51,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from sopla import design
 
 # ----------------------------------------------------------------------------
 # Test points and limits
@@ -432,6 +434,10 @@ def pwl_text(points: list[tuple[float, float]]) -> str:
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
+DESIGN_CONSTANTS = {"k2_design": design.K2_DESIGN, "alpha": design.ALPHA,
+                    "dv_floor": design.DV_FLOOR, "p_av_dbm": design.P_AV_DBM}
+
+
 def _constants(readings: dict, options: argparse.Namespace) -> dict[str, float]:
     constants = {}
     for name in CONSTANT_NAMES:
@@ -440,17 +446,16 @@ def _constants(readings: dict, options: argparse.Namespace) -> dict[str, float]:
             constants[name] = given
         elif name in readings:
             constants[name] = readings[name]
-        elif name == "p_av_dbm":
-            constants[name] = P_AV_DBM
         else:
-            flag = "--" + name.replace("_", "-")
-            raise ProcedureError(f"{name} is missing, give it in the file or with {flag}")
+            constants[name] = DESIGN_CONSTANTS[name]
     return constants
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m sopla.procedure",
-                                     description="Choose the trim code from tester readings.")
+                                     description="Choose the trim code from tester readings.",
+                                     epilog="Each constant comes from its option, else from the "
+                                            "file, else from sopla.design.")
     parser.add_argument("file", help="readings file, one 'name = value' per line")
     parser.add_argument("--k2-design", dest="k2_design", type=float)
     parser.add_argument("--alpha", type=float)

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from sopla.procedure import (FREQUENCIES, ProcedureError, choose_code, detector_gain_db,
-                             frame_bits, frame_waveforms, pwl_text, read_readings,
-                             run_procedure, square_law_constant)
+from sopla import design
+from sopla.procedure import (CONSTANT_NAMES, FREQUENCIES, ProcedureError, choose_code,
+                             detector_gain_db, frame_bits, frame_waveforms, pwl_text,
+                             read_readings, run_procedure, square_law_constant)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -289,15 +290,87 @@ def test_command_option_overrides_file():
     assert "K2 = 10 V/V^2 is 0.333 times" in result.stderr
 
 
-def test_command_fails_without_constant(tmp_path):
+def without_constants(tmp_path, keep=()):
+    """proc_nominal.txt with its constants removed, except those in keep."""
     path = tmp_path / "readings.txt"
-    text = "".join(line + "\n" for line in NOMINAL.read_text().splitlines()
-                   if not line.startswith("alpha"))
-    path.write_text(text)
+    lines = [line for line in NOMINAL.read_text().splitlines()
+             if line.split("=")[0].strip() not in CONSTANT_NAMES
+             or line.split("=")[0].strip() in keep]
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def printed_gains(stdout):
+    """Gains of the command's table, {code: (g3p3, g4p0, g4p6)}."""
+    gains = {}
+    for line in stdout.splitlines():
+        words = line.split()
+        if len(words) == 5 and words[0].isdigit():
+            gains[int(words[0])] = tuple(float(word) for word in words[1:4])
+    assert sorted(gains) == list(range(8)), stdout
+    return gains
+
+
+def expected_gains(readings, **constants):
+    result = run_procedure(readings, **constants)
+    return result.code, result.gains_db
+
+
+DESIGN = {"k2_design": design.K2_DESIGN, "alpha": design.ALPHA,
+          "dv_floor": design.DV_FLOOR, "p_av_dbm": design.P_AV_DBM}
+
+
+def test_command_without_constants_takes_design(tmp_path):
+    path = without_constants(tmp_path)
     result = command(str(path))
+    assert result.returncode == 0, result.stderr
+    code, gains = expected_gains(read_readings(path), **DESIGN)
+    assert f"code = {code}" in result.stdout.splitlines()
+    for row, values in printed_gains(result.stdout).items():
+        assert values == pytest.approx(gains[row], abs=0.006)
+
+    # alpha of 0.938 against the file's 0.5 lowers every gain by 5.46 dB
+    file_gains = run_procedure(read_readings(NOMINAL), k2_design=10.0, alpha=0.5,
+                               dv_floor=0.2e-3).gains_db
+    assert gains[5][1] - file_gains[5][1] == pytest.approx(20 * math.log10(0.5 / 0.938), abs=1e-6)
+
+
+def test_command_missing_constant_comes_from_design(tmp_path):
+    # The file gives every constant but alpha, which comes from the design.
+    path = without_constants(tmp_path, keep=("k2_design", "dv_floor", "p_av_dbm"))
+    result = command(str(path))
+    assert result.returncode == 0, result.stderr
+    _, gains = expected_gains(read_readings(path), k2_design=10.0, alpha=design.ALPHA,
+                              dv_floor=0.2e-3)
+    assert printed_gains(result.stdout)[5] == pytest.approx(gains[5], abs=0.006)
+    assert "alpha is missing" not in result.stderr
+
+
+def test_command_file_constant_overrides_design():
+    result = command(str(NOMINAL))
+    assert result.returncode == 0, result.stderr
+    _, gains = expected_gains(read_readings(NOMINAL), k2_design=10.0, alpha=0.5,
+                              dv_floor=0.2e-3)
+    assert design.ALPHA != 0.5
+    assert printed_gains(result.stdout)[5] == pytest.approx(gains[5], abs=0.006)
+
+
+def test_command_option_overrides_file_gain():
+    # alpha of 0.25 against the file's 0.5 raises every gain by 6.02 dB
+    base = printed_gains(command(str(NOMINAL)).stdout)
+    result = command(str(NOMINAL), "--alpha", "0.25")
+    assert result.returncode == 0, result.stderr
+    moved = printed_gains(result.stdout)
+    for code in range(8):
+        for before, after in zip(base[code], moved[code]):
+            assert after - before == pytest.approx(20 * math.log10(2), abs=0.011)
+
+
+def test_command_option_overrides_design(tmp_path):
+    path = without_constants(tmp_path)
+    result = command(str(path), "--k2-design", "30")
     assert result.returncode == 1
-    assert "alpha is missing" in result.stderr
-    assert "code =" not in result.stdout
+    assert "K2 = 10 V/V^2 is 0.333 times its design value 30" in result.stderr
 
 
 # ----------------------------------------------------------------------------
