@@ -32,3 +32,4 @@ clean:
 
 include mk/search.mk
 include mk/ctrl.mk
+include mk/crossings.mk

@@ -89,7 +89,14 @@ The tests (pytest, then the whole sign-off):
 `make search` regenerates the network values (characterisation of M1 at the
 four corners, then the search), `make logic` runs the register's testbench,
 and `python3 -m sopla.procedure FILE` runs the procedure on a file of tester
-readings.
+readings. Each design constant of the procedure comes from its option, else
+from the file, else from `sopla/design.py`.
+
+`make crossings` runs the shortest bench of every block at the crossings of
+the specification's ranges that the locked corners leave out, and the trim
+bench with Ld at -10% and +10%, using two cores for about 20 minutes. Its
+configuration is generated into `build/crossings/`, outside `signoff/`, so CI
+does not run it. The results are written to `doc/crossings.rst`.
 
 ## 4. Requirements
 
