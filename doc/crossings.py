@@ -15,6 +15,7 @@ import csv
 import importlib.util
 import json
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -175,8 +176,9 @@ def document(config: dict, report: dict, values: dict, command: str) -> str:
                             f"{corner['temp']:g}", passives(corner), coil(corner), about])
     lines += table(["Corner", "Transistors", "Supply (V)", "Temp. (C)", "Passives", "Ld",
                     "Description"], corner_rows)
+    lines += textwrap.wrap("The slow crossing with low passives is taken at 85 C. "
+                           + crossings.SS_TEMPERATURE, 78)
     lines += [
-        "The slow crossing with low passives is taken at 85 C. " + crossings.SS_TEMPERATURE,
         "",
         "2. Results",
         "==========",

@@ -71,7 +71,8 @@ The plots below are made by `python3 doc/plots.py` from the same run.
 
 Open items, with their best figures, are listed in `signoff/pending`, which
 CI prints. They include the core's layout, the Verilog-A model, the
-register's OpenROAD flow, two of the four planted faults and the crossing runs.
+register's OpenROAD flow, two of the four planted faults and the failures of
+the crossing runs.
 
 ## 3. Use
 
@@ -94,7 +95,7 @@ from the file, else from `sopla/design.py`.
 
 `make crossings` runs the shortest bench of every block at the crossings of
 the specification's ranges that the locked corners leave out, and the trim
-bench with Ld at -10% and +10%, using two cores for about 20 minutes. Its
+bench with Ld at -10% and +10%, using two cores for about 4 minutes. Its
 configuration is generated into `build/crossings/`, outside `signoff/`, so CI
 does not run it. The results are written to `doc/crossings.rst`.
 
