@@ -11,7 +11,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: ctrl search_rebuilt
+build: ctrl search_rebuilt layout
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -32,3 +32,4 @@ clean:
 
 include mk/search.mk
 include mk/ctrl.mk
+include mk/layout.mk
