@@ -180,8 +180,9 @@ def strip_bus(device, net, y1, y2, x1=None, x2=None, layer="m2"):
     x1 = spans[0][0] if x1 is None else x1
     x2 = spans[-1][1] if x2 is None else x2
     rect(layer, x1, y1, x2, y2)
+    low, high = max(y1, device["y"][0]), min(y2, device["y"][1])
     for a, b in spans:
-        cuts("via1", a, y1, b, y2, 0.07, 0.085)
+        cuts("via1", a, low, b, high, 0.07, 0.085)
 
 
 def ring(x1, y1, x2, y2, ptype=True, width=0.5):
@@ -252,7 +253,8 @@ def poly_res(x0, y0, w, l, vertical=True):
 
     box("poly", 0, -HEAD, w, l + HEAD)
     box("polyres", 0, 0, w, l)
-    box("rpm", -0.2, -HEAD - 0.2, w + 0.2, l + HEAD + 0.2)
+    side = max(0.2, (1.27 - w) / 2)
+    box("rpm", -side, -HEAD - 0.2, w + side, l + HEAD + 0.2)
     box("psdm", -0.11, -HEAD - 0.11, w + 0.11, l + HEAD + 0.11)
     box("npc", -0.095, -HEAD - 0.095, w + 0.095, l + HEAD + 0.095)
     heads = []
@@ -524,7 +526,7 @@ m4 = fet(xb, y04, wf4, ["vdd" if j % 2 == 0 else "rfout" for j in range(nf4 + 1)
          ptype=True)
 m4x2 = m4["x"][1]
 b4 = m4["bars"]["b"]
-strip_bus(m4, "rfout", b4[1], y04 + snap(0.45 * wf4))
+strip_bus(m4, "rfout", b4[1], y04 + snap(0.45 * wf4), b4[0], b4[2])
 cuts("via1", b4[0], b4[1], b4[2], b4[3], 0.085, 0.07)
 strip_bus(m4, "vdd", y04 + snap(0.55 * wf4), y04 + wf4 - 0.1)
 ring_4 = (xb - 1.0, y04 - BAR_GAP - BAR - 0.8, m4x2 + 1.0, y04 + wf4 + 0.8)
@@ -581,7 +583,7 @@ stack(m4x2 - 1.0, ring_4[3], m4x2, ring_4[3] + 0.5, "m2", "m4")
 rect("m4", m4x2 - 1.0, ring_4[3], m4x2, ycd)
 
 # rfout on the right edge, chip ground along the bottom
-rect("m2", rx1, y04 - 1.6, x_end, y04 - 0.9)
+rect("m2", rx1, y04 - 1.6, x_end, b4[1] + 0.1)
 label("m2", "rfout", x_end - 0.3, y04 - 1.25)
 rect("m1", 0, 0.5, x_end, 3.0)
 label("m1", "vss", 2.0, 1.75)
