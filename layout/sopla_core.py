@@ -295,7 +295,7 @@ units = sorted(n for n in TRIM)                                 # XU0 .. XU6
 gate_of = {n: TRIM[n][0][1] for n in units}
 
 # vertical plan, from the trim column and the coupling caps
-trim_height = unit_l + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 5.35 + 1.2
+trim_height = max(unit_l, cl_l) + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 5.35 + 1.2
 yt = max(trim_height + 4.5, size(BUF, "XCC1", "l") + 7.0, 16.0)
 bus_y1 = snap(yt + 0.5)
 bus_y2 = bus_y1 + snap(0.4 * wf - 0.4)
@@ -418,6 +418,7 @@ for k, column in enumerate(columns):
     if column == "cl":
         xc += snap(max(0, (cl_w - unit_w) / 2))
     bottom = yt - l
+    right = xc + w / 2
     mim(xc - w / 2, bottom, w, l)
     rect("m3", xc - 0.4, bottom - 1.5, xc + 0.4, bottom)
     stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m2", "m3")
@@ -458,7 +459,7 @@ for k, column in enumerate(columns):
     line = t_lines[gate_of[column]]
     cuts("via1", xn0 - 1.1, line[0], xn0 - 0.6, line[1], 0.085, 0.085)
     xc += pitch
-row_x2 = xc - pitch / 2 + 0.5
+row_x2 = max(xc - pitch / 2, right + 0.2) + 0.5
 for net, (a, b) in t_lines.items():
     rect("m1", row_x1 - 2.5, a, row_x2, b)
 tap_strip(row_x1 - 1.0, y0n - 1.0, row_x2, y0n - 0.5)
@@ -474,7 +475,7 @@ cuts("via1", row_x2 - 1.0, y0n - 1.0, row_x2, y0n - 0.5, 0.085, 0.07)
 cuts("via1", row_x2 - 1.0, 1.0, row_x2, 2.8, 0.085)
 
 # supply of the hold pfets, on metal 3 between the row and Cc
-x_vt = row_x2 + 2.0
+x_vt = row_x2 + 1.5
 stack(x_vt, y0p - 1.0, x_vt + 0.6, y0p - 0.4, "m1", "m3")
 rect("m1", row_x2 - 0.5, y0p - 1.0, x_vt + 0.6, y0p - 0.5)
 
@@ -543,8 +544,8 @@ x_end = max(m4x2, m3x2) + 8.0
 
 # ---- decoupling along vdd and vss -------------------------------------------
 cd_w = size(CORE, "XCD1", "w")
-circuit_top = max(cb_y2, yc + cdc_l, ring_4[3] + 0.5, bus_y2) + 10.0
-ycd = snap(circuit_top + 4.0)
+rd_l = size(CORE, "XRD1", "l")
+ycd = snap(max(cb_y2 + 6.0, yc + cdc_l + 6.0, ring_4[3] + 12.0 + rd_l, bus_y2 + 12.0 + rd_l))
 cd_x = [X_LEFT, X_LEFT + cd_w + 1.0, X_LEFT + 2 * cd_w + 5.0, X_LEFT + 3 * cd_w + 6.0]
 for x in cd_x:
     mim(x, ycd, cd_w, cd_w)
@@ -561,9 +562,8 @@ rect("m2", 0.5, 1.0, 1.5, ycd + 2.0)
 cuts("via1", 0.5, 1.0, 1.5, 2.8, 0.085)
 
 # damping resistors under the second plate pair
-rd_l = size(CORE, "XRD1", "l")
 rd_n = count(CORE, "XRD")
-xd = max(cd_x[2], x_vt + 3.0)
+xd = cd_x[2] + 2.0
 yd = ycd - 2.0 - 2.12 - rd_l - 2.16 - 0.5
 rd_heads = [poly_res(xd + k * (5.73 + 1.5), yd, 5.73, rd_l) for k in range(rd_n)]
 for low, high in rd_heads:
@@ -576,9 +576,9 @@ stack(cd_x[1] + cd_w - 4.0, low[1], cd_x[1] + cd_w - 2.0, low[3], "m2", "m3")
 rect("m3", cd_x[1] + cd_w - 4.0, low[1], cd_x[1] + cd_w - 2.0, ycd)
 
 # supplies down to the hold pfets and M4
-stack(x_vt, ycd - 3.0, x_vt + 0.6, ycd - 2.4, "m3", "m4")
-rect("m3", x_vt, y0p - 1.0, x_vt + 0.6, ycd - 2.4)
-rect("m4", x_vt, ycd - 3.0, x_vt + 0.6, ycd)
+stack(x_vt, bus_y2 + 2.0, x_vt + 0.6, bus_y2 + 2.6, "m3", "m4")
+rect("m3", x_vt, y0p - 1.0, x_vt + 0.6, bus_y2 + 2.6)
+rect("m4", x_vt, bus_y2 + 2.0, x_vt + 0.6, ycd)
 stack(m4x2 - 1.0, ring_4[3], m4x2, ring_4[3] + 0.5, "m2", "m4")
 rect("m4", m4x2 - 1.0, ring_4[3], m4x2, ycd)
 
