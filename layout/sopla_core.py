@@ -138,8 +138,12 @@ BAR_GAP = 0.36
 BAR = 0.37
 
 
-def fet(x0, y0, width, nets, sides, ptype=False):
-    """Fingers left to right; nets per diffusion, sides 'b' or 't' per gate."""
+def fet(x0, y0, width, nets, sides, ptype=False, short=None):
+    """Fingers left to right; nets per diffusion, sides 'b' or 't' per gate.
+
+    short maps a net to the band (from y0) where its diffusions are
+    contacted, for a net that carries no current through its contacts.
+    """
     gates = len(sides)
     x1 = x0 + gates * PITCH + SD
     rect("diff", x0, y0, x1, y0 + width)
@@ -147,10 +151,12 @@ def fet(x0, y0, width, nets, sides, ptype=False):
     strips = {}
     for j, net in enumerate(nets):
         xc = x0 + j * PITCH + SD / 2
-        cuts("licon", xc - 0.085, y0, xc + 0.085, y0 + width, 0, 0.06)
-        rect("li", xc - 0.085, y0 - 0.02, xc + 0.085, y0 + width + 0.02)
-        cuts("mcon", xc - 0.085, y0, xc + 0.085, y0 + width, 0, 0.06)
-        rect("m1", xc - 0.145, y0, xc + 0.145, y0 + width)
+        low, high = (short or {}).get(net, (0, width))
+        low, high = y0 + low, y0 + high
+        cuts("licon", xc - 0.085, low, xc + 0.085, high, 0, 0.06)
+        rect("li", xc - 0.085, low - 0.02, xc + 0.085, high + 0.02)
+        cuts("mcon", xc - 0.085, low, xc + 0.085, high, 0, 0.06)
+        rect("m1", xc - 0.145, low, xc + 0.145, high)
         strips.setdefault(net, []).append((xc - 0.145, xc + 0.145))
     bars = {}
     for side in "bt":
@@ -322,10 +328,10 @@ label("m4", "g", 0.3, yc + cdc_l - 2.5)
 x0s = X_LEFT + cdc_w + 12.0
 sides = ["b" if i % 4 in (0, 3) else "t" for i in range(2 * nf1)]
 nets = [("s", "n1", "d", "n1")[j % 4] for j in range(2 * nf1 + 1)]
-stage = fet(x0s, y0s, wf, nets, sides)
+n1_bus = (y0s, y0s + 0.7)
+stage = fet(x0s, y0s, wf, nets, sides, short={"n1": (0, 0.7)})
 x1s = stage["x"][1]
-s_bus = (y0s + 0.1, y0s + snap(0.3 * wf))
-n1_bus = (y0s + snap(0.3 * wf) + 0.3, y0s + snap(0.6 * wf))
+s_bus = (y0s + 1.0, y0s + snap(0.6 * wf) - 0.15)
 d_bus = (bus_y1, bus_y2)
 strip_bus(stage, "s", *s_bus)
 strip_bus(stage, "n1", *n1_bus)
