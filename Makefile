@@ -18,9 +18,11 @@ build: ctrl search_rebuilt layout
 # ----------------------------------------------------------------------------
 test: build
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sopla_core.toml
 	signoff run signoff/sopla.toml
 
 signoff: build
+	signoff run signoff/sopla_core.toml
 	signoff run signoff/sopla.toml
 
 # The trim procedure on the whole circuit at the typical corner

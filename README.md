@@ -70,10 +70,36 @@ The plots below are made by `python3 doc/plots.py` from the same run.
 ![Noise figure](doc/sopla_nf.png)
 
 Open items, with their best figures, are listed in `signoff/pending`, which
-CI prints. They include the core's layout, the Verilog-A model, the
-register's OpenROAD flow, two of the four planted faults and the crossing runs.
+CI prints. They include the Verilog-A model, the register's OpenROAD flow,
+one of the four planted faults and the crossing runs.
 
-## 3. Use
+## 3. Layout of the core
+
+The core (sopla_lna, sopla_trim, sopla_buf and the decoupling) is drawn by
+`layout/sopla_core.py`, a klayout.db script that `make layout` runs into
+`build/gds/sopla_core.gds`. The script reads every device size from the
+netlists in `cir/`, including the `.param` values of the search, and places
+the devices by fixed rules, so a new search result is drawn again without
+editing. The floorplan follows the signal from the input network on the left
+edge (tn, gi, g) through the M1 and M2 stack, the load resistors and the trim
+row to the buffer, and rfout leaves on the right edge. The decoupling MIMs sit
+along the top, with vdd on their metal 4 plate.
+
+The figures of `signoff run signoff/sopla_core.toml` are listed below. S21 is
+the worst over the band at code 4 in normal mode, on the extracted core with
+its coil models, the bias schematic and the bench fixture.
+
+| Figure                        | Limit      | tt    | ss_cold | ss_hot | ff_cold |
+|-------------------------------|------------|-------|---------|--------|---------|
+| DRC, KLayout and Magic (full) | no errors  | 0     | -       | -      | -       |
+| LVS against the schematic     | match      | match | -       | -      | -       |
+| S21, extracted core (dB)      | at least 8 | 12.40 | 10.05   | 11.12  | 13.92   |
+
+The core measures 33,900 um2. The picture is made by `make layout_png`.
+
+![Core layout](doc/sopla_core_layout.png)
+
+## 4. Use
 
 The main job runs the tester's trim procedure on the whole circuit at tt: the
 register takes every code over the serial port under a gated tone, the
@@ -91,16 +117,17 @@ four corners, then the search), `make logic` runs the register's testbench,
 and `python3 -m sopla.procedure FILE` runs the procedure on a file of tester
 readings.
 
-## 4. Requirements
+## 5. Requirements
 
 The sign-off command `signoff` is a tool that the project needs. Its last line
 is the verdict, and only SIGNOFF PASS is signed off. The project also needs
 ngspice 45 with its Icarus Verilog interface (`ivlng.so`), Icarus Verilog 13,
 the SKY130 kit under `$PDK_ROOT` (sky130A), GNU make and Python 3 with the
-packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest).
+packages of `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest,
+klayout).
 `.ci/run` installs the Python packages and checks for the rest.
 
-## 5. Run time
+## 6. Run time
 
 The CPU time of each bench at tt on the schematic was measured with
 `/usr/bin/time signoff sim signoff/sopla.toml BENCH --corner tt --samples 0`
@@ -110,6 +137,10 @@ faults, took 13.4 CPU-minutes and 1.9 minutes of wall time on 8 cores.
 The whole of `.ci/run` on a clean clone, held to two CPUs by `taskset -c 0,1`
 and with an empty HOME, took 6.4 minutes of wall time and 11.1 CPU-minutes,
 against the budget of 60 CPU-minutes.
+The core's own `signoff run signoff/sopla_core.toml` takes about 13
+CPU-seconds. Of these, KLayout's DRC on one thread and Magic's DRC take 6.5 s,
+LVS 2.5 s, the extraction 2.4 s, the core bench 2.9 s at tt (4.6 s for the
+four corners) and the planted fault 6.2 s.
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
@@ -124,12 +155,13 @@ against the budget of 60 CPU-minutes.
 | startup | 5.8     | 30         |
 | logic   | 1.2     | 30         |
 
-## 6. Repository
+## 7. Repository
 
 | Folder      | Contents                                                       |
 |-------------|----------------------------------------------------------------|
 | `cir/`      | one block a file, the analog top, coil model, wire loads       |
 | `rtl/`      | the register                                                   |
+| `layout/`   | the layout script of the core                                  |
 | `benches/`  | decks, the fixture, command benches and post scripts           |
 | `sopla/`    | search, characterisation, procedure, RF arithmetic             |
 | `signoff/`  | configuration, the locked limits, the pending list             |
