@@ -137,7 +137,7 @@ faults, took 13.4 CPU-minutes and 1.9 minutes of wall time on 8 cores.
 The whole of `.ci/run` on a clean clone, held to two CPUs by `taskset -c 0,1`
 and with an empty HOME, took 6.4 minutes of wall time and 11.1 CPU-minutes,
 against the budget of 60 CPU-minutes.
-The core's own `signoff run signoff/sopla_core.toml` takes about 13
+The core's own `signoff run signoff/sopla_core.toml` takes about 18
 CPU-seconds. Of these, KLayout's DRC on one thread and Magic's DRC take 6.5 s,
 LVS 2.5 s, the extraction 2.4 s, the core bench 2.9 s at tt (4.6 s for the
 four corners) and the planted fault 6.2 s.
