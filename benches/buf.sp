@@ -3,8 +3,10 @@ buf bench
 * buf.sp  Output buffer alone with its bias and the fixture load
 * ----------------------------------------------------------------------------
 * Node d is driven by an ideal source at its DC level in the circuit. Input
-* capacitance comes from the source's current at 4 GHz.
+* capacitance comes from the source's current at 4 GHz. The buffer is its own
+* schematic here, because the sign-off simulates it inside the drawn core.
 .include dut.spice
+.include ../cir/sopla_buf.spice
 
 Vsup  vext 0 {vdd}
 XBOND vext vdd fx_bond

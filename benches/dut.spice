@@ -4,6 +4,5 @@
 .include ../cir/sopla_values.spice
 .include ../cir/sopla_coil.spice
 .include ../cir/sopla_core.spice
-.include ../cir/sopla_wires.spice
 .include ../cir/sopla_ana.spice
 .include fixture.spice

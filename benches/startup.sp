@@ -4,7 +4,8 @@ startup bench
 * ----------------------------------------------------------------------------
 * The reference is the operating point with the supply up, the one the gain
 * rows use. settle is counted from the end of the ramp until the M1 and M3
-* currents stay within 5% of it. A current still outside at the end of the run
+* currents stay within 5% of it. M1's current is read in Ld, and M3's at the
+* core's supply pin, where the diode M4 draws it. A current still outside at the end of the run
 * prints settle_us = 1000, so a bias that never starts fails.
 .include dut.spice
 
@@ -27,8 +28,9 @@ Ven   en 0 0
 
 XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
-.save @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
+* core current through Ld, buffer current through the core's supply pin
+.save l.xdut.xld.l1#branch
+.save v.xdut.vcore#branch
 .save @m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -36,8 +38,8 @@ set num_threads=1
 
 * reference operating point, supply up
 op
-let icore = @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-let ibuf  = @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
+let icore = -l.xdut.xld.l1#branch
+let ibuf  = v.xdut.vcore#branch
 set icore_op = $&icore
 set ibuf_op = $&ibuf
 let icore_op_ma = icore*1e3
@@ -52,8 +54,8 @@ foreach ramp 1 100
   set tr = {$ramp}e-6
   let tstop = $tr + 20e-6
   tran 10n $&tstop 0 20n uic
-  let icore = @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
-  let ibuf  = @m.xdut.xcore.xbuf.xm3.msky130_fd_pr__nfet_01v8[id]
+  let icore = -l.xdut.xld.l1#branch
+  let ibuf  = v.xdut.vcore#branch
   let iref  = abs(@m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id])
   let bad = ((abs(icore-$icore_op) gt 0.05*abs($icore_op)) + (abs(ibuf-$ibuf_op) gt 0.05*abs($ibuf_op))) gt 0
   let late = bad * (time gt $tr)

@@ -228,11 +228,67 @@ meas tran det_ref_tran avg v(det_ref) from={idle_read - READ_TIME:.6g} to={idle_
 
 
 # ----------------------------------------------------------------------------
+# Replicas of M1 and M2
+# ----------------------------------------------------------------------------
+def stage_sizes() -> dict[str, str]:
+    """Model and sizes of M1 and M2, as the input stage's netlist gives them."""
+    sizes = {}
+    for line in (ROOT / "cir" / "sopla_lna.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() in ("XM1", "XM2"):
+            sizes[words[0].upper()] = " ".join(words[5:])
+    return sizes
+
+
+def replicas(env: dict) -> tuple[str, str]:
+    """Replica devices and the control lines that bias them from the operating point.
+
+    The drawn core's devices are renumbered in its extraction, so VDSAT is read
+    from a replica of each device at the same terminal voltages.
+    """
+    netlist = Path(env["netlist"]).read_text()
+    n1 = "xdut.xcore.xlna_n1" if "xlna_n1" in netlist else "xdut.xcore.xlna.n1"
+    sizes = stage_sizes()
+    devices = f"""
+* replicas of M1 and M2 for their VDSAT
+VRG1  rg1 0 0
+VRD1  rd1 0 0
+VRB1  rb1 0 0
+XRM1  rd1 rg1 0 rb1 {sizes["XM1"]}
+VRG2  rg2 0 0
+VRD2  rd2 0 0
+VRB2  rb2 0 0
+XRM2  rd2 rg2 0 rb2 {sizes["XM2"]}
+"""
+    control = f"""op
+let vn1 = v({n1})
+let vds1 = vn1 - v(xdut.s)
+let vgs1 = v(xdut.g) - v(xdut.s)
+let vbs1 = v(vss) - v(xdut.s)
+let vds2 = v(xdut.d) - vn1
+let vgs2 = v(xdut.vcas) - vn1
+let vbs2 = v(vss) - vn1
+set vds1 = $&vds1
+set vds2 = $&vds2
+alter vrd1 dc = $&vds1
+alter vrg1 dc = $&vgs1
+alter vrb1 dc = $&vbs1
+alter vrd2 dc = $&vds2
+alter vrg2 dc = $&vgs2
+alter vrb2 dc = $&vbs2
+op
+let m1 = $vds1 - @m.xrm1.msky130_fd_pr__nfet_01v8[vdsat]
+let m2 = $vds2 - @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat]"""
+    return devices, control
+
+
+# ----------------------------------------------------------------------------
 # AC gain at the chosen and the reset code
 # ----------------------------------------------------------------------------
 def ac(env: dict, code: int) -> dict[str, float]:
     bits = [(code >> index) & 1 for index in range(3)]
-    text = preamble(env, "trim bench: AC") + STATIC_PORTS + f"""
+    devices, control = replicas(env)
+    text = preamble(env, "trim bench: AC") + STATIC_PORTS + devices + f"""
 .param b0={bits[0]} b1={bits[1]} b2={bits[2]} mode=0
 VIN   rfin 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfin vss fx_pad
@@ -247,9 +303,7 @@ XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let m1 = v(xdut.xcore.xlna.n1) - v(xdut.s) - @m.xdut.xcore.xlna.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2 = v(xdut.d) - v(xdut.xcore.xlna.n1) - @m.xdut.xcore.xlna.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+{control}
 let m1mv = m1*1000
 let m2mv = m2*1000
 echo "vds_margin_m1_mv = $&m1mv"

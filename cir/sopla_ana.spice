@@ -6,7 +6,10 @@
 .subckt sopla_ana rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref
 + tl1=1 tlg=1 tls=1 tld=1
 
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdd vss sopla_core
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vddc vss sopla_core
+* The buffer's current is read here, because the drawn core has no named
+* devices to probe. Ld returns the input stage's current outside the core.
+VCORE vdd vddc 0
 XBIAS vdd vss en vb1 vcas vbb idet sopla_bias
 XDET  rfout vcal det_rf det_ref idet vdd vss sopla_det
 
@@ -21,6 +24,4 @@ XB0   trim0  vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2
 XB1   trim1  vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
 XB2   trim2  vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
 XBEN  det_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-
-XWIRE tn g s d rfout vdd vss sopla_wires
 .ends sopla_ana

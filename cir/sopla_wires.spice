@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
-* sopla_wires.spice  Estimated wire loads of the schematic top
+* sopla_wires.spice  Estimated wire loads for the network search
 * ----------------------------------------------------------------------------
 * Estimates for metal 3 to 5 runs of the planned floorplan at about 0.1 fF/um.
-* They are removed from a block once its extracted netlist is used.
+* Only the search reads them. The simulated top has the extracted core, whose
+* own wiring takes their place.
 
 .subckt sopla_wires tn g s d rfout vdd vss
 * RF nets
