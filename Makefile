@@ -11,16 +11,18 @@ all: build
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: ctrl search_rebuilt
+build: ctrl search_rebuilt layout
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 test: build
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sopla_core.toml
 	signoff run signoff/sopla.toml
 
 signoff: build
+	signoff run signoff/sopla_core.toml
 	signoff run signoff/sopla.toml
 
 # The trim procedure on the whole circuit at the typical corner
@@ -33,3 +35,4 @@ clean:
 include mk/search.mk
 include mk/ctrl.mk
 include mk/crossings.mk
+include mk/layout.mk
