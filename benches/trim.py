@@ -341,7 +341,7 @@ destroy all
 {chr(10).join(runs)}
 .endc
 .end
-"""
+""")
     return values(run(env, "ac", text), "ac", ("vds_margin_m1_mv", "vds_margin_m2_mv"))
 
 

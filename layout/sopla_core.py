@@ -409,7 +409,8 @@ label("m3", "ld", xr + 2.5, 0.3)
 # ---- trim row: dummy, seven units, dummy, then CL on the same bus ----------
 xn_w = nfs * PITCH + SD
 pitch = snap(max(unit_w + 2.4, xn_w + 2.8))
-xt0 = rl_x2 + 4.5
+# the first plate keeps capm.11's 1.34 um from the strips' metal 3 heads
+xt0 = rl_x2 + snap(max(4.5, unit_w / 2 + 0.2 + 1.34 + 0.3))
 columns = ["dummy"] + units + ["dummy", "cl"]
 cap_bot = yt - unit_l
 y0n = snap(cap_bot - 1.5 - 0.6 - BAR - BAR_GAP - wfs)

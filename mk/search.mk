@@ -4,7 +4,7 @@
 
 CHAR_DEVICE := build/char/device.json
 
-.PHONY: char search search_rebuilt
+.PHONY: char search search_rebuilt wires
 
 char: $(CHAR_DEVICE)
 
@@ -25,3 +25,10 @@ search_rebuilt: $(SEARCH_REBUILT)
 $(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice sopla/search.py
 	mkdir -p $(@D)
 	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
+
+# Wire loads for the search from the extraction of the core as drawn now. Run
+# by hand after a layout change, then `make search`; not part of the build,
+# since the layout is drawn from the search's values.
+wires: layout
+	signoff extract signoff/sopla_core.toml sopla_core
+	python3 -m sopla.wires build/extracted/sopla_core.spice --out cir/sopla_wires.spice

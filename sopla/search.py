@@ -52,11 +52,12 @@ TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 
 # trim bank
 # An off unit is its MIM in series with the open switch's drain junction and
-# gate overlap, about 15 fF for the 24 um switch.
+# gate overlap, about 15 fF for a 24 um switch, so 0.625 fF a micron of width.
+# The extracted wiring of a unit's plates (the wire loads' file) adds to both.
 TRIM_UNITS          = 7
 TRIM_CODE           = 4
 TRIM_CODES          = tuple(range(TRIM_UNITS + 1))
-TRIM_SWITCH_OFF_C   = 15e-15
+TRIM_SWITCH_OFF_C_PER_UM = 15e-15 / 24
 
 # trim procedure as the tester runs it
 TEST_FREQUENCIES    = (3.3e9, 4.0e9, 4.6e9)
@@ -178,7 +179,11 @@ def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d")):
         match = re.match(r"^C\w+\s+(\S+)\s+vss\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", line.strip())
         if match:
             loads[match.group(1)] = float(match.group(2)) * SCALE[match.group(3)]
-    missing = [node for node in nodes if node not in loads]
+    for name in ("trim_plate_top", "trim_plate_bottom"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", text, re.M)
+        if match:
+            loads[name] = float(match.group(1)) * SCALE[match.group(2)]
+    missing = [node for node in (*nodes, "trim_plate_top", "trim_plate_bottom") if node not in loads]
     if missing:
         raise ValueError(f"{path}: no wire load for {', '.join(missing)}")
     return loads
@@ -199,12 +204,34 @@ def trim_side(path=TRIM_FILE):
     return width
 
 
+def trim_switch_width(path=TRIM_FILE):
+    """Width (um) of a trim unit's nfet switch, from the netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the trim bank {path}: {error.strerror}") from error
+    match = re.search(r"^XMS\s+p\s+t\s+vss\s+vss\s+sky130_fd_pr__nfet_01v8\s+w=([0-9.]+)\s", text, re.M)
+    if not match or float(match[1]) <= 0:
+        raise ValueError(f"{path}: no switch line 'XMS p t vss vss sky130_fd_pr__nfet_01v8 w=..'")
+    return float(match[1])
+
+
+def unit_states(unit):
+    """Capacitance at d of one trim unit when on and when off, with its plates' wiring."""
+    on = unit + C_PLATE_TOP
+    below = TRIM_SWITCH_OFF_C + C_PLATE_BOTTOM
+    return on, on * below / (on + below)
+
+
 WIRES               = wire_loads()
 TRIM_SIDE_UM        = trim_side()
+TRIM_SWITCH_OFF_C   = TRIM_SWITCH_OFF_C_PER_UM * trim_switch_width()
 C_WIRE_TN           = WIRES["tn"]
 C_WIRE_G            = WIRES["g"]
 C_WIRE_S            = WIRES["s"]
 C_WIRE_D            = WIRES["d"]
+C_PLATE_TOP         = WIRES["trim_plate_top"]
+C_PLATE_BOTTOM      = WIRES["trim_plate_bottom"]
 
 def band(f_low=BAND_LOW, f_high=BAND_HIGH, points=BAND_POINTS):
     if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low <= 0:
@@ -293,8 +320,7 @@ def mim_sides(capacitance, kit):
 
 def trim_off(kit):
     """An off trim unit at typical: its MIM in series with the open switch."""
-    unit = mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw)
-    return unit * TRIM_SWITCH_OFF_C / (unit + TRIM_SWITCH_OFF_C)
+    return unit_states(mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw))[1]
 
 
 def mim_capacitance(width, length, mim_ca, mim_dw):
@@ -458,8 +484,8 @@ def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE
     rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
     strip = strip_capacitance(length)
 
-    off = unit * TRIM_SWITCH_OFF_C / (unit + TRIM_SWITCH_OFF_C)
-    fixed = C_BUFFER + code * unit + (TRIM_UNITS - code) * off + strip / 2
+    on, off = unit_states(unit)
+    fixed = C_BUFFER + code * on + (TRIM_UNITS - code) * off + strip / 2
     node_ld = 1j * omega * strip / 2 + 1.0 / (coil_resistance(ld) + 1j * omega * ld)
     return (1j * omega * (cl_moved * cl_factor[:, None, None] + fixed[:, None, None])
             + 1.0 / (rl[:, None, None] + 1.0 / node_ld))
@@ -523,8 +549,16 @@ def chosen_codes(test_gains, guard_db=TRIM_GUARD_DB):
 
 
 def interior_margin(test_gains, code):
-    """How far the least gain of both end codes lies below the chosen code's, in dB."""
+    """How far the least gain of both end codes lies below the chosen code's, in dB.
+
+    An end code is never interior: its margin is minus its step from the code
+    beside it, so that the search still sees how far outside the range the
+    optimum lies.
+    """
     least = np.asarray(test_gains, dtype=float).min(axis=-1)
+    if code in (TRIM_CODES[0], TRIM_CODES[-1]):
+        beside = TRIM_CODES[1] if code == TRIM_CODES[0] else TRIM_CODES[-2]
+        return -abs(float(least[code] - least[beside]))
     return float(least[code] - max(least[TRIM_CODES[0]], least[TRIM_CODES[-1]]))
 
 
@@ -608,11 +642,20 @@ def evaluate(design, devices, kit, frequencies, tolerance=True):
 
 # ---------------------------------------------------------------- search ----
 
-def refine(cost, starts):
+def refine(cost, starts, restarts=2):
+    """Nelder-Mead from each start, restarted from its end point.
+
+    The costs are worst cases over the spread, with kinks where the worst case
+    or the picked code changes, and a simplex that collapses on a kink stops
+    short; a fresh simplex from the end point goes on.
+    """
     best = None
     for start in starts:
-        result = minimize(cost, np.array(start), method="Nelder-Mead",
-                          options={"maxiter": 600, "xatol": 1e-4, "fatol": 1e-4})
+        result = None
+        for _ in range(1 + restarts):
+            point = np.array(start) if result is None else result.x
+            result = minimize(cost, point, method="Nelder-Mead",
+                              options={"maxiter": 600, "xatol": 1e-4, "fatol": 1e-4})
         if best is None or result.fun < best.fun:
             best = result
     return best
@@ -805,8 +848,13 @@ def compare_network(measured, design, devices, kit, frequencies):
 # ---------------------------------------------------------------- output ----
 
 def range_edges(design):
-    """A line for each load value that the search left on an edge of its range."""
+    """A line for each value that the search left on an edge of its range, with what binds there."""
     notes = []
+    if design.cdc <= CDC_RANGE[0] * 1.01:
+        notes.append("Cdc sits on the low edge of the plan's 3 to 5 pF: its bottom plate loads gi, "
+                     "so S11 wants it smaller")
+    elif design.cdc >= CDC_RANGE[1] * 0.99:
+        notes.append("Cdc sits on the high edge of the plan's 3 to 5 pF")
     for name, value, (low, high) in (("Ld", design.ld, LD_RANGE), ("CL", design.cl, CL_RANGE)):
         if value <= low * 1.01:
             notes.append(f"{name} sits on the low edge of its range: node d holds more capacitance than the "

@@ -330,8 +330,12 @@ def test_interior_margin_by_hand():
     gains = ramp_gains(3)
     # least gains 10 - 0.3 |code - 3|: code 0 at 9.1, code 7 at 8.8, chosen at 10.0
     assert search.interior_margin(gains, 3) == pytest.approx(0.9, abs=1e-12)
-    assert search.interior_margin(gains, 0) == pytest.approx(0.0, abs=1e-12)
+    # an end code: minus its step from the code beside it, 9.4 - 9.1 and 9.1 - 8.8
+    assert search.interior_margin(gains, 0) == pytest.approx(-0.3, abs=1e-12)
     assert search.interior_margin(gains, 7) == pytest.approx(-0.3, abs=1e-12)
+    # an end code that beats its neighbour is still not interior
+    steep = ramp_gains(0)
+    assert search.interior_margin(steep, 0) == pytest.approx(-0.3, abs=1e-12)
 
 
 def test_trim_codes_add_capacitance_at_node_d():
@@ -344,10 +348,29 @@ def test_trim_codes_add_capacitance_at_node_d():
                  for code in (0, 7))
     unit = search.mim_at(search.mim_capacitance(search.TRIM_SIDE_UM, search.TRIM_SIDE_UM,
                                                 KIT.mim_ca, KIT.mim_dw), KIT, spread.mims[0])
-    off = unit * search.TRIM_SWITCH_OFF_C / (unit + search.TRIM_SWITCH_OFF_C)
-    assert (high - low).imag / omega == pytest.approx(7 * (unit - off), rel=1e-9)
+    on = unit + search.C_PLATE_TOP
+    below = search.TRIM_SWITCH_OFF_C + search.C_PLATE_BOTTOM
+    off = on * below / (on + below)
+    assert (high - low).imag / omega == pytest.approx(7 * (on - off), rel=1e-9)
     with pytest.raises(ValueError):
         search.load_admittance([4e9], design, spread, KIT, spread.load_signs, 8)
+
+
+def test_switch_width_from_the_netlist(tmp_path):
+    netlist = tmp_path / "trim.spice"
+    netlist.write_text("XMS  p   t   vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4\n")
+    assert search.trim_switch_width(netlist) == 16
+    netlist.write_text("XMS  p   t   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15\n")
+    with pytest.raises(ValueError, match="no switch"):
+        search.trim_switch_width(netlist)
+
+
+def test_unit_states_with_plate_wiring():
+    on, off = search.unit_states(50e-15)
+    assert on == pytest.approx(50e-15 + search.C_PLATE_TOP)
+    below = search.TRIM_SWITCH_OFF_C + search.C_PLATE_BOTTOM
+    assert off == pytest.approx(on * below / (on + below))
+    assert off < below < on
 
 
 def test_trim_side_from_the_netlist(tmp_path):
