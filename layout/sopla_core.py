@@ -138,11 +138,13 @@ BAR_GAP = 0.36
 BAR = 0.37
 
 
-def fet(x0, y0, width, nets, sides, ptype=False, short=None):
+def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None):
     """Fingers left to right; nets per diffusion, sides 'b' or 't' per gate.
 
     short maps a net to the band (from y0) where its diffusions are
     contacted, for a net that carries no current through its contacts.
+    reach keeps a net's metal 1 to a band while its local interconnect
+    runs the full width, to hold that metal clear of the other strips.
     """
     gates = len(sides)
     x1 = x0 + gates * PITCH + SD
@@ -155,6 +157,8 @@ def fet(x0, y0, width, nets, sides, ptype=False, short=None):
         low, high = y0 + low, y0 + high
         cuts("licon", xc - 0.085, low, xc + 0.085, high, 0, 0.06)
         rect("li", xc - 0.085, low - 0.02, xc + 0.085, high + 0.02)
+        if net in (reach or {}):
+            low, high = y0 + reach[net][0], y0 + reach[net][1]
         cuts("mcon", xc - 0.085, low, xc + 0.085, high, 0, 0.06)
         rect("m1", xc - 0.145, low, xc + 0.145, high)
         strips.setdefault(net, []).append((xc - 0.145, xc + 0.145))
@@ -329,10 +333,11 @@ x0s = X_LEFT + cdc_w + 12.0
 sides = ["b" if i % 4 in (0, 3) else "t" for i in range(2 * nf1)]
 nets = [("s", "n1", "d", "n1")[j % 4] for j in range(2 * nf1 + 1)]
 n1_bus = (y0s, y0s + 0.7)
-stage = fet(x0s, y0s, wf, nets, sides, short={"n1": (0, 0.7)})
-x1s = stage["x"][1]
 s_bus = (y0s + 1.0, y0s + snap(0.6 * wf) - 0.15)
 d_bus = (bus_y1, bus_y2)
+reach = {"s": (s_bus[0] - y0s, s_bus[1] - y0s), "d": (d_bus[0] - y0s, wf)}
+stage = fet(x0s, y0s, wf, nets, sides, short={"n1": (0, 0.7)}, reach=reach)
+x1s = stage["x"][1]
 strip_bus(stage, "s", *s_bus)
 strip_bus(stage, "n1", *n1_bus)
 strip_bus(stage, "d", *d_bus)
@@ -341,7 +346,6 @@ cuts("via2", sx1, s_bus[0], sx2, s_bus[1], 0.1)
 rect("m3", sx1, 0, sx2, s_bus[1])
 label("m3", "s", (sx1 + sx2) / 2, 0.3)
 dx1, dx2 = stage["strips"]["d"][0][0], stage["strips"]["d"][-1][1]
-stack(dx1, d_bus[0], dx2, d_bus[1], "m2", "m4")
 
 # gate bars leave through pockets inside the substrate ring
 gb = stage["bars"]["b"]
@@ -400,6 +404,9 @@ for low, high in rl_heads:
     stack(high[0], high[1], high[2], high[3], "m1", "m4")
     stack(low[0], low[1], low[2], low[3], "m1", "m2")
 rl_x2 = rl_heads[-1][0][2]
+
+# d leaves the stage on metal 2 into the first strip's head
+rect("m2", dx2, d_bus[0], xr + 2.0, d_bus[1])
 low = rl_heads[0][0]
 rect("m2", xr, low[1], rl_x2, low[3])
 stack(xr + 2.0, low[1], xr + 3.0, low[3], "m2", "m3")
@@ -495,8 +502,8 @@ for k in range(cc_n):
 xcc2 = xcc + cc_n * cc_w + (cc_n - 1) * 1.0
 rect("m3", xcc - 0.2, yt - cc_l - 0.2, xcc2 + 0.2, yt + 0.2)
 rect("m4", xcc - 0.1, yt - cc_l - 0.1, xcc2 + 0.1, bus_y2)
-rect("m4", dx1, bus_y1, xcc2, bus_y2)
-label("m4", "d", (dx2 + xr) / 2, (bus_y1 + bus_y2) / 2)
+rect("m4", xr, bus_y1, xcc2, bus_y2)
+label("m4", "d", xr + 2.9, (bus_y1 + bus_y2) / 2)
 
 # Rbb: vbb low, bg high into a tab of the Cc plate
 rbb_l = size(BUF, "XRBB", "l")
