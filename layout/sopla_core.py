@@ -227,11 +227,15 @@ def tap_strip(x1, y1, x2, y2, ptype=True):
     cuts("mcon", x1, y1, x2, y2, 0.12)
 
 
-def mim(x1, y1, w, l, tab=None):
+INSET = 0.15    # top plate metal 4 inside the capm edge
+TAB = 2.0       # metal 4 from a top plate out to its bus
+
+
+def mim(x1, y1, w, l):
     """MIM with its capm from (x1, y1); m4 and via3 on the top plate.
 
-    tab extends the bottom plate below the capm for the via2 that leaves
-    it, kept clear of the capm by the via spacing rules.
+    The metal 4 stays inside the capm, so its fringe lands on the plate
+    beneath rather than on the substrate or the bottom plate's margin.
     """
     x2, y2 = x1 + w, y1 + l
     rect("capm", x1, y1, x2, y2)
@@ -242,7 +246,7 @@ def mim(x1, y1, w, l, tab=None):
         for x in spread(x1, x2, 0.2, 1.8, 0.25):
             for y in spread(y1, y2, 0.2, 1.8, 0.25):
                 rect("via3", x, y, x + 0.2, y + 0.2)
-    rect("m4", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    rect("m4", x1 + INSET, y1 + INSET, x2 - INSET, y2 - INSET)
     return (x1, y1, x2, y2)
 
 
@@ -317,7 +321,7 @@ ct_w, ct_l = size(LNA, "XCT", "w"), size(LNA, "XCT", "l")
 ct = mim(X_LEFT, 4.5, ct_w, ct_l)
 rect("m3", X_LEFT + ct_w / 2 - 1, 1.0, X_LEFT + ct_w / 2 + 1, 4.5)
 stack(X_LEFT + ct_w / 2 - 1, 1.0, X_LEFT + ct_w / 2 + 1, 2.8, "m1", "m3")
-rect("m4", 0, 4.5 + ct_l / 2 - 1, X_LEFT, 4.5 + ct_l / 2 + 1)
+rect("m4", 0, 4.5 + ct_l / 2 - 1, X_LEFT + 1.0, 4.5 + ct_l / 2 + 1)
 label("m4", "tn", 0.3, 4.5 + ct_l / 2)
 
 cdc_w, cdc_l = size(LNA, "XCDC", "w"), size(LNA, "XCDC", "l")
@@ -325,7 +329,7 @@ yc = 4.5 + ct_l + 3.5
 cdc = mim(X_LEFT, yc, cdc_w, cdc_l)
 rect("m3", 0, yc + 1, X_LEFT, yc + 4)
 label("m3", "gi", 0.3, yc + 2.5)
-rect("m4", 0, yc + cdc_l - 4, X_LEFT, yc + cdc_l - 1)
+rect("m4", 0, yc + cdc_l - 4, X_LEFT + 1.0, yc + cdc_l - 1)
 label("m4", "g", 0.3, yc + cdc_l - 2.5)
 
 # ---- M1 and M2: one diffusion, S n1 D n1 under gates g vcas vcas g ----------
@@ -401,12 +405,14 @@ rl_heads = []
 for k in range(rl_n):
     rl_heads.append(poly_res(xr + k * (5.73 + 1.5), rl_y, 5.73, rl_l))
 for low, high in rl_heads:
-    stack(high[0], high[1], high[2], high[3], "m1", "m4")
+    stack(high[0], high[1], high[2], high[3], "m1", "m2")
     stack(low[0], low[1], low[2], low[3], "m1", "m2")
 rl_x2 = rl_heads[-1][0][2]
 
-# d leaves the stage on metal 2 into the first strip's head
-rect("m2", dx2, d_bus[0], xr + 2.0, d_bus[1])
+# d runs on metal 2 from the stage along the heads, up to metal 4 past the last
+rect("m2", dx2, d_bus[0], rl_x2, d_bus[1])
+d_via = (rl_x2 - 2.0, rl_x2)
+stack(d_via[0], d_bus[0], d_via[1], d_bus[1], "m2", "m4")
 low = rl_heads[0][0]
 rect("m2", xr, low[1], rl_x2, low[3])
 stack(xr + 2.0, low[1], xr + 3.0, low[3], "m2", "m3")
@@ -415,7 +421,8 @@ label("m3", "ld", xr + 2.5, 0.3)
 
 # ---- trim row: dummy, seven units, dummy, then CL on the same bus ----------
 xn_w = nfs * PITCH + SD
-pitch = snap(max(unit_w + 2.4, xn_w + 2.8))
+# plates keep capm.11 from their neighbours, switches their m2 apart
+pitch = snap(max(unit_w + 1.6, xn_w + 2.0))
 # the first plate keeps capm.11's 1.34 um from the strips' metal 3 heads
 xt0 = rl_x2 + snap(max(4.5, unit_w / 2 + 0.2 + 1.34 + 0.3))
 columns = ["dummy"] + units + ["dummy", "cl"]
@@ -438,9 +445,10 @@ for k, column in enumerate(columns):
     stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m2", "m3")
     if column == "dummy":
         stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m3", "m4")
-        rect("m4", xc - 0.4, bottom - 1.5, xc + 0.4, bottom)
+        rect("m4", xc - 0.4, bottom - 1.5, xc + 0.4, bottom + 0.5)
     else:
-        rect("m4", xc - w / 2 - 0.1, yt, xc + w / 2 + 0.1, bus_y2)
+        tab = min(TAB, w - 2 * INSET) / 2
+        rect("m4", xc - tab, yt - 0.5, xc + tab, bus_y2)
     if column in ("dummy", "cl"):
         rect("m2", xc - 0.3, y0n - 1.0, xc + 0.3, bottom - 1.5)
         cuts("via1", xc - 0.3, y0n - 1.0, xc + 0.3, y0n - 0.5, 0.085, 0.07)
@@ -501,9 +509,10 @@ for k in range(cc_n):
     mim(xcc + k * (cc_w + 1.0), yt - cc_l, cc_w, cc_l)
 xcc2 = xcc + cc_n * cc_w + (cc_n - 1) * 1.0
 rect("m3", xcc - 0.2, yt - cc_l - 0.2, xcc2 + 0.2, yt + 0.2)
-rect("m4", xcc - 0.1, yt - cc_l - 0.1, xcc2 + 0.1, bus_y2)
-rect("m4", xr, bus_y1, xcc2, bus_y2)
-label("m4", "d", xr + 2.9, (bus_y1 + bus_y2) / 2)
+rect("m4", xcc + INSET, yt - cc_l + INSET, xcc2 - INSET, yt - INSET)
+rect("m4", xcc + INSET, yt - 0.5, xcc + INSET + TAB, bus_y2)
+rect("m4", d_via[0], bus_y1, xcc + INSET + TAB, bus_y2)
+label("m2", "d", xr + 2.9, (bus_y1 + bus_y2) / 2)
 
 # Rbb: vbb low, bg high into a tab of the Cc plate
 rbb_l = size(BUF, "XRBB", "l")
