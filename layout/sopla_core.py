@@ -337,7 +337,7 @@ x0s = X_LEFT + cdc_w + 12.0
 sides = ["b" if i % 4 in (0, 3) else "t" for i in range(2 * nf1)]
 nets = [("s", "n1", "d", "n1")[j % 4] for j in range(2 * nf1 + 1)]
 n1_bus = (y0s, y0s + 0.7)
-s_bus = (y0s + 1.0, y0s + snap(0.6 * wf) - 0.15)
+s_bus = (y0s + 1.2, y0s + snap(0.6 * wf) - 0.3)
 d_bus = (bus_y1, bus_y2)
 reach = {"s": (s_bus[0] - y0s, s_bus[1] - y0s), "d": (d_bus[0] - y0s, wf)}
 stage = fet(x0s, y0s, wf, nets, sides, short={"n1": (0, 0.7)}, reach=reach)
@@ -347,8 +347,11 @@ strip_bus(stage, "n1", *n1_bus)
 strip_bus(stage, "d", *d_bus)
 sx1, sx2 = stage["strips"]["s"][0][0], stage["strips"]["s"][-1][1]
 cuts("via2", sx1, s_bus[0], sx2, s_bus[1], 0.1)
-rect("m3", sx1, 0, sx2, s_bus[1])
-label("m3", "s", (sx1 + sx2) / 2, 0.3)
+# s leaves down a third of the stage's width, clear of most of the ground rail
+s_mid, s_half = (sx1 + sx2) / 2, snap((sx2 - sx1) / 6)
+rect("m3", sx1, s_bus[0], sx2, s_bus[1])
+rect("m3", s_mid - s_half, 0, s_mid + s_half, s_bus[1])
+label("m3", "s", s_mid, 0.3)
 dx1, dx2 = stage["strips"]["d"][0][0], stage["strips"]["d"][-1][1]
 
 # gate bars leave through pockets inside the substrate ring
