@@ -142,3 +142,86 @@ areas and perimeters worked out from its fingers: a drain strip of 0.29 um by
 the finger width for each pair of fingers, and a perimeter of twice the strip's
 width plus length. The trim switches and the buffer's devices had the same
 slip and were mended with them.
+
+11. S11 over the passive extremes at the edge of its bound
+==========================================================
+
+With the passive extremes, s11_tol_db was -6.92 dB at ss_hot on the
+schematic, and -6.68 dB at ff transistors with high passives, while the
+search had predicted -7.53 dB. The search's network model left out three
+things at the worst case. M1 was characterised at a forced 6 mA, but the
+bias block gives 3.75 mA at ss_cold and 4.26 mA at the ff crossing. Cdc's
+bottom-plate load of about 25 fF on gi was counted by the search but is not
+in the kit's MIM model, so the schematic has none. The stack was taken at
+4 GHz alone, which left 0.1 to 0.2 dB at the band edges.
+
+The characterisation now biases M1 from the bias block, adds the crossings
+ss_low and ff_high, and takes the stack at 3.1, 4 and 4.8 GHz. The search
+interpolates the stack over the band and holds S11 with and without the
+plate load. The s11 bench also moves Ld and CL by 10% on the worst input
+case. Cdc lies on the 3 pF low edge of the plan's range, because its plate
+loads gi.
+
+12. Trim bank without reach
+===========================
+
+In the first cut, codes 0 to 7 moved S21 by 0.3 to 0.4 dB in one direction
+at all three test frequencies, so the procedure picked code 6 or 7 at three
+corners with nominal passives. The load's peak lay above 4.6 GHz, and seven
+20 fF units were a small part of node d. The attempts are listed below, each
+from ``make search`` and the trim bench on the schematic.
+
+=========  ==============================================  ===============================
+Attempt    Change                                          Result
+=========  ==============================================  ===============================
+1          20 fF units on 12 um switches, search at code   codes 6 and 7 at nominal
+           4 only                                          passives, reach 0.3 to 0.4 dB
+2          88 fF units on 24 um switches, eight RL strips, code 4 at tt, 3 at ss_hot, end
+           search picks the load with the tester's code    codes 1.05 dB (tt) and 0.42 dB
+           in every scenario                               (ss_hot) below the pick
+3          attempt 2 with the drawn core's wiring in the   see section 15
+           search
+=========  ==============================================  ===============================
+
+The plan's unit of 25 to 45 fF assumed 0.8 pF at node d. Node d holds the
+stack's drain, the buffer's input of about 160 fF through Cc and the bank
+itself, and the search needs the bank's swing to hold the pick off both end
+codes at every corner, which took 88 fF units.
+
+13. Trim readings before the bias networks settled
+==================================================
+
+Each code was read 11 to 15 ns after a 16 ns tone started, so the
+procedure's gain at 4 GHz lay up to 1.64 dB (ss_hot) below the AC S21 at the
+same code. The tone now stays on while the codes are written, and each code
+is read after the datasheet's waits with a window at half the wait beside
+the final one. After the tone starts, the reading came within 0.11 dB in
+30 to 40 ns and within 0.02 dB at 100 ns, with a tail past 60 ns from Rbb and
+Cc. Rbb was cut from 25 to 5 kohm, which removed the tail. After a code
+change the reading follows rfout's DC level through the fixture's 100 pF
+output coupling (about 10 ns) and Rbb Cc. Rg had no effect on either.
+
+14. Ground return through the package (open)
+============================================
+
+With the fixture's ground return of 0.5 nH and 0.1 ohm in place, K falls to
+-2.25 at 0.45 GHz at tt and S11 rises to -1.96 dB (stab and s11 benches with
+the return). The design tolerates 0.1 nH (K of 1.31) but not 0.2 nH (K of
+-0.12). The drain current returns through the ground bond while CT and the
+input pad are referred to the same vss, so the bond's voltage feeds the
+input, which gives a negative resistance. Three attempts are listed below,
+each on the schematic at tt.
+
+=========  ==============================================  ===============================
+Attempt    Change                                          Result
+=========  ==============================================  ===============================
+1          buffer on its own ground with its own return    K -0.11 at 1.12 GHz, S11
+                                                           -6.0 dB, Rout 83 to 100 ohm
+2          Ls returned to vss, one ground                  K -0.40, S11 -2.19 dB
+3          split grounds with Ls returned to vss           K 0.10 at 5.6 GHz, S11 -0.57 dB
+=========  ==============================================  ===============================
+
+The remaining way in is separate ground domains for the input network and
+the output stage, each with its own bonds, which changes the architecture.
+The project's row k_ground_return stays open. The k row judges the chip with
+its ground at the package, as the locked limits ask.

@@ -30,7 +30,9 @@ BAND_HIGH           = 4.8e9
 BAND_POINTS         = 11
 Z0                  = 50.0
 S11_BOUND_DB        = -7.0
-GAIN_AIM_DB         = 10.0
+# The aim leaves 1.5 dB over the floor for the network model's own error; the
+# wiring it once also had to cover now comes from the extraction.
+GAIN_AIM_DB         = 9.5
 GAIN_FLOOR_DB       = 8.0
 FLATNESS_BOUND_DB   = 3.0
 BUFFER_LOSS_DB      = 2.5
@@ -49,6 +51,7 @@ R_GATE              = 20e3
 C_BUFFER            = 160e-15
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
+BUFFER_FILE         = ROOT / "cir" / "sopla_buf.spice"
 
 # trim bank
 # An off unit is its MIM in series with the open switch's drain junction and
@@ -93,7 +96,7 @@ L_RANGE             = (0.2e-9, 8e-9)
 CT_RANGE            = (50e-15, 3e-12)
 CDC_RANGE           = (3e-12, 5e-12)
 LD_RANGE            = (0.3e-9, 8e-9)
-CL_RANGE            = (20e-15, 1e-12)
+CL_RANGE            = (5e-15, 1e-12)      # 5 fF is a 1.6 um MIM, above capm.1's 1 um
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 NODES = ("rfin", "tn", "gi", "g", "s", "d")
@@ -168,7 +171,7 @@ class Spread:
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 
 
-def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d")):
+def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d", "bg")):
     """Estimated wire capacitance to ground of each node, from the netlist."""
     try:
         text = Path(path).read_text()
@@ -216,6 +219,30 @@ def trim_switch_width(path=TRIM_FILE):
     return float(match[1])
 
 
+def coupling_capacitance(kit, path=BUFFER_FILE):
+    """Cc of the buffer at typical, the sum of its MIMs from d to bg in the netlist."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the buffer {path}: {error.strerror}") from error
+    found = re.findall(r"^XCC\w*\s+d\s+bg\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
+    if not found:
+        raise ValueError(f"{path}: no coupling MIM line 'XCC.. d bg sky130_fd_pr__cap_mim_m3_1 w=.. l=..'")
+    return sum(mim_capacitance(float(width), float(length), kit.mim_ca, kit.mim_dw) for width, length in found)
+
+
+def buffer_capacitance(kit, wire_bg=None):
+    """Buffer input at d with the wiring of its gate node bg, seen through Cc.
+
+    C_BUFFER is Cc in series with the gate, so the gate's own capacitance is
+    C_BUFFER Cc / (Cc - C_BUFFER), and the wiring joins it there.
+    """
+    wire_bg = C_WIRE_BG if wire_bg is None else wire_bg
+    cc = coupling_capacitance(kit)
+    gate = C_BUFFER * cc / (cc - C_BUFFER) + wire_bg
+    return cc * gate / (cc + gate)
+
+
 def unit_states(unit):
     """Capacitance at d of one trim unit when on and when off, with its plates' wiring."""
     on = unit + C_PLATE_TOP
@@ -230,6 +257,7 @@ C_WIRE_TN           = WIRES["tn"]
 C_WIRE_G            = WIRES["g"]
 C_WIRE_S            = WIRES["s"]
 C_WIRE_D            = WIRES["d"]
+C_WIRE_BG           = WIRES["bg"]
 C_PLATE_TOP         = WIRES["trim_plate_top"]
 C_PLATE_BOTTOM      = WIRES["trim_plate_bottom"]
 
@@ -485,7 +513,7 @@ def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE
     strip = strip_capacitance(length)
 
     on, off = unit_states(unit)
-    fixed = C_BUFFER + code * on + (TRIM_UNITS - code) * off + strip / 2
+    fixed = buffer_capacitance(kit) + code * on + (TRIM_UNITS - code) * off + strip / 2
     node_ld = 1j * omega * strip / 2 + 1.0 / (coil_resistance(ld) + 1j * omega * ld)
     return (1j * omega * (cl_moved * cl_factor[:, None, None] + fixed[:, None, None])
             + 1.0 / (rl[:, None, None] + 1.0 / node_ld))
@@ -796,7 +824,7 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
                   "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "coil_q": COIL_Q, "coil_f0": COIL_F0,
                   "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit),
                   "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D,
-                  "c_buffer": C_BUFFER, "c_trim_off": (TRIM_UNITS - TRIM_CODE) * trim_off(kit),
+                  "c_buffer": buffer_capacitance(kit), "c_trim_off": (TRIM_UNITS - TRIM_CODE) * trim_off(kit),
                   "trim_side": TRIM_SIDE_UM}
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(char.corner_header(corner, char.pdk_library()))

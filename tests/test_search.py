@@ -365,6 +365,17 @@ def test_switch_width_from_the_netlist(tmp_path):
         search.trim_switch_width(netlist)
 
 
+def test_buffer_gate_wiring_seen_through_cc():
+    cc = search.coupling_capacitance(KIT)
+    # two 22 um MIMs at 2 fF/um2 with 0.15 um of edge growth
+    assert cc == pytest.approx(2 * 2e-15 * 22.15 ** 2, rel=1e-9)
+    assert search.buffer_capacitance(KIT, 0.0) == pytest.approx(search.C_BUFFER, rel=1e-9)
+    gate = search.C_BUFFER * cc / (cc - search.C_BUFFER)
+    loaded = search.buffer_capacitance(KIT, 30e-15)
+    assert loaded == pytest.approx(cc * (gate + 30e-15) / (cc + gate + 30e-15), rel=1e-9)
+    assert search.C_BUFFER < loaded < search.C_BUFFER + 30e-15
+
+
 def test_unit_states_with_plate_wiring():
     on, off = search.unit_states(50e-15)
     assert on == pytest.approx(50e-15 + search.C_PLATE_TOP)

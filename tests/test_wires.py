@@ -14,9 +14,10 @@ def test_known_totals():
     values = wires.loads((CASES / "wires_core.spice").read_text())
     # g: 20 to vss and 2 to d; 100 to gi lies across Cdc and is left out
     assert values["g"] == pytest.approx(22e-15)
-    # d: 2 + 30 + 40 of its own and 25 of the buffer gate's; 80 across Cc and
-    # the plates' 4 and 6 left out
-    assert values["d"] == pytest.approx(97e-15)
+    # d: 2 + 30 + 40; 80 across Cc and the plates' 4 and 6 left out
+    assert values["d"] == pytest.approx(72e-15)
+    # the buffer gate: 25 to vss, 80 across Cc left out
+    assert values["bg"] == pytest.approx(25e-15)
     # plates: mean of 4 and 6 from d, mean of 7 and 9 + 2 to the rest
     assert values["plate_top"] == pytest.approx(5e-15)
     assert values["plate_bottom"] == pytest.approx(9e-15)
@@ -30,7 +31,7 @@ def test_written_file_reads_back_in_the_search(tmp_path):
     out = tmp_path / "wires.spice"
     out.write_text(wires.wires_text(values, "a test case"))
     read = search.wire_loads(out)
-    for node in ("tn", "g", "s", "d"):
+    for node in ("tn", "g", "s", "d", "bg"):
         assert read[node] == pytest.approx(values[node], rel=1e-3)
 
 
