@@ -10,7 +10,7 @@ and output. It is specified from 1.71 to 1.89 V and from -40 to 85 C. Its gain
 is trimmed in production by a 3-bit code that a tester picks from two on-chip
 square-law detectors, with one calibrated CW source and DC meters. The
 measured figures, with the run that made each, are in the README's results
-table. They come from the schematic until the core is drawn.
+table, from the extracted core where the core is drawn.
 
 2. Pins
 =======
@@ -25,7 +25,7 @@ Pin        Direction  Function
 rfin       input      RF input, 50 ohm, DC-blocked on chip by Cdc
 rfout      output     RF output, 50 ohm, DC level near 0.75 V, AC-couple the load
 vdd        supply     1.71 to 1.89 V
-gnd        supply     ground
+vss        supply     ground, returned to the package by its own bonds
 trim0..2   input      trim code, CMOS levels, buffered on chip
 det_en     input      test mode when high, detectors and their replica on
 vcal       analog     reference detector's gate, open in use, forced by the tester
@@ -61,6 +61,8 @@ The tester's procedure is ``sopla.procedure``. It runs in test mode.
    flagged.
 
 The tester must wait at least 160 ns after det_en first rises before it reads
-the source-off level. The trim bench then waits 8 ns after each code is
-written before the tone, and averages det_rf from 11 to 15 ns after the tone
-is switched on.
+the source-off level. The tone then stays on at each frequency while the
+codes are written. The first code is read 200 ns after the tone starts, and
+each later code 100 ns after its frame is loaded, each as the mean of det_rf
+over 4 ns. The trim bench reads in the same way, with a second window at half
+of each wait, and the two agree within 0.1 dB on the extracted core.

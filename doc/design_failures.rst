@@ -225,3 +225,37 @@ The remaining way in is separate ground domains for the input network and
 the output stage, each with its own bonds, which changes the architecture.
 The project's row k_ground_return stays open. The k row judges the chip with
 its ground at the package, as the locked limits ask.
+
+15. Wiring of the drawn core at node d
+======================================
+
+The first extraction of the core gave code 4 an S21 floor of 7.67 dB at
+ss_cold against the core row's 8 dB, and 11.31 dB at tt against 13.71 dB for
+the same netlist without its wiring capacitors (core bench,
+``signoff run signoff/sopla_core.toml``). The search had estimated 25 fF of
+wiring on d and 10 fF on s, and the extraction held 120 fF on d (39 fF to
+vss and 30 fF to s among it) and 78 fF on s. Taking the wiring off one net
+at a time in the extracted deck gave back 1.3 dB for d, 0.8 dB for g and
+0.4 dB for the buffer's gate node.
+
+Two fixes were made. The drawing keeps the stage's drain and source metal to
+their own bus bands, carries d out on metal 2, joins the load strips on
+metal 2 and keeps each MIM's top metal inside its capm, which brought the
+wiring to 56 fF on d and 38 fF on s. The search now reads the wire loads
+from the extraction of the drawn core (``make wires``), counts the buffer
+gate's wiring through Cc, and adds the plates' wiring to each trim unit. With
+these loads the search left CL on the low edge of its range and held every
+bound only once its gain aim was taken from 10 to 9.5 dB, which keeps 1.5 dB
+over the 8 dB floor for the network model's own error.
+
+16. Search stopped short on the worst-case kinks
+================================================
+
+With seven device cases the search wrote nothing, because its predicted
+flatness was 3.18 dB against its 3 dB bound (``make search``). A run with a
+smaller margin on the end codes found a load that met every bound, so the
+Nelder-Mead simplex had stopped on a kink of the worst case rather than at
+its optimum. Each start is now restarted twice from its end point. An end
+code chosen by the procedure used to give an interior margin of zero
+whatever the load, a flat cost that the simplex could not leave, so its
+margin is now minus its step from the code beside it.

@@ -74,10 +74,13 @@ ff_cold, and from ``make test``, unless the row names another run.
      - medium
      - The buffer rectifies the tone, and the detector gate's dip decays
        slowly, so an early reading is low.
-     - Rb (Cdet + Cg) is about 2 ns. Benches wait before they read.
-     - det bench with 50 ns and 200 ns windows: det_err_50ns_db 0.04 to 0.38
-       dB, det_err_db 0.09 to 0.36 dB. The trim bench waits 160 ns after
-       det_en first rises (SOPLA Design Failures, section 4).
+     - Rb (Cdet + Cg) is about 2 ns. A reading counts only where a run has
+       shown it settled, with two windows that agree, and the waits are the
+       datasheet's (R13, R18).
+     - det bench with windows at 100 and 200 ns (det_err_100ns_db beside
+       det_err_db), trim bench with a window at half of each wait. The trim
+       bench waits 160 ns after det_en first rises (SOPLA Design Failures,
+       section 4).
    * - R8
      - medium
      - The kit's MIM corners and the bias move Req beyond the +-10% that a

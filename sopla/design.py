@@ -11,10 +11,10 @@ ALPHA          0.938       |v(gr) / v(rfout)| at 4 GHz, AC of the whole
 K2_DESIGN      7.5 V/V^2   det bench at tt, schematic, from the vcal steps
 DV_FLOOR       0.5 mV      a fifth of the drop expected at 8 dB of gain
 P_AV_DBM       -30 dBm     the tester's source
-TONE_WAIT      100 ns      first read after the tone starts, trim bench at
-                           ss_hot, schematic
-CODE_WAIT      80 ns       read after each later code is written with the tone
-                           held on, trim bench at ss_hot, schematic
+TONE_WAIT      200 ns      first read after the tone starts, trim bench at
+                           ss_cold, extracted
+CODE_WAIT      100 ns      read after each later code is written with the tone
+                           held on, trim bench at ss_hot, extracted
 =============  ==========  ===================================================
 """
 
@@ -22,5 +22,5 @@ ALPHA     = 0.938
 K2_DESIGN = 7.5      # V/V^2
 DV_FLOOR  = 0.5e-3   # V
 P_AV_DBM  = -30.0    # dBm
-TONE_WAIT = 100e-9   # s
-CODE_WAIT = 80e-9    # s
+TONE_WAIT = 200e-9   # s
+CODE_WAIT = 100e-9   # s
