@@ -179,9 +179,16 @@ Attempt    Change                                          Result
 2          88 fF units on 24 um switches, eight RL strips, code 4 at tt, 3 at ss_hot, end
            search picks the load with the tester's code    codes 1.05 dB (tt) and 0.42 dB
            in every scenario                               (ss_hot) below the pick
-3          attempt 2 with the drawn core's wiring in the   see section 15
-           search
+3          attempt 2 with the drawn core's wiring in the   extracted core: codes 4, 3, 3
+           search, CL down to 5 fF                         and 7, end codes 0.71, 0.45 and
+                                                           0.27 dB below the pick at tt,
+                                                           ss_cold and ss_hot
 =========  ==============================================  ===============================
+
+At ff_cold the least gain of the extracted core still rises by 0.11 dB from
+code 6 to code 7, because the gain at 3.3 GHz is the least for every code
+there and the search, which counts the buffer as a flat loss, predicted code
+6. A buffer modelled over the band in the search is the next step.
 
 The plan's unit of 25 to 45 fF assumed 0.8 pF at node d. Node d holds the
 stack's drain, the buffer's input of about 160 fF through Cc and the bank

@@ -164,3 +164,138 @@ schematic, and each held for the plan.
        hold it to 50 ohm within 20%.
      - 47.7 ohm at tt, 35.0 to 57.6 ohm over the corners. ff_cold misses the
        40 ohm floor and is listed (SOPLA Design Failures, section 6).
+
+3. Review of the first transistor cut
+=====================================
+
+The first transistor cut was reviewed against its own sign-off runs. Each
+finding is kept below with its fix and the run that covers it. Unless a row
+says otherwise, results are from ``signoff sim signoff/sopla.toml BENCH
+--corner C`` on the extracted core (with the bias, detector and driver
+schematics) at tt, ss_cold, ss_hot and ff_cold, after the last search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R13
+     - high
+     - Each code was read 11 to 15 ns after a 16 ns tone started, so the
+       procedure's gain at 4 GHz lay 0.53 to 1.64 dB below the AC S21.
+     - The tone stays on while the codes are written. The first code is
+       read 200 ns after the tone starts and each later code 100 ns after its
+       frame, and Rbb was cut to 5 kohm (SOPLA Design Failures, section 13).
+     - trim bench: det_err_db 0.09 (tt), 0.03 (ss_cold), 0.14 (ss_hot) and
+       0.40 dB (ff_cold) against 1.5 dB (project row trim_det_err).
+       settle_db, the worst change from a window at half of each wait to the
+       final one, is 0.03, 0.05, 0.08 and 0.01 dB against 0.1 dB.
+   * - R14
+     - high
+     - Codes 0 to 7 moved S21 by 0.3 to 0.4 dB, and the procedure picked code
+       6 or 7 at three corners.
+     - 88 fF units on 24 um switches. The search picks the load with the
+       tester's code in every scenario and holds the pick 0.5 dB inside the
+       code range at nominal passives (SOPLA Design Failures, sections 12 and
+       15).
+     - trim bench: codes 4, 3, 3 and 7. The end codes lie 0.71, 0.45 and
+       0.27 dB below the pick at tt, ss_cold and ss_hot, and ff_cold picks
+       the end code 7, open in signoff/pending. Leverage at 3.3 and 4.6 GHz
+       (code 7 less code 0): +0.84 and -2.36 dB (tt), +0.15 and -3.88
+       (ss_cold), -0.15 and -4.17 (ss_hot), +1.58 and -0.16 dB (ff_cold).
+       Code 4 alone: see R21.
+   * - R15
+     - high
+     - S11 with the passive extremes was -6.92 dB at ss_hot on the schematic,
+       and the search had predicted -7.53 dB.
+     - M1 characterised at the bias block's current, the stack taken over
+       the band, the plate load of Cdc held both ways, crossings ss_low and
+       ff_high in the search (SOPLA Design Failures, section 11).
+     - s11 bench on the schematic: -7.68 (tt), -7.03 (ss_cold), -6.96
+       (ss_hot) and -7.75 dB (ff_cold), beside the search's -7.16 dB. With
+       the drawn core's wiring in the search, ss_hot stays 0.04 dB short of
+       -7 dB and is listed. On the extracted core: -8.30, -6.73, -6.91 and
+       -7.21 dB against the specification's -6 dB.
+   * - R16
+     - medium
+     - Ld and CL were never moved in the s11 bench.
+     - Ld and CL at +-10% on the worst input case.
+     - s11 bench: s11_load_runs = 4 at every corner, folded into s11_tol_db.
+   * - R17
+     - low
+     - ``python3 -m sopla.procedure FILE`` needed every constant on its
+       command line.
+     - Each constant comes from its option, else from the file, else from
+       sopla/design.py.
+     - tests/test_procedure.py, the command-line cases. All pass.
+   * - R23
+     - high
+     - ngspice shorts a node named gnd to node 0, so no bench could put a
+       ground bond in the chip's return.
+     - The chip's ground is vss in every block, and the fixture has a ground
+       return of 0.5 nH and 0.1 ohm, shorted unless a bench asks for it.
+     - stab bench with the return: K is -1.23 at tt and -1.08 to -1.54 over
+       the corners, open after three attempts (SOPLA Design Failures,
+       section 14). s11_return_db is -3.55 dB at tt, and the trimmed S21
+       floor falls from 11.36 to 6.72 dB (s21_min_return_db).
+
+4. Review of the plan for the drawn core
+========================================
+
+The plan for the drawn core was reviewed by reading. Each finding is kept
+below with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R18
+     - high
+     - The trim bench and the transients were to use two waits that
+       disagree.
+     - One set of waits, measured on the extracted core, used by the
+       datasheet, the trim bench (200 ns after the tone, 100 ns after each
+       code) and the det bench (windows at 100 and 200 ns).
+     - trim bench: settle_db at most 0.08 dB (ss_hot). At 100 ns after the
+       tone the first code still moved by 0.15 dB at ss_hot and 0.14 dB at
+       ss_cold, which set the tone wait.
+   * - R19
+     - high
+     - The trim bench on the extracted core could cost 5 to 24 CPU-minutes a
+       corner.
+     - Every bench's CPU time is measured on the extracted core at ss_hot
+       and written in the README.
+     - The trim bench takes about 8.3 CPU-minutes a corner, over its budget
+       of 3 and listed. Fewer time points a period did not shorten it,
+       because the register's co-simulation holds the step near 9.5 ps.
+   * - R20
+     - high
+     - Seven 20 fF units gave a usable swing of about 120 fF, a third of what
+       Ld at +-10% needs.
+     - 88 fF units, eight RL strips, and CL down to 5 fF. The plan's 25 to
+       45 fF unit assumed 0.8 pF at node d.
+     - Leverage as in R14. The crossing runs with Ld at -10% and +10% are in
+       SOPLA Crossing Runs.
+   * - R21
+     - high
+     - Code 4 could fall under the core row's 8 dB once extracted.
+     - core.s21_min_db is tracked from the first extraction.
+     - core bench (``signoff run signoff/sopla_core.toml``): 11.39 (tt),
+       8.37 (ss_cold), 9.18 (ss_hot) and 13.20 dB (ff_cold). The first
+       extraction gave 7.67 dB at ss_cold (SOPLA Design Failures, section
+       15).
+   * - R22
+     - medium
+     - Fault 1 could not be caught by a model bench that printed no S21.
+     - The model bench prints the model's S21 at code 4 and compares the
+       model with a separate transistor run.
+     - Not built: the model and fault 1 are listed in signoff/pending.

@@ -4,7 +4,7 @@
 """Writes doc/sopla_sparams.png and doc/sopla_nf.png.
 
 Reads the typical-corner runs that `signoff run signoff/sopla.toml` leaves in
-build/signoff/sopla/spec (stab and noise benches, schematic). Run it from the
+build/signoff/sopla/spec (stab and noise benches, extracted core). Run it from the
 project root after the sign-off run: python3 doc/plots.py
 """
 
@@ -29,7 +29,7 @@ CODES = (0, 4, 7)
 def sparams() -> None:
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for code in CODES:
-        path = RUNS / "stab" / "tt" / f"stab_m0_c{code}.dat"
+        path = RUNS / "stab" / "tt" / f"stab_r0_m0_c{code}.dat"
         frequencies, vectors = rf.read_wrdata(path, ["s_1_1", "s_2_1", "s_1_2", "s_2_2"])
         band = (frequencies >= 1e9) & (frequencies <= 8e9)
         ghz = frequencies[band] / 1e9
@@ -38,7 +38,7 @@ def sparams() -> None:
     axis.axvspan(3.1, 4.8, color="0.9")
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("dB")
-    axis.set_title("SOPLA S-parameters, schematic, tt, normal mode")
+    axis.set_title("SOPLA S-parameters, extracted core, tt, normal mode")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7, ncol=2)
     figure.tight_layout()
@@ -53,7 +53,7 @@ def noise() -> None:
         axis.plot(frequencies / 1e9, rf.nf_db_added(vectors["inoise_spectrum"]), label=corner)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
-    axis.set_title("SOPLA noise figure, schematic, code 4")
+    axis.set_title("SOPLA noise figure, extracted core, code 4")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout()
