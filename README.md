@@ -161,31 +161,29 @@ klayout).
 
 ## 6. Run time
 
-The CPU time of each bench at tt on the schematic was measured with
-`/usr/bin/time signoff sim signoff/sopla.toml BENCH --corner tt --samples 0`
-on one core. The whole `signoff run signoff/sopla.toml`, with the four
-corners, the 20 mismatch runs of det, the rebuilt search and the two planted
-faults, took 13.4 CPU-minutes and 1.9 minutes of wall time on 8 cores.
-The whole of `.ci/run` on a clean clone, held to two CPUs by `taskset -c 0,1`
-and with an empty HOME, took 6.4 minutes of wall time and 11.1 CPU-minutes,
-against the budget of 60 CPU-minutes.
-The core's own `signoff run signoff/sopla_core.toml` takes about 18
-CPU-seconds. Of these, KLayout's DRC on one thread and Magic's DRC take 6.5 s,
-LVS 2.5 s, the extraction 2.4 s, the core bench 2.9 s at tt (4.6 s for the
-four corners) and the planted fault 6.2 s.
+The CPU time of each bench on the extracted core at ss_hot was measured with
+`/usr/bin/time signoff sim signoff/sopla.toml BENCH --corner ss_hot --samples 0`,
+one bench after another while two other simulations shared the machine. The
+trim bench misses its budget of 3 CPU-minutes a corner and is listed in
+`signoff/pending`: the register's co-simulation holds ngspice's time step
+near 9.5 ps, so fewer points a period of the tone did not shorten the run, and
+the 170 transistor fingers of the extracted core cost about 1.3 ms a time
+point.
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
-| trim    | 87      | 180        |
-| s11     | 14      | 30         |
-| noise   | 2.5     | 30         |
-| stab    | 4.2     | 30         |
-| det     | 12      | 30         |
-| detk2   | 2.6     | 30         |
-| buf     | 2.1     | 30         |
-| power   | 4.4     | 30         |
-| startup | 5.8     | 30         |
-| logic   | 1.2     | 30         |
+| trim    | 502     | 180        |
+| s11     | 27.6    | 30         |
+| det     | 28.2    | 30         |
+| stab    | 9.8     | 30         |
+| startup | 9.6     | 30         |
+| power   | 7.1     | 30         |
+| noise   | 3.3     | 30         |
+| detk2   | 1.7     | 30         |
+| buf     | 1.3     | 30         |
+| logic   | 1.1     | 30         |
+
+CI_TIMES
 
 ## 7. Repository
 
