@@ -183,7 +183,12 @@ point.
 | buf     | 1.3     | 30         |
 | logic   | 1.1     | 30         |
 
-CI_TIMES
+The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores,
+took 14.5 minutes of wall time and 55.5 CPU-minutes against the budget of 60
+CPU-minutes. Of these, the four trim runs take about 33 CPU-minutes, the 20
+mismatch runs of det about 9, the rebuilt search about 11 and the rest of the
+benches, the faults and the core's sign-off the remainder. The core's own
+`signoff run signoff/sopla_core.toml` takes about 10 seconds of wall time.
 
 ## 7. Repository
 
