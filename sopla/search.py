@@ -171,12 +171,17 @@ class Spread:
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "": 1.0}
 
 
+def read_netlist(path, what):
+    """Text of a netlist that the search reads, or a ValueError that names it."""
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise ValueError(f"cannot read the {what} {path}: {error.strerror}") from error
+
+
 def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d", "bg")):
     """Estimated wire capacitance to ground of each node, from the netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"cannot read the wire loads {path}: {error.strerror}") from error
+    text = read_netlist(path, "wire loads")
     loads = {}
     for line in text.splitlines():
         match = re.match(r"^C\w+\s+(\S+)\s+vss\s+([0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnu]?)\s*$", line.strip())
@@ -194,10 +199,7 @@ def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d", "bg")):
 
 def trim_side(path=TRIM_FILE):
     """Side (um) of the square unit MIM of the trim bank, from the netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"cannot read the trim bank {path}: {error.strerror}") from error
+    text = read_netlist(path, "trim bank")
     match = re.search(r"^XC\s+d\s+p\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
     if not match:
         raise ValueError(f"{path}: no unit MIM line 'XC d p sky130_fd_pr__cap_mim_m3_1 w=.. l=..'")
@@ -209,10 +211,7 @@ def trim_side(path=TRIM_FILE):
 
 def trim_switch_width(path=TRIM_FILE):
     """Width (um) of a trim unit's nfet switch, from the netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"cannot read the trim bank {path}: {error.strerror}") from error
+    text = read_netlist(path, "trim bank")
     match = re.search(r"^XMS\s+p\s+t\s+vss\s+vss\s+sky130_fd_pr__nfet_01v8\s+w=([0-9.]+)\s", text, re.M)
     if not match or float(match[1]) <= 0:
         raise ValueError(f"{path}: no switch line 'XMS p t vss vss sky130_fd_pr__nfet_01v8 w=..'")
@@ -221,10 +220,7 @@ def trim_switch_width(path=TRIM_FILE):
 
 def coupling_capacitance(kit, path=BUFFER_FILE):
     """Cc of the buffer at typical, the sum of its MIMs from d to bg in the netlist."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"cannot read the buffer {path}: {error.strerror}") from error
+    text = read_netlist(path, "buffer")
     found = re.findall(r"^XCC\w*\s+d\s+bg\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
     if not found:
         raise ValueError(f"{path}: no coupling MIM line 'XCC.. d bg sky130_fd_pr__cap_mim_m3_1 w=.. l=..'")
