@@ -65,4 +65,5 @@ the source-off level. The tone then stays on at each frequency while the
 codes are written. The first code is read 200 ns after the tone starts, and
 each later code 100 ns after its frame is loaded, each as the mean of det_rf
 over 4 ns. The trim bench reads in the same way, with a second window at half
-of each wait, and the two agree within 0.1 dB on the extracted core.
+of each wait, and the two agree within 0.08 dB on the extracted core at every
+corner (trim bench, ``signoff run signoff/sopla.toml``).

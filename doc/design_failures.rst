@@ -202,22 +202,29 @@ Each code was read 11 to 15 ns after a 16 ns tone started, so the
 procedure's gain at 4 GHz lay up to 1.64 dB (ss_hot) below the AC S21 at the
 same code. The tone now stays on while the codes are written, and each code
 is read after the datasheet's waits with a window at half the wait beside
-the final one. After the tone starts, the reading came within 0.11 dB in
-30 to 40 ns and within 0.02 dB at 100 ns, with a tail past 60 ns from Rbb and
-Cc. Rbb was cut from 25 to 5 kohm, which removed the tail. After a code
+the final one. In trim bench runs on the schematic at tt with Rbb of
+25 kohm, the reading came within 0.11 dB 30 to 40 ns after the tone started
+and within 0.02 dB at 100 ns, with a tail past 60 ns from Rbb and Cc. Rbb was
+cut from 25 to 5 kohm, which removed the tail. On the extracted core the first
+code still moved by 0.15 dB (ss_hot) and 0.14 dB (ss_cold) between 50 and
+100 ns after the tone started, so the tone wait is 200 ns, and a later code
+moved by up to 0.10 dB between 40 and 80 ns (ss_hot, 4.6 GHz), so the code
+wait is 100 ns (``signoff sim signoff/sopla.toml trim --corner C``). After a code
 change the reading follows rfout's DC level through the fixture's 100 pF
 output coupling (about 10 ns) and Rbb Cc. Rg had no effect on either.
 
 14. Ground return through the package (open)
 ============================================
 
-With the fixture's ground return of 0.5 nH and 0.1 ohm in place, K falls to
--2.25 at 0.45 GHz at tt and S11 rises to -1.96 dB (stab and s11 benches with
-the return). The design tolerates 0.1 nH (K of 1.31) but not 0.2 nH (K of
--0.12). The drain current returns through the ground bond while CT and the
+With the fixture's ground return of 0.5 nH and 0.1 ohm in place, K fell to
+-2.25 at 0.45 GHz at tt and S11 rose to -1.96 dB in the first cut (stab and
+s11 benches with the return, schematic). That design tolerated 0.1 nH (K of
+1.31) but not 0.2 nH (K of -0.12). On the extracted core after the last
+search, K with the return is -1.23 at tt and -1.08 to -1.54 over the corners,
+and s11_return_db is -3.55 dB at tt (``signoff run signoff/sopla.toml``). The drain current returns through the ground bond while CT and the
 input pad are referred to the same vss, so the bond's voltage feeds the
 input, which gives a negative resistance. Three attempts are listed below,
-each on the schematic at tt.
+each on the first cut's schematic at tt.
 
 =========  ==============================================  ===============================
 Attempt    Change                                          Result

@@ -13,7 +13,7 @@ $(CHAR_DEVICE): benches/char/device.spice cir/sopla_bias.spice sopla/char.py sig
 
 search: cir/sopla_values.spice
 
-cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice sopla/search.py
+cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice sopla/search.py
 	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
 
 # The search again into build/, for the sign-off's rebuilt check against the
@@ -22,7 +22,7 @@ SEARCH_REBUILT := build/search/sopla_values.spice
 
 search_rebuilt: $(SEARCH_REBUILT)
 
-$(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice sopla/search.py
+$(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice sopla/search.py
 	mkdir -p $(@D)
 	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
 

@@ -96,7 +96,7 @@ L_RANGE             = (0.2e-9, 8e-9)
 CT_RANGE            = (50e-15, 3e-12)
 CDC_RANGE           = (3e-12, 5e-12)
 LD_RANGE            = (0.3e-9, 8e-9)
-CL_RANGE            = (5e-15, 1e-12)      # 5 fF is a 1.6 um MIM, above capm.1's 1 um
+CL_RANGE            = (5e-15, 1e-12)      # 5 fF is a 1.43 um MIM, above capm.1's 1 um
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 NODES = ("rfin", "tn", "gi", "g", "s", "d")
@@ -180,7 +180,7 @@ def read_netlist(path, what):
 
 
 def wire_loads(path=WIRES_FILE, nodes=("tn", "g", "s", "d", "bg")):
-    """Estimated wire capacitance to ground of each node, from the netlist."""
+    """Extracted wire capacitance of each node and of a trim unit's plates, from the netlist."""
     text = read_netlist(path, "wire loads")
     loads = {}
     for line in text.splitlines():

@@ -103,7 +103,9 @@ along the top, with vdd on their metal 4 plate.
 The stage keeps its drain and source metal to their own bus bands, d leaves
 on metal 2 into the load strips, and each MIM's top metal stays inside its
 capm, which holds the wiring on d to 56 fF and on s to 38 fF
-(`python3 -m sopla.wires`, from `signoff extract`). The extraction carries
+(`python3 -m sopla.wires`, from `signoff extract`). The committed wire loads
+come from the drawing before the last search, and the drawing of its values
+differs from them by under 1 fF (55.0 fF on d, 26.8 fF on tn). The extraction carries
 capacitance only (parasitics "c"), so wire resistance is not simulated; the
 source strap adds about 0.7 ohm by hand estimate.
 
@@ -168,7 +170,8 @@ trim bench misses its budget of 3 CPU-minutes a corner and is listed in
 `signoff/pending`: the register's co-simulation holds ngspice's time step
 near 9.5 ps, so fewer points a period of the tone did not shorten the run, and
 the 170 transistor fingers of the extracted core cost about 1.3 ms a time
-point.
+point (ngspice's rusage on the trim bench's 4.6 GHz deck at ss_hot: 109,744
+time points in 144 s, and 96,226 with the register replaced by fixed levels).
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
