@@ -26,13 +26,16 @@ EDGE         = 100e-12
 RESET_END    = 3e-9
 FIRST_WRITE  = 10e-9
 WRITE_TIME   = procedure.FRAME_PERIODS * SCLK_PERIOD
-ENABLE_WAIT  = 160e-9     # detector bias settles about 120 ns after det_en rises (ss_hot)
+ENABLE_WAIT  = 260e-9     # det_rf's idle level settles with a 24 ns tail after det_en rises (ss_hot)
+IDLE_LEAD    = 10e-9      # a tone run starts this long before its idle read
+ENABLE_STEP  = 100e-12    # the enable run, which has no tone
 TONE_WAIT    = design.TONE_WAIT
 CODE_WAIT    = design.CODE_WAIT
 TONE_RAMP    = 1e-9
 READ_TIME    = 4e-9
-POINTS       = 20         # a period of the tone
+POINTS       = 8          # fixed steps a period of the tone, its frequency pre-warped
 VCAL_STEP    = 0.03
+REGISTER_STEP = 50e-12    # the register's run, whose outputs ramp in 100 ps
 
 
 def fail(message: str) -> None:
@@ -154,6 +157,17 @@ echo "det_ref_minus = $&dm"
 # ----------------------------------------------------------------------------
 # Serial writes under a held tone
 # ----------------------------------------------------------------------------
+# The register takes nothing back from the analog circuit, so its outputs are
+# recorded once in a co-simulation of the tester's writes and then drive the
+# circuit's trim and det_en pins in the other runs. With the register in the
+# tone run, ngspice rejected a fifth of the time steps at 10 a period.
+#
+# The enable run follows det_en from its first write to the idle read and on
+# for another ENABLE_WAIT, with no tone and coarse steps. Each tone run starts
+# IDLE_LEAD before the idle read, from the operating point with det_en high
+# and code 0 written, which is where the enable run's late window has settled;
+# the tester's idle reading is that run's idle plus the enable run's change
+# from its read window at the wait to the late one.
 def schedule() -> tuple[list, float, float, list, float]:
     """Writes, idle read end, tone start, read ends of each code and the stop time."""
     writes = [(FIRST_WRITE, procedure.CODES[0], 1)]
@@ -167,36 +181,22 @@ def schedule() -> tuple[list, float, float, list, float]:
     return writes, idle_read, tone_on, reads, reads[-1][1] + 1e-9
 
 
-def sweep(env: dict, label: str, frequency: float) -> dict[str, float]:
-    """det_rf idle and at every code under the held tone, with an early and a final window."""
+REGISTER_PINS = ("trim0", "trim1", "trim2", "det_en")
+
+
+def register(env: dict) -> dict[str, list]:
+    """PWL points of the register's trim and det_en outputs under the tester's writes.
+
+    Each output must hold the written code's bit over every read window.
+    """
     vdd = env["vdd"]
     writes, idle_read, tone_on, reads, stop = schedule()
     pins = procedure.frame_waveforms(writes, SCLK_PERIOD, EDGE, vdd)
     reset = procedure.pwl_text([(0.0, 0.0), (RESET_END, 0.0), (RESET_END + EDGE, vdd)])
-    envelope = procedure.pwl_text([(0.0, 0.0), (tone_on, 0.0), (tone_on + TONE_RAMP, 1.0)])
-    amplitude = 2.0 * (100.0 * 1e-3 * 10 ** (design.P_AV_DBM / 10)) ** 0.5
-    step = 1.0 / (POINTS * frequency)
-
-    lines = [f"meas tran det_rf_off_{label} avg v(det_rf) from={idle_read - READ_TIME:.6g} "
-             f"to={idle_read:.6g}"]
-    for code, end, wait in reads:
-        early = end - wait / 2
-        lines.append(f"meas tran det_rf_c{code}_{label} avg v(det_rf) "
-                     f"from={end - READ_TIME:.6g} to={end:.6g}")
-        lines.append(f"meas tran early_c{code}_{label} avg v(det_rf) "
-                     f"from={early - READ_TIME:.6g} to={early:.6g}")
-
-    text = preamble(env, f"trim bench: serial writes at {label}") + STATIC_PORTS + f"""
+    text = preamble(env, "trim bench: register under the serial writes") + f"""
 .include {ROOT}/benches/ctrl_cosim.spice
 
-* tone through 50 ohm, held on from tone_on
-Venv  env 0 {envelope}
-BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{frequency:.6g}*time)
-RSRC  tone rfin 50
-XPIN  rfin vss fx_pad
-RLOAD rfo 0 50
-
-* logic pins through 50 ohm
+Vsup  vdd 0 {{vdd}}
 Vsclk sclk_src 0 {procedure.pwl_text(pins["sclk"])}
 Vsdi  sdi_src 0 {procedure.pwl_text(pins["sdi"])}
 Vsle  sle_src 0 {procedure.pwl_text(pins["sle"])}
@@ -205,9 +205,111 @@ XLCK  sclk_src sclk fx_logic
 XLDI  sdi_src sdi fx_logic
 XLLE  sle_src sle fx_logic
 XLRS  rst_src rst_n fx_logic
-
-* the tester's vcal pin is open
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran {REGISTER_STEP:.6g} {stop:.6g} 0 {REGISTER_STEP:.6g}
+wrdata register.dat {" ".join(f"v({pin})" for pin in REGISTER_PINS)}
+.endc
+.end
+"""
+    run(env, "register", text)
+    try:
+        times, vectors = rf.read_wrdata(env["dir"] / "register.dat",
+                                        [f"v({pin})" for pin in REGISTER_PINS], complex_values=False)
+    except rf.WrdataError as error:
+        fail(f"register: {error}")
+    windows = [(None, idle_read)] + [(code, end) for code, end, _ in reads]
+    for code, end in windows:
+        inside = (times >= end - READ_TIME) & (times <= end)
+        if not inside.any():
+            fail(f"register: no sample in the read window ending at {end * 1e9:.1f} ns")
+        written = procedure.CODES[0] if code is None else code
+        want = {"trim0": written & 1, "trim1": (written >> 1) & 1, "trim2": (written >> 2) & 1, "det_en": 1}
+        for pin in REGISTER_PINS:
+            levels = vectors[f"v({pin})"][inside]
+            low, high = levels.min(), levels.max()
+            if not ((want[pin] and low > 0.9 * vdd) or (not want[pin] and high < 0.1 * vdd)):
+                fail(f"register: {pin} is not {want[pin]} in the read window of code {written} "
+                     f"ending at {end * 1e9:.1f} ns")
+    return {pin: rf.pwl_points(times, vectors[f"v({pin})"], 1e-3 * vdd) for pin in REGISTER_PINS}
+
+
+def register_sources(points: dict[str, list], start: float = 0.0, end: float | None = None) -> str:
+    """Sources on the circuit's trim and det_en pins from the register's outputs, from start on,
+    held from end on."""
+    lines = ["* the register's recorded outputs"]
+    for name, pin in (("Vtr0", "trim0"), ("Vtr1", "trim1"), ("Vtr2", "trim2"), ("Vden", "det_en")):
+        wave = rf.pwl_from(points[pin], start)
+        if end is not None:
+            held = float(np.interp(end - start, [time for time, _ in wave], [level for _, level in wave]))
+            wave = [(time, level) for time, level in wave if time < end - start] + [(end - start, held)]
+        lines.append(f"{name:<5} {pin} 0 {procedure.pwl_text(wave)}")
+    return "\n".join(lines) + "\n"
+
+
+def enable(env: dict, points: dict[str, list]) -> dict[str, float]:
+    """det_rf idle at the tester's read after det_en rises, and ENABLE_WAIT later with code 0 held."""
+    writes, idle_read, tone_on, reads, stop = schedule()
+    late = idle_read + ENABLE_WAIT
+    text = preamble(env, "trim bench: detector enable") + STATIC_PORTS + """
+RIN   rfin 0 50
+XPIN  rfin vss fx_pad
+RLOAD rfo 0 50
+
+""" + register_sources(points, end=idle_read) + f"""
+* the tester's vcal pin is open
+XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
+
+.control
+set num_threads=1
+save v(det_rf)
+tran {ENABLE_STEP:.6g} {late:.9g} 0 {ENABLE_STEP:.6g}
+meas tran idle_at_wait avg v(det_rf) from={idle_read - READ_TIME:.9g} to={idle_read:.9g}
+meas tran idle_late avg v(det_rf) from={late - READ_TIME:.9g} to={late:.9g}
+.endc
+.end
+"""
+    return values(run(env, "enable", text), "enable", ("idle_at_wait", "idle_late"))
+
+
+def sweep(env: dict, label: str, frequency: float, points: dict[str, list]) -> dict[str, float]:
+    """det_rf idle and at every code under the held tone, with an early and a final window."""
+    writes, idle_read, tone_on, reads, stop = schedule()
+    start = idle_read - IDLE_LEAD
+    idle_read, tone_on, stop = idle_read - start, tone_on - start, stop - start
+    reads = [(code, end - start, wait) for code, end, wait in reads]
+    envelope = procedure.pwl_text([(0.0, 0.0), (tone_on, 0.0), (tone_on + TONE_RAMP, 1.0)])
+    amplitude = 2.0 * (100.0 * 1e-3 * 10 ** (design.P_AV_DBM / 10)) ** 0.5
+    drive = rf.trapezoidal_tone(frequency, POINTS)
+    step = 1.0 / (POINTS * drive)
+    # a whole number of the tone's periods, so its ripple on det_rf averages out
+    window = round(READ_TIME * drive) / drive
+
+    lines = [f"meas tran det_rf_off_{label} avg v(det_rf) from={idle_read - window:.9g} "
+             f"to={idle_read:.9g}"]
+    for code, end, wait in reads:
+        early = end - wait / 2
+        lines.append(f"meas tran det_rf_c{code}_{label} avg v(det_rf) "
+                     f"from={end - window:.9g} to={end:.9g}")
+        lines.append(f"meas tran early_c{code}_{label} avg v(det_rf) "
+                     f"from={early - window:.9g} to={early:.9g}")
+
+    text = preamble(env, f"trim bench: serial writes at {label}") + STATIC_PORTS + f"""
+* tone through 50 ohm, held on from tone_on
+* At {POINTS} fixed steps a period, the trapezoidal rule sees the circuit at
+* {frequency / 1e9:.2f} GHz when the source runs at {drive / 1e9:.4f} GHz.
+Venv  env 0 {envelope}
+BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{drive:.9g}*time)
+RSRC  tone rfin 50
+XPIN  rfin vss fx_pad
+RLOAD rfo 0 50
+
+{register_sources(points, start)}
+* the tester's vcal pin is open
 XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
@@ -223,18 +325,21 @@ tran {step:.6g} {stop:.6g} 0 {step:.6g}
     return values(run(env, f"sweep_{label}", text), f"sweep_{label}", names)
 
 
-def settling_db(readings: dict) -> float:
-    """Worst change of a code's reading between its early and final window, in dB of gain."""
+def settling_db(readings: dict, idle: dict[str, float]) -> float:
+    """Worst change of a code's drop in dB of gain, between its early and final window, and
+    between the idle read at the tester's wait and the late one."""
     worst = 0.0
+    drift = idle["idle_at_wait"] - idle["idle_late"]
     for label in procedure.FREQUENCIES:
-        idle = readings[f"det_rf_off_{label}"]
+        settled = readings[f"det_rf_off_{label}"]
         for code in procedure.CODES:
-            final = idle - readings[f"det_rf_c{code}_{label}"]
-            early = idle - readings[f"early_c{code}_{label}"]
+            final = settled - readings[f"det_rf_c{code}_{label}"]
+            early = settled - readings[f"early_c{code}_{label}"]
             if not (final > design.DV_FLOOR and early > design.DV_FLOOR):
                 fail(f"code {code} at {label}: drops of {early * 1e3:.3f} and {final * 1e3:.3f} mV "
                      f"are under the floor")
-            worst = max(worst, abs(10.0 * np.log10(final / early)))
+            worst = max(worst, abs(10.0 * np.log10(final / early)),
+                        abs(10.0 * np.log10((final + drift) / final)))
     return worst
 
 
@@ -365,9 +470,14 @@ def main() -> int:
     started = time.time()
 
     readings = calibration(env)
+    points = register(env)
+    idle = enable(env, points)
     for label, frequency in procedure.FREQUENCIES.items():
-        readings.update(sweep(env, label, frequency))
-    settled = settling_db(readings)
+        readings.update(sweep(env, label, frequency, points))
+    settled = settling_db(readings, idle)
+    # the tester reads the idle level at its wait, before it has quite settled
+    for label in procedure.FREQUENCIES:
+        readings[f"det_rf_off_{label}"] += idle["idle_at_wait"] - idle["idle_late"]
     with open(env["dir"] / "readings.txt", "w") as handle:
         for name, value in readings.items():
             if not name.startswith("early_"):
@@ -408,6 +518,7 @@ def main() -> int:
     print(f"mode_delta_db = {abs(at(frequencies, curves['test_mode'][1], 4e9) - at(frequencies, trimmed, 4e9)):.4f}")
     print(f"det_err_db = {abs(detector_4g - at(frequencies, trimmed, 4e9)):.4f}")
     print(f"settle_db = {settled:.4f}")
+    print(f"idle_drift_uv = {(idle['idle_at_wait'] - idle['idle_late']) * 1e6:.2f}")
     print(f"interior_db = {least[result.code] - max(least[procedure.CODES[0]], least[procedure.CODES[-1]]):.4f}")
     for label, frequency in (("3p3", 3.3e9), ("4p6", 4.6e9)):
         leverage = at(frequencies, curves["code7"][1], frequency) - at(frequencies, curves["code0"][1], frequency)

@@ -60,10 +60,12 @@ The tester's procedure is ``sopla.procedure``. It runs in test mode.
    code. With no code inside the guard, the least spread is chosen and
    flagged.
 
-The tester must wait at least 160 ns after det_en first rises before it reads
+The tester must wait at least 260 ns after det_en first rises before it reads
 the source-off level. The tone then stays on at each frequency while the
 codes are written. The first code is read 200 ns after the tone starts, and
 each later code 100 ns after its frame is loaded, each as the mean of det_rf
-over 4 ns. The trim bench reads in the same way, with a second window at half
-of each wait, and the two agree within 0.08 dB on the extracted core at every
-corner (trim bench, ``signoff run signoff/sopla.toml``).
+over about 4 ns. The trim bench reads in the same way, over a whole number of
+the tone's periods, with a second window at half of each wait and a second
+source-off window 260 ns after the first. The two windows agree within
+0.08 dB on the extracted core at every corner (trim bench, ``signoff sim
+signoff/sopla.toml trim --corner C``).

@@ -213,6 +213,14 @@ wait is 100 ns (``signoff sim signoff/sopla.toml trim --corner C``). After a cod
 change the reading follows rfout's DC level through the fixture's 100 pF
 output coupling (about 10 ns) and Rbb Cc. Rg had no effect on either.
 
+With the tone's ripple averaged over a whole number of periods, a slower
+drift showed under every code at ss_hot on the extracted core: det_rf's idle
+level still rose with a 24 ns tail 160 ns after det_en, and read 37 to 46 uV
+below its settled value, so the drops of later codes shrank by up to 0.1 dB
+between their two windows. The tester's source-off read now waits 260 ns,
+which leaves 6 uV (``signoff sim signoff/sopla.toml trim --corner ss_hot``,
+idle_drift_uv).
+
 14. Ground return through the package (open)
 ============================================
 
@@ -273,3 +281,33 @@ its optimum. Each start is now restarted twice from its end point. An end
 code chosen by the procedure used to give an interior margin of zero
 whatever the load, a flat cost that the simplex could not leave, so its
 margin is now minus its step from the code beside it.
+
+17. Search model without the chip's supply, the buffer's band and the bank's loss
+=================================================================================
+
+The extracted trim bench picked end code 7 at ff_cold where the search had
+predicted code 6. Against the AC S21 of the extracted core at codes 0 and 7
+with nominal passives (trim bench, ``signoff sim signoff/sopla.toml trim
+--corner C``), the search's network model read 1.5 to 2.9 dB high, and its
+error at code 7 fell by 0.8 to 1.2 dB from 3.3 to 4.6 GHz, so the model gave
+the bank more reach at the top of the band than the circuit has. Three parts
+of the circuit were missing from the model. The buffer was a flat 2.5 dB
+loss behind a fixed 160 fF, while its characterised loss runs from 1.7 dB
+(ff_cold) to 3.8 dB (ss_cold). The bank's switches were ideal, while an on
+switch adds up to 1.4 mS of loss at 4.6 GHz. Ld was returned to an ideal
+supply, while in the circuit it returns to the chip's vdd, which sits on the
+core's 24 pF of decoupling beside the 1 nH supply bond and carries the
+buffer's own signal current of about 15 mA a volt at d. With an ideal supply
+in the schematic, the schematic's S21 at ff_cold moved by up to 0.7 dB and
+came within 0.3 dB of the model at both codes.
+
+``make char`` now runs the buffer and the bank at every corner, and the
+search puts back Cc and the unit MIMs at each MIM corner, the wiring of bg
+and of the plates, and the chip's vdd from the core's decoupling netlist and
+the fixture's bond. The network check of the search runs the real bank,
+buffer, decoupling and bond around the transistors. Against the extracted
+core at codes 0 and 7 the model now lies within -0.36 and +0.46 dB at tt,
+ss_cold, ss_hot and ff_cold, with no trend between the codes, and with the
+wiring left out it gives the schematic's worst S11 over the passive
+extremes within 0.01 dB at the same corners (-7.68, -7.03, -6.96 and
+-7.75 dB).

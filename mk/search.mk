@@ -3,18 +3,21 @@
 # ----------------------------------------------------------------------------
 
 CHAR_DEVICE := build/char/device.json
+# Req targets searched at once; the choice does not depend on it
+SEARCH_JOBS ?= $(shell nproc)
 
 .PHONY: char search search_rebuilt wires
 
 char: $(CHAR_DEVICE)
 
-$(CHAR_DEVICE): benches/char/device.spice cir/sopla_bias.spice sopla/char.py signoff/sopla.limits.toml
+$(CHAR_DEVICE): benches/char/device.spice benches/char/buffer.spice benches/char/bank.spice benches/fixture.spice \
+		cir/sopla_bias.spice cir/sopla_buf.spice cir/sopla_trim.spice sopla/char.py sopla/rf.py signoff/sopla.limits.toml
 	python3 -m sopla.char --out $@
 
 search: cir/sopla_values.spice
 
-cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice sopla/search.py
-	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
+cir/sopla_values.spice: $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice cir/sopla_core.spice benches/fixture.spice sopla/search.py
+	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search" --jobs $(SEARCH_JOBS)
 
 # The search again into build/, for the sign-off's rebuilt check against the
 # committed values
@@ -22,9 +25,9 @@ SEARCH_REBUILT := build/search/sopla_values.spice
 
 search_rebuilt: $(SEARCH_REBUILT)
 
-$(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice sopla/search.py
+$(SEARCH_REBUILT): $(CHAR_DEVICE) benches/char/network.spice cir/sopla_wires.spice cir/sopla_trim.spice cir/sopla_buf.spice cir/sopla_core.spice benches/fixture.spice sopla/search.py
 	mkdir -p $(@D)
-	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search"
+	python3 -m sopla.search --device $(CHAR_DEVICE) --out $@ --command "make search" --jobs $(SEARCH_JOBS)
 
 # Wire loads for the search from the extraction of the core as drawn now. Run
 # by hand after a layout change, then `make search`; not part of the build,

@@ -13,9 +13,20 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sopla import rf
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "char" / "device.spice"
+BUFFER_DECK = ROOT / "benches" / "char" / "buffer.spice"
+BANK_DECK = ROOT / "benches" / "char" / "bank.spice"
 BIAS = ROOT / "cir" / "sopla_bias.spice"
+BUFFER = ROOT / "cir" / "sopla_buf.spice"
+TRIM = ROOT / "cir" / "sopla_trim.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
+BUFFER_FILE = "buffer.dat"
+BUFFER_VECTORS = ("y_in", "a_bg", "a_out", "a_vdd")
+BANK_FILE = "bank.dat"
+BANK_VECTORS = ("y_code0", "y_code7")
 LIMITS = ROOT / "signoff" / "sopla.limits.toml"
 OUTPUT = ROOT / "build" / "char" / "device.json"
 
@@ -114,23 +125,51 @@ def corner_header(corner, library):
 
 # -------------------------------------------------------------------- run ----
 
-def run_corner(corner, library, folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "corner.spice").write_text(corner_header(corner, library))
-    (folder / "cells.spice").write_text(f".include {BIAS}\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
+def run_deck(deck, corner, folder, log_name):
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, env=environment,
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
+    (folder / log_name).write_text(log)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed at corner {corner['name']} (exit {result.returncode}), "
-                           f"see {folder / 'run.log'}")
+                           f"see {folder / log_name}")
     problems = [line.strip() for line in log.split("\n") if ERROR.search(line)]
     if problems:
         raise RuntimeError(f"ngspice reported errors at corner {corner['name']}: {problems[0]}")
-    return parse_log(log, corner["name"])
+    return log
+
+
+def run_corner(corner, library, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "corner.spice").write_text(corner_header(corner, library))
+    (folder / "cells.spice").write_text(f".include {BIAS}\n.include {BUFFER}\n.include {TRIM}\n"
+                                        f".include {FIXTURE}\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    for name in (BUFFER_FILE, BANK_FILE):
+        (folder / name).unlink(missing_ok=True)
+    values = parse_log(run_deck(DECK, corner, folder, "run.log"), corner["name"])
+    buffer_log = run_deck(BUFFER_DECK, corner, folder, "buffer.log")
+    vbb = re.search(r"^vbb = ([-+0-9.eE]+)\s*$", buffer_log, re.M)
+    if not vbb:
+        raise ValueError(f"corner {corner['name']}: the buffer run printed no vbb")
+    values["vbb"] = float(vbb[1])
+    values["buffer"] = read_band(folder / BUFFER_FILE, BUFFER_VECTORS, "buffer", corner["name"])
+    run_deck(BANK_DECK, corner, folder, "bank.log")
+    values["bank"] = read_band(folder / BANK_FILE, BANK_VECTORS, "bank", corner["name"])
+    return values
+
+
+def read_band(path, names, what, corner="?"):
+    """Frequencies and complex vectors of a run over the band, checked for its span."""
+    try:
+        frequencies, vectors = rf.read_wrdata(path, names)
+    except rf.WrdataError as error:
+        raise ValueError(f"corner {corner}: {error}") from error
+    if frequencies.size < 2 or frequencies[0] > BAND_EDGES["lo"] + 1.0 or frequencies[-1] < BAND_EDGES["hi"] - 1.0:
+        raise ValueError(f"corner {corner}: the {what} run does not span {BAND_EDGES['lo']:.3g} "
+                         f"to {BAND_EDGES['hi']:.3g} Hz")
+    return {"f": frequencies.real, **vectors}
 
 
 def parse_log(text, name="?"):
@@ -194,6 +233,13 @@ def extract(values, corner):
         "stack_c_band": [[[entry.imag / w for entry in row] for row in matrix] for matrix, w in band],
         "mim_ca": root_ca ** 2 * 1e15, "mim_dw": mim_dw,
         "strip_r0": r0, "strip_r_per_um": r_per_um,
+        "vbb": values["vbb"],
+        "buffer_f": [float(value) for value in values["buffer"]["f"]],
+        **{f"buffer_{name}": [[float(value.real), float(value.imag)] for value in values["buffer"][name]]
+           for name in BUFFER_VECTORS},
+        "bank_f": [float(value) for value in values["bank"]["f"]],
+        **{f"bank_{name}": [[float(value.real), float(value.imag)] for value in values["bank"][name]]
+           for name in BANK_VECTORS},
     }
 
 

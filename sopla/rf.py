@@ -312,3 +312,58 @@ def read_wrdata(path: str | Path, names, complex_values: bool = True):
     else:
         vectors = {name: block[:, 0].copy() for name, block in zip(names, blocks)}
     return scale, vectors
+
+
+# ----------------------------------------------------------------------------
+# Transient tones and recorded waveforms
+# ----------------------------------------------------------------------------
+def trapezoidal_tone(frequency: float, points: int) -> float:
+    """Tone frequency that a fixed-step trapezoidal run must drive to stand for frequency.
+
+    With a fixed step h the trapezoidal rule turns every reactance at w' into
+    the one at w = (2 / h) tan(w' h / 2), so a run of `points` steps a period
+    sees the circuit at a higher frequency than its source's. Driving
+    f' = f pi / (P tan(pi / P)) with h = 1 / (P f') makes w equal 2 pi f.
+    """
+    if not (math.isfinite(frequency) and frequency > 0.0):
+        raise ValueError(f"frequency must be positive, got {frequency!r}")
+    if isinstance(points, bool) or not isinstance(points, int) or points < 4:
+        raise ValueError(f"points must be an integer of 4 or more, got {points!r}")
+    return frequency * math.pi / (points * math.tan(math.pi / points))
+
+
+def pwl_points(times, values, tolerance: float) -> list[tuple[float, float]]:
+    """Corners of a sampled waveform: every sample where the level starts or stops moving.
+
+    A sample is dropped where it and both neighbours lie within tolerance of
+    each other, so flat stretches shrink to their ends and every edge keeps
+    its samples.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values must be equal vectors of two samples or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("a sample is not finite")
+    if np.any(np.diff(times) <= 0.0):
+        raise ValueError("times must rise")
+    if not (math.isfinite(tolerance) and tolerance > 0.0):
+        raise ValueError(f"tolerance must be positive, got {tolerance!r}")
+    keep = [0]
+    for index in range(1, times.size - 1):
+        if (abs(values[index] - values[index - 1]) > tolerance
+                or abs(values[index + 1] - values[index]) > tolerance):
+            keep.append(index)
+    keep.append(times.size - 1)
+    return [(float(times[index]), float(values[index])) for index in keep]
+
+
+def pwl_from(points, start: float) -> list[tuple[float, float]]:
+    """PWL points from start on, moved to begin at zero with the level that they had at start."""
+    if not points or any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+        raise ValueError("points must be a non-empty list with rising times")
+    if not (math.isfinite(start) and points[0][0] <= start < points[-1][0]):
+        raise ValueError(f"start {start!r} lies outside the points' {points[0][0]} to {points[-1][0]} s")
+    times = [time for time, _ in points]
+    level = float(np.interp(start, times, [value for _, value in points]))
+    return [(0.0, level)] + [(time - start, value) for time, value in points if time > start]

@@ -10,6 +10,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -35,7 +36,6 @@ S11_BOUND_DB        = -7.0
 GAIN_AIM_DB         = 9.5
 GAIN_FLOOR_DB       = 8.0
 FLATNESS_BOUND_DB   = 3.0
-BUFFER_LOSS_DB      = 2.5
 TOLERANCE           = 0.10
 ID_BIAS             = 6e-3
 DROP_LIMIT          = 0.55
@@ -48,19 +48,22 @@ COIL_Q              = 10.0
 COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
-C_BUFFER            = 160e-15
+# the fixture's supply bond, as the benches have it, from the chip's vdd to the supply
+L_BOND              = 1e-9
+R_BOND              = 0.1
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 BUFFER_FILE         = ROOT / "cir" / "sopla_buf.spice"
+CORE_FILE           = ROOT / "cir" / "sopla_core.spice"
 
 # trim bank
-# An off unit is its MIM in series with the open switch's drain junction and
-# gate overlap, about 15 fF for a 24 um switch, so 0.625 fF a micron of width.
-# The extracted wiring of a unit's plates (the wire loads' file) adds to both.
+# The bank and the buffer come from their characterisation runs at each
+# corner (make char): the switch side of a unit's plate on and off, and the
+# buffer's gate side and gain to the load. The search puts back the unit and
+# coupling MIMs at each MIM corner and the extracted wiring of the plates and bg.
 TRIM_UNITS          = 7
 TRIM_CODE           = 4
 TRIM_CODES          = tuple(range(TRIM_UNITS + 1))
-TRIM_SWITCH_OFF_C_PER_UM = 15e-15 / 24
 
 # trim procedure as the tester runs it
 TEST_FREQUENCIES    = (3.3e9, 4.0e9, 4.6e9)
@@ -83,9 +86,10 @@ MIM_MAX_WIDTH_UM    = 30.0
 MIM_BOTTOM_AREA     = 12.37e-18
 MIM_BOTTOM_EDGE     = 40.99e-18
 
-# The kit's MIM model has no bottom plate, so the schematic carries none of the
-# plate load that the drawn core will. The search holds S11 with and without it.
-PLATE_LOADS         = (1.0, 0.0)
+# Two views of the circuit: the drawn core, with its extracted wiring and the
+# bottom plate of Cdc, and the schematic, with neither (the kit's MIM model has
+# no bottom plate). S11 is held in both, gain and flatness in the drawn one.
+VIEWS               = (1.0, 0.0)
 
 # model against transistors at typical
 MODEL_S11_ERROR_DB  = 1.0
@@ -104,9 +108,10 @@ RFIN, TN, GI, G, S, D = range(len(NODES))
 INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc")
 LOAD_PARTS = ("ld", "cl")
 CORNER_KEYS = ("process", "res", "cap")
-DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "gm", "cgs", "cgd", "cd", "stack_f", "stack_g_band", "stack_c_band",
-               "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
+DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "vbb", "gm", "cgs", "cgd", "cd", "stack_f", "stack_g_band",
+               "stack_c_band", "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
 SHAPES = {"stack_f": (3,), "stack_g_band": (3, 3, 3), "stack_c_band": (3, 3, 3)}
+BLOCK_RUNS = {"buffer": ("y_in", "a_bg", "a_out", "a_vdd"), "bank": ("y_code0", "y_code7")}
 
 
 # ----------------------------------------------------------- data types ----
@@ -121,6 +126,7 @@ class Device:
     temp: float
     vgs: float
     vcas: float
+    vbb: float
     gm: float
     cgs: float
     cgd: float
@@ -132,6 +138,13 @@ class Device:
     mim_dw: float
     strip_r0: float
     strip_r_per_um: float
+    buffer_f: np.ndarray
+    buffer_gate: np.ndarray
+    buffer_out: np.ndarray
+    buffer_supply: np.ndarray
+    bank_f: np.ndarray
+    switch_on: np.ndarray
+    switch_off: np.ndarray
 
 
 @dataclass(frozen=True)
@@ -158,7 +171,7 @@ class Spread:
     mims: tuple
     corner: np.ndarray
     mim: np.ndarray
-    plate: np.ndarray
+    drawn: np.ndarray
     signs: np.ndarray
     load_signs: np.ndarray
     typical: Device
@@ -209,46 +222,54 @@ def trim_side(path=TRIM_FILE):
     return width
 
 
-def trim_switch_width(path=TRIM_FILE):
-    """Width (um) of a trim unit's nfet switch, from the netlist."""
-    text = read_netlist(path, "trim bank")
-    match = re.search(r"^XMS\s+p\s+t\s+vss\s+vss\s+sky130_fd_pr__nfet_01v8\s+w=([0-9.]+)\s", text, re.M)
-    if not match or float(match[1]) <= 0:
-        raise ValueError(f"{path}: no switch line 'XMS p t vss vss sky130_fd_pr__nfet_01v8 w=..'")
-    return float(match[1])
-
-
-def coupling_capacitance(kit, path=BUFFER_FILE):
-    """Cc of the buffer at typical, the sum of its MIMs from d to bg in the netlist."""
+def coupling_sizes(path=BUFFER_FILE):
+    """Width and length (um) of each of the buffer's MIMs from d to bg, from the netlist."""
     text = read_netlist(path, "buffer")
     found = re.findall(r"^XCC\w*\s+d\s+bg\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
     if not found:
         raise ValueError(f"{path}: no coupling MIM line 'XCC.. d bg sky130_fd_pr__cap_mim_m3_1 w=.. l=..'")
-    return sum(mim_capacitance(float(width), float(length), kit.mim_ca, kit.mim_dw) for width, length in found)
+    return tuple((float(width), float(length)) for width, length in found)
 
 
-def buffer_capacitance(kit, wire_bg=None):
-    """Buffer input at d with the wiring of its gate node bg, seen through Cc.
-
-    C_BUFFER is Cc in series with the gate, so the gate's own capacitance is
-    C_BUFFER Cc / (Cc - C_BUFFER), and the wiring joins it there.
-    """
-    wire_bg = C_WIRE_BG if wire_bg is None else wire_bg
-    cc = coupling_capacitance(kit)
-    gate = C_BUFFER * cc / (cc - C_BUFFER) + wire_bg
-    return cc * gate / (cc + gate)
+def coupling_capacitance(corner, sizes=None):
+    """Cc of the buffer with a corner's (or the kit's) MIM density and edge growth."""
+    sizes = COUPLING_SIZES if sizes is None else sizes
+    return sum(mim_capacitance(width, length, corner.mim_ca, corner.mim_dw) for width, length in sizes)
 
 
-def unit_states(unit):
-    """Capacitance at d of one trim unit when on and when off, with its plates' wiring."""
-    on = unit + C_PLATE_TOP
-    below = TRIM_SWITCH_OFF_C + C_PLATE_BOTTOM
-    return on, on * below / (on + below)
+def supply_network(path=CORE_FILE):
+    """The core's decoupling from the netlist: MIMs from vdd to vss, MIMs from vdd to dmp, strips from dmp to vss."""
+    text = read_netlist(path, "core")
+    mims = re.findall(r"^XCD\w*\s+vdd\s+(vss|dmp)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$",
+                      text, re.M)
+    strips = re.findall(r"^XRD\w*\s+dmp\s+vss\s+vss\s+sky130_fd_pr__res_high_po_5p73\s+l=([0-9.]+)\s*$", text, re.M)
+    network = {"direct": tuple((float(w), float(l)) for node, w, l in mims if node == "vss"),
+               "damped": tuple((float(w), float(l)) for node, w, l in mims if node == "dmp"),
+               "strips": tuple(float(length) for length in strips)}
+    if not network["direct"] or (not network["damped"]) != (not network["strips"]):
+        raise ValueError(f"{path}: no decoupling 'XCD.. vdd vss sky130_fd_pr__cap_mim_m3_1 w=.. l=..', or damped "
+                         f"MIMs to dmp without strips 'XRD.. dmp vss vss sky130_fd_pr__res_high_po_5p73 l=..'")
+    return network
+
+
+def supply_impedance(device, mim, frequencies, network=None):
+    """Impedance of the chip's vdd to AC ground: the decoupling beside the fixture's bond to the supply."""
+    network = SUPPLY if network is None else network
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    direct = sum(mim_capacitance(w, l, mim.mim_ca, mim.mim_dw) for w, l in network["direct"])
+    chip = 1j * omega * direct
+    if network["damped"]:
+        damped = sum(mim_capacitance(w, l, mim.mim_ca, mim.mim_dw) for w, l in network["damped"])
+        resistance = 1.0 / sum(1.0 / (device.strip_r0 + device.strip_r_per_um * length)
+                               for length in network["strips"])
+        chip = chip + 1.0 / (resistance + 1.0 / (1j * omega * damped))
+    return 1.0 / (chip + 1.0 / (R_BOND + 1j * omega * L_BOND))
 
 
 WIRES               = wire_loads()
 TRIM_SIDE_UM        = trim_side()
-TRIM_SWITCH_OFF_C   = TRIM_SWITCH_OFF_C_PER_UM * trim_switch_width()
+COUPLING_SIZES      = coupling_sizes()
+SUPPLY              = supply_network()
 C_WIRE_TN           = WIRES["tn"]
 C_WIRE_G            = WIRES["g"]
 C_WIRE_S            = WIRES["s"]
@@ -301,9 +322,131 @@ def load_devices(source=DEVICE_FILE):
         if numbers["stack_f"][0] <= 0 or np.any(np.diff(numbers["stack_f"]) <= 0):
             raise ValueError(f"{where}: corner {name} has stack_f {entry['stack_f']!r}, "
                              f"which must be positive and rising")
-        devices[name] = Device(name=name, process=entry["process"], res=entry["res"], cap=entry["cap"],
-                               mim_ca=numbers.pop("mim_ca") * 1e-15, **numbers)
+        mim_ca = numbers.pop("mim_ca") * 1e-15
+        blocks = block_runs(entry, f"{where}: corner {name}")
+        unit = 1j * 2 * np.pi * blocks["bank_f"] * mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, mim_ca,
+                                                                   numbers["mim_dw"])
+        devices[name] = Device(
+            name=name, process=entry["process"], res=entry["res"], cap=entry["cap"], mim_ca=mim_ca, **numbers,
+            buffer_f=blocks["buffer_f"],
+            buffer_gate=blocks["buffer_y_in"] / blocks["buffer_a_bg"],
+            buffer_out=blocks["buffer_a_out"],
+            buffer_supply=blocks["buffer_a_vdd"] / blocks["buffer_a_bg"],
+            bank_f=blocks["bank_f"],
+            switch_on=switch_side(blocks["bank_y_code7"] / TRIM_UNITS, unit),
+            switch_off=switch_side(blocks["bank_y_code0"] / TRIM_UNITS, unit))
     return devices
+
+
+def block_runs(entry, where):
+    """Frequencies and complex vectors of the buffer and bank runs of one corner, checked."""
+    found = {}
+    for run, names in BLOCK_RUNS.items():
+        try:
+            frequencies = np.asarray(entry[f"{run}_f"], dtype=float)
+        except KeyError:
+            raise ValueError(f"{where} has no {run}_f; run make char") from None
+        except (TypeError, ValueError):
+            frequencies = np.full(1, np.nan)
+        if (frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies))
+                or np.any(np.diff(frequencies) <= 0)):
+            raise ValueError(f"{where} has a bad {run}_f: {entry[f'{run}_f']!r}")
+        if frequencies[0] > BAND_LOW + 1.0 or frequencies[-1] < BAND_HIGH - 1.0:
+            raise ValueError(f"{where}: the {run} run spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
+                             f"not the band")
+        found[f"{run}_f"] = frequencies
+        for name in names:
+            key = f"{run}_{name}"
+            if key not in entry:
+                raise ValueError(f"{where} has no {key}; run make char")
+            try:
+                pairs = np.asarray(entry[key], dtype=float)
+            except (TypeError, ValueError):
+                pairs = np.full(1, np.nan)
+            if pairs.shape != (frequencies.size, 2) or not np.all(np.isfinite(pairs)):
+                raise ValueError(f"{where} has a bad {key}: {entry[key]!r}")
+            vector = pairs[:, 0] + 1j * pairs[:, 1]
+            if np.any(vector == 0):
+                raise ValueError(f"{where}: {key} holds a zero")
+            found[key] = vector
+    return found
+
+
+def switch_side(unit_admittance, mim_admittance):
+    """Admittance from a unit's plate to ground: the unit's own less its MIM in series."""
+    return 1.0 / (1.0 / unit_admittance - 1.0 / mim_admittance)
+
+
+def along_band(grid, values, frequencies):
+    """A complex vector of a block run, linear between its points, at the given frequencies."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.min() < grid[0] - 1.0 or frequencies.max() > grid[-1] + 1.0:
+        raise ValueError(f"frequencies {frequencies.min():.4g} to {frequencies.max():.4g} Hz lie outside "
+                         f"the block run's {grid[0]:.4g} to {grid[-1]:.4g} Hz")
+    return np.interp(frequencies, grid, values.real) + 1j * np.interp(frequencies, grid, values.imag)
+
+
+def series(first, second):
+    return first * second / (first + second)
+
+
+def buffer_response(device, mim, frequencies, wire_bg=None):
+    """Buffer admittance at d, gain from d to the 50 ohm load and current from vdd per volt at d.
+
+    Cc is taken at a MIM corner, and bg carries its wiring.
+    """
+    wire_bg = C_WIRE_BG if wire_bg is None else wire_bg
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    gate = along_band(device.buffer_f, device.buffer_gate, frequencies) + 1j * omega * wire_bg
+    coupling = 1j * omega * coupling_capacitance(mim)
+    divider = coupling / (coupling + gate)
+    return (series(coupling, gate), divider * along_band(device.buffer_f, device.buffer_out, frequencies),
+            divider * along_band(device.buffer_f, device.buffer_supply, frequencies))
+
+
+def bank_units(device, mim, frequencies, plate_top=None, plate_bottom=None):
+    """Admittance at d of one trim unit on and off, its MIM at a MIM corner, with its plates' wiring."""
+    plate_top = C_PLATE_TOP if plate_top is None else plate_top
+    plate_bottom = C_PLATE_BOTTOM if plate_bottom is None else plate_bottom
+    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
+    unit = 1j * omega * (mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, mim.mim_ca, mim.mim_dw) + plate_top)
+    on = along_band(device.bank_f, device.switch_on, frequencies)
+    off = along_band(device.bank_f, device.switch_off, frequencies) + 1j * omega * plate_bottom
+    return series(unit, on), series(unit, off)
+
+
+_BLOCKS = {}
+
+
+def blocks(spread, frequencies, wiring=None):
+    """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, a unit on and
+    off, and the impedance of the chip's vdd.
+
+    The drawn view carries the extracted wiring of bg and the plates, or wiring's values in their place;
+    the schematic carries none.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    wiring = tuple(sorted((wiring or {}).items()))
+    key = (id(spread), frequencies.tobytes(), wiring)
+    cached = _BLOCKS.get(key)
+    if cached is not None and cached[0] is spread:
+        return cached[1]
+    given = dict(wiring)
+    schematic = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
+    rows = list(zip(spread.corner.tolist(), spread.mim.tolist(), spread.drawn.tolist()))
+    parts = {}
+    for corner, mim, drawn in set(rows):
+        device, capacitor = spread.devices[corner], spread.mims[mim]
+        wires = given if drawn else schematic
+        buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, wires.get("bg"))
+        on, off = bank_units(device, capacitor, frequencies, wires.get("plate_top"), wires.get("plate_bottom"))
+        parts[corner, mim, drawn] = (buffer_y, gain, supply, on, off,
+                                     supply_impedance(device, capacitor, frequencies))
+    result = tuple(np.stack([parts[row][index] for row in rows]) for index in range(6))
+    if len(_BLOCKS) > 64:
+        _BLOCKS.clear()
+    _BLOCKS[key] = (spread, result)
+    return result
 
 
 def nominal_device(devices):
@@ -340,11 +483,6 @@ def mim_sides(capacitance, kit):
         return side, side
     width = MIM_MAX_WIDTH_UM
     return width, capacitance / (kit.mim_ca * (width + kit.mim_dw)) - kit.mim_dw
-
-
-def trim_off(kit):
-    """An off trim unit at typical: its MIM in series with the open switch."""
-    return unit_states(mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw))[1]
 
 
 def mim_capacitance(width, length, mim_ca, mim_dw):
@@ -398,19 +536,19 @@ def mim_corners(devices):
 
 
 def make_spread(devices, tolerance=True, typical=None):
-    """Every device corner against every MIM corner, plate load and passive extreme.
+    """Every device corner against every MIM corner, view and passive extreme.
 
     RL is drawn at typical, so the typical device sets the strip length in every corner.
     """
     corners = tuple(devices.values())
     mims = mim_corners(devices)
     levels = (-1.0, 1.0) if tolerance else (0.0,)
-    rows = list(itertools.product(range(len(corners)), range(len(mims)), PLATE_LOADS,
+    rows = list(itertools.product(range(len(corners)), range(len(mims)), VIEWS,
                                   itertools.product(levels, repeat=len(INPUT_PARTS))))
     return Spread(devices=corners, mims=mims,
                   corner=np.array([row[0] for row in rows]),
                   mim=np.array([row[1] for row in rows]),
-                  plate=np.array([row[2] for row in rows]),
+                  drawn=np.array([row[2] for row in rows]),
                   signs=np.array([row[3] for row in rows]),
                   load_signs=np.array(list(itertools.product(levels, repeat=len(LOAD_PARTS)))),
                   typical=typical or nominal_device(devices))
@@ -423,8 +561,8 @@ def scenario_label(spread, index, load_index=None):
     if load_index is not None:
         signs += list(zip(LOAD_PARTS, spread.load_signs[load_index]))
     moved = " ".join(f"{part}{'+' if sign > 0 else '-'}" for part, sign in signs if sign)
-    plate = "" if spread.plate[index] else ", no plate load"
-    return f"{corner}, mim {mim}{plate}" + (f", {moved}" if moved else "")
+    view = "" if spread.drawn[index] else ", schematic"
+    return f"{corner}, mim {mim}{view}" + (f", {moved}" if moved else "")
 
 
 # --------------------------------------------------------------- network ----
@@ -468,14 +606,15 @@ def input_solution(frequencies, design, spread, kit):
     matrix = np.zeros((count, len(omega), len(NODES), len(NODES)), dtype=complex)
     jw = 1j * omega[None, :]
     stamp(matrix, RFIN, None, 1.0 / Z0 + jw * C_PAD)
+    drawn = spread.drawn[:, None]
     stamp(matrix, RFIN, TN, coil_admittance(moved["l1"], omega))
-    stamp(matrix, TN, None, jw * (moved["ct"] * factor["ct"])[:, None] + jw * C_WIRE_TN)
+    stamp(matrix, TN, None, jw * (moved["ct"] * factor["ct"])[:, None] + jw * C_WIRE_TN * drawn)
     stamp(matrix, TN, GI, coil_admittance(moved["lg"], omega))
     stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
-    stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * spread.plate[:, None])
-    stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G)
-    stamp(matrix, S, None, coil_admittance(moved["ls"], omega) + jw * C_WIRE_S)
-    stamp(matrix, D, None, jw * C_WIRE_D)
+    stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * drawn)
+    stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G * drawn)
+    stamp(matrix, S, None, coil_admittance(moved["ls"], omega) + jw * C_WIRE_S * drawn)
+    stamp(matrix, D, None, jw * C_WIRE_D * drawn)
 
     stack = np.stack([stack_admittance(device, frequencies) for device in spread.devices])[spread.corner]
     matrix[..., G:D + 1, G:D + 1] += stack
@@ -493,26 +632,37 @@ def solve_ports(matrix, source, output):
             "z0d": solution[..., source, 1], "zdd": solution[..., output, 1]}
 
 
-def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE):
+def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE, wiring=None):
     """Admittance at d of the load, buffer, trim bank and strips, shape (scenario, load, frequency)."""
     if code not in TRIM_CODES:
         raise ValueError(f"trim code must be one of {TRIM_CODES}, got {code!r}")
+    base, on, off = load_parts(frequencies, design, spread, kit, load_signs, wiring)
+    return base + (code * on + (TRIM_UNITS - code) * off)[:, None, :]
+
+
+def load_parts(frequencies, design, spread, kit, load_signs, wiring=None):
+    """The load at d without the trim bank, shape (scenario, load, frequency), and a unit on and off,
+    shape (scenario, frequency)."""
     omega = 2 * np.pi * np.asarray(frequencies)[None, None, :]
     ld = design.ld * (1 + TOLERANCE * load_signs[:, 0])[None, :, None]
     cl_moved = design.cl * (1 + TOLERANCE * load_signs[:, 1])[None, :, None]
     cl_factor = np.array([mim_at(design.cl, kit, mim) / design.cl for mim in spread.mims])[spread.mim]
-    unit = np.array([mim_at(mim_capacitance(TRIM_SIDE_UM, TRIM_SIDE_UM, kit.mim_ca, kit.mim_dw), kit, mim)
-                     for mim in spread.mims])[spread.mim]
 
     length = strip_length(design.rl, spread.typical)
     rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
     strip = strip_capacitance(length)
 
-    on, off = unit_states(unit)
-    fixed = buffer_capacitance(kit) + code * on + (TRIM_UNITS - code) * off + strip / 2
-    node_ld = 1j * omega * strip / 2 + 1.0 / (coil_resistance(ld) + 1j * omega * ld)
-    return (1j * omega * (cl_moved * cl_factor[:, None, None] + fixed[:, None, None])
-            + 1.0 / (rl[:, None, None] + 1.0 / node_ld))
+    buffer_y, _, supply, on, off, z_vdd = blocks(spread, frequencies, wiring)
+
+    # RL from d to ld, which carries half the strips' capacitance, and Ld on to the chip's vdd, which the
+    # buffer also draws from; nodes ld and vdd solved for 1 V at d
+    g_rl = 1.0 / rl[:, None, None]
+    y_coil = 1.0 / (coil_resistance(ld) + 1j * omega * ld)
+    a = g_rl + 1j * omega * strip / 2 + y_coil
+    b = y_coil + 1.0 / z_vdd[:, None, :]
+    v_ld = (g_rl * b - y_coil * supply[:, None, :]) / (a * b - y_coil ** 2)
+    return (1j * omega * (cl_moved * cl_factor[:, None, None] + strip / 2) + buffer_y[:, None, :]
+            + g_rl * (1.0 - v_ld)), on, off
 
 
 def respond(solution, admittance):
@@ -545,12 +695,13 @@ def worst(values, labels, larger_is_worse=True):
 # ------------------------------------------------------------------ trim ----
 
 def code_gains(design, spread, kit, frequencies, solution=None):
-    """Gain in dB of every trim code, shape (code, scenario, load, frequency)."""
+    """S21 in dB of every trim code, shape (code, scenario, load, frequency)."""
     if solution is None:
         solution = input_solution(frequencies, design, spread, kit)
-    return np.stack([db(respond(solution, load_admittance(frequencies, design, spread, kit,
-                                                          spread.load_signs, code))[1]) - BUFFER_LOSS_DB
-                     for code in TRIM_CODES])
+    buffer_db = db(blocks(spread, frequencies)[1])[:, None, :]
+    base, on, off = load_parts(frequencies, design, spread, kit, spread.load_signs)
+    return np.stack([db(respond(solution, base + (code * on + (TRIM_UNITS - code) * off)[:, None, :])[1])
+                     + buffer_db for code in TRIM_CODES])
 
 
 def chosen_codes(test_gains, guard_db=TRIM_GUARD_DB):
@@ -642,14 +793,17 @@ def evaluate(design, devices, kit, frequencies, tolerance=True):
                  input_solution(np.array(TEST_FREQUENCIES), design, spread, kit))
     admittance = load_admittance(frequencies, design, spread, kit, spread.load_signs)
     s11_db = db(respond(solutions[0], admittance)[0])
-    gain_db = trimmed_gains(design, spread, kit, frequencies, solutions)
+    # gain and flatness count in the drawn view alone
+    drawn = (spread.drawn == 1.0)[:, None]
+    trimmed = trimmed_gains(design, spread, kit, frequencies, solutions)
+    gain_db = np.where(drawn[..., None], trimmed, np.inf)
 
     cases = [(index, load) for index in range(len(spread.corner)) for load in range(len(spread.load_signs))]
     labels = [scenario_label(spread, index, load) for index, load in cases]
     points = [f"{label}, {frequency / 1e9:.2f} GHz" for label in labels for frequency in frequencies]
     s11_worst, s11_where = worst(s11_db.reshape(-1), points)
     gain_worst, gain_where = worst(gain_db.reshape(-1), points, larger_is_worse=False)
-    flatness = gain_db.max(axis=-1) - gain_db.min(axis=-1)
+    flatness = np.where(drawn, trimmed.max(axis=-1) - trimmed.min(axis=-1), -np.inf)
     flatness_worst, flatness_where = worst(flatness.reshape(-1), labels)
 
     nominal_s11 = {}
@@ -723,6 +877,7 @@ def search_load(devices, kit, frequencies, design, grid=True):
     solutions = (input_solution(frequencies, design, spread, kit),
                  input_solution(np.array(TEST_FREQUENCIES), design, spread, kit))
     corners = Corners(devices, kit, frequencies, design)
+    drawn = spread.drawn == 1.0
     rl_min = strip_resistance(STRIP_MIN_UM, nominal_device(devices))
     lower = np.log([LD_RANGE[0], CL_RANGE[0]])
     upper = np.log([LD_RANGE[1], CL_RANGE[1]])
@@ -735,7 +890,7 @@ def search_load(devices, kit, frequencies, design, grid=True):
 
     def cost(x):
         trial = unpack(x)
-        gain_db = trimmed_gains(trial, spread, kit, frequencies, solutions)
+        gain_db = trimmed_gains(trial, spread, kit, frequencies, solutions)[drawn]
         flatness = (gain_db.max(axis=-1) - gain_db.min(axis=-1)).max()
         _, interior, reset = corners.trim(trial)
         return -min(gain_db.min() - GAIN_AIM_DB, FLATNESS_BOUND_DB - flatness,
@@ -752,26 +907,42 @@ def search_load(devices, kit, frequencies, design, grid=True):
     return unpack(refine(cost, starts).x)
 
 
-def search(devices, kit, frequencies):
-    """Both networks at the first Req target whose drawn result meets every bound, else the best."""
+def search_target(target, devices, kit, frequencies):
+    """Both networks for one Req target, drawn and judged."""
     nominal = nominal_device(devices)
+    design = Design(l1=1e-9, ct=0.5e-12, lg=2e-9, ls=target * nominal.cgs / nominal.gm, cdc=4e-12,
+                    rl=50.0, ld=1.5e-9, cl=50e-15)
+    design, _ = search_input(devices, kit, frequencies, design)
+    design = search_load(devices, kit, frequencies, design)
+
+    # second pass with the load in place, since Cgd couples it into S11
+    design, _ = search_input(devices, kit, frequencies, design, grid=False)
+    design = search_load(devices, kit, frequencies, design, grid=False)
+
+    sizes, drawn = realise(design, devices, kit)
+    return target, sizes, drawn, evaluate(drawn, devices, kit, frequencies)
+
+
+def search(devices, kit, frequencies, jobs=1):
+    """The first Req target whose drawn result meets every bound, else the one with the fewest misses
+    and then the least worst S11, with every target's result.
+
+    With jobs above 1 the targets run side by side and the choice is the same.
+    """
     tried = []
-    for target in REQ_TARGETS:
-        design = Design(l1=1e-9, ct=0.5e-12, lg=2e-9, ls=target * nominal.cgs / nominal.gm, cdc=4e-12,
-                        rl=50.0, ld=1.5e-9, cl=50e-15)
-        design, _ = search_input(devices, kit, frequencies, design)
-        design = search_load(devices, kit, frequencies, design)
-
-        # second pass with the load in place, since Cgd couples it into S11
-        design, _ = search_input(devices, kit, frequencies, design, grid=False)
-        design = search_load(devices, kit, frequencies, design, grid=False)
-
-        sizes, drawn = realise(design, devices, kit)
-        figures = evaluate(drawn, devices, kit, frequencies)
-        if not misses(figures, drawn):
-            return target, sizes, drawn, figures
-        tried.append((target, sizes, drawn, figures))
-    return min(tried, key=lambda result: result[3].s11_db)
+    if jobs > 1:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            runs = [pool.submit(search_target, target, devices, kit, frequencies) for target in REQ_TARGETS]
+            tried = [run.result() for run in runs]
+    else:
+        for target in REQ_TARGETS:
+            tried.append(search_target(target, devices, kit, frequencies))
+            if not misses(tried[-1][3], tried[-1][2]):
+                break
+    for result in tried:
+        if not misses(result[3], result[2]):
+            return result, tried
+    return min(tried, key=lambda result: (len(misses(result[3], result[2])), result[3].s11_db)), tried
 
 
 def drop(design):
@@ -817,13 +988,17 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
     corner = {"name": nominal.name, "process": nominal.process, "res": nominal.res, "cap": nominal.cap,
               "temp": nominal.temp, "vdd": nominal.vdd}
     parameters = {"l1": design.l1, "lg": design.lg, "ls": design.ls, "ld": design.ld, **sizes,
-                  "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "coil_q": COIL_Q, "coil_f0": COIL_F0,
+                  "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "vbb_bias": nominal.vbb,
+                  "coil_q": COIL_Q, "coil_f0": COIL_F0,
                   "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit),
-                  "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D,
-                  "c_buffer": buffer_capacitance(kit), "c_trim_off": (TRIM_UNITS - TRIM_CODE) * trim_off(kit),
-                  "trim_side": TRIM_SIDE_UM}
+                  "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D}
+    if TRIM_CODE != 4:
+        raise ValueError(f"the network check's deck sets code 4, not {TRIM_CODE}")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(char.corner_header(corner, char.pdk_library()))
+    (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in (TRIM_FILE, BUFFER_FILE,
+                                                                                 char.FIXTURE)))
+    (folder / "supply.spice").write_text(supply_text())
     (folder / "values.spice").write_text("".join(f".param {name} = {value}\n" for name, value in parameters.items()))
     (folder / ".spiceinit").write_text(char.SPICEINIT)
     result = subprocess.run(["ngspice", "-b", str(NETWORK_DECK)], cwd=folder, capture_output=True, text=True,
@@ -835,9 +1010,21 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
     return parse_network_log(log, frequencies)
 
 
+def supply_text(network=None):
+    """The core's decoupling as netlist lines for the network check, vss on ground."""
+    network = SUPPLY if network is None else network
+    lines = [f"XCD{index} vdd 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
+             for index, (w, l) in enumerate(network["direct"], start=1)]
+    lines += [f"XCD{index} vdd dmp sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
+              for index, (w, l) in enumerate(network["damped"], start=len(lines) + 1)]
+    lines += [f"XRD{index} dmp 0 0 sky130_fd_pr__res_high_po_5p73 l={length}"
+              for index, length in enumerate(network["strips"], start=1)]
+    return "\n".join(lines) + "\n"
+
+
 def parse_network_log(log, frequencies):
     strip = re.search(rf"^\s*r_strip\s*=\s*({NUMBER})\s*$", log, re.M)
-    rows = re.findall(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", log, re.M)
+    rows = re.findall(rf"^\s*(\d+)\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$", log, re.M)
     if not strip:
         raise ValueError("network check printed no r_strip")
     if len(rows) != len(frequencies):
@@ -845,7 +1032,7 @@ def parse_network_log(log, frequencies):
     table = np.array([[float(value) for value in row[1:]] for row in rows])
     if not np.allclose(table[:, 0], frequencies, rtol=1e-6):
         raise ValueError("network check ran at other frequencies than the band points")
-    return {"r_strip": float(strip[1]), "s11_db": table[:, 1], "gain_db": table[:, 2] - BUFFER_LOSS_DB}
+    return {"r_strip": float(strip[1]), "s11_db": table[:, 1], "gain_db": table[:, 2], "s21_db": table[:, 3]}
 
 
 def compare_network(measured, design, devices, kit, frequencies):
@@ -855,14 +1042,17 @@ def compare_network(measured, design, devices, kit, frequencies):
     if abs(measured["r_strip"] - expected_strip) > 0.005 * expected_strip:
         raise RuntimeError(f"one RL strip measures {measured['r_strip']:.2f} ohm, not {expected_strip:.2f} ohm")
     spread = make_spread({nominal.name: nominal}, tolerance=False)
+    # the check's deck carries the plate load of Cdc and the node wiring, and the blocks without bg's or
+    # the plates' wiring
+    wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     s11, gain = respond(input_solution(frequencies, design, spread, kit),
-                        load_admittance(frequencies, design, spread, kit, spread.load_signs))
-
-    # the check's deck carries the plate load
-    drawn = int(np.flatnonzero(spread.plate == 1.0)[0])
-    model = {"s11_db": db(s11)[drawn, 0], "gain_db": db(gain)[drawn, 0] - BUFFER_LOSS_DB}
+                        load_admittance(frequencies, design, spread, kit, spread.load_signs, wiring=wiring))
+    drawn = int(np.flatnonzero(spread.drawn == 1.0)[0])
+    buffer_db = db(blocks(spread, frequencies, wiring)[1])[drawn]
+    model = {"s11_db": db(s11)[drawn, 0], "gain_db": db(gain)[drawn, 0]}
+    model["s21_db"] = model["gain_db"] + buffer_db
     s11_error = abs(measured["s11_db"].max() - model["s11_db"].max())
-    gain_error = np.abs(measured["gain_db"] - model["gain_db"]).max()
+    gain_error = max(np.abs(measured[name] - model[name]).max() for name in ("gain_db", "s21_db"))
     if s11_error > MODEL_S11_ERROR_DB or gain_error > MODEL_GAIN_ERROR_DB:
         raise RuntimeError(f"the network model is off the transistors at typical by {s11_error:.2f} dB "
                            f"of worst S11 and {gain_error:.2f} dB of gain")
@@ -888,7 +1078,7 @@ def range_edges(design):
     return notes
 
 
-def values_text(design, sizes, figures, command):
+def values_text(design, sizes, figures, command, missed=()):
     rows = [("l1", design.l1, "H"), ("lg", design.lg, "H"), ("ls", design.ls, "H"), ("ld", design.ld, "H"),
             ("ct_w", sizes["ct_w"], "um"), ("ct_l", sizes["ct_l"], "um"),
             ("cdc_w", sizes["cdc_w"], "um"), ("cdc_l", sizes["cdc_l"], "um"),
@@ -918,6 +1108,8 @@ def values_text(design, sizes, figures, command):
     lines += [f"*   {name:<8} code {figures.codes[name]}, {figures.interior_db[name]:5.2f} dB, "
               f"{figures.reset_gain_db[name]:6.2f} dB" for name in figures.codes]
     lines += [f"* {note}" for note in range_edges(design)]
+    if missed:
+        lines.append("* missed bounds of the search, the best found at any Req target: " + ", ".join(missed))
     return "\n".join(lines) + "\n"
 
 
@@ -926,6 +1118,7 @@ def main(argv=None):
     parser.add_argument("--device", default=str(DEVICE_FILE))
     parser.add_argument("--out", default=str(VALUES_FILE))
     parser.add_argument("--command", default="make search", help="command named in the written file's header")
+    parser.add_argument("--jobs", type=int, default=1, help="Req targets searched at once")
     arguments = parser.parse_args(argv)
 
     devices = load_devices(arguments.device)
@@ -937,7 +1130,10 @@ def main(argv=None):
     frequencies = band()
 
     # search, draw, then judge what is drawn
-    target, sizes, drawn, figures = search(devices, kit, frequencies)
+    (target, sizes, drawn, figures), tried = search(devices, kit, frequencies, arguments.jobs)
+    for other, _, design, result in tried:
+        print(f"Req target {other:.0f} ohm: worst S11 {result.s11_db:.2f} dB, gain floor {result.gain_db:.2f} dB, "
+              f"flatness {result.flatness_db:.2f} dB, misses: {', '.join(misses(result, design)) or 'none'}")
     measured = check_network(drawn, sizes, devices, kit, frequencies)
     model = compare_network(measured, drawn, devices, kit, frequencies)
 
@@ -947,15 +1143,14 @@ def main(argv=None):
                                                 for name, value in figures.nominal_s11_db.items()))
     print(f"DC drop:    {drop(drawn):.3f} V at {ID_BIAS * 1e3:.0f} mA (limit {DROP_LIMIT} V)")
     print(f"typical, transistors against model: worst S11 {measured['s11_db'].max():.2f} / "
-          f"{model['s11_db'].max():.2f} dB, gain {measured['gain_db'].min():.2f} to {measured['gain_db'].max():.2f} / "
-          f"{model['gain_db'].min():.2f} to {model['gain_db'].max():.2f} dB, one strip {measured['r_strip']:.2f} ohm")
+          f"{model['s11_db'].max():.2f} dB, gain to d {measured['gain_db'].min():.2f} to "
+          f"{measured['gain_db'].max():.2f} / {model['gain_db'].min():.2f} to {model['gain_db'].max():.2f} dB, "
+          f"S21 {measured['s21_db'].min():.2f} to {measured['s21_db'].max():.2f} / "
+          f"{model['s21_db'].min():.2f} to {model['s21_db'].max():.2f} dB, one strip {measured['r_strip']:.2f} ohm")
 
     missed = misses(figures, drawn)
-    if missed:
-        print("not written: " + ", ".join(missed))
-    else:
-        Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command))
-        print(f"wrote {arguments.out}")
+    Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command, missed))
+    print(f"wrote {arguments.out}" + (", missing " + ", ".join(missed) if missed else ""))
 
     print(f"predicted worst S11   {figures.s11_db:6.2f} dB (bound {S11_BOUND_DB} dB) at {figures.s11_where}")
     print(f"predicted gain floor  {figures.gain_db:6.2f} dB (aim {GAIN_AIM_DB} dB) at {figures.gain_where}")
@@ -964,7 +1159,7 @@ def main(argv=None):
     for name in figures.codes:
         print(f"trim at {name:<8} code {figures.codes[name]}, end codes {figures.interior_db[name]:.2f} dB "
               f"below it (at least {INTERIOR_MARGIN_DB}), reset code {figures.reset_gain_db[name]:.2f} dB")
-    return 1 if missed else 0
+    return 0
 
 
 if __name__ == "__main__":

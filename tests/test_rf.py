@@ -333,3 +333,88 @@ def test_pad_ac_through_wrdata(name):
     # S21 = 2 v(out) with a 1 V source behind 50 ohm: 1/sqrt(2)
     s21 = 2.0 * vectors["v(out)"]
     assert 20 * np.log10(np.abs(s21)) == pytest.approx(np.full(5, -10 * math.log10(LOSS)), abs=1e-4)
+
+
+# ------------------------------------------------------ transient tones ----
+def test_trapezoidal_tone_ratio():
+    # pi / (10 tan(pi / 10)) = 0.96689; a factor of 2 or the inverse ratio misses
+    assert rf.trapezoidal_tone(4e9, 10) == pytest.approx(4e9 * 0.966882, rel=1e-5)
+    assert rf.trapezoidal_tone(4e9, 20) == pytest.approx(4e9 * 0.991762, rel=1e-5)
+
+
+def test_trapezoidal_tone_stands_for_its_frequency():
+    """A fixed-step trapezoidal RC low-pass driven at the tone gives the response at f.
+
+    The pole sits at f, where the continuous gain is 1 / sqrt(2); driven at f
+    itself with ten steps a period the same run reads 0.695.
+    """
+    f, points = 1.0, 10
+
+    def amplitude(drive):
+        h = 1.0 / (points * drive)
+        tau = 1.0 / (2.0 * math.pi * f)
+        v, u_old = 0.0, 0.0
+        tone = 0.0
+        for step in range(1, 400 * points + 1):
+            u = math.sin(2.0 * math.pi * drive * step * h)
+            v = (v * (1.0 - h / (2.0 * tau)) + (u + u_old) * h / (2.0 * tau)) / (1.0 + h / (2.0 * tau))
+            u_old = u
+            if step > 390 * points:     # the tone's bin over the last ten periods
+                tone += v * complex(math.cos(2.0 * math.pi * step / points),
+                                    -math.sin(2.0 * math.pi * step / points))
+        return abs(tone) * 2.0 / (10 * points)
+
+    assert amplitude(rf.trapezoidal_tone(f, points)) == pytest.approx(1.0 / math.sqrt(2.0), abs=2e-3)
+    assert amplitude(f) < 1.0 / math.sqrt(2.0) - 0.01
+
+
+@pytest.mark.parametrize("points", [3, 2.5, True])
+def test_trapezoidal_tone_refuses_too_few_points(points):
+    with pytest.raises(ValueError):
+        rf.trapezoidal_tone(4e9, points)
+
+
+def test_trapezoidal_tone_refuses_a_bad_frequency():
+    for frequency in (0.0, -1e9, float("nan")):
+        with pytest.raises(ValueError):
+            rf.trapezoidal_tone(frequency, 10)
+
+
+def test_pwl_points_keep_edges_and_ends():
+    times = [0, 1, 2, 3, 4, 5, 6, 7]
+    values = [0, 0, 0, 0.9, 1.8, 1.8, 1.8, 1.8]
+    assert rf.pwl_points(times, values, 1e-3) == [(0, 0), (2, 0), (3, 0.9), (4, 1.8), (7, 1.8)]
+
+
+def test_pwl_points_falling_edge():
+    times = [0, 1, 2, 3, 4]
+    values = [1.8, 1.8, 0.0, 0.0, 0.0]
+    assert rf.pwl_points(times, values, 1e-3) == [(0, 1.8), (1, 1.8), (2, 0.0), (4, 0.0)]
+
+
+@pytest.mark.parametrize("times, values", [
+    ([0, 1], [0]),                    # unequal lengths
+    ([0], [0]),                       # one sample
+    ([0, 2, 1], [0, 0, 0]),           # time not rising
+    ([0, 1, 2], [0, float("nan"), 0]),
+])
+def test_pwl_points_refuse_garbled_samples(times, values):
+    with pytest.raises(ValueError):
+        rf.pwl_points(times, values, 1e-3)
+
+
+def test_pwl_from_moves_and_starts_with_the_level_at_start():
+    points = [(0.0, 0.0), (1.0, 0.0), (2.0, 1.8), (5.0, 1.8), (6.0, 0.0)]
+    assert rf.pwl_from(points, 1.5) == [(0.0, 0.9), (0.5, 1.8), (3.5, 1.8), (4.5, 0.0)]
+    assert rf.pwl_from(points, 0.0) == [(0.0, 0.0), (1.0, 0.0), (2.0, 1.8), (5.0, 1.8), (6.0, 0.0)]
+
+
+@pytest.mark.parametrize("points, start", [
+    ([(0.0, 0.0), (1.0, 1.0)], 1.0),          # nothing after start
+    ([(0.0, 0.0), (1.0, 1.0)], -0.5),         # before the first point
+    ([(0.0, 0.0), (0.0, 1.0)], 0.0),          # times not rising
+    ([], 0.0),
+])
+def test_pwl_from_refuses_a_bad_start_or_points(points, start):
+    with pytest.raises(ValueError):
+        rf.pwl_from(points, start)

@@ -55,7 +55,7 @@ def test_input_ladder_with_resistive_gate():
     # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder
     record = device_record()
     entry = record["corners"]["tt"]
-    entry["stack_g_band"] = [[[0.01, 0, 0], [0, 0, 0], [0, 0, 0]]] * 3
+    entry["stack_g_band"] = [[[0.01, 0, 0], [0, 0, 0], [0, 0, 1e-3]]] * 3
     entry["stack_c_band"] = [[[0, 0, 0], [0, 0, 0], [0, 0, 0]]] * 3
     entry["mim_ca"], entry["mim_dw"] = KIT.mim_ca * 1e15, KIT.mim_dw
     devices = search.load_devices(record)
@@ -73,13 +73,14 @@ def test_input_ladder_with_resistive_gate():
     # Cdc of 4 pF is drawn 30 x 66.03 um, its bottom plate on gi
     assert search.mim_bottom(design.cdc, KIT) == pytest.approx(
         12.37e-18 * 30 * 66.03 + 40.99e-18 * 2 * (30 + 66.03), rel=1e-4)
-    # one row with the drawn plate load, one without it as on the schematic
-    assert list(spread.plate) == [1.0, 0.0]
-    for row, bottom in enumerate((search.mim_bottom(design.cdc, KIT), 0.0)):
-        gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G)
+    # one row drawn, with the plate load and the wiring, one as on the schematic without them
+    assert list(spread.drawn) == [1.0, 0.0]
+    for row, drawn in enumerate((1.0, 0.0)):
+        bottom = search.mim_bottom(design.cdc, KIT) * drawn
+        gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
         branch = coil(design.lg) + 1 / node_gi
-        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN) + 1 / branch
+        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / branch
         z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
         assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
     assert abs(s11[0, 0, 0] - s11[1, 0, 0]) > 1e-3
@@ -121,7 +122,16 @@ def test_char_extraction_known_values():
     values.update(re_y_m1_dg=0.055, im_y_m1_gg=omega * 250e-15, im_y_m1_gd=-omega * 50e-15,
                   re_y_m1_dd=3.8e-3, im_y_dd=omega * 120e-15,
                   im_y_mim10=omega * 2e-15 * 10.15 ** 2, im_y_mim30=omega * 2e-15 * 30.15 ** 2)
+    band = np.array([3.1e9, 4.8e9])
+    values.update(vbb=0.85, buffer={"f": band, "y_in": np.array([1e-3j, 2e-3j]), "a_bg": np.array([0.9, 0.9]),
+                                    "a_out": np.array([-0.8, -0.7]), "a_vdd": np.array([0.015, 0.016])},
+                  bank={"f": band, "y_code0": np.array([1e-3 + 2e-3j, 1e-3 + 3e-3j]),
+                        "y_code7": np.array([2e-3 + 12e-3j, 3e-3 + 18e-3j])})
     entry = char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
+    assert entry["vbb"] == 0.85
+    assert entry["buffer_f"] == [3.1e9, 4.8e9]
+    assert entry["buffer_a_out"] == [[-0.8, 0.0], [-0.7, 0.0]]
+    assert entry["bank_y_code7"][1] == [3e-3, 18e-3]
     assert entry["cgd"] == pytest.approx(50e-15, rel=1e-9)
     assert entry["cgs"] == pytest.approx(200e-15, rel=1e-9)
     assert entry["gm"] == pytest.approx(0.055)
@@ -229,7 +239,7 @@ def test_truncated_char_log_fails():
 
 
 def test_short_network_log_fails():
-    rows = "".join(f"{index}\t{3.1e9 + index * 0.17e9:e}\t-12.0\t14.0\n" for index in range(10))
+    rows = "".join(f"{index}\t{3.1e9 + index * 0.17e9:e}\t-12.0\t14.0\t11.0\n" for index in range(10))
     with pytest.raises(ValueError, match="10 frequency points, not 11"):
         search.parse_network_log("r_strip = 129.4\n" + rows, search.band())
     with pytest.raises(ValueError, match="no r_strip"):
@@ -261,8 +271,8 @@ def test_spread_covers_every_extreme():
     hot.update(process="ss", res="high", cap="high", mim_ca=2.23, mim_dw=0.245)
     record["corners"]["ss_hot"] = hot
     spread = search.make_spread(search.load_devices(record))
-    assert len(spread.corner) == 2 * 2 * len(search.PLATE_LOADS) * 2 ** len(search.INPUT_PARTS)
-    assert sorted(set(spread.plate)) == [0.0, 1.0]
+    assert len(spread.corner) == 2 * 2 * len(search.VIEWS) * 2 ** len(search.INPUT_PARTS)
+    assert sorted(set(spread.drawn)) == [0.0, 1.0]
     assert len(spread.load_signs) == 2 ** len(search.LOAD_PARTS)
     assert [mim.cap for mim in spread.mims] == ["typ", "high"]
     assert len(set(map(tuple, spread.signs))) == 2 ** len(search.INPUT_PARTS)
@@ -273,14 +283,22 @@ def test_network_check_rejects_a_wrong_strip():
     devices = search.load_devices(device_record())
     design = search.Design(l1=2.6e-9, ct=0.56e-12, lg=7e-9, ls=0.44e-9, cdc=3e-12, rl=32.3, ld=1.45e-9, cl=20e-15)
     frequencies = search.band()
-    measured = {"r_strip": 2 * search.STRIPS * design.rl, "s11_db": np.full(11, -11.0), "gain_db": np.full(11, 14.0)}
+    measured = {"r_strip": 2 * search.STRIPS * design.rl, "s11_db": np.full(11, -11.0), "gain_db": np.full(11, 14.0),
+                "s21_db": np.full(11, 11.0)}
     with pytest.raises(RuntimeError, match="strip measures"):
         search.compare_network(measured, design, devices, KIT, frequencies)
 
 
-def test_wire_loads_come_from_the_netlist():
-    assert search.C_WIRE_TN == pytest.approx(15e-15)
-    assert search.C_WIRE_D == pytest.approx(25e-15)
+def test_wire_loads_come_from_the_netlist(tmp_path):
+    wires = tmp_path / "wires.spice"
+    wires.write_text(".subckt sopla_wires tn g s d bg rfout vdd vss\nCtn tn vss 15f\nCg g vss 10f\n"
+                     "Cs s vss 20f\nCd d vss 25.5f\nCbg bg vss 0.03p\n.ends\n"
+                     ".param trim_plate_top    = 4.2f\n.param trim_plate_bottom = 9f\n")
+    loads = search.wire_loads(wires)
+    assert loads["tn"] == pytest.approx(15e-15, rel=1e-9)
+    assert loads["d"] == pytest.approx(25.5e-15, rel=1e-9)
+    assert loads["bg"] == pytest.approx(30e-15, rel=1e-9)
+    assert loads["trim_plate_bottom"] == pytest.approx(9e-15, rel=1e-9)
 
 
 def test_missing_wire_load_is_named(tmp_path):
@@ -338,50 +356,122 @@ def test_interior_margin_by_hand():
     assert search.interior_margin(steep, 0) == pytest.approx(-0.3, abs=1e-12)
 
 
-def test_trim_codes_add_capacitance_at_node_d():
-    record = device_record()
-    devices = search.load_devices(record)
+def test_bank_switch_side_from_the_bank_runs():
+    # the case's bank: 6.5 um units on switches of 25 ohm on and 12 fF off
+    device = search.load_devices(device_record())["tt"]
+    assert search.TRIM_SIDE_UM == 6.5
+    omega = 2 * math.pi * device.bank_f
+    assert device.switch_on == pytest.approx(np.full(2, 1 / 25), rel=1e-9)
+    assert device.switch_off == pytest.approx(1j * omega * 12e-15, rel=1e-9)
+
+
+def test_trim_codes_add_units_at_node_d():
+    devices = search.load_devices(device_record())
     spread = search.make_spread(devices, tolerance=False)
     design = search.Design(l1=2e-9, ct=0.5e-12, lg=6e-9, ls=0.4e-9, cdc=3e-12, rl=25.0, ld=1.8e-9, cl=20e-15)
-    omega = 2 * math.pi * 4e9
-    low, high = (search.load_admittance([4e9], design, spread, KIT, spread.load_signs, code)[0, 0, 0]
+    frequency = 4e9
+    omega = 2 * math.pi * frequency
+    wiring = {"bg": 0.0, "plate_top": 3e-15, "plate_bottom": 5e-15}
+    low, high = (search.load_admittance([frequency], design, spread, KIT, spread.load_signs, code, wiring)[0, 0, 0]
                  for code in (0, 7))
-    unit = search.mim_at(search.mim_capacitance(search.TRIM_SIDE_UM, search.TRIM_SIDE_UM,
-                                                KIT.mim_ca, KIT.mim_dw), KIT, spread.mims[0])
-    on = unit + search.C_PLATE_TOP
-    below = search.TRIM_SWITCH_OFF_C + search.C_PLATE_BOTTOM
-    off = on * below / (on + below)
-    assert (high - low).imag / omega == pytest.approx(7 * (on - off), rel=1e-9)
+    unit = 1j * omega * (2e-15 * 6.65 ** 2 + 3e-15)
+    on = unit / 25 / (unit + 1 / 25)
+    below = 1j * omega * (12e-15 + 5e-15)
+    off = unit * below / (unit + below)
+    assert high - low == pytest.approx(7 * (on - off), rel=1e-9)
     with pytest.raises(ValueError):
-        search.load_admittance([4e9], design, spread, KIT, spread.load_signs, 8)
+        search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 8)
 
 
-def test_switch_width_from_the_netlist(tmp_path):
-    netlist = tmp_path / "trim.spice"
-    netlist.write_text("XMS  p   t   vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4\n")
-    assert search.trim_switch_width(netlist) == 16
-    netlist.write_text("XMS  p   t   vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15\n")
-    with pytest.raises(ValueError, match="no switch"):
-        search.trim_switch_width(netlist)
-
-
-def test_buffer_gate_wiring_seen_through_cc():
+def test_buffer_through_cc_with_gate_wiring():
+    device = search.load_devices(device_record())["tt"]
+    frequency = np.array([4e9])
+    omega = 2 * math.pi * frequency
     cc = search.coupling_capacitance(KIT)
     # two 22 um MIMs at 2 fF/um2 with 0.15 um of edge growth
     assert cc == pytest.approx(2 * 2e-15 * 22.15 ** 2, rel=1e-9)
-    assert search.buffer_capacitance(KIT, 0.0) == pytest.approx(search.C_BUFFER, rel=1e-9)
-    gate = search.C_BUFFER * cc / (cc - search.C_BUFFER)
-    loaded = search.buffer_capacitance(KIT, 30e-15)
-    assert loaded == pytest.approx(cc * (gate + 30e-15) / (cc + gate + 30e-15), rel=1e-9)
-    assert search.C_BUFFER < loaded < search.C_BUFFER + 30e-15
+    admittance, gain, supply = search.buffer_response(device, KIT, frequency, wire_bg=0.0)
+    divider = 1 - 150e-15 / cc
+    assert admittance == pytest.approx(1j * omega * 150e-15, rel=1e-9)
+    assert gain == pytest.approx(-0.8 * divider, rel=1e-9)
+    assert supply == pytest.approx(15e-3, rel=1e-9)
+    # 30 fF of wiring on bg joins the gate's own 150 Cc / (Cc - 150) fF
+    gate = 150e-15 * cc / (cc - 150e-15) + 30e-15
+    admittance, gain, supply = search.buffer_response(device, KIT, frequency, wire_bg=30e-15)
+    assert admittance == pytest.approx(1j * omega * cc * gate / (cc + gate), rel=1e-9)
+    assert gain == pytest.approx(-0.8 * cc / (cc + gate), rel=1e-9)
+    assert supply == pytest.approx(15e-3 / divider * cc / (cc + gate), rel=1e-9)
 
 
-def test_unit_states_with_plate_wiring():
-    on, off = search.unit_states(50e-15)
-    assert on == pytest.approx(50e-15 + search.C_PLATE_TOP)
-    below = search.TRIM_SWITCH_OFF_C + search.C_PLATE_BOTTOM
-    assert off == pytest.approx(on * below / (on + below))
-    assert off < below < on
+def test_block_run_outside_the_band_fails():
+    record = device_record()
+    record["corners"]["tt"]["bank_f"] = [3.3e9, 4.8e9]
+    with pytest.raises(ValueError, match="bank run spans"):
+        search.load_devices(record)
+    record = device_record()
+    del record["corners"]["tt"]["buffer_a_vdd"]
+    with pytest.raises(ValueError, match="no buffer_a_vdd"):
+        search.load_devices(record)
+    record = device_record()
+    record["corners"]["tt"]["buffer_a_out"] = [[-0.8, 0.0]]
+    with pytest.raises(ValueError, match="bad buffer_a_out"):
+        search.load_devices(record)
+
+
+def test_supply_impedance_by_hand():
+    device = search.load_devices(device_record())["tt"]
+    frequency = 4e9
+    omega = 2 * math.pi * frequency
+    bond = search.R_BOND + 1j * omega * search.L_BOND
+    # 10 pF alone beside the bond
+    network = {"direct": ((70.56, 70.56),), "damped": (), "strips": ()}
+    chip = 1j * omega * 2e-15 * 70.71 ** 2
+    assert chip.imag / omega == pytest.approx(10e-12, rel=1e-3)
+    z = search.supply_impedance(device, KIT, [frequency], network)[0]
+    assert z == pytest.approx(1 / (chip + 1 / bond), rel=1e-9)
+    # a damped half behind two 1 um strips in parallel
+    network = {"direct": ((70.56, 70.56),), "damped": ((70.56, 70.56),), "strips": (1.0, 1.0)}
+    strip = (device.strip_r0 + device.strip_r_per_um) / 2
+    z = search.supply_impedance(device, KIT, [frequency], network)[0]
+    assert z == pytest.approx(1 / (chip + 1 / (strip + 1 / chip) + 1 / bond), rel=1e-9)
+
+
+def test_supply_network_from_the_netlist(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text("XCD1  vdd vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
+                       "XCD3  vdd dmp sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n"
+                       "XRD1  dmp vss vss sky130_fd_pr__res_high_po_5p73 l=1\n")
+    assert search.supply_network(netlist) == {"direct": ((55.0, 55.0),), "damped": ((50.0, 40.0),),
+                                              "strips": (1.0,)}
+    netlist.write_text("XCD3  vdd dmp sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n")
+    with pytest.raises(ValueError, match="no decoupling"):
+        search.supply_network(netlist)
+
+
+def test_load_through_the_chip_supply_by_hand():
+    """RL, ld and Ld to the chip's vdd, which the buffer draws from, solved as a three-node network."""
+    devices = search.load_devices(device_record())
+    spread = search.make_spread(devices, tolerance=False)
+    design = search.Design(l1=2e-9, ct=0.5e-12, lg=6e-9, ls=0.4e-9, cdc=3e-12, rl=25.0, ld=1.8e-9, cl=20e-15)
+    frequency = 4e9
+    omega = 2 * math.pi * frequency
+    wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
+    total = search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 0, wiring)[0, 0, 0]
+    buffer_y, _, supply, _, off, z_vdd = (value[0, 0] for value in search.blocks(spread, [frequency], wiring))
+    length = search.strip_length(design.rl, spread.typical)
+    rl = search.strip_resistance(length, spread.typical)
+    strip = search.strip_capacitance(length)
+    cl = search.mim_at(design.cl, KIT, spread.mims[0])
+    y_coil = 1 / (search.coil_resistance(design.ld) + 1j * omega * design.ld)
+    # nodes d, ld, vdd with 1 V forced on d: the current out of the source
+    matrix = np.array([[1 / rl + 1j * omega * strip / 2 + y_coil, -y_coil],
+                       [-y_coil, y_coil + 1 / z_vdd]])
+    v_ld, v_vdd = np.linalg.solve(matrix, np.array([1 / rl, -supply]))
+    branch = (1 - v_ld) / rl
+    expected = 1j * omega * (cl + strip / 2) + buffer_y + 7 * off + branch
+    assert total == pytest.approx(expected, rel=1e-9)
+    # the buffer's pull on vdd changes the branch, as a real supply would
+    assert abs(branch - (1 / (rl + 1 / (1j * omega * strip / 2 + 1 / (1 / y_coil + z_vdd))))) > 1e-4
 
 
 def test_trim_side_from_the_netlist(tmp_path):

@@ -2,11 +2,14 @@
 * ----------------------------------------------------------------------------
 * network.spice  Search result on transistors, and one RL strip
 * ----------------------------------------------------------------------------
-* corner.spice and values.spice (network values, bias and fixed loads) come
-* from the run folder, written by python3 -m sopla.search.
+* corner.spice, values.spice (network values, bias and wiring), cells.spice
+* (the trim bank, the buffer and the fixture) and supply.spice (the core's
+* decoupling) come from the run folder, written by python3 -m sopla.search. The bank sits at code 4 and the
+* buffer drives the 50 ohm load through the fixture's pad and coupling.
 
 .include corner.spice
 .include values.spice
+.include cells.spice
 
 .subckt net_coil a b l=1n
 L1 a m {l}
@@ -37,11 +40,16 @@ Cs     s    0    {c_wire_s}
 
 * ------------------------------------------------------------- load ------
 * buffer input, wiring and the trim bank at its reset code as fixed capacitors
-Cd     d    0    {c_wire_d + c_buffer + c_trim_off}
-XT1    d    0    sky130_fd_pr__cap_mim_m3_1 w={trim_side} l={trim_side}
-XT2    d    0    sky130_fd_pr__cap_mim_m3_1 w={trim_side} l={trim_side}
-XT3    d    0    sky130_fd_pr__cap_mim_m3_1 w={trim_side} l={trim_side}
-XT4    d    0    sky130_fd_pr__cap_mim_m3_1 w={trim_side} l={trim_side}
+Cd     d    0    {c_wire_d}
+Vt0    t0   0    0
+Vt1    t1   0    0
+Vt2    t2   0    {vdd}
+XBANK  d    t0   t1   t2   vdd  0 sopla_trim
+XBUF   d    rfout vbb vdd  0    sopla_buf
+Vbb    vbb  0    {vbb_bias}
+XPOUT  rfout 0   fx_pad
+XCPL   rfout rfo fx_couple
+RLOAD  rfo  0    50
 XCL    d    0    sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
 XR1    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR2    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
@@ -52,7 +60,11 @@ XR6    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR7    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR8    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XLD    ld   vdd  net_coil l={ld}
-Vdd    vdd  0    {vdd}
+
+* the chip's vdd, decoupled as in the core and bonded to the supply
+.include supply.spice
+XBOND  vsup vdd  fx_bond
+Vdd    vsup 0    {vdd}
 
 * ------------------------------------------------------- one strip -------
 Vr     r    0    0.1
@@ -62,14 +74,16 @@ Xr     r    0    0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 set numdgt=10
 op
 let r_strip = 0.1 / -i(vr)
-let id_stage = -i(vdd)
-print r_strip id_stage
+let i_supply = -i(vdd)
+print r_strip i_supply
 
 * incident wave of 1 V, so S11 is v(rfin) - 1 and the gain 2 vd / vs is v(d)
+set width=200
 ac lin 11 3.1e9 4.8e9
 let s11 = db(v(rfin) - 1)
 let gain = db(v(d))
-print s11 gain
+let s21 = db(v(rfo))
+print s11 gain s21
 .endc
 
 .end
