@@ -48,9 +48,9 @@ and 11.7 V/V^2 over the corners, inside the procedure's window.
 At ss_hot the trim bench read dV of 0.43 mV, under the procedure's floor, and
 negative for most codes (``signoff run signoff/sopla.toml``, ss_hot). det_rf
 still moved by about 2 mV for 120 ns after det_en first rose, while the bench
-read the source-off level 40 ns after that write. The bench now waits 160 ns
-after the first write before it reads the source-off level. A tester must wait
-as long.
+read the source-off level 40 ns after that write. The bench then waited
+160 ns after the first write before it read the source-off level, and waits
+260 ns since the finding of section 13. A tester must wait as long.
 
 5. Tone source loaded by the port's own 50 ohm
 ==============================================
@@ -183,12 +183,20 @@ Attempt    Change                                          Result
            search, CL down to 5 fF                         and 7, end codes 0.71, 0.45 and
                                                            0.27 dB below the pick at tt,
                                                            ss_cold and ss_hot
+4          the search's model with the buffer, the bank    extracted core: codes 3, 2, 2
+           and the chip's supply from their                and 5, end codes 0.89, 0.57,
+           characterisation (section 17), Ld from 1.44     0.52 and 1.22 dB below the pick
+           to 1.79 nH                                      at tt, ss_cold, ss_hot and
+                                                           ff_cold
 =========  ==============================================  ===============================
 
-At ff_cold the least gain of the extracted core still rises by 0.11 dB from
-code 6 to code 7, because the gain at 3.3 GHz is the least for every code
-there and the search, which counts the buffer as a flat loss, predicted code
-6. A buffer modelled over the band in the search is the next step.
+After attempt 3 the least gain of the extracted core at ff_cold still rose
+by 0.11 dB from code 6 to code 7, because the search's model gave the bank
+more reach at the top of the band than the circuit has (section 17). With the
+model repaired, the search moved Ld up by a quarter, which brought the pick
+inside the code range at every corner with the leverage of code 7 over code 0
+at 4.6 GHz between -2.5 dB (ff_cold) and -6.3 dB (ss_hot) (``signoff run
+signoff/sopla.toml``, trim bench).
 
 The plan's unit of 25 to 45 fF assumed 0.8 pF at node d. Node d holds the
 stack's drain, the buffer's input of about 160 fF through Cc and the bank
@@ -228,8 +236,9 @@ With the fixture's ground return of 0.5 nH and 0.1 ohm in place, K fell to
 -2.25 at 0.45 GHz at tt and S11 rose to -1.96 dB in the first cut (stab and
 s11 benches with the return, schematic). That design tolerated 0.1 nH (K of
 1.31) but not 0.2 nH (K of -0.12). On the extracted core after the last
-search, K with the return is -1.23 at tt and -1.08 to -1.54 over the corners,
-and s11_return_db is -3.55 dB at tt (``signoff run signoff/sopla.toml``). The drain current returns through the ground bond while CT and the
+search, K with the return is -1.37 at tt and -1.21 to -1.72 over the corners,
+and s11_return_db is -3.39 dB at tt (``signoff run signoff/sopla.toml``). The
+drain current returns through the ground bond while CT and the
 input pad are referred to the same vss, so the bond's voltage feeds the
 input, which gives a negative resistance. Three attempts are listed below,
 each on the first cut's schematic at tt.
@@ -310,4 +319,46 @@ core at codes 0 and 7 the model now lies within -0.36 and +0.46 dB at tt,
 ss_cold, ss_hot and ff_cold, with no trend between the codes, and with the
 wiring left out it gives the schematic's worst S11 over the passive
 extremes within 0.01 dB at the same corners (-7.68, -7.03, -6.96 and
--7.75 dB).
+-7.75 dB). The search now holds S11 in two views, the drawn core with its
+wiring and the schematic without it, and gain and flatness in the drawn one.
+
+With the repaired model no Req target from 140 down to 80 ohm meets every
+bound of the search over the +-10% spread (``make search``). At 140 ohm the
+best design gives a worst S11 of -6.98 dB against the bound of -7 dB and a
+flatness after trim of 3.44 dB against 3 dB, at ff_hot with the MIMs high
+and every passive but Ls at +10%, where even code 0 leaves the load's peak
+too low. Lower targets give a worse S11 and the same misses. The search
+therefore writes its best design with the misses listed in its header. On
+the extracted core the design picks an inside code at every corner, with
+S21 of 11.19 dB at worst (ss_cold) and a flatness of 1.87 dB at worst
+(ff_cold) at nominal passives (``signoff run signoff/sopla.toml``). S11 with
+the passive extremes is -6.41 dB at worst on the extracted core (ss_cold),
+and on the schematic between -7.12 and -7.93 dB at the four corners and
+-6.84 dB at the crossing of ff transistors with high passives, where the
+s11 bench's code 0 is 0.1 to 0.15 dB worse than the search's code 4.
+
+The search is sensitive to small changes of its inputs. With the wire loads
+of this design's own drawing, which differ by under 1 fF, the same search
+settled on Ld of 1.67 nH with a gain floor of 8.36 dB over the spread and an
+end code 0.25 dB below the pick at ff_cold. The committed wire loads are
+therefore those of the drawing before, which the search was run on.
+
+18. Trim bench over its CPU budget
+==================================
+
+On the extracted core the trim bench took about 8.4 CPU-minutes a corner
+against 3. With the register co-simulated in each tone run, ngspice rejected
+a fifth of its time steps at ten points a period of the tone, and none
+with fixed levels in its place (rusage of the 4.6 GHz deck at ss_hot, 450 ns).
+The register takes nothing back from the analog circuit, so its outputs are
+now recorded once in a run of the tester's writes and drive the trim and
+det_en pins in the other runs. The tone runs take eight fixed steps a period,
+and the tone is driven at f pi / (8 tan(pi / 8)), about 5% below the test
+frequency, so that the trapezoidal rule sees the circuit at the test
+frequency. Each read window is a whole number of the tone's periods, which
+brought the readings at eight and ten steps a period within 23 uV of each
+other at ss_hot. Each tone run starts 10 ns before the source-off read from
+the operating point with det_en high and code 0 written, and a separate run
+without the tone follows det_en from its write through the tester's wait.
+The bench then takes 154 to 158 CPU-seconds a corner (``/usr/bin/time
+signoff sim signoff/sopla.toml trim --corner C``).

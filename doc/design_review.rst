@@ -79,8 +79,8 @@ ff_cold, and from ``make test``, unless the row names another run.
        datasheet's (R13, R18).
      - det bench with windows at 100 and 200 ns (det_err_100ns_db beside
        det_err_db), trim bench with a window at half of each wait. The trim
-       bench waits 160 ns after det_en first rises (SOPLA Design Failures,
-       section 4).
+       bench waits 260 ns after det_en first rises (SOPLA Design Failures,
+       sections 4 and 13).
    * - R8
      - medium
      - The kit's MIM corners and the bias move Req beyond the +-10% that a
@@ -189,25 +189,28 @@ schematics) at tt, ss_cold, ss_hot and ff_cold, after the last search.
        procedure's gain at 4 GHz lay 0.53 to 1.64 dB below the AC S21.
      - The tone stays on while the codes are written. The first code is
        read 200 ns after the tone starts and each later code 100 ns after its
-       frame, and Rbb was cut to 5 kohm (SOPLA Design Failures, section 13).
-     - trim bench: det_err_db 0.09 (tt), 0.03 (ss_cold), 0.14 (ss_hot) and
-       0.40 dB (ff_cold) against 1.5 dB (project row trim_det_err).
-       settle_db, the worst change from a window at half of each wait to the
-       final one, is 0.03, 0.05, 0.08 and 0.01 dB against 0.1 dB.
+       frame, the source-off level 260 ns after det_en rises, and Rbb was
+       cut to 5 kohm (SOPLA Design Failures, section 13).
+     - trim bench on the extracted core: det_err_db 0.20 (tt), 0.15
+       (ss_cold), 0.05 (ss_hot) and 0.61 dB (ff_cold) against 1.5 dB
+       (project row trim_det_err). settle_db, the worst change from a window
+       at half of each wait to the final one and of the source-off level
+       over a second wait, is 0.04, 0.05, 0.07 and 0.03 dB against 0.1 dB.
    * - R14
      - high
      - Codes 0 to 7 moved S21 by 0.3 to 0.4 dB, and the procedure picked code
        6 or 7 at three corners.
      - 88 fF units on 24 um switches. The search picks the load with the
        tester's code in every scenario and holds the pick 0.5 dB inside the
-       code range at nominal passives (SOPLA Design Failures, sections 12 and
-       15).
-     - trim bench: codes 4, 3, 3 and 7. The end codes lie 0.71, 0.45 and
-       0.27 dB below the pick at tt, ss_cold and ss_hot, and ff_cold picks
-       the end code 7, open in signoff/pending. Leverage at 3.3 and 4.6 GHz
-       (code 7 less code 0): +0.84 and -2.36 dB (tt), +0.15 and -3.88
-       (ss_cold), -0.15 and -4.17 (ss_hot), +1.58 and -0.16 dB (ff_cold).
-       Code 4 alone: see R21.
+       code range at nominal passives, with the buffer, the bank and the
+       chip's supply in its model (SOPLA Design Failures, sections 12, 15
+       and 17).
+     - trim bench on the extracted core: codes 3, 2, 2 and 5 at tt,
+       ss_cold, ss_hot and ff_cold, with the end codes 0.89, 0.57, 0.52 and
+       1.22 dB below the pick. Leverage at 3.3 and 4.6 GHz (code 7 less
+       code 0): +1.16 and -4.65 dB (tt), +0.24 and -6.17 (ss_cold), -0.10
+       and -6.33 (ss_hot), +2.17 and -2.47 dB (ff_cold). Code 4 alone: see
+       R21.
    * - R15
      - high
      - S11 with the passive extremes was -6.92 dB at ss_hot on the schematic,
@@ -215,11 +218,13 @@ schematics) at tt, ss_cold, ss_hot and ff_cold, after the last search.
      - M1 characterised at the bias block's current, the stack taken over
        the band, the plate load of Cdc held both ways, crossings ss_low and
        ff_high in the search (SOPLA Design Failures, section 11).
-     - s11 bench on the schematic: -7.68 (tt), -7.03 (ss_cold), -6.96
-       (ss_hot) and -7.75 dB (ff_cold), beside the search's -7.16 dB. With
-       the drawn core's wiring in the search, ss_hot stays 0.04 dB short of
-       -7 dB and is listed. On the extracted core: -8.30, -6.73, -6.91 and
-       -7.21 dB against the specification's -6 dB.
+     - s11 bench on the schematic: -7.86 (tt), -7.20 (ss_cold), -7.12
+       (ss_hot) and -7.93 dB (ff_cold), and -6.84 dB at the crossing of ff
+       transistors with high passives, which is listed, beside the search's
+       -6.98 dB at code 4. The search now holds S11 on the schematic view as
+       well as on the drawn one (SOPLA Design Failures, section 17). On the
+       extracted core: -8.22, -6.41, -6.57 and -6.75 dB against the
+       specification's -6 dB.
    * - R16
      - medium
      - Ld and CL were never moved in the s11 bench.
@@ -238,10 +243,10 @@ schematics) at tt, ss_cold, ss_hot and ff_cold, after the last search.
        ground bond in the chip's return.
      - The chip's ground is vss in every block, and the fixture has a ground
        return of 0.5 nH and 0.1 ohm, shorted unless a bench asks for it.
-     - stab bench with the return: K is -1.23 at tt and -1.08 to -1.54 over
+     - stab bench with the return: K is -1.37 at tt and -1.21 to -1.72 over
        the corners, open after three attempts (SOPLA Design Failures,
-       section 14). s11_return_db is -3.55 dB at tt, and the trimmed S21
-       floor falls from 11.36 to 6.72 dB (s21_min_return_db).
+       section 14). s11_return_db is -3.39 dB at tt, and the trimmed S21
+       floor falls from 13.28 to 8.41 dB (s21_min_return_db).
 
 4. Review of the plan for the drawn core
 ========================================
@@ -265,7 +270,7 @@ below with the run that now covers it.
      - One set of waits, measured on the extracted core, used by the
        datasheet, the trim bench (200 ns after the tone, 100 ns after each
        code) and the det bench (windows at 100 and 200 ns).
-     - trim bench: settle_db at most 0.08 dB (ss_hot). At 100 ns after the
+     - trim bench: settle_db at most 0.07 dB (ss_hot). At 100 ns after the
        tone the first code still moved by 0.15 dB at ss_hot and 0.14 dB at
        ss_cold, which set the tone wait.
    * - R19
@@ -274,9 +279,11 @@ below with the run that now covers it.
        corner.
      - Every bench's CPU time is measured on the extracted core at ss_hot
        and written in the README.
-     - The trim bench takes about 8.3 CPU-minutes a corner, over its budget
-       of 3 and listed. Fewer time points a period did not shorten it,
-       because the register's co-simulation holds the step near 9.5 ps.
+     - The trim bench took about 8.3 CPU-minutes a corner, because the
+       register's co-simulation held the step near 9.5 ps. With the
+       register's outputs recorded once and eight fixed steps a period of a
+       pre-warped tone it takes 2.6 CPU-minutes (SOPLA Design Failures,
+       section 18).
    * - R20
      - high
      - Seven 20 fF units gave a usable swing of about 120 fF, a third of what
@@ -289,8 +296,8 @@ below with the run that now covers it.
      - high
      - Code 4 could fall under the core row's 8 dB once extracted.
      - core.s21_min_db is tracked from the first extraction.
-     - core bench (``signoff run signoff/sopla_core.toml``): 11.39 (tt),
-       8.37 (ss_cold), 9.18 (ss_hot) and 13.20 dB (ff_cold). The first
+     - core bench (``signoff run signoff/sopla_core.toml``): 12.72 (tt),
+       9.08 (ss_cold), 9.95 (ss_hot) and 15.48 dB (ff_cold). The first
        extraction gave 7.67 dB at ss_cold (SOPLA Design Failures, section
        15).
    * - R22

@@ -94,7 +94,10 @@ A tester that raises ``sle`` early must therefore send the whole frame again.
 Analog benches run the register as an XSPICE ``d_cosim`` instance under
 Icarus Verilog (``simulation="ivlng"``) through the subcircuit
 ``ctrl_cosim`` in ``benches/ctrl_cosim.spice``. Its ports are
-``sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd gnd``.
+``sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd gnd``. The trim
+bench runs it once on the tester's writes alone and drives the circuit's
+pins from its recorded outputs, because the register takes nothing back from
+the analog circuit.
 ``make ctrl`` compiles the RTL together with the shell module
 ``sopla_ctrl_cosim`` (``benches/ctrl_cosim.sv``) into
 ``build/ctrl/sopla_ctrl.vvp``. The shell gives the instance one input vector

@@ -365,12 +365,15 @@ def test_bank_switch_side_from_the_bank_runs():
     assert device.switch_off == pytest.approx(1j * omega * 12e-15, rel=1e-9)
 
 
-def test_trim_codes_add_units_at_node_d():
-    devices = search.load_devices(device_record())
-    spread = search.make_spread(devices, tolerance=False)
+def load_case():
+    """The case's corner at nominal passives, a load design and 4 GHz."""
+    spread = search.make_spread(search.load_devices(device_record()), tolerance=False)
     design = search.Design(l1=2e-9, ct=0.5e-12, lg=6e-9, ls=0.4e-9, cdc=3e-12, rl=25.0, ld=1.8e-9, cl=20e-15)
-    frequency = 4e9
-    omega = 2 * math.pi * frequency
+    return spread, design, 4e9, 2 * math.pi * 4e9
+
+
+def test_trim_codes_add_units_at_node_d():
+    spread, design, frequency, omega = load_case()
     wiring = {"bg": 0.0, "plate_top": 3e-15, "plate_bottom": 5e-15}
     low, high = (search.load_admittance([frequency], design, spread, KIT, spread.load_signs, code, wiring)[0, 0, 0]
                  for code in (0, 7))
@@ -450,11 +453,7 @@ def test_supply_network_from_the_netlist(tmp_path):
 
 def test_load_through_the_chip_supply_by_hand():
     """RL, ld and Ld to the chip's vdd, which the buffer draws from, solved as a three-node network."""
-    devices = search.load_devices(device_record())
-    spread = search.make_spread(devices, tolerance=False)
-    design = search.Design(l1=2e-9, ct=0.5e-12, lg=6e-9, ls=0.4e-9, cdc=3e-12, rl=25.0, ld=1.8e-9, cl=20e-15)
-    frequency = 4e9
-    omega = 2 * math.pi * frequency
+    spread, design, frequency, omega = load_case()
     wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     total = search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 0, wiring)[0, 0, 0]
     buffer_y, _, supply, _, off, z_vdd = (value[0, 0] for value in search.blocks(spread, [frequency], wiring))

@@ -54,29 +54,33 @@ the detectors. The detector rows of detk2 are on sopla_det's schematic alone.
 
 | Figure                                  | Limit        | tt     | Worst over the corners  | Status |
 |-----------------------------------------|--------------|--------|-------------------------|--------|
-| S21 after trim, worst in band (dB)      | at least 8   | 11.36  | 9.20 (ss_cold)          | met    |
-| S21 flatness after trim (dB)            | at most 3    | 1.12   | 1.26 (ss_hot)           | met    |
-| S21 untrimmed, code 4 (dB)              | printed      | 11.36  | 8.33 (ss_cold)          | -      |
-| Code picked by the procedure            | inside 0..7  | 4      | 7 (ff_cold)             | open   |
-| Detector gain at the pick against S21   | at most 1.5  | 0.09   | 0.40 (ff_cold)          | met    |
-| Settling between the two read windows   | at most 0.1  | 0.03   | 0.08 (ss_hot)           | met    |
-| S11, passives at +-10% (dB)             | at most -6   | -8.30  | -6.73 (ss_cold)         | met    |
-| S11, nominal passives (dB)              | at most -7   | -11.53 | -10.04 (ff_cold)        | met    |
-| NF (dB)                                 | at most 6    | 4.00   | 5.69 (ss_hot)           | met    |
-| K, 0.1 to 20 GHz, every code and mode   | above 1      | 44.4   | 32.9 (ff_cold)          | met    |
-| K with the 0.5 nH ground return         | above 1      | -1.23  | -1.54 (ff_cold)         | open   |
-| Detector gain against AC S21 (dB)       | at most 1.5  | 0.06   | 0.41 (ss_hot)           | met    |
-| The same, 5 mismatch samples (dB)       | at most 1.5  | 0.14   | 0.43 (ff_cold)          | met    |
+| S21 after trim, worst in band (dB)      | at least 8   | 13.28  | 11.19 (ss_cold)         | met    |
+| S21 flatness after trim (dB)            | at most 3    | 1.73   | 1.87 (ff_cold)          | met    |
+| S21 untrimmed, code 4 (dB)              | printed      | 12.68  | 9.04 (ss_cold)          | -      |
+| S21 flatness untrimmed, code 4 (dB)     | printed      | 2.05   | 3.19 (ss_cold)          | -      |
+| Code picked by the procedure            | inside 0..7  | 3      | 2 (ss_cold, ss_hot), 5 (ff_cold) | met |
+| End codes below the pick (dB)           | above 0.05   | 0.89   | 0.52 (ss_hot)           | met    |
+| Detector gain at the pick against S21   | at most 1.5  | 0.20   | 0.61 (ff_cold)          | met    |
+| Settling between the two read windows   | at most 0.1  | 0.04   | 0.07 (ss_hot)           | met    |
+| S11, passives at +-10% (dB)             | at most -6   | -8.22  | -6.41 (ss_cold)         | met    |
+| S11, nominal passives (dB)              | at most -7   | -11.34 | -9.62 (ff_cold)         | met    |
+| NF (dB)                                 | at most 6    | 3.91   | 5.58 (ss_hot)           | met    |
+| K, 0.1 to 20 GHz, every code and mode   | above 1      | 42.5   | 31.2 (ff_cold)          | met    |
+| K with the 0.5 nH ground return         | above 1      | -1.37  | -1.72 (ff_cold)         | open   |
+| Detector gain against AC S21 (dB)       | at most 1.5  | 0.17   | 0.55 (ff_cold)          | met    |
+| The same, 5 mismatch samples (dB)       | at most 1.5  | 0.25   | 0.67 (ff_cold)          | met    |
 | Supply power, code 4, detectors on (mW) | at most 28   | 17.3   | -                       | met    |
-| Start-up settling after the ramp (us)   | at most 5    | 0.17   | 0.41 (ss_cold)          | met    |
-| Output resistance (ohm)                 | 40 to 60     | 48.6   | 35.2 (ff_cold), 60.2 (ss_cold) | open |
+| Start-up settling after the ramp (us)   | at most 5    | 0.16   | 0.41 (ss_cold)          | met    |
+| Output resistance (ohm)                 | 40 to 60     | 49.7   | 36.2 (ff_cold), 61.1 (ss_cold) | open |
 | K2 of a tone against the steps (dB)     | at most 0.1  | 0.15   | 0.28 (ff_cold)          | open   |
 | Model S21 against transistors           | at most 1 dB | -      | -                       | not built |
 
 S11 with the passive extremes on the schematic (`signoff sim
-signoff/sopla.toml s11 --corner C --schematic`) is -7.68 dB at tt, -7.03 dB at
-ss_cold, -6.96 dB at ss_hot and -7.75 dB at ff_cold, against the search's
-prediction of -7.16 dB.
+signoff/sopla.toml s11 --corner C --schematic`) is -7.86 dB at tt, -7.20 dB
+at ss_cold, -7.12 dB at ss_hot and -7.93 dB at ff_cold, and -6.84 dB at the
+crossing of ff transistors with high passives (the same on the crossings'
+configuration, corner ff_high). The search predicted -6.98 dB at worst over
+its spread, at code 4 alone.
 
 The plots below are made by `python3 doc/plots.py` from the same run.
 
@@ -85,8 +89,9 @@ The plots below are made by `python3 doc/plots.py` from the same run.
 
 Open items, with their best figures, are listed in `signoff/pending`, which
 CI prints. They include the Verilog-A model, the register's OpenROAD flow,
-one of the four planted faults, the trim pick at ff_cold, the output
-resistance, the ground return and the failures of the crossing runs.
+one of the four planted faults, the output resistance, the ground return, the
+search's own bounds over its spread, S11 on the schematic at one crossing and
+the failures of the crossing runs.
 
 ## 3. Layout of the core
 
@@ -105,7 +110,9 @@ on metal 2 into the load strips, and each MIM's top metal stays inside its
 capm, which holds the wiring on d to 56 fF and on s to 38 fF
 (`python3 -m sopla.wires`, from `signoff extract`). The committed wire loads
 come from the drawing before the last search, and the drawing of its values
-differs from them by under 1 fF (55.0 fF on d, 26.8 fF on tn). The extraction carries
+differs from them by under 1 fF (55.1 fF on d against 55.7 fF, 26.7 fF on tn
+against 26.6 fF). A search on the loads of the new drawing gave a worse
+design, see SOPLA Design Failures, section 17. The extraction carries
 capacitance only (parasitics "c"), so wire resistance is not simulated; the
 source strap adds about 0.7 ohm by hand estimate.
 
@@ -117,9 +124,9 @@ with the coil models, the bias schematic and the bench fixture.
 |-------------------------------|------------|-------|---------|--------|---------|
 | DRC, KLayout and Magic (full) | no errors  | 0     | -       | -      | -       |
 | LVS against the schematic     | match      | match | -       | -      | -       |
-| S21 at code 4 (dB)            | at least 8 | 11.39 | 8.37    | 9.18   | 13.20   |
+| S21 at code 4 (dB)            | at least 8 | 12.72 | 9.08    | 9.95   | 15.48   |
 
-The core measures 41,348 um2. The planted fault that leaves one trim unit out
+The core measures 41,333 um2. The planted fault that leaves one trim unit out
 of the drawing is caught by LVS. The picture is made by `make layout_png`.
 
 ![Core layout](doc/sopla_core_layout.png)
@@ -137,8 +144,9 @@ The tests (pytest, then the whole sign-off):
 
     make test
 
-`make search` regenerates the network values (characterisation of M1 at the
-locked corners and two crossings, then the search). After a change of the
+`make search` regenerates the network values (characterisation of M1, the
+buffer and the trim bank at the locked corners and two crossings, then the
+search, which tries its Req targets on every core). After a change of the
 drawing, `make wires` takes the wire loads from the core's extraction, and
 `make search` is then run again. `make logic` runs the register's testbench,
 and `python3 -m sopla.procedure FILE` runs the procedure on a file of tester
@@ -165,17 +173,16 @@ klayout).
 
 The CPU time of each bench on the extracted core at ss_hot was measured with
 `/usr/bin/time signoff sim signoff/sopla.toml BENCH --corner ss_hot --samples 0`,
-one bench after another while two other simulations shared the machine. The
-trim bench misses its budget of 3 CPU-minutes a corner and is listed in
-`signoff/pending`: the register's co-simulation holds ngspice's time step
-near 9.5 ps, so fewer points a period of the tone did not shorten the run, and
-the 170 transistor fingers of the extracted core cost about 1.3 ms a time
-point (ngspice's rusage on the trim bench's 4.6 GHz deck at ss_hot: 109,744
-time points in 144 s, and 96,226 with the register replaced by fixed levels).
+one bench after another while two other simulations shared the machine, on
+the design before the last search. The trim bench was measured again on the
+present design, beside the crossing runs. It records the register's outputs once and then runs its tones at eight
+fixed steps a period, from the enabled operating point, which brought it from
+502 to 157 CPU-seconds a corner (154 to 158 s at tt, ss_cold and ff_cold on
+the design before), see SOPLA Design Failures, section 18.
 
 | Bench   | CPU (s) | Budget (s) |
 |---------|---------|------------|
-| trim    | 502     | 180        |
+| trim    | 157     | 180        |
 | s11     | 27.6    | 30         |
 | det     | 28.2    | 30         |
 | stab    | 9.8     | 30         |
@@ -188,9 +195,12 @@ time points in 144 s, and 96,226 with the register replaced by fixed levels).
 
 The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores,
 took 14.5 minutes of wall time and 55.5 CPU-minutes against the budget of 60
-CPU-minutes. Of these, the four trim runs take about 33 CPU-minutes, the 20
-mismatch runs of det about 9, the rebuilt search about 11 and the rest of the
-benches, the faults and the core's sign-off the remainder. The core's own
+CPU-minutes on the design before. Of these, the four trim runs took about 33
+CPU-minutes, the 20 mismatch runs of det about 9, the rebuilt search about 11
+and the rest of the benches, the faults and the core's sign-off the
+remainder. Since then the trim runs take about 10.5 CPU-minutes and the
+rebuilt search, which now tries every Req target, about 29 (`make search`,
+1740 CPU-seconds and 7 minutes of wall time on 8 cores). The core's own
 `signoff run signoff/sopla_core.toml` takes about 10 seconds of wall time.
 
 ## 7. Repository
