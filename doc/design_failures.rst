@@ -162,6 +162,26 @@ plate load. The s11 bench also moves Ld and CL by 10% on the worst input
 case. Cdc lies on the 3 pF low edge of the plan's range, because its plate
 loads gi.
 
+The attempts on the design's own -7 dB on the schematic are listed below,
+each from ``make search`` and the s11 bench on the schematic.
+
+=========  ==============================================  ===============================
+Attempt    Change                                          Result
+=========  ==============================================  ===============================
+1          M1 at the bias block's current, the stack over  -6.96 dB at ss_hot, -7.03 dB at
+           the band, Cdc's plate load both ways            ss_cold
+2          attempt 1 with the drawn core's wiring in the   -6.96 dB at ss_hot
+           search
+3          the repaired model of section 17, S11 held in   -7.12 dB at ss_hot and -7.20 dB
+           a schematic view without wiring                 at ss_cold, -6.84 dB at ff
+                                                           transistors with high passives
+=========  ==============================================  ===============================
+
+The model of attempt 3 gives the schematic's S11 within 0.01 dB, and its
+best input network at Req of 140 ohm reaches -6.98 dB at code 4 over the
+spread, with Cdc on the low edge of its range. The crossing's -6.84 dB,
+at code 0, is therefore out of reach of this input network and stays open.
+
 12. Trim bank without reach
 ===========================
 
