@@ -194,14 +194,13 @@ the design before), see SOPLA Design Failures, section 18.
 | logic   | 1.1     | 30         |
 
 The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores,
-took 14.5 minutes of wall time and 55.5 CPU-minutes against the budget of 60
-CPU-minutes on the design before. Of these, the four trim runs took about 33
-CPU-minutes, the 20 mismatch runs of det about 9, the rebuilt search about 11
-and the rest of the benches, the faults and the core's sign-off the
-remainder. Since then the trim runs take about 10.5 CPU-minutes and the
-rebuilt search, which now tries every Req target, about 29 (`make search`,
-1740 CPU-seconds and 7 minutes of wall time on 8 cores). The core's own
-`signoff run signoff/sopla_core.toml` takes about 10 seconds of wall time.
+took 11.1 minutes of wall time and 57.1 CPU-minutes (user and system) against
+the budget of 60 CPU-minutes. Of these, the rebuilt search takes about 29
+CPU-minutes and 7 minutes of wall time, since it tries every Req target
+(`make search`, 1740 CPU-seconds), the four trim runs about 10.5, the 20
+mismatch runs of det about 9, and the rest of the benches, the faults and the
+core's sign-off the remainder. The core's own `signoff run
+signoff/sopla_core.toml` takes about 10 seconds of wall time.
 
 ## 7. Repository
 
