@@ -326,12 +326,14 @@ tran {step:.6g} {stop:.6g} 0 {step:.6g}
 
 
 def settling_db(readings: dict, idle: dict[str, float]) -> float:
-    """Worst change of a code's drop in dB of gain, between its early and final window, and
-    between the idle read at the tester's wait and the late one."""
+    """Worst change of a code's drop in dB of gain, between its early and final window, between
+    the idle read at the tester's wait and the late one, and between the late one and the tone
+    run's own idle read from its operating point."""
     worst = 0.0
     drift = idle["idle_at_wait"] - idle["idle_late"]
     for label in procedure.FREQUENCIES:
         settled = readings[f"det_rf_off_{label}"]
+        start = settled - idle["idle_late"]
         for code in procedure.CODES:
             final = settled - readings[f"det_rf_c{code}_{label}"]
             early = settled - readings[f"early_c{code}_{label}"]
@@ -339,7 +341,8 @@ def settling_db(readings: dict, idle: dict[str, float]) -> float:
                 fail(f"code {code} at {label}: drops of {early * 1e3:.3f} and {final * 1e3:.3f} mV "
                      f"are under the floor")
             worst = max(worst, abs(10.0 * np.log10(final / early)),
-                        abs(10.0 * np.log10((final + drift) / final)))
+                        abs(10.0 * np.log10((final + drift) / final)),
+                        abs(10.0 * np.log10((final - start) / final)))
     return worst
 
 

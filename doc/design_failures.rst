@@ -322,21 +322,27 @@ error at code 7 fell by 0.8 to 1.2 dB from 3.3 to 4.6 GHz, so the model gave
 the bank more reach at the top of the band than the circuit has. Three parts
 of the circuit were missing from the model. The buffer was a flat 2.5 dB
 loss behind a fixed 160 fF, while its characterised loss runs from 1.7 dB
-(ff_cold) to 3.8 dB (ss_cold). The bank's switches were ideal, while an on
-switch adds up to 1.4 mS of loss at 4.6 GHz. Ld was returned to an ideal
+(ff_cold) to 3.8 dB (ss_cold) (``make char``, buffer run). The bank's
+switches were ideal, while the seven switches on add 1.4 mS of loss at
+4.6 GHz at tt (``make char``, bank run). Ld was returned to an ideal
 supply, while in the circuit it returns to the chip's vdd, which sits on the
 core's 24 pF of decoupling beside the 1 nH supply bond and carries the
-buffer's own signal current of about 15 mA a volt at d. With an ideal supply
-in the schematic, the schematic's S21 at ff_cold moved by up to 0.7 dB and
-came within 0.3 dB of the model at both codes.
+buffer's own signal current of about 15 mA a volt at d. In a one-off run of
+the trim bench's AC deck on the schematic at ff_cold with the supply bond
+shorted, S21 moved by up to 0.7 dB and came within 0.3 dB of the model at
+both codes.
 
 ``make char`` now runs the buffer and the bank at every corner, and the
 search puts back Cc and the unit MIMs at each MIM corner, the wiring of bg
 and of the plates, and the chip's vdd from the core's decoupling netlist and
-the fixture's bond. The network check of the search runs the real bank,
-buffer, decoupling and bond around the transistors. Against the extracted
-core at codes 0 and 7 the model now lies within -0.36 and +0.46 dB at tt,
-ss_cold, ss_hot and ff_cold, with no trend between the codes, and with the
+the fixture's bond. rfout's 75 fF of wiring is left out of the buffer's
+gain, which it changes by under 0.02 dB by hand estimate. The network check
+of the search runs the real bank, buffer, decoupling and bond around the
+transistors. Its first run, still on an ideal supply, was 0.85 dB off the
+model and stopped the search. Against the extracted core of the design before, at codes 0 and
+7 (trim bench AC runs of ``signoff run signoff/sopla.toml``), the model now
+lies within -0.36 and +0.46 dB at tt, ss_cold, ss_hot and ff_cold, with no
+trend between the codes, and with the
 wiring left out it gives the schematic's worst S11 over the passive
 extremes within 0.01 dB at the same corners (-7.68, -7.03, -6.96 and
 -7.75 dB). The search now holds S11 in two views, the drawn core with its
@@ -348,8 +354,9 @@ best design gives a worst S11 of -6.98 dB against the bound of -7 dB and a
 flatness after trim of 3.44 dB against 3 dB, at ff_hot with the MIMs high
 and every passive but Ls at +10%, where even code 0 leaves the load's peak
 too low. Lower targets give a worse S11 and the same misses. The search
-therefore writes its best design with the misses listed in its header. On
-the extracted core the design picks an inside code at every corner, with
+used to write nothing and fail when it missed a bound. It now writes its best
+design with the misses listed in its header and exits normally, and the
+misses stand in the open items. On the extracted core the design picks an inside code at every corner, with
 S21 of 11.19 dB at worst (ss_cold) and a flatness of 1.87 dB at worst
 (ff_cold) at nominal passives (``signoff run signoff/sopla.toml``). S11 with
 the passive extremes is -6.41 dB at worst on the extracted core (ss_cold),
@@ -363,13 +370,22 @@ settled on Ld of 1.67 nH with a gain floor of 8.36 dB over the spread and an
 end code 0.25 dB below the pick at ff_cold. The committed wire loads are
 therefore those of the drawing before, which the search was run on.
 
+Three attempts on the flatness bound were made with the load search alone,
+on the input network of the design before and with the model before the two
+views were split. Lowering the gain aim, the reset floor and the end-code
+margin to 9.0, 9.5 and 0.3 dB gave 3.45 dB, and to 8.5, 9.0 and 0.5 dB gave
+3.43 dB. Trim units of 7.5, 8.5 and 10 um in place of 6.5 um gave 4.49, 4.33
+and 3.70 dB, with the gain floor below 8 dB for the two larger ones. The
+flatness over the spread is set by the load's peak at the MIMs' high corner
+with every passive at +10%, which even code 0 cannot lift, so it stays open.
+
 18. Trim bench over its CPU budget
 ==================================
 
 On the extracted core the trim bench took about 8.4 CPU-minutes a corner
 against 3. With the register co-simulated in each tone run, ngspice rejected
 a fifth of its time steps at ten points a period of the tone, and none
-with fixed levels in its place (rusage of the 4.6 GHz deck at ss_hot, 450 ns).
+with fixed levels in its place (rusage of the 4.0 GHz deck at ss_hot, first 450 ns).
 The register takes nothing back from the analog circuit, so its outputs are
 now recorded once in a run of the tester's writes and drive the trim and
 det_en pins in the other runs. The tone runs take eight fixed steps a period,
@@ -380,5 +396,6 @@ brought the readings at eight and ten steps a period within 23 uV of each
 other at ss_hot. Each tone run starts 10 ns before the source-off read from
 the operating point with det_en high and code 0 written, and a separate run
 without the tone follows det_en from its write through the tester's wait.
-The bench then takes 154 to 158 CPU-seconds a corner (``/usr/bin/time
-signoff sim signoff/sopla.toml trim --corner C``).
+The bench then takes 154 to 158 CPU-seconds a corner on the design before,
+and 157 s at ss_hot on the present one (``/usr/bin/time signoff sim
+signoff/sopla.toml trim --corner C``).

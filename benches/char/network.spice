@@ -4,8 +4,9 @@
 * ----------------------------------------------------------------------------
 * corner.spice, values.spice (network values, bias and wiring), cells.spice
 * (the trim bank, the buffer and the fixture) and supply.spice (the core's
-* decoupling) come from the run folder, written by python3 -m sopla.search. The bank sits at code 4 and the
-* buffer drives the 50 ohm load through the fixture's pad and coupling.
+* decoupling) come from the run folder, written by python3 -m sopla.search.
+* The bank sits at code 4 and the buffer drives the 50 ohm load through the
+* fixture's pad and coupling.
 
 .include corner.spice
 .include values.spice
@@ -39,7 +40,7 @@ XLS    s    0    net_coil l={ls}
 Cs     s    0    {c_wire_s}
 
 * ------------------------------------------------------------- load ------
-* buffer input, wiring and the trim bank at its reset code as fixed capacitors
+* d's wiring, the trim bank at code 4 and the buffer into its load
 Cd     d    0    {c_wire_d}
 Vt0    t0   0    0
 Vt1    t1   0    0
