@@ -198,8 +198,8 @@ took 10.8 minutes of wall time and 55.9 CPU-minutes (user and system) against
 the budget of 60 CPU-minutes. Of these, the rebuilt search takes about 29
 CPU-minutes and 7 minutes of wall time, since it tries every Req target
 (`make search`, 1740 CPU-seconds), the four trim runs about 10.5, the 20
-mismatch runs of det about 9 (measured on the design before), and the rest of the benches, the faults and the
-core's sign-off the remainder. The core's own `signoff run
+mismatch runs of det about 9 (measured on the design before), and the rest
+of the benches, the faults and the core's sign-off the remainder. The core's own `signoff run
 signoff/sopla_core.toml` takes about 10 seconds of wall time.
 
 ## 7. Repository
