@@ -11,7 +11,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: ctrl search_rebuilt layout
+build: ctrl search_rebuilt layout model
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -36,3 +36,5 @@ include mk/search.mk
 include mk/ctrl.mk
 include mk/crossings.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk

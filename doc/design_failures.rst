@@ -399,3 +399,31 @@ without the tone follows det_en from its write through the tester's wait.
 The bench then takes 154 to 158 CPU-seconds a corner on the design before,
 and 157 s at ss_hot on the present one (``/usr/bin/time signoff sim
 signoff/sopla.toml trim --corner C``).
+
+19. Model fit
+=============
+
+The first noise fit of the model failed at ff_cold, where the transistors'
+output noise came out below the model's passive noise alone. The model's
+decks did not include the transistors' header, so they ran at 27 C while
+the block runs ran at -40 C, and the coils' and resistors' thermal noise was
+too large. Every model deck now sets the corner's temperature, and the fitted
+noise current at d is positive at all four corners.
+
+The gain compression was first taken against the AC gain of the same
+circuit. At 16 fixed steps a period the transient's gain at a 5 mV tone is
+0.19 dB below the AC gain, which read as compression at every level and
+gave a cubic term that did not scale with the square of the level (1.04 dB
+at 50 mV, 2.9 dB at 100 mV). The compression run now starts with a 5 mV
+level, which is the reference, followed by 20 and 40 mV, where the loss is
+0.21 and 0.74 dB at tt, close to the ratio of 4 of a cubic term.
+
+The model records first read det_rf as the plain mean of 4 ns windows after
+8 and 12 ns of the tone, and the two windows differed by 0.26 dB at tt.
+Longer tones (up to 48 ns) left ten, then six, of the 128 runs at ss_hot
+just above 0.1 dB. det_rf carries the tone's ripple through its 2 ns filter,
+about 13 mV from the first-order term of the square law against drops of a
+few millivolts, and a window that is not a whole number of periods keeps a
+part of it. The records now integrate each window over a whole number of the
+tone's periods, after 20 and 24 ns, and every run at every corner agrees
+between its windows within 0.014 dB (ss_hot).
