@@ -427,3 +427,18 @@ few millivolts, and a window that is not a whole number of periods keeps a
 part of it. The records now integrate each window over a whole number of the
 tone's periods, after 20 and 24 ns, and every run at every corner agrees
 between its windows within 0.014 dB (ss_hot).
+
+20. Register flow
+=================
+
+The first runs of the register through the stock flow met four problems.
+The port buffers came out as clkdlybuf4s15_1 delay cells, which the resizer
+kept because they share the buffers' footprint, and the reset net had a
+0.71 ns slew at the slow corner. The flow now names buf_4 for the port
+buffers. ABC's speed script mapped the load enable to and4bb_4 and mux2_4,
+and the sle path missed setup by 23 to 35 ps at ss_100C_1v60. The area
+script maps it to NAND gates, and the setup slack rose to 0.62 ns. A die of
+40 by 40 um stopped with PDN-0185, because the kit's power grid needs about
+29 um of core, so the die is 45 by 45 um with a 35 um core. The flow reads
+ABC's clock period from the SDC's text, where the period is a Tcl variable,
+so the period is also given in the flow's configuration.

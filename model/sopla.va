@@ -2,9 +2,10 @@
 // sopla.va  Behavioural model of the SOPLA amplifier and detectors
 // ----------------------------------------------------------------------------
 // A small-signal model about the operating point, fitted at 4 GHz from block
-// runs of the transistor circuit. Nodes d, ld and rfout rest at vdd and the
-// others at 0 V, so every conductance returns to the node that keeps it free
-// of DC current. Ls returns to vss, which a bench ties to its package ground.
+// runs of the transistor circuit. Nodes d, lc and rfout rest at vdd and the
+// others at 0 V. A conductance from d or rfout to vss goes through a 1 nF
+// block, so that no DC flows where the circuit has none. Ls returns to vss,
+// which a bench ties to its package ground.
 
 `include "constants.vams"
 `include "disciplines.vams"
