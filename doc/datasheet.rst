@@ -5,19 +5,79 @@ SOPLA Datasheet
 1. Description
 ==============
 
-SOPLA is a 3.1 to 4.8 GHz low-noise amplifier for SKY130 with a 50 ohm input
-and output. It is specified from 1.71 to 1.89 V and from -40 to 85 C. Its gain
-is trimmed in production by a 3-bit code that a tester picks from two on-chip
-square-law detectors, with one calibrated CW source and DC meters. The
-measured figures, with the run that made each, are in the README's results
-table, from the extracted core where the core is drawn.
+SOPLA is a 3.1 to 4.8 GHz wideband low-noise amplifier IP on SKY130 for the
+receiver of an ultra-wideband ranging radio, with a 50 ohm input and output.
+It is specified from 1.71 to 1.89 V and from -40 to 85 C. An inductively
+source-degenerated cascode (M1 and M2 with Ls) takes the input through a
+third-order T network (L1, CT and Lg) and the DC block Cdc. Its shunt-peaked
+load (RL, Ld and CL) carries a 3-bit binary trim bank of MIM units on nfet
+switches, and a diode-loaded common-source buffer (M3 with the pfet diode M4)
+drives rfout. The values of both networks come from a tolerance-constrained
+search that keeps S11 and the gain inside their bounds with every coil and
+capacitor at its +-10% extremes.
+
+The gain is trimmed in production by a 3-bit code that a tester picks from
+two matched on-chip square-law detectors, with one calibrated CW source and DC
+meters. The RF detector taps rfout through Cdet, and the reference detector
+takes DC steps on vcal, which give the square-law constant. A beta multiplier
+with start-up biases the stage, the buffer and the detectors, and the serial
+register ``sopla_ctrl`` holds the trim code and the detector enable.
+
+The signal path and the blocks around it are shown below.
+
+::
+
+                                                 vdd                         vdd
+                                                  |                           |
+                                                 Ld*                      M4 diode
+                                                  | ld                        |
+                                      vcas       RL                           |
+              tn          gi    g      |          |   d     Cc      bg        |
+   rfin --L1*--+--Lg*-----Cdc---+--M1--M2---------+---------||---+-----M3-----+-- rfout
+               |                |   |             |              |     |      |
+               CT               Rg  s             +-- CL        Rbb   vss    Cdet
+               |                |   |             |              |            |
+              vss              vb1 Ls*            +-- trim bank vbb      RF detector -- det_rf
+                                    |                 (1, 2, 4 units)
+                                   vss                               vcal
+                                                                      |
+                                                            reference detector -- det_ref
+
+   bias     beta multiplier with start-up, gives vb1, vcas, vbb and idet
+   serial   sclk, sdi, sle, rst_n -> sopla_ctrl -> trim[2:0], det_en, sdo
+   *        lumped coil with a Q of 10, off the drawn core
+
+The subcircuits of the analog top ``sopla_ana`` are listed below.
+
+==========  ===================================================================
+Block       Contents
+==========  ===================================================================
+sopla_lna   M1 and M2 (200/0.15 um), CT, Cdc, Rg, RL in eight strips, CL,
+            2 pF of vcas bypass
+sopla_trim  seven 88 fF MIM units on 24 um nfet switches (1, 2 and 4 units
+            for trim0, trim1 and trim2), plates held at vdd when off
+sopla_buf   Cc (2 pF), Rbb, M3 driver, M4 pfet diode
+sopla_core  sopla_lna, sopla_trim, sopla_buf and 24 pF of damped decoupling
+sopla_bias  beta multiplier (K = 4) with a start-up that turns itself off,
+            detector current gated by det_en
+sopla_det   RF and reference detectors (4/0.5 um) under cascodes, their
+            replica, 10 kohm and 200 fF output filters
+sopla_coil  coil model, Q of 10 at 4 GHz, noisy series loss
+sopla_ana   the core, bias, detectors, four coils and the kit's buf_2 drivers
+            of the trim and mode inputs
+==========  ===================================================================
+
+The core (``sopla_core``) is drawn and extracted. The coils L1, Lg, Ls and Ld
+are lumped models outside the drawn core, and the bias and the detectors are
+used as schematics.
 
 2. Pins
 =======
 
 The pins of the analog top ``sopla_ana`` are listed below. The trim and mode
-pins are driven by the serial register ``sopla_ctrl``, whose own pins and frame
-are given in SOPLA Serial Control Register.
+pins are driven by the serial register ``sopla_ctrl``, whose own pins (sclk,
+sdi, sle, rst_n and sdo) are given in SOPLA Serial Control Register,
+section 2.
 
 =========  =========  ===========================================================
 Pin        Direction  Function
@@ -33,39 +93,282 @@ det_rf     output     RF detector, DC, at VDD in normal mode
 det_ref    output     reference detector, DC, at VDD in normal mode
 =========  =========  ===========================================================
 
+The coils are placed inside ``sopla_ana``, so none of their nodes is a pin.
+The subcircuit's parameters tl1, tlg, tls and tld (1 by default) scale L1, Lg,
+Ls and Ld for the passive extremes.
+
 3. Modes
 ========
 
-After reset the register holds code 4 with det_en low, so the amplifier works
-unprogrammed. In normal mode the detectors draw no current and det_rf and
-det_ref sit at VDD. In test mode each detector and the replica draw about
-41 uA at tt, and det_rf and det_ref idle 0.28 to 0.47 V below VDD. The gain differs
-between the modes by less than 0.02 dB at 4 GHz.
+The two modes are set by det_en, as listed below.
 
-4. Production trim
+=======  ======  ==================================  ===========================
+Mode     det_en  Detectors and replica               det_rf and det_ref
+=======  ======  ==================================  ===========================
+normal   low     off, no current                     at VDD
+test     high    about 41 uA each at tt              0.28 to 0.47 V below VDD
+=======  ======  ==================================  ===========================
+
+The idle levels of det_rf and det_ref come from the detectors' block runs of
+the model bench on their schematic, 0.28 V below VDD at ss_cold and 0.47 V at
+ss_hot.
+
+After reset the register holds code 4 with det_en low, so the amplifier works
+in normal mode before it is programmed. The change of gain between the modes
+is given in section 6.
+
+4. Serial Interface and Register Map
+====================================
+
+``sopla_ctrl`` holds one 4-bit word, {det_en, trim[2:0]}, and is specified for
+an sclk of 200 MHz. A frame consists of four data edges followed by one load
+edge, all on the rising edge of sclk. On each data edge sle is low and sdi is
+sampled, with det_en sent first and then trim from MSB to LSB. On the fifth
+edge sle is high, and the shift register is copied into the holding register
+without a shift. The outputs change only on that load edge or on reset, and
+rst_n low sets code 4 with det_en low without a clock. A tester changes sdi
+and sle on the falling edge of sclk.
+
+A load edge copies the word only when at least four data edges have passed
+since the previous load edge or reset, so a tester that raises sle early must
+send the whole frame again. sdo carries the last stage of the shift register,
+so registers can be chained. The ports are given in SOPLA Serial Control
+Register, section 2, the frame in section 3 and the behaviour outside the
+frame in section 4.
+
+The bits of the word are listed below.
+
+===  =======  =====  ==========================================================
+Bit  Name     Reset  Function
+===  =======  =====  ==========================================================
+3    det_en   0      test mode when 1, detectors and replica on
+2    trim[2]  1      connects four MIM units of the bank to d when 1
+1    trim[1]  0      connects two MIM units to d when 1
+0    trim[0]  0      connects one MIM unit to d when 1
+===  =======  =====  ==========================================================
+
+5. Production Trim
 ==================
 
-The tester's procedure is ``sopla.procedure``. It runs in test mode.
+5.1 Procedure
+-------------
 
-1. det_rf and det_ref must sit at least 0.2 V below VDD.
-2. det_ref is read with vcal open (V0) and with vcal forced to V0 + 30 mV
-   and V0 - 30 mV. The even-order coefficient of a quadratic fit is the
-   square-law constant K2, which must be positive and within 0.5 to 2 times
-   its design value of 7.5 V/V^2.
+The tester's procedure is the Python module ``sopla.procedure``. It runs in
+test mode on a file of readings in volts, one ``name = value`` per line, and
+prints the gain of every code at each test frequency, the chosen code
+(``code = N``) and whether the choice is flagged (``flagged = 1``).
+
+::
+
+   python3 -m sopla.procedure FILE
+
+The procedure takes the following steps.
+
+1. det_rf and det_ref must sit at least 0.2 V below VDD, or test mode did not
+   take.
+2. det_ref is read with vcal open (V0) and with vcal forced to V0 + 30 mV and
+   V0 - 30 mV. The even-order coefficient of a quadratic fit over the measured
+   steps is the square-law constant K2, which must be positive and within 0.5
+   to 2 times its design value.
 3. For every code, written over the serial port, det_rf is read with the
-   source off and with a -30 dBm tone at 3.3, 4.0 and 4.6 GHz. The gain is
-   G = (2 dV / (K2 alpha^2)) / (100 ohm P_av) with alpha = 0.938.
-4. The code with the highest least gain whose spread over the three points
-   is within 2 dB is chosen. Ties go to the code nearest 4, then the lower
-   code. With no code inside the guard, the least spread is chosen and
-   flagged.
+   source off and with a tone of available power P_av at 3.3, 4.0 and
+   4.6 GHz. The drop dV of det_rf gives the gain as
 
-The tester must wait at least 260 ns after det_en first rises before it reads
-the source-off level. The tone then stays on at each frequency while the
-codes are written. The first code is read 200 ns after the tone starts, and
-each later code 100 ns after its frame is loaded, each as the mean of det_rf
-over about 4 ns. The trim bench reads in the same way, over a whole number of
-the tone's periods, with a second window at half of each wait and a second
-source-off window 260 ns after the first. The two windows agree within
-0.08 dB on the extracted core at every corner (trim bench, ``signoff sim
-signoff/sopla.toml trim --corner C``).
+   G = (2 dV / (K2 alpha^2)) / (100 ohm P_av)
+
+   which equals ``|S21|^2`` into 50 ohm, whatever the input match.
+4. The code with the highest least gain whose spread over the three points is
+   within the guard is chosen. Codes within the tie margin of that gain go to
+   the code nearest 4, then to the lower code. With no code inside the guard,
+   the code with the least spread is chosen and flagged.
+
+The band edges (3.1 and 4.8 GHz) are not read, so the guard is kept below the
+3 dB flatness limit. The procedure stops with an error when vdd lies outside
+1.6 to 2.0 V, when a pin reads more than 50 mV outside 0 V to VDD, when a vcal
+step is not 15 to 60 mV in size, or when a drop does not exceed the drop
+floor.
+
+The constants of the procedure are listed below. Each comes from its option,
+else from the readings file, else from the design values shown. The guard and
+the tie margin are given as options only.
+
+===========  ===============  ==========  ===================================
+Constant     Option           Value       Meaning
+===========  ===============  ==========  ===================================
+k2_design    ``--k2-design``  7.5 V/V^2   design square-law constant K2
+alpha        ``--alpha``      0.938       coupling Cdet / (Cdet + Cg) of the
+                                          RF detector
+dv_floor     ``--dv-floor``   0.5 mV      least drop of det_rf accepted
+p_av_dbm     ``--p-av-dbm``   -30 dBm     available power of the source
+guard        ``--guard-db``   2 dB        largest spread of a chosen code
+tie margin   ``--tie-db``     0.05 dB     gain difference counted as a tie
+===========  ===============  ==========  ===================================
+
+The readings of the file are listed below. FREQ is one of 3p3g, 4p0g and 4p6g,
+and N is a code from 0 to 7.
+
+=================  ===========================================================
+Name               Reading
+=================  ===========================================================
+vdd                supply at the pins
+det_rf_idle        det_rf in test mode with the source off
+det_ref_idle       det_ref with vcal open
+vcal_open          vcal left open (V0)
+vcal_plus          vcal forced near V0 + 30 mV, as measured
+vcal_minus         vcal forced near V0 - 30 mV, as measured
+det_ref_plus       det_ref with vcal at vcal_plus
+det_ref_minus      det_ref with vcal at vcal_minus
+det_rf_off_FREQ    det_rf with the source off, read once for FREQ
+det_rf_cN_FREQ     det_rf at code N with the source on at FREQ
+=================  ===========================================================
+
+5.2 Waits
+---------
+
+The tone stays on at each frequency while the codes are written. Each reading
+of det_rf is the mean over about 4 ns, taken after the waits listed below.
+
+=============================  ================================================
+Reading                        Wait
+=============================  ================================================
+source-off level of det_rf     at least 260 ns after det_en first rises
+first code under the tone      200 ns after the tone starts
+every later code               100 ns after its frame is loaded
+=============================  ================================================
+
+The trim bench reads in the same way, over a whole number of the tone's
+periods, with a second window at half of each wait and a second source-off
+window 260 ns after the first. The largest change between the two windows is
+given in section 6 (trim bench, extracted core).
+
+6. Electrical Characteristics
+=============================
+
+The table below gives the minimum, the typical value (tt) and the maximum of
+each figure over the four corners with a 50 ohm source and load, which are tt
+(1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
+(1.89 V, -40 C) with high resistance and capacitance at the slow corners and
+low at the fast one, and each figure names the run that made it and whether
+it comes from the model, the schematic or the extracted core.
+
+.. include:: characteristics.rst
+
+7. Typical Performance
+======================
+
+S21 against frequency is shown for every code, from the model at tt with
+nominal passives.
+
+.. figure:: sopla_s21_codes.png
+   :alt: S21 against frequency for every trim code
+
+   S21 for every code
+
+S11 at code 4 is shown over the 32 extremes of L1, CT, Lg, Ls and Cdc at
++-10%, from the model at every corner.
+
+.. figure:: sopla_s11_extremes.png
+   :alt: S11 at code 4 over the passive extremes
+
+   S11 over the passive extremes
+
+The noise figure at code 4 is shown from the extracted core at every corner.
+
+.. figure:: sopla_nf.png
+   :alt: Noise figure at code 4
+
+   Noise figure
+
+The Rollett stability factor K is shown from 0.1 to 20 GHz, from the
+extracted core at tt and every code in normal mode.
+
+.. figure:: sopla_k.png
+   :alt: Rollett stability factor K from 0.1 to 20 GHz
+
+   Stability factor K
+
+The drop of the reference detector against the vcal step is shown from the
+schematic at every corner.
+
+.. figure:: sopla_detector.png
+   :alt: Reference detector drop against the vcal step
+
+   Detector drop against the vcal step
+
+The drawn core is shown below.
+
+.. figure:: sopla_core_layout.png
+   :alt: Layout of the drawn core
+
+   Layout of the core
+
+8. Behavioural Model
+====================
+
+``model/sopla.va`` is a small-signal Verilog-A model of the analog top about
+its operating point, written with ``ddt`` alone. It holds no DC solution of
+the circuit, so d, ld and rfout rest at vdd and the other nodes at 0 V. The
+model contains:
+
+* the four coils, each with its series loss at 4 GHz and the noise of that
+  loss,
+* the input network (CT, Cdc and the gate bias) and the degenerated input
+  device, with its gate charge, a lagging transconductance and one pole
+  through the cascode,
+* the load RL with a capacitance and conductance at d that are linear in
+  the code, for the trim bank,
+* the buffer, whose driver carries a cubic term, with its pfet diode,
+* one noise current at d for the devices,
+* the supply decoupling and supply current,
+* the detectors' square law with K2 and the RF detector's coupling alpha,
+  behind their output filters, active when test is 1.
+
+The pins of the model are listed below. The model has no trim or det_en pins,
+because the code and the mode are instance parameters.
+
+=======  ====================================================================
+Pin      Function
+=======  ====================================================================
+rfin     RF input
+rfout    RF output
+vdd      supply
+vss      ground, which also returns Ls, so a bench ties it to its package
+         ground
+vcal     reference detector's gate
+det_rf   RF detector output
+det_ref  reference detector output
+=======  ====================================================================
+
+The instance parameters are listed below.
+
+=================  =======  =======  =========================================
+Parameter          Default  Range    Function
+=================  =======  =======  =========================================
+code               4        0 to 7   trim code
+test               0        0 to 1   test mode, 1 with det_en high
+tl1 tlg tls tld    1        above 0  scale of L1, Lg, Ls and Ld
+dc_tn              0 F               capacitance added at tn, for CT
+dc_dc              0 F               capacitance added across Cdc
+dc_d               0 F               capacitance added at d, for CL
+=================  =======  =======  =========================================
+
+``make model`` compiles the file with OpenVAF into ``build/model/sopla.osdi``,
+which ngspice loads with ``pre_osdi``. The model bench
+(``signoff sim signoff/sopla.toml model --corner C``) fits the parameter card
+``sopla_fit`` at each corner from block runs. It takes the admittance matrix
+of the extracted core at 4 GHz, with every port held by a source, at codes 0
+and 7 and fits the input network, the device, the load with its bank and the
+buffer element by element. The detectors' idle levels, vcal steps and input
+admittance on their schematic give K2 and alpha. Two noise runs of the model
+against one of the transistor circuit give the noise current at d, and the
+gain compression of the core with its coils at two source amplitudes gives
+the buffer's cubic term. The bench then checks the fit at code 4 and compares
+the model's S21 at 4 GHz with that of the transistor circuit. An instance of
+the fitted card is written as follows.
+
+::
+
+   N1 rfin rfout vdd vss vcal det_rf det_ref sopla_fit code=4 test=0
+
+SOPLA Model Records, section 1, gives the trim over the passive spread that
+was run on the fitted model of every corner.

@@ -442,3 +442,21 @@ script maps it to NAND gates, and the setup slack rose to 0.62 ns. A die of
 29 um of core, so the die is 45 by 45 um with a 35 um core. The flow reads
 ABC's clock period from the SDC's text, where the period is a Tcl variable,
 so the period is also given in the flow's configuration.
+
+21. Input IP3 below its stretch limit
+=====================================
+
+The model's input IP3 at 4 GHz is -12.3 to -15.9 dBm over the corners
+against the stretch limit of -10 dBm (model bench, extracted core). In the
+compression run at tt, a 40 mV source amplitude lowers the gain to rfout by
+0.74 dB while the swing at d loses only 0.05 dB, so the buffer, with its
+pfet diode load, compresses first, which is where the model places its
+cubic term. Three attempts were run with the model bench at tt on a copy of
+the design. A buffer current 1.5 and 2 times the present one (XP3 of 135
+and 180 um) raised IIP3 to -12.7 and -11.5 dBm on the extracted core, but
+lowered the output resistance at ff_cold to 31.5 and 28.7 ohm (stab bench,
+extracted), further below its 40 ohm floor. RL of 17.6 ohm in place of 21.1
+ohm, to take gain out ahead of the buffer, raised the load's peak instead:
+S21 at 4 GHz rose from 15.6 to 16.1 dB and IIP3 fell from -14.1 to -14.6
+dBm on the schematic. The output resistance and the 8 dB gain floor bound
+the buffer's swing, so the row stays printed as unmet.

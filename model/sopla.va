@@ -163,8 +163,9 @@ module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
         I(dblk, vss) <+ ddt(1e-9 * V(dblk, vss));
         I(d, vdd)  <+ g_dv * V(d, vdd) + ddt(c_dv * V(d, vdd));
 
-        // buffer: Cc and Rbb pass d's swing with a 100 ns corner, then the
-        // driver's pole and its cubic term, and the pfet diode
+        // buffer: d's swing passes a high-pass of 100 ns, placed below the
+        // band rather than fitted (the circuit's Cc Rbb is about 10 ns), then
+        // the driver's pole and its cubic term, and the pfet diode
         I(xb, vss) <+ V(xb, vss) - V(d, vss) + 100e-9 * ddt(V(xb, vss));
         I(bp, vss) <+ V(bp, vss) - V(d, xb) + tau_3 * ddt(V(bp, vss));
         u = V(bp, vss);

@@ -1,0 +1,111 @@
+# ----------------------------------------------------------------------------
+# characteristics.py  Datasheet table of electrical characteristics
+# ----------------------------------------------------------------------------
+"""Writes doc/characteristics.rst from the figures of a sign-off run.
+
+Reads values.csv of build/signoff/sopla/spec and build/signoff/sopla_core/spec
+(or the folders given), as `signoff run` leaves them. Run it from the project
+root after the sign-off: python3 doc/characteristics.py
+"""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+
+# row: parameter, condition, bench, view
+ROWS = (
+    ("s21", "Gain S21 after trim, least in band", "3.1 to 4.8 GHz, the procedure's code", "trim", "extracted"),
+    ("flatness", "Gain flatness after trim", "3.1 to 4.8 GHz, the procedure's code", "trim", "extracted"),
+    ("s21_untrimmed", "Gain S21 at the reset code, least in band", "code 4", "trim", "extracted"),
+    ("flatness_untrimmed", "Gain flatness at the reset code", "code 4", "trim", "extracted"),
+    ("core_s21", "Gain S21 of the drawn core, least in band", "code 4, bias schematic", "core", "extracted"),
+    ("s11_nominal", "Input match S11, worst in band", "codes 0, 4, 7", "s11", "extracted"),
+    ("s11", "Input match S11, worst in band", "L1 CT Lg Ls Cdc at +-10%, Ld CL at +-10%", "s11", "extracted"),
+    ("nf", "Noise figure, worst in band", "codes 0, 4, 7, source at 290 K", "noise", "extracted"),
+    ("k", "Rollett K, least", "0.1 to 20 GHz, every code and mode", "stab", "extracted"),
+    ("k_ground_return", "Rollett K, least", "with a 0.5 nH, 0.1 ohm ground return", "stab", "extracted"),
+    ("rout_low", "Output resistance, least", "1 / Re(Yout) at 4 GHz, every code and mode", "stab", "extracted"),
+    ("rout_high", "Output resistance, greatest", "1 / Re(Yout) at 4 GHz, every code and mode", "stab", "extracted"),
+    ("mode_delta", "Gain change in test mode", "4 GHz, the procedure's code", "trim", "extracted"),
+    ("trim_det_err", "Procedure's gain against S21", "4 GHz, the procedure's code", "trim", "extracted"),
+    ("trim_settled", "Change of a reading between its windows", "every code and test frequency", "trim", "extracted"),
+    ("trim_interior", "Pick above the better end code", "nominal passives", "trim", "extracted"),
+    ("det_err", "Detector gain against S21", "4 GHz, -30 dBm", "det", "extracted"),
+    ("det_err_mismatch", "Detector gain against S21", "4 GHz, -30 dBm, 5 mismatch samples", "det", "extracted"),
+    ("k2_match", "K2 of a tone against K2 of the steps", "30 mV at 4 GHz", "detk2", "schematic"),
+    ("headroom_m1", "VDS - VDSAT of M1", "the procedure's code", "trim", "extracted"),
+    ("headroom_m2", "VDS - VDSAT of M2", "the procedure's code", "trim", "extracted"),
+    ("headroom_m3", "VDS - VDSAT of M3", "buffer with its bias", "buf", "schematic"),
+    ("power", "Supply power", "code 4, detectors on", "power", "extracted"),
+    ("startup", "Start-up time", "1 us and 100 us supply ramps", "startup", "extracted"),
+    ("model_gain", "Model's S21 at 4 GHz", "code 4", "model", "model"),
+    ("model_s21", "Model's S21 against the transistors", "4 GHz, code 4", "model", "model"),
+    ("iip3", "Input IP3", "two tones at 3.95 and 4.05 GHz", "model", "model"),
+)
+
+
+def read(path: Path) -> dict:
+    """{row: {corner: (value, unit)}}, the worst of several samples."""
+    if not path.is_file():
+        raise SystemExit(f"characteristics: {path} is missing; run the sign-off first")
+    table = {}
+    with path.open(newline="") as handle:
+        for line in csv.DictReader(handle):
+            try:
+                value = float(line["value"])
+            except (KeyError, TypeError, ValueError):
+                raise SystemExit(f"characteristics: {path}: garbled line {line!r}") from None
+            corner = next((name for name in CORNERS if line["where"].startswith(name)), None)
+            if corner is None or not math.isfinite(value):
+                continue
+            table.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["unit"]))
+    return table
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description="electrical characteristics table")
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc" / "characteristics.rst")
+    args = parser.parse_args(argv)
+
+    values = read(args.runs / "sopla" / "spec" / "values.csv")
+    core = read(args.runs / "sopla_core" / "spec" / "values.csv")
+    values["core_s21"] = core.get("core_s21") or core.get("s21") or {}
+
+    width = max(len(parameter) for _, parameter, *_ in ROWS)
+    rule = f"{'=' * width}  {'=' * 44}  ========  ========  ========  =====  =======  ========="
+    lines = [
+        ".. Generated by python3 doc/characteristics.py from the sign-off run's figures.",
+        "",
+        rule,
+        f"{'Parameter':<{width}}  {'Condition':<44}  Min       Typ (tt)  Max       Unit   Run      View",
+        rule,
+    ]
+    missing = []
+    for row, parameter, condition, bench, view in ROWS:
+        found = values.get(row)
+        if not found:
+            missing.append(row)
+            continue
+        # several samples at a corner (mismatch): the largest and the smallest both count
+        every = [value for samples in found.values() for value, _ in samples]
+        unit = next(iter(found.values()))[0][1] or "-"
+        typical = found.get("tt")
+        typ = f"{typical[0][0]:.2f}" if typical and len(typical) == 1 else "-"
+        low, high = (f"{min(every):.2f}", f"{max(every):.2f}") if len(every) > 1 else ("-", "-")
+        lines.append(f"{parameter:<{width}}  {condition:<44}  {low:>8}  {typ:>8}  {high:>8}  "
+                     f"{unit:<5}  {bench:<7}  {view}")
+    lines.append(rule)
+    if missing:
+        raise SystemExit("characteristics: no figure for " + ", ".join(missing))
+    args.out.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
