@@ -460,3 +460,37 @@ ohm, to take gain out ahead of the buffer, raised the load's peak instead:
 S21 at 4 GHz rose from 15.6 to 16.1 dB and IIP3 fell from -14.1 to -14.6
 dBm on the schematic. The output resistance and the 8 dB gain floor bound
 the buffer's swing, so the row stays printed as unmet.
+
+22. CI over its CPU budget
+==========================
+
+The whole of CI took 99.4 CPU-minutes against the plan's 60, and the
+rebuilt search, which tries every Req target, is its largest part. A profile
+of one target (Req 140 ohm) showed that the Nelder-Mead refinement spends
+its time in the batched 6 x 6 solve of the input network, in the trim's
+gains and in the load's admittance. Three attempts were timed with
+`/usr/bin/time make search_rebuilt` on one machine, the seven Req targets
+side by side on 8 cores, each from an empty build/search, and each rebuilt file
+compared with the committed values:
+
+- OpenBLAS on one thread (OPENBLAS_NUM_THREADS=1), since every job ran
+  its own thread pool: 2362 CPU-seconds against 2289, no gain, and the
+  environment setting was not kept.
+- The search computed the gain of all eight codes over the band and kept
+  one: the tester's picked code in the spread, the reset code at the
+  corners. It now computes only the code that it keeps, without S11, and
+  the input search takes the load's admittance once, since RL, Ld and CL
+  are held while it runs. The figures are equal to the last bit (tests of
+  the search compare them) and the written values are unchanged: 1661
+  CPU-seconds, 30% less, and 5.4 minutes of wall time in place of 9.2.
+  Kept.
+- The input network's nodal matrix is a ladder from rfin to g and then the
+  stack's full 3 x 3; eliminating the ladder node by node and solving the
+  3 x 3 cut the user time of one target (Req 110 ohm) from 162 to 146
+  CPU-seconds with the same written values, but its temporaries added 38
+  seconds of system time, 184 in all. Not kept.
+
+The rest of CI is the benches on the extracted core at four corners, the
+20 mismatch runs and the faults, at about 60 CPU-minutes on that machine by
+themselves, so CI stays over its budget; the row stays listed with the run
+that measured it.

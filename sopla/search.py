@@ -669,10 +669,21 @@ def respond(solution, admittance):
     """S11 and gain to node d (2 Vd / Vs) once a load admittance is placed at d."""
     z00, zd0, z0d, zdd = (solution[key][:, None, :] for key in ("z00", "zd0", "z0d", "zdd"))
     denominator = 1 + zdd * admittance
-    gain = 2.0 / Z0 * zd0 / denominator
+    gain = loaded_gain(zd0, denominator)
     z_loaded = z00 - z0d * zd0 * admittance / denominator
     z_in = z_loaded / (1 - z_loaded / Z0)
     return (z_in - Z0) / (z_in + Z0), gain
+
+
+def loaded_gain(zd0, denominator):
+    """Gain to node d (2 Vd / Vs) from the transfer impedance and the load's denominator 1 + Zdd Y."""
+    return 2.0 / Z0 * zd0 / denominator
+
+
+def gain_at(solution, admittance):
+    """The gain of respond alone, without S11, for the trim's many loads."""
+    zd0, zdd = (solution[key][:, None, :] for key in ("zd0", "zdd"))
+    return loaded_gain(zd0, 1 + zdd * admittance)
 
 
 def db(value):
@@ -694,14 +705,24 @@ def worst(values, labels, larger_is_worse=True):
 
 # ------------------------------------------------------------------ trim ----
 
-def code_gains(design, spread, kit, frequencies, solution=None):
-    """S21 in dB of every trim code, shape (code, scenario, load, frequency)."""
+def code_gains(design, spread, kit, frequencies, solution=None, codes=TRIM_CODES):
+    """S21 in dB of the given trim codes (every code by default), shape (code, scenario, load, frequency)."""
     if solution is None:
         solution = input_solution(frequencies, design, spread, kit)
     buffer_db = db(blocks(spread, frequencies)[1])[:, None, :]
     base, on, off = load_parts(frequencies, design, spread, kit, spread.load_signs)
-    return np.stack([db(respond(solution, base + (code * on + (TRIM_UNITS - code) * off)[:, None, :])[1])
-                     + buffer_db for code in TRIM_CODES])
+    return np.stack([db(gain_at(solution, base + (code * on + (TRIM_UNITS - code) * off)[:, None, :]))
+                     + buffer_db for code in codes])
+
+
+def picked_gains(design, spread, kit, frequencies, solution, picked):
+    """S21 in dB of one code per scenario and load, picked of shape (scenario, load), the same figures as
+    code_gains gives for that code, shape (scenario, load, frequency)."""
+    buffer_db = db(blocks(spread, frequencies)[1])[:, None, :]
+    base, on, off = load_parts(frequencies, design, spread, kit, spread.load_signs)
+    code = picked[..., None]
+    admittance = base + (code * on[:, None, :] + (TRIM_UNITS - code) * off[:, None, :])
+    return db(gain_at(solution, admittance)) + buffer_db
 
 
 def chosen_codes(test_gains, guard_db=TRIM_GUARD_DB):
@@ -775,7 +796,7 @@ class Corners:
             code = int(chosen_codes(gains))
             codes[name] = code
             interior[name] = interior_margin(gains, code)
-            reset[name] = float(code_gains(design, spread, self.kit, self.frequencies, band)[TRIM_CODE].min())
+            reset[name] = float(code_gains(design, spread, self.kit, self.frequencies, band, (TRIM_CODE,))[0].min())
         return codes, interior, reset
 
 
@@ -783,8 +804,7 @@ def trimmed_gains(design, spread, kit, frequencies, solutions):
     """Band gain of the code that the tester picks in each scenario, shape (scenario, load, frequency)."""
     band, test = solutions
     picked = chosen_codes(code_gains(design, spread, kit, np.array(TEST_FREQUENCIES), test))
-    return np.take_along_axis(code_gains(design, spread, kit, frequencies, band), picked[None, ..., None],
-                              axis=0)[0]
+    return picked_gains(design, spread, kit, frequencies, band, picked)
 
 
 def evaluate(design, devices, kit, frequencies, tolerance=True):
@@ -849,10 +869,12 @@ def search_input(devices, kit, frequencies, design, grid=True):
         l1, ct, lg, cdc = np.exp(np.clip(x, lower, upper))
         return replace(design, l1=l1, ct=ct, lg=lg, cdc=cdc)
 
+    # the load's parts (RL, Ld, CL) are held here, so its admittance is the same at every trial
+    admittance = load_admittance(frequencies, design, spread, kit, spread.load_signs)
+
     def cost(x):
         trial = unpack(x)
         solution = input_solution(frequencies, trial, spread, kit)
-        admittance = load_admittance(frequencies, trial, spread, kit, spread.load_signs)
         return float(db(respond(solution, admittance)[0]).max())
 
     starts = [np.log([design.l1, design.ct, design.lg, design.cdc])]

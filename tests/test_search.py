@@ -386,6 +386,23 @@ def test_trim_codes_add_units_at_node_d():
         search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 8)
 
 
+def test_picked_gains_are_the_picked_codes_gains():
+    # two scenarios and the load spread, each scenario and load on its own code, in both orders
+    spread, design, frequency, _ = load_case()
+    frequencies = np.array([3.2e9, frequency, 4.7e9])
+    solution = search.input_solution(frequencies, design, spread, KIT)
+    every = search.code_gains(design, spread, KIT, frequencies, solution)
+    loads = len(spread.load_signs)
+    for first, second in ((1, 6), (6, 1)):
+        picked = np.array([[first, second] * (loads // 2) + [first] * (loads % 2)] * len(spread.corner))
+        gains = search.picked_gains(design, spread, KIT, frequencies, solution, picked)
+        for (row, load), code in np.ndenumerate(picked):
+            assert np.array_equal(gains[row, load], every[code, row, load])
+    assert not np.allclose(every[1], every[6])
+    only = search.code_gains(design, spread, KIT, frequencies, solution, (search.TRIM_CODE,))
+    assert np.array_equal(only[0], every[search.TRIM_CODE])
+
+
 def test_buffer_through_cc_with_gate_wiring():
     device = search.load_devices(device_record())["tt"]
     frequency = np.array([4e9])
