@@ -61,7 +61,10 @@ ff_cold, and from ``make test``, unless the row names another run.
      - Budgets a bench, faults aimed at short benches.
      - Whole sign-off run: 13.4 CPU-minutes on the schematic. The whole of
        .ci/run held to two CPUs (taskset -c 0,1) took 6.4 minutes of wall
-       time and 11.1 CPU-minutes.
+       time and 11.1 CPU-minutes. With the extracted core, the model and the
+       flow it took 99.4 CPU-minutes, and 58.4 CPU-minutes on 8 cores once
+       the search computed only the trim codes that it keeps (SOPLA Design
+       Failures, section 22).
    * - R6
      - medium
      - Cc against M3's input divides the signal and the buffer costs more

@@ -120,7 +120,7 @@ Open items, with their best figures, are listed in `signoff/pending`, which
 CI prints. They are the output resistance, the match of K2 between tone and
 steps, the ground return, S11 on the schematic at one crossing, the failures
 of the crossing runs, the search's own bounds over its spread, the printed
-rows of untrimmed flatness and input IP3, and the CPU time of CI.
+rows of untrimmed flatness and input IP3.
 
 ## 3. Layout of the core
 
@@ -238,19 +238,20 @@ machine, on which the same trim bench at ss_hot took 247 CPU-seconds against
 and the flow bench, which runs once, 104 CPU-seconds (89 s of wall time on
 two threads).
 
-The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores of the
-later machine, took 20.9 minutes of wall time and 99.4 CPU-minutes (user and
-system, `/usr/bin/time`), against the plan's budget of 60 CPU-minutes. On the
-earlier machine the same run without the model, the flow and the fourth
-fault took 10.8 minutes and 55.9 CPU-minutes; scaled by the ratio of the
-trim bench, the present run would take about 63 CPU-minutes there, so CI is
-over its budget on either machine and stays listed in `signoff/pending`.
-On the earlier machine, the rebuilt search takes about 29
-CPU-minutes and 7 minutes of wall time, since it tries every Req target
-(`make search`, 1740 CPU-seconds), the four trim runs about 10.5, the 20
-mismatch runs of det about 9 (measured on the design before), and the rest
-of the benches, the faults and the core's sign-off the remainder. The core's own `signoff run
-signoff/sopla_core.toml` takes about 10 seconds of wall time.
+The whole of `.ci/run` on a clean clone with an empty HOME, on 8 cores, took
+11.2 minutes of wall time and 58.4 CPU-minutes (user 3445 s and system 59 s,
+`/usr/bin/time`), within the plan's budget of 60 CPU-minutes, on the commit
+whose search computes only the trim codes that it keeps. On that machine the
+trim bench at tt took 183 CPU-seconds (154 to 158 s on the machine of the
+table). The rebuilt search, which tries every Req target, took 1661
+CPU-seconds and 5.4 minutes of wall time there when run alone (`/usr/bin/time
+make search_rebuilt`), 2289 before that change, with the same written values;
+the three attempts on it are in SOPLA Design Failures, section 22. The rest is
+the benches on the extracted core at four corners, the 20 mismatch runs of
+det, the four faults and the core's sign-off; the core's own `signoff run
+signoff/sopla_core.toml` takes about 15 seconds of wall time. The run before
+that change, on a slower machine on which the same trim bench at ss_hot took
+247 CPU-seconds against 157, took 99.4 CPU-minutes and 20.9 minutes.
 
 ## 7. Repository
 
