@@ -60,7 +60,7 @@ sopla_buf   Cc (2 pF), Rbb, M3 driver, M4 pfet diode
 sopla_core  sopla_lna, sopla_trim, sopla_buf and 24 pF of damped decoupling
 sopla_bias  beta multiplier (K = 4) with a start-up that turns itself off,
             detector current gated by det_en
-sopla_det   RF and reference detectors (4/0.5 um) under cascodes, their
+sopla_det   RF and reference detectors (8/0.5 um) under cascodes, their
             replica, 10 kohm and 200 fF output filters
 sopla_coil  coil model, Q of 10 at 4 GHz, noisy series loss
 sopla_ana   the core, bias, detectors, four coils and the kit's buf_2 drivers
@@ -195,8 +195,8 @@ the tie margin are given as options only.
 ===========  ===============  ==========  ===================================
 Constant     Option           Value       Meaning
 ===========  ===============  ==========  ===================================
-k2_design    ``--k2-design``  7.5 V/V^2   design square-law constant K2
-alpha        ``--alpha``      0.938       coupling Cdet / (Cdet + Cg) of the
+k2_design    ``--k2-design``  19.2 V/V^2  design square-law constant K2
+alpha        ``--alpha``      0.888       coupling Cdet / (Cdet + Cg) of the
                                           RF detector
 dv_floor     ``--dv-floor``   0.5 mV      least drop of det_rf accepted
 p_av_dbm     ``--p-av-dbm``   -30 dBm     available power of the source

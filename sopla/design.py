@@ -6,10 +6,11 @@
 =============  ==========  ===================================================
 Constant       Value       Source
 =============  ==========  ===================================================
-ALPHA          0.938       |v(gr) / v(rfout)| at 4 GHz, AC of the whole
+ALPHA          0.888       |v(gr) / v(rfout)| at 4 GHz, AC of the whole
                            circuit, schematic, tt, code 4, test mode
-K2_DESIGN      7.5 V/V^2   det bench at tt, schematic, from the vcal steps
-DV_FLOOR       0.5 mV      a fifth of the drop expected at 8 dB of gain
+K2_DESIGN      19.2 V/V^2  det bench at tt, schematic, from the vcal steps
+DV_FLOOR       0.5 mV      about a tenth of the drop expected at 8 dB of
+                           gain, 4.8 mV with this K2 and alpha
 P_AV_DBM       -30 dBm     the tester's source
 TONE_WAIT      200 ns      first read after the tone starts, trim bench at
                            ss_cold, extracted
@@ -18,8 +19,8 @@ CODE_WAIT      100 ns      read after each later code is written with the tone
 =============  ==========  ===================================================
 """
 
-ALPHA     = 0.938
-K2_DESIGN = 7.5      # V/V^2
+ALPHA     = 0.888
+K2_DESIGN = 19.2     # V/V^2
 DV_FLOOR  = 0.5e-3   # V
 P_AV_DBM  = -30.0    # dBm
 TONE_WAIT = 200e-9   # s

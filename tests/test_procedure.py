@@ -329,10 +329,10 @@ def test_command_without_constants_takes_design(tmp_path):
     for row, values in printed_gains(result.stdout).items():
         assert values == pytest.approx(gains[row], abs=0.006)
 
-    # alpha of 0.938 against the file's 0.5 lowers every gain by 5.46 dB
+    # alpha of 0.888 against the file's 0.5 lowers every gain by 4.99 dB
     file_gains = run_procedure(read_readings(NOMINAL), k2_design=10.0, alpha=0.5,
                                dv_floor=0.2e-3).gains_db
-    assert gains[5][1] - file_gains[5][1] == pytest.approx(20 * math.log10(0.5 / 0.938), abs=1e-6)
+    assert gains[5][1] - file_gains[5][1] == pytest.approx(20 * math.log10(0.5 / 0.888), abs=1e-6)
 
 
 def test_command_missing_constant_comes_from_design(tmp_path):
