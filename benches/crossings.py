@@ -29,11 +29,11 @@ NAME = "sopla_crossings"
 # ss with low passives is taken at the worse of -40 and 85 C, from one
 # comparison run of the short benches at both
 SS_TEMPERATURE = (
-    "At 85 C the core drew 9.3 mA against 5.7 mA at -40 C, and the detectors' K2 "
-    "fell below half its design value (3.6 against 8.2 V/V^2 at -40 C), "
-    "so the procedure stopped, the NF was 0.9 dB higher and K with the ground "
-    "return was lower. Only the start-up was slower at -40 C (0.19 against 0.07 us, "
-    "limit 5 us)."
+    "At 85 C the core drew 9.3 mA against 5.7 mA at -40 C, the NF was 0.9 dB higher "
+    "and K with the ground return was lower, and the detectors of 4 um then drawn gave "
+    "a K2 of 3.6 against 8.2 V/V^2 at -40 C, below half its design value, so the "
+    "procedure stopped (see SOPLA Design Failures, section 23). Only the start-up was "
+    "slower at -40 C (0.19 against 0.07 us, limit 5 us)."
 )
 
 CROSSINGS = [

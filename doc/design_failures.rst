@@ -495,3 +495,67 @@ CPU-minutes and 11.2 minutes of wall time, within the budget; that machine
 ran the trim bench at tt in 183 CPU-seconds, so the margin is small on a
 slower one. The rest of CI is the benches on the extracted core at four
 corners, the 20 mismatch runs and the faults.
+
+23. K2 outside the procedure's window at the slow hot crossing
+==============================================================
+
+At ss transistors with low passives, 85 C and 1.71 V, the crossing runs
+stopped the procedure: K2 from the vcal steps was 3.6 V/V^2, 0.48 of its
+design value of 7.5 against the window of 0.5 to 2. With 4/0.5 um detectors
+at 41 uA, K2 sat near the strong-inversion value RD beta / 2, which follows
+the resistors (low passives) and the mobility (85 C, ss) together; across
+the locked corners it ran from 6.2 (ss_hot) to 12.1 V/V^2 (ss_cold). In
+moderate inversion K2 leans instead on the current through RD, which the
+beta multiplier raises where its resistor and the mobility are low, so a
+lower current density flattens it. Three widths of the detectors, their
+replica and cascodes were run on the detk2 bench, schematic, one corner at
+a time (`signoff sim signoff/sopla.toml detk2 --corner C`, and the crossing
+configuration for ss_low):
+
+=====  ==========  ===========================  ====================================
+Width  K2 at tt    K2 over tt, lowest, highest  K2 match (dB), worst of the corners
+=====  ==========  ===========================  ====================================
+4 um   7.5 V/V^2   0.48 (ss_low), 1.60          0.28 (ff_cold)
+6 um   13.5 V/V^2  0.58 (ss_low), 1.54          0.22 (ss_hot)
+8 um   19.4 V/V^2  0.62 (ss_low), 1.49          0.19 (ss_hot)
+16 um  38.7 V/V^2  0.66 (ss_low), 1.44          not run
+=====  ==========  ===========================  ====================================
+
+8 um is kept: 16 um gains little more on the window and doubles again the
+gate on rfout. The gate's capacitance lowers alpha from 0.938 to 0.888
+(AC of the whole circuit at 4 GHz, tt, code 4, test mode), and K2_DESIGN is
+the det bench's K2 at tt, 19.2 V/V^2. With those constants det_err on the
+det bench without mismatch was 0.13, 0.02, 0.09 and 0.55 dB at tt, ss_cold,
+ss_hot and ff_cold and 0.19 dB at ss_low. The drain floor of the readings
+stays 0.5 mV, about a tenth of the drop expected at 8 dB of gain.
+
+24. S21 flatness at the reset code before trim (printed row)
+============================================================
+
+Before trim, at the reset code 4, S21 flatness is 3.19 dB at ss_cold and
+3.13 dB at ss_hot on the extracted core against the printed 3 dB (trim
+bench). The load's peak moves with the corner, and the trim takes it back
+(1.87 dB at worst after trim). Three changes of the load were run on the
+search's network model, which gives 2.98 and 2.93 dB at those corners for the
+present design (0.2 dB under the extracted core), at nominal passives over
+the search's seven corners, then over its +-10% spread of every passive
+(`sopla.search.evaluate`):
+
+=======================  ===================  ================  ===================
+Load                     Worst flatness at    Trimmed gain      Trimmed flatness
+                         code 4, corners      floor, spread     and S11, spread
+=======================  ===================  ================  ===================
+present (RL 21.1 ohm)    2.98 dB (ss_cold)    9.48 dB           3.44 dB, -6.98 dB
+Ld -10%                  3.01 dB (ff_cold)    not run           not run
+RL 23 ohm, Ld -10%       2.50 dB (ff_cold)    8.36 dB           3.32 dB, -6.96 dB
+RL 25 ohm, Ld -10%       2.53 dB (ss_hot)     8.54 dB           3.07 dB, -6.99 dB
+=======================  ===================  ================  ===================
+
+A lower Ld alone moves the worst corner from the slow to the fast side. A
+lower Q of the load with a lower Ld brings the reset code's flatness under
+3 dB, but takes about 1 dB off the trimmed gain floor over the spread, which
+then stands 0.4 to 0.5 dB above the 8 dB limit of the trimmed S21 in the
+model. The design keeps the gain margin of the row that the specification
+holds and prints the untrimmed flatness as unmet; such a load would also
+need a new search with the reset code's flatness in its cost and a redrawn
+core (RL is drawn).
