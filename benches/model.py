@@ -163,8 +163,9 @@ echo "idd = $&idd"
 
 
 def detector_block(env: dict) -> dict:
-    """The detectors' idle levels and vcal steps in test mode, and the RF
-    detector's input in normal mode."""
+    """The detectors' idle levels, vcal steps and the RF detector's coupling
+    alpha in test mode, where the procedure reads them, and the RF detector's
+    input in normal mode."""
     text = transistors(env, "model bench: detectors") + """
 Vsup  vdd 0 {vdd}
 Ven   en 0 {vdd}
@@ -203,16 +204,17 @@ let dm = v(det_ref)
 echo "vcal_minus = $&vm"
 echo "det_ref_minus = $&dm"
 alter rfrc = 1e12
+ac lin 1 {f0:.6g} {f0:.6g}
+let ar = real(v(xdet.gr))
+let ai = imag(v(xdet.gr))
+echo "alpha_re = $&ar"
+echo "alpha_im = $&ai"
 alter ven dc = 0
 ac lin 1 {f0:.6g} {f0:.6g}
 let yr = -real(i(vrf))
 let yi = -imag(i(vrf))
-let ar = real(v(xdet.gr))
-let ai = imag(v(xdet.gr))
 echo "y_in_re = $&yr"
 echo "y_in_im = $&yi"
-echo "alpha_re = $&ar"
-echo "alpha_im = $&ai"
 .endc
 .end
 """.replace("{f0:.6g}", f"{F0:.6g}")

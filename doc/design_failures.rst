@@ -39,8 +39,9 @@ and det_rf idles 0.28 V below VDD at ss_cold.
 With Rc at 6 kohm the detectors kept only 0.25 V of drain against a VDSAT of
 0.17 V, and K2 fell from 9.7 to 4.4 V/V^2 at tt, below half its design value
 (``signoff sim signoff/sopla.toml det --corner tt``). Rc was raised to 9 kohm,
-which gives about 0.4 V of drain. K2 is 7.5 V/V^2 at tt and lies between 6.3
-and 11.7 V/V^2 over the corners, inside the procedure's window.
+which gives about 0.4 V of drain. K2 was then 7.5 V/V^2 at tt and lay
+between 6.3 and 11.7 V/V^2 over the corners, inside the procedure's window,
+but not at one crossing (section 23).
 
 4. Trim readings taken before the detector bias settled
 =======================================================
@@ -110,6 +111,11 @@ Attempt 1 is kept. The difference does not depend on the amplitude from 20 to
 it by 8%, so the detector's drain swing at RF is the likely cause. The
 detector-derived gain still lies within 0.36 dB of S21 at every corner and
 0.6 dB over the mismatch samples, against the specification's 1.5 dB.
+
+The detectors were later widened to 8/0.5 um for K2's window (section 23).
+On the detk2 bench the match is then 0.12, 0.18, 0.19 and 0.09 dB at tt,
+ss_cold, ss_hot and ff_cold (`signoff run signoff/sopla.toml`), 0.19 dB at
+worst against 0.28 before, still above 0.1 dB.
 
 8. Noise temperature of an instance temp
 ========================================
@@ -533,7 +539,7 @@ stays 0.5 mV, about a tenth of the drop expected at 8 dB of gain.
 ============================================================
 
 Before trim, at the reset code 4, S21 flatness is 3.19 dB at ss_cold and
-3.13 dB at ss_hot on the extracted core against the printed 3 dB (trim
+3.14 dB at ss_hot on the extracted core against the printed 3 dB (trim
 bench). The load's peak moves with the corner, and the trim takes it back
 (1.87 dB at worst after trim). Three changes of the load were run on the
 search's network model, which gives 2.98 and 2.93 dB at those corners for the
@@ -559,3 +565,9 @@ model. The design keeps the gain margin of the row that the specification
 holds and prints the untrimmed flatness as unmet; such a load would also
 need a new search with the reset code's flatness in its cost and a redrawn
 core (RL is drawn).
+
+The model bench took alpha from its AC run in normal mode, with the
+detectors off, where their gates hold less charge: 0.937 at tt against 0.888
+in test mode with the 8 um detectors, 0.24 dB of alpha squared in the model's
+readings. It now takes alpha in test mode, where the procedure reads it, and
+the input admittance of the RF detector still in normal mode.

@@ -89,8 +89,8 @@ module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
     parameter real in_d   = 0         from [0:inf);
 
     // detectors
-    parameter real alpha  = 0.94;
-    parameter real k2     = 7.5;        // V/V^2
+    parameter real alpha  = 0.888;
+    parameter real k2     = 19.2;       // V/V^2
     parameter real g1     = 3.0;        // V/V, first-order term of the square law
     parameter real v0     = 0.5;        // vcal left open
     parameter real r_b    = 10e3      from (0:inf);

@@ -58,26 +58,26 @@ the detectors. The detector rows of detk2 are on sopla_det's schematic alone.
 
 | Figure                                  | Limit        | tt     | Worst over the corners  | Status |
 |-----------------------------------------|--------------|--------|-------------------------|--------|
-| S21 after trim, worst in band (dB)      | at least 8   | 13.28  | 11.19 (ss_cold)         | met    |
+| S21 after trim, worst in band (dB)      | at least 8   | 13.28  | 11.18 (ss_cold)         | met    |
 | S21 flatness after trim (dB)            | at most 3    | 1.73   | 1.87 (ff_cold)          | met    |
-| S21 untrimmed, code 4 (dB)              | printed      | 12.68  | 9.04 (ss_cold)          | -      |
+| S21 untrimmed, code 4 (dB)              | printed      | 12.67  | 9.03 (ss_cold)          | -      |
 | S21 flatness untrimmed, code 4 (dB)     | printed      | 2.05   | 3.19 (ss_cold)          | -      |
 | Code picked by the procedure            | inside 0..7  | 3      | 2 (ss_cold, ss_hot), 5 (ff_cold) | met |
-| End codes below the pick (dB)           | above 0.05   | 0.89   | 0.52 (ss_hot)           | met    |
-| Detector gain at the pick against S21   | at most 1.5  | 0.20   | 0.61 (ff_cold)          | met    |
-| Settling between the two read windows   | at most 0.1  | 0.04   | 0.07 (ss_hot)           | met    |
+| End codes below the pick (dB)           | above 0.05   | 0.90   | 0.50 (ss_hot)           | met    |
+| Detector gain at the pick against S21   | at most 1.5  | 0.16   | 0.61 (ff_cold)          | met    |
+| Settling between the two read windows   | at most 0.1  | 0.02   | 0.04 (ss_hot)           | met    |
 | S11, passives at +-10% (dB)             | at most -6   | -8.22  | -6.41 (ss_cold)         | met    |
 | S11, nominal passives (dB)              | at most -7   | -11.34 | -9.62 (ff_cold)         | met    |
 | NF (dB)                                 | at most 6    | 3.91   | 5.58 (ss_hot)           | met    |
 | K, 0.1 to 20 GHz, every code and mode   | above 1      | 42.5   | 31.2 (ff_cold)          | met    |
 | K with the 0.5 nH ground return         | above 1      | -1.37  | -1.72 (ff_cold)         | open   |
-| Detector gain against AC S21 (dB)       | at most 1.5  | 0.17   | 0.55 (ff_cold)          | met    |
-| The same, 5 mismatch samples (dB)       | at most 1.5  | 0.25   | 0.67 (ff_cold)          | met    |
+| Detector gain against AC S21 (dB)       | at most 1.5  | 0.13   | 0.55 (ff_cold)          | met    |
+| The same, 5 mismatch samples (dB)       | at most 1.5  | 0.18   | 0.62 (ff_cold)          | met    |
 | Supply power, code 4, detectors on (mW) | at most 28   | 17.3   | -                       | met    |
 | Start-up settling after the ramp (us)   | at most 5    | 0.16   | 0.41 (ss_cold)          | met    |
 | Output resistance (ohm)                 | 40 to 60     | 49.7   | 36.2 (ff_cold), 61.1 (ss_cold) | open |
-| K2 of a tone against the steps (dB)     | at most 0.1  | 0.15   | 0.28 (ff_cold)          | open   |
-| Model S21 at 4 GHz, code 4 (dB)         | at least 8   | 14.84  | 12.21 (ss_cold)         | met    |
+| K2 of a tone against the steps (dB)     | at most 0.1  | 0.12   | 0.19 (ss_hot)           | open   |
+| Model S21 at 4 GHz, code 4 (dB)         | at least 8   | 14.83  | 12.20 (ss_cold)         | met    |
 | Model S21 against transistors (dB)      | at most 1    | 0.11   | 0.11 (ss_cold)          | met    |
 | Input IP3 on the model (dBm)            | printed, -10 | -13.42 | -15.89 (ff_cold)        | -      |
 | Register bench failures, unknown outputs | 0, 0        | 0, 0   | -                       | met    |
