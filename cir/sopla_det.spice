@@ -12,12 +12,14 @@
 * MR: a copy of each detector, so vdb sets their current to idet's
 XMR   vdb vdb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * Rc: 9 kohm lifts the cascode gates 0.4 V above vdb, which leaves the
-* detectors 0.35 V of drain against a VDSAT under 0.17 V and keeps the stack
-* near 1.25 V for the idet mirror at 1.71 V and -40 C
+* detectors 0.40 V of drain against a VDSAT of 0.14 V at tt (0.43 against
+* 0.11 V at ss_cold) and keeps idet near 1.3 V for the idet mirror at 1.71 V
+* and -40 C (operating point of the detk2 deck, 50 uA on idet)
 XRC   idet vdb  vss sky130_fd_pr__res_high_po_0p35 l=8.5
 
 * RF detector
-* Cdet: 200 fF against about 28 fF of gate, so rfout sees about 25 fF.
+* Cdet: 200 fF against about 21 fF of gate (Cgg of MD at tt), so rfout
+* sees about 19 fF and the gate takes 0.888 of rfout in test mode.
 * Its bottom plate is on gr to keep the plate's substrate load off rfout.
 XCD   rfout gr  sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Rb: 10 kohm, so Rb (Cdet + Cg) is about 2 ns

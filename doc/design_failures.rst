@@ -486,8 +486,9 @@ compared with the committed values:
   one: the tester's picked code in the spread, the reset code at the
   corners. It now computes only the code that it keeps, without S11, and
   the input search takes the load's admittance once, since RL, Ld and CL
-  are held while it runs. The figures are equal to the last bit (tests of
-  the search compare them) and the written values are unchanged: 1661
+  are held while it runs. The gains are equal to the last bit (compared
+  once on the device data, and in a test of the search on its own case) and
+  the written values are unchanged: 1661
   CPU-seconds, 30% less, and 5.4 minutes of wall time in place of 9.2.
   Kept.
 - The input network's nodal matrix is a ladder from rfin to g and then the
@@ -531,9 +532,23 @@ Width  K2 at tt    K2 over tt, lowest, highest  K2 match (dB), worst of the corn
 gate on rfout. The gate's capacitance lowers alpha from 0.938 to 0.888
 (AC of the whole circuit at 4 GHz, tt, code 4, test mode), and K2_DESIGN is
 the det bench's K2 at tt, 19.2 V/V^2. With those constants det_err on the
-det bench without mismatch was 0.13, 0.02, 0.09 and 0.55 dB at tt, ss_cold,
-ss_hot and ff_cold and 0.19 dB at ss_low. The drain floor of the readings
-stays 0.5 mV, about a tenth of the drop expected at 8 dB of gain.
+det bench without mismatch (`signoff sim signoff/sopla.toml det --corner C
+--samples 0`, extracted core) was 0.13, 0.02, 0.09 and 0.55 dB at tt,
+ss_cold, ss_hot and ff_cold, and 0.19 dB at ss_low on the crossing
+configuration. The drain floor of the readings stays 0.5 mV, about a tenth
+of the drop expected at 8 dB of gain.
+
+The planted fault on the reference detector's length was a patch against
+the 4 um lines and stopped applying, which the sign-off's fault run reported
+as an error. It is drawn again against the 8 um lines and still caught:
+det_err is 1.70 dB at tt and 1.59 dB at ss_cold with it (det bench without
+mismatch, on a copy).
+
+The model bench took alpha from its AC run in normal mode, with the
+detectors off, where their gates hold less charge: 0.937 at tt against 0.888
+in test mode with the 8 um detectors, 0.24 dB of alpha squared in the model's
+readings. It now takes alpha in test mode, where the procedure reads it, and
+the input admittance of the RF detector still in normal mode.
 
 24. S21 flatness at the reset code before trim (printed row)
 ============================================================
@@ -565,9 +580,3 @@ model. The design keeps the gain margin of the row that the specification
 holds and prints the untrimmed flatness as unmet; such a load would also
 need a new search with the reset code's flatness in its cost and a redrawn
 core (RL is drawn).
-
-The model bench took alpha from its AC run in normal mode, with the
-detectors off, where their gates hold less charge: 0.937 at tt against 0.888
-in test mode with the 8 um detectors, 0.24 dB of alpha squared in the model's
-readings. It now takes alpha in test mode, where the procedure reads it, and
-the input admittance of the RF detector still in normal mode.

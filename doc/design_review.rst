@@ -125,12 +125,13 @@ ff_cold, and from ``make test``, unless the row names another run.
      - low
      - A circuit slip carried into the model moves both sides of model_s21.
      - Fault 1 is caught by an own row on the model's S21 against 8 dB.
-     - model bench at every corner, extracted core: the model's S21 at 4 GHz
-       and code 4 is 14.84 (tt), 12.21 (ss_cold), 12.95 (ss_hot) and
-       17.68 dB (ff_cold), within 0.09 to 0.11 dB of the separate
-       transistor run of sopla_ana with the fixture. Fault 1 (the replica of
-       M1 drawn 50 um wide) takes it to -3.14 dB at ss_cold by hand on a
-       copy, and the sign-off's fault run catches it on the row
+     - model bench at every corner, extracted core, in the sign-off run of
+       CI: the model's S21 at 4 GHz and code 4 is 14.83 (tt), 12.20
+       (ss_cold), 12.94 (ss_hot) and 17.67 dB (ff_cold), within 0.09 to
+       0.11 dB of the separate transistor run of sopla_ana with the fixture.
+       Fault 1 (the replica of M1 drawn 50 um wide) took it to -3.14 dB at
+       ss_cold by hand on a copy of the design before the detectors were
+       widened, and the sign-off's fault run catches it on the row
        model_gain.
 
 2. Cases from a second review
@@ -314,10 +315,4 @@ below with the run that now covers it.
      - Fault 1 could not be caught by a model bench that printed no S21.
      - The model bench prints the model's S21 at code 4 and compares the
        model with a separate transistor run.
-     - model bench at every corner, extracted core: the model's S21 at 4 GHz
-       and code 4 is 14.84 (tt), 12.21 (ss_cold), 12.95 (ss_hot) and
-       17.68 dB (ff_cold), within 0.09 to 0.11 dB of the separate
-       transistor run of sopla_ana with the fixture. Fault 1 (the replica of
-       M1 drawn 50 um wide) takes it to -3.14 dB at ss_cold by hand on a
-       copy, and the sign-off's fault run catches it on the row
-       model_gain.
+     - As R12.

@@ -47,7 +47,8 @@ in `doc/model_records.rst`. The register is placed and routed by
 
 ## 2. Results
 
-The table below gives the figures of `signoff run signoff/sopla.toml` over the
+The table below gives the figures of `signoff run signoff/sopla.toml` in CI on a
+clean clone of commit a630388, over the
 corners tt, ss_cold, ss_hot and ff_cold of the locked limits. Every figure
 comes from that run, on the extracted core (`build/gds/sopla_core.gds`
 through `signoff extract`) with the schematics of the bias, the detectors,
