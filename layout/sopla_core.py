@@ -80,6 +80,13 @@ TEXT = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5
 layout = db.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("sopla_core")
+target = [top]
+top_cell = top
+
+
+def into(cell):
+    """Draw the following shapes into cell until the next call."""
+    target[0] = cell
 
 
 def snap(value):
@@ -89,7 +96,7 @@ def snap(value):
 def rect(layer, x1, y1, x2, y2):
     box = db.Box(int(round(min(x1, x2) * 200)) * 5, int(round(min(y1, y2) * 200)) * 5,
                  int(round(max(x1, x2) * 200)) * 5, int(round(max(y1, y2) * 200)) * 5)
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
+    target[0].shapes(layout.layer(*LAYERS[layer])).insert(box)
 
 
 def label(layer, text, x, y):
@@ -111,21 +118,56 @@ def spread(low, high, cut, space, enclose):
     return [start + i * (cut + space) for i in range(number)]
 
 
-def cuts(layer, x1, y1, x2, y2, ex, ey=None):
+def cuts(layer, x1, y1, x2, y2, ex, ey=None, current=None, what=None):
+    """A cut array; with current, it must carry that DC current (A)."""
     cut, space = CUT[layer]
     ey = ex if ey is None else ey
-    for x in spread(x1, x2, cut, space, ex):
-        for y in spread(y1, y2, cut, space, ey):
+    xs, ys = spread(x1, x2, cut, space, ex), spread(y1, y2, cut, space, ey)
+    for x in xs:
+        for y in ys:
             rect(layer, x, y, x + cut, y + cut)
+    number = len(xs) * len(ys)
+    if current is not None:
+        carried(what or layer, number * CUT_LIMIT[layer], current)
+    return number
 
 
-def stack(x1, y1, x2, y2, low, high):
+def stack(x1, y1, x2, y2, low, high, current=None, what=None):
+    """Metal from low to high with full via arrays; returns the least cut count."""
     first, last = METALS.index(low), METALS.index(high)
     for level in METALS[first:last + 1]:
         rect(level, x1, y1, x2, y2)
+    least = None
     for level in METALS[first:last]:
         via = VIA[level]
-        cuts(via, x1, y1, x2, y2, ENCLOSE[via])
+        number = cuts(via, x1, y1, x2, y2, ENCLOSE[via], current=current, what=f"{what} {via}")
+        least = number if least is None else min(least, number)
+    return least
+
+
+# ----------------------------------------------------------------------------
+# DC current limits at 90 C, from the technology LEF of sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+WIDTH_LIMIT = {"m1": 2.8e-3, "m2": 2.8e-3, "m3": 6.8e-3, "m4": 6.8e-3}    # A/um
+CUT_LIMIT = {"mcon": 0.36e-3, "via1": 0.29e-3, "via2": 0.48e-3, "via3": 0.48e-3}  # A a cut
+
+# Design currents of the straps: the stage's 5.5 mA and the buffer's 4.2 mA
+# at ff_cold, raised for the crossing of ff transistors at 85 C and 1.71 V,
+# where the constant-gm bias gives up to 1.6 times the typical current.
+I_STAGE = 10e-3
+I_BUFFER = 7e-3
+
+
+def carried(what, capacity, current):
+    if capacity < current:
+        raise SystemExit(f"layout: {what} carries {capacity * 1e3:.2f} mA, under its {current * 1e3:.2f} mA")
+
+
+def strap(layer, x1, y1, x2, y2, current, what, across="x"):
+    """A metal strap whose width (its extent across the current) carries current."""
+    rect(layer, x1, y1, x2, y2)
+    width = abs(x2 - x1) if across == "x" else abs(y2 - y1)
+    carried(what, width * WIDTH_LIMIT[layer], current)
 
 
 # ----------------------------------------------------------------------------
@@ -138,13 +180,16 @@ BAR_GAP = 0.36
 BAR = 0.37
 
 
-def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None):
-    """Fingers left to right; nets per diffusion, sides 'b' or 't' per gate.
+def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_top=None, bar_depth=0.0):
+    """Fingers left to right; nets per diffusion, sides 'b', 't' or '' per gate.
 
     short maps a net to the band (from y0) where its diffusions are
     contacted, for a net that carries no current through its contacts.
     reach keeps a net's metal 1 to a band while its local interconnect
     runs the full width, to hold that metal clear of the other strips.
+    poly_top maps a gate with no top bar to the height its poly runs up
+    to, where a staple row contacts it. bar_depth widens the metal 1 of
+    the bottom bar away from the diffusion.
     """
     gates = len(sides)
     x1 = x0 + gates * PITCH + SD
@@ -163,36 +208,67 @@ def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None):
         rect("m1", xc - 0.145, low, xc + 0.145, high)
         strips.setdefault(net, []).append((xc - 0.145, xc + 0.145))
     bars = {}
+    bottom, over = y0 - BAR_GAP - BAR, y0 + width + BAR_GAP + BAR
+    for i, side in enumerate(sides):
+        gx = x0 + SD + i * PITCH
+        low = bottom if "b" in side else y0 - 0.13
+        high = over if "t" in side else (poly_top or {}).get(i, y0 + width + 0.13)
+        rect("poly", gx, low, gx + GATE, high)
     for side in "bt":
-        picked = [x0 + SD + i * PITCH for i in range(gates) if sides[i] == side]
+        picked = [x0 + SD + i * PITCH for i in range(gates) if side in sides[i]]
         if not picked:
             continue
-        yb = y0 - BAR_GAP - BAR if side == "b" else y0 + width + BAR_GAP
-        for gx in picked:
-            if side == "b":
-                rect("poly", gx, yb, gx + GATE, y0 + width + 0.13)
-            else:
-                rect("poly", gx, y0 - 0.13, gx + GATE, yb + BAR)
+        yb = bottom if side == "b" else y0 + width + BAR_GAP
         bx1, bx2 = picked[0] - 0.2, picked[-1] + GATE + 0.2
         rect("poly", bx1, yb, bx2, yb + BAR)
         rect("npc", bx1, yb, bx2, yb + BAR)
         cuts("licon", bx1, yb, bx2, yb + BAR, 0.1)
         rect("li", bx1 + 0.02, yb + 0.1, bx2 - 0.02, yb + BAR - 0.1)
         cuts("mcon", bx1 + 0.02, yb + 0.1, bx2 - 0.02, yb + BAR - 0.1, 0.0)
-        rect("m1", bx1 - 0.04, yb + 0.04, bx2 + 0.04, yb + BAR - 0.04)
-        bars[side] = (bx1 - 0.04, yb + 0.04, bx2 + 0.04, yb + BAR - 0.04)
-    return {"x": (x0, x1), "y": (y0, y0 + width), "strips": strips, "bars": bars}
+        depth = bar_depth if side == "b" else 0.0
+        rect("m1", bx1 - 0.04, yb + 0.04 - depth, bx2 + 0.04, yb + BAR - 0.04)
+        bars[side] = (bx1 - 0.04, yb + 0.04 - depth, bx2 + 0.04, yb + BAR - 0.04)
+    return {"x": (x0, x1), "y": (y0, y0 + width), "strips": strips, "bars": bars, "gates": gates}
 
 
-def strip_bus(device, net, y1, y2, x1=None, x2=None, layer="m2"):
-    """An m2 bus across the device with via1 on every strip of net."""
+def staples(device, pairs, y, extend=0.3):
+    """Poly staples at height y over gate pairs, contacted to one metal 1 line.
+
+    A pair is a tuple of gate indices; a lone gate's staple widens away
+    from its neighbour by extend. Returns the line's metal 1 box.
+    """
+    x0 = device["x"][0]
+    pads = []
+    for pair in pairs:
+        a = x0 + SD + pair[0] * PITCH
+        b = x0 + SD + pair[-1] * PITCH + GATE
+        if len(pair) == 1:
+            a, b = (a - extend, b) if pair[0] == 0 else (a, b + extend)
+        rect("poly", a, y, b, y + BAR)
+        cuts("licon", a, y, b, y + BAR, 0.1)
+        rect("li", a + 0.02, y + 0.1, b - 0.02, y + BAR - 0.1)
+        cuts("mcon", a + 0.02, y + 0.1, b - 0.02, y + BAR - 0.1, 0.0)
+        pads.append((a, b))
+    x1, x2 = pads[0][0] - 0.04, pads[-1][1] + 0.04
+    rect("m1", x1, y + 0.04, x2, y + BAR - 0.04)
+    return (x1, y + 0.04, x2, y + BAR - 0.04)
+
+
+def strip_bus(device, net, y1, y2, x1=None, x2=None, layer="m2", current=None):
+    """An m2 bus across the device with via1 on every strip of net.
+
+    With current, the device's current through net, each strip's via1 must
+    carry its share: an inner strip feeds two fingers, an end strip one.
+    """
     spans = device["strips"][net]
     x1 = spans[0][0] if x1 is None else x1
     x2 = spans[-1][1] if x2 is None else x2
     rect(layer, x1, y1, x2, y2)
     low, high = max(y1, device["y"][0]), min(y2, device["y"][1])
+    fingers = device["gates"]
     for a, b in spans:
-        cuts("via1", a, low, b, high, 0.07, 0.085)
+        share = None if current is None else 2 * current / fingers
+        cuts("via1", a, low, b, high, 0.07, 0.085, current=share, what=f"via1 on a {net} strip")
 
 
 def ring(x1, y1, x2, y2, ptype=True, width=0.5):
@@ -308,24 +384,57 @@ cl_w, cl_l = size(LNA, "XCL", "w"), size(LNA, "XCL", "l")
 units = sorted(n for n in TRIM)                                 # XU0 .. XU6
 gate_of = {n: TRIM[n][0][1] for n in units}
 
+# common-centroid order of the bits, filled from the netlist's units
+ORDER = ("t2", "t1", "t2", "t0", "t2", "t1", "t2")
+assert sorted(ORDER) == sorted(gate_of.values()), "the order holds every unit of the netlist"
+pool = {bit: [n for n in units if gate_of[n] == bit] for bit in set(ORDER)}
+placed = [pool[bit].pop(0) for bit in ORDER]
+
+# ---- offsets ----------------------------------------------------------------
+X_LEFT      = 4.0     # left edge to the input column, for the pin metal of tn, gi and g
+RAIL        = (0.5, 4.5)   # vss rail along the bottom edge, metal 1 to 3
+CT_Y        = 5.0     # CT's capm above the rail, with its bottom plate's tie below
+CAPM_GAP    = 3.5     # between capm edges of separate MIMs, capm.11 and the m3 plates apart
+RG_GAP      = 4.0     # Cdc's edge to Rg's body
+STAGE_GAP   = 17.0    # Cdc's edge to the stage's first finger: Rg, the vss spine, the vcas via stack and the ring
+SPINE       = 4.0     # width of the stage's vss spine between Rg and the ring
+RING_IN     = 3.2     # first finger to the ring's inner edge: the side strap and the vcas stack
+RING_OUT    = 1.2     # last finger to the ring's inner edge: the side strap in metal 1
+STAPLE_GAP  = 0.3     # between the g and the vcas staple rows, for metal 1 and li spacing
+GATE_DEPTH  = 1.0     # the bottom gate bar's metal 1 below its poly
+RL_GAP      = 3.5     # ring to the first load strip
+STRIP_GAP   = 1.5     # between load strips and between damping strips
+TRIM_GAP    = 4.5     # last load strip to the first trim plate, capm.11 from the strips' heads
+CC_GAP      = 2.2     # hold-pfet supply strap to the first Cc plate
+RBB_GAP     = 2.5     # Cc's edge to Rbb
+DRIVER_GAP  = 6.0     # Rbb to M3's first finger, room for the gate drop
+EDGE_GAP    = 8.0     # the buffer to the right edge: the vss strap beside it and rfout
+DECAP_GAP   = 6.0     # the tallest block below to the decoupling row
+LD_GAP      = 5.0     # between the decoupling plates where ld leaves
+TIE         = 2.5     # bottom-plate tie strip of a decoupling MIM, along its lower edge
+
 # vertical plan, from the trim column and the coupling caps
 trim_height = max(unit_l, cl_l) + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 5.35 + 1.2
 yt = max(trim_height + 4.5, size(BUF, "XCC1", "l") + 7.0, 16.0)
+
+# stage bands from the diffusion's lower edge: s, n1 and d, d on the bus level
+S_BAND  = (0.1, 1.3)
+N1_BAND = (1.44, 1.76)
+D_BAND  = (1.9, wf - 0.1)
 bus_y1 = snap(yt + 0.5)
-bus_y2 = bus_y1 + snap(0.4 * wf - 0.4)
-y0s = snap(bus_y1 - 0.6 * wf - 0.3)
+y0s = snap(bus_y1 - D_BAND[0])
+bus_y2 = y0s + D_BAND[1]
 
 # ---- input column: CT and Cdc ----------------------------------------------
-X_LEFT = 4.0
 ct_w, ct_l = size(LNA, "XCT", "w"), size(LNA, "XCT", "l")
-ct = mim(X_LEFT, 4.5, ct_w, ct_l)
-rect("m3", X_LEFT + ct_w / 2 - 1, 1.0, X_LEFT + ct_w / 2 + 1, 4.5)
-stack(X_LEFT + ct_w / 2 - 1, 1.0, X_LEFT + ct_w / 2 + 1, 2.8, "m1", "m3")
-rect("m4", 0, 4.5 + ct_l / 2 - 1, X_LEFT + 1.0, 4.5 + ct_l / 2 + 1)
-label("m4", "tn", 0.3, 4.5 + ct_l / 2)
+ct = mim(X_LEFT, CT_Y, ct_w, ct_l)
+# CT's plate to the rail over its whole width: the shunt arm's AC current only
+rect("m3", X_LEFT - 0.2, RAIL[0], X_LEFT + ct_w + 0.2, CT_Y)
+rect("m4", 0, CT_Y + ct_l / 2 - 1, X_LEFT + 1.0, CT_Y + ct_l / 2 + 1)
+label("m4", "tn", 0.3, CT_Y + ct_l / 2)
 
 cdc_w, cdc_l = size(LNA, "XCDC", "w"), size(LNA, "XCDC", "l")
-yc = 4.5 + ct_l + 3.5
+yc = CT_Y + ct_l + CAPM_GAP
 cdc = mim(X_LEFT, yc, cdc_w, cdc_l)
 rect("m3", 0, yc + 1, X_LEFT, yc + 4)
 label("m3", "gi", 0.3, yc + 2.5)
@@ -333,57 +442,101 @@ rect("m4", 0, yc + cdc_l - 4, X_LEFT + 1.0, yc + cdc_l - 1)
 label("m4", "g", 0.3, yc + cdc_l - 2.5)
 
 # ---- M1 and M2: one diffusion, S n1 D n1 under gates g vcas vcas g ----------
-x0s = X_LEFT + cdc_w + 12.0
-sides = ["b" if i % 4 in (0, 3) else "t" for i in range(2 * nf1)]
+# g gates are contacted by the bottom bar and by their own staple row at the
+# top; the vcas staple row lies between that row and d, which it shields.
+x0s = X_LEFT + cdc_w + STAGE_GAP
+gate_net = ["g" if i % 4 in (0, 3) else "vcas" for i in range(2 * nf1)]
+sides = ["b" if net == "g" else "" for net in gate_net]
 nets = [("s", "n1", "d", "n1")[j % 4] for j in range(2 * nf1 + 1)]
-n1_bus = (y0s, y0s + 0.7)
-s_bus = (y0s + 1.2, y0s + snap(0.6 * wf) - 0.3)
-d_bus = (bus_y1, bus_y2)
-reach = {"s": (s_bus[0] - y0s, s_bus[1] - y0s), "d": (d_bus[0] - y0s, wf)}
-stage = fet(x0s, y0s, wf, nets, sides, short={"n1": (0, 0.7)}, reach=reach)
+y_vcas = y0s + wf + BAR_GAP
+y_g = y_vcas + BAR + STAPLE_GAP
+poly_top = {i: (y_g if net == "g" else y_vcas) + BAR for i, net in enumerate(gate_net)}
+stage = fet(x0s, y0s, wf, nets, sides, short={"n1": N1_BAND}, poly_top=poly_top, bar_depth=GATE_DEPTH)
 x1s = stage["x"][1]
-strip_bus(stage, "s", *s_bus)
-strip_bus(stage, "n1", *n1_bus)
-strip_bus(stage, "d", *d_bus)
+rect("npc", x0s, y_vcas, x1s, y_g + BAR)
+
+g_pairs, vcas_pairs = [], []
+for i, net in enumerate(gate_net):
+    group = g_pairs if net == "g" else vcas_pairs
+    if group and group[-1][-1] == i - 1 and len(group[-1]) == 1:
+        group[-1] = (group[-1][0], i)
+    else:
+        group.append((i,))
+vcas_line = staples(stage, vcas_pairs, y_vcas)
+g_line = staples(stage, g_pairs, y_g)
+
+# s, n1 and d buses on metal 2 over their bands; the stage's current through
+# s and d: via1 on every strip, via2 up to metal 3 over the whole band
+strip_bus(stage, "s", y0s + S_BAND[0], y0s + S_BAND[1], current=I_STAGE)
+n1_x = (stage["strips"]["n1"][0][0] - 0.05, stage["strips"]["n1"][-1][1] + 0.05)
+strip_bus(stage, "n1", y0s + N1_BAND[0], y0s + N1_BAND[1], *n1_x)
+strip_bus(stage, "d", y0s + D_BAND[0], y0s + D_BAND[1], current=I_STAGE)
 sx1, sx2 = stage["strips"]["s"][0][0], stage["strips"]["s"][-1][1]
-cuts("via2", sx1, s_bus[0], sx2, s_bus[1], 0.1)
-# s leaves down a third of the stage's width, clear of most of the ground rail
-s_mid, s_half = (sx1 + sx2) / 2, snap((sx2 - sx1) / 6)
-rect("m3", sx1, s_bus[0], sx2, s_bus[1])
-rect("m3", s_mid - s_half, 0, s_mid + s_half, s_bus[1])
-label("m3", "s", s_mid, 0.3)
 dx1, dx2 = stage["strips"]["d"][0][0], stage["strips"]["d"][-1][1]
+cuts("via2", sx1, y0s + S_BAND[0], sx2, y0s + S_BAND[1], 0.1, current=I_STAGE, what="s via2")
+cuts("via2", dx1, y0s + D_BAND[0], dx2, y0s + D_BAND[1], 0.1, current=I_STAGE, what="d via2")
+# d's band on metal 2 and 3 over the stage: 10 mA at its right end in
+# 1.1 um of each (10.6 mA)
+rect("m3", dx1, y0s + D_BAND[0], dx2, y0s + D_BAND[1])
+carried("d band", (D_BAND[1] - D_BAND[0]) * (WIDTH_LIMIT["m2"] + WIDTH_LIMIT["m3"]), I_STAGE)
 
-# gate bars leave through pockets inside the substrate ring
+# s leaves straight down to its pin on metal 3 as wide as the stage:
+# 10 mA in 37 um against 6.8 mA/um, under 0.1 ohm of sheet
+strap("m3", sx1, 0, sx2, y0s + S_BAND[1], I_STAGE, "s strap")
+label("m3", "s", (sx1 + sx2) / 2, 0.3)
+
+# gate network: the bottom bar and the top line joined at both ends, fed at
+# the top line's middle; AC only
 gb = stage["bars"]["b"]
-rect("m1", x0s - 2.6, gb[1], gb[0], gb[3])
-stack(x0s - 2.6, gb[1] - 0.3, x0s - 1.6, gb[3] + 0.3, "m1", "m4")
-tb = stage["bars"]["t"]
-rect("m1", x0s - 2.6, tb[1], tb[0], tb[3])
-stack(x0s - 2.6, tb[1] - 0.3, x0s - 1.6, tb[3] + 0.3, "m1", "m2")
-ring_s = (x0s - 3.2, y0s - BAR_GAP - BAR - 0.8, x1s + 1.0, y0s + wf + BAR_GAP + BAR + 0.8)
-ring(*ring_s)
-rect("m2", x1s + 0.6, 1.0, x1s + 1.4, ring_s[1])
-cuts("via1", x1s + 0.6, ring_s[1] - 0.5, x1s + 1.4, ring_s[1], 0.085)
-cuts("via1", x1s + 0.6, 1.0, x1s + 1.4, 2.8, 0.085)
+side_l = (x0s - 1.0, x0s - 0.5)
+side_r = (x1s + 0.2, x1s + 0.7)
+rect("m1", side_l[0], gb[1], gb[0], gb[3])
+rect("m1", side_l[0], g_line[1], g_line[0], g_line[3])
+rect("m1", gb[2], gb[1], side_r[1], gb[3])
+rect("m1", g_line[2], g_line[1], side_r[1], g_line[3])
+rect("m1", side_r[0], gb[1], side_r[1], g_line[3])
+rect("m2", side_l[0], gb[1], side_l[1], g_line[3])
+cuts("via1", side_l[0], gb[1], side_l[1], gb[3], 0.085)
+cuts("via1", side_l[0], g_line[1], side_l[1], g_line[3], 0.085, 0.07)
+g_top = (y_g - 0.1, y_g + BAR + 0.6)
+rect("m2", side_l[0], g_top[0], side_r[1], g_top[1])
+cuts("via1", g_line[0], g_line[1], g_line[2], g_line[3], 0.085, 0.07)
+x_mid = snap((x0s + x1s) / 2)
+stack(x_mid - 1.0, g_top[0], x_mid + 1.0, g_top[1], "m2", "m4")
+g_feed = (g_top[0] + 0.3, g_top[1])
+rect("m4", X_LEFT + cdc_w - 1.0, g_feed[0], x_mid + 1.0, g_feed[1])
 
-# Rg from vb1 (low end) to g, beside Cdc
+# vcas line out at the left end and up past its bypass on metal 2
+vcas_x = (x0s - 2.6, x0s - 1.6)
+rect("m1", vcas_x[0], vcas_line[1], vcas_line[0], vcas_line[3])
+stack(vcas_x[0], vcas_line[1], vcas_x[1], vcas_line[3] + 0.3, "m1", "m2")
+
+ring_s = (x0s - RING_IN, gb[1] - 0.6, x1s + RING_OUT, g_feed[1] + 0.6)
+ring(*ring_s)
+# the stage's vss spine on metal 2 and 3, from the rail to the decoupling
+# row, between Rg and the ring; AC only. The ring's left side is its own
+# strap onto it.
+spine = (x0s - RING_IN - 0.5 - SPINE + 0.5, x0s - RING_IN)
+stack(spine[0], RAIL[1] + 0.3, spine[1], ring_s[3] + 0.5, "m1", "m3")
+rect("m3", spine[0], RAIL[0], spine[1], RAIL[1] + 0.3)
+
+# Rg from vb1 (low end) to g, beside Cdc, its high head on the gate feed
 rg_l = size(LNA, "XRG", "l")
-x_rg = X_LEFT + cdc_w + 4.0
-yg = (gb[1] + gb[3]) / 2
-rg = poly_res(x_rg, 6.5, 0.35, rg_l)
+x_rg = X_LEFT + cdc_w + RG_GAP
+assert x_rg + 0.55 + 0.3 < spine[0], "Rg's metal clear of the spine"
+rg_y = snap(RAIL[1] + 0.5 + 2.12)
+rg = poly_res(x_rg, rg_y, 0.35, rg_l)
+assert rg[0][1] > RAIL[1] + 0.3, "Rg's low head clear of the rail"
 stack(x_rg - 0.2, rg[1][1], x_rg + 0.55, rg[1][3], "m1", "m4")
+rect("m4", x_rg - 0.2, min(g_feed[0], rg[1][1]), x_rg + 0.55, max(g_feed[1], rg[1][3]))
 stack(x_rg - 0.2, rg[0][1], x_rg + 0.55, rg[0][3], "m1", "m3")
 rect("m3", x_rg - 0.2, 0, x_rg + 0.55, rg[0][3])
 label("m3", "vb1", x_rg + 0.17, 0.3)
-rect("m4", X_LEFT + cdc_w, yg - 0.8, x0s - 1.6, yg + 0.8)
-rect("m4", X_LEFT + cdc_w - 1, min(yg - 0.8, yc), X_LEFT + cdc_w + 1, max(yg + 0.8, yc + 2))
-rect("m4", x_rg - 0.2, min(yg - 0.8, rg[1][1]), x_rg + 0.55, max(yg + 0.8, rg[1][3]))
 
 # vcas bypass, 2 x 2 on shared plates above the stage
 cb_w = size(LNA, "XCB1", "w")
 cb_n = count(LNA, "XCB")
-cb_y = ring_s[3] + 3.5
+cb_y = ring_s[3] + CAPM_GAP
 cb_cols = 2
 cb_rows = (cb_n + 1) // 2
 for k in range(cb_n):
@@ -392,112 +545,151 @@ cb_x2 = x0s + cb_cols * cb_w + (cb_cols - 1) * 1.0
 cb_y2 = cb_y + cb_rows * cb_w + (cb_rows - 1) * 1.0
 rect("m3", x0s - 0.2, cb_y - 0.2, cb_x2 + 0.2, cb_y2 + 0.2)
 rect("m4", x0s - 0.1, cb_y - 0.1, cb_x2 + 0.1, cb_y2 + 0.1)
-rect("m3", cb_x2 - 1.5, ring_s[3], cb_x2 - 0.5, cb_y)
-stack(cb_x2 - 1.5, ring_s[3], cb_x2 - 0.5, ring_s[3] + 0.5, "m1", "m3")
-rect("m2", x0s - 2.6, tb[3], x0s - 1.6, cb_y + 2.0)
-stack(x0s - 2.6, cb_y + 1.0, x0s - 1.6, cb_y + 2.0, "m2", "m4")
-rect("m4", x0s - 2.6, cb_y + 1.0, x0s, cb_y + 2.0)
-label("m4", "vcas", x0s + 1, cb_y + 1)
+# the bypass plates' tie to the spine along their whole height
+rect("m3", spine[0], cb_y - 0.2, x0s, cb_y2 + 0.2)
+rect("m2", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
+rect("m3", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
+rect("m2", vcas_x[0], vcas_line[3], vcas_x[1], cb_y2 + 2.5)
+stack(vcas_x[0], cb_y2 + 1.5, vcas_x[1], cb_y2 + 2.5, "m2", "m4")
+rect("m4", vcas_x[0], cb_y2 - 1.0, x0s + 1.0, cb_y2 + 2.5)
+label("m4", "vcas", x0s + 1, cb_y2 - 0.5)
 
-# ---- RL: vertical strips, d at the top, ld at the bottom --------------------
+# ---- RL: vertical strips, d at the bottom heads on the bus, ld at the top ----
 rl_l = size(LNA, "XRL1", "l")
 rl_n = count(LNA, "XRL")
-xr = x1s + 3.5
-rl_y = bus_y2 - 2.12 - rl_l
-rl_heads = []
-for k in range(rl_n):
-    rl_heads.append(poly_res(xr + k * (5.73 + 1.5), rl_y, 5.73, rl_l))
-for low, high in rl_heads:
-    stack(high[0], high[1], high[2], high[3], "m1", "m2")
-    stack(low[0], low[1], low[2], low[3], "m1", "m2")
+xr = x1s + RL_GAP
+rl_y = snap((bus_y1 + bus_y2) / 2 + 1.04)
+rl_heads = [poly_res(xr + k * (5.73 + STRIP_GAP), rl_y, 5.73, rl_l) for k in range(rl_n)]
 rl_x2 = rl_heads[-1][0][2]
+# each strip carries an eighth of the stage's current through its heads
+for low, high in rl_heads:
+    cuts("via1", low[0], bus_y1, low[2], bus_y2, 0.085, current=I_STAGE / rl_n, what="RL d head via1")
+    stack(*high, "m1", "m3", current=I_STAGE / rl_n, what="RL ld head")
 
-# d runs on metal 2 from the stage along the heads, up to metal 4 past the last
-rect("m2", dx2, d_bus[0], rl_x2, d_bus[1])
+# d on metal 2 and 3 from the stage along the heads: 10 mA in 2.1 um of
+# metal 3 (14 mA), up to metal 4 past the last strip
+rect("m2", dx2, bus_y1, x1s + 1.0, bus_y2)
+rect("m3", dx2, bus_y1, x1s + 1.0, bus_y2)
+cuts("via2", x1s + 0.3, bus_y1, x1s + 1.0, bus_y2, 0.1)
+d_strap = (bus_y1 - 0.5, bus_y2 + 0.5)
+strap("m2", x1s + 0.9, d_strap[0], rl_x2, d_strap[1], 0, "d bus", across="y")
+strap("m3", x1s + 0.9, d_strap[0], rl_x2, d_strap[1], I_STAGE, "d bus", across="y")
+for low, _ in rl_heads:
+    cuts("via2", low[0], bus_y1, low[2], bus_y2, 0.1, current=I_STAGE / rl_n, what="RL d head via2")
 d_via = (rl_x2 - 2.0, rl_x2)
-stack(d_via[0], d_bus[0], d_via[1], d_bus[1], "m2", "m4")
-low = rl_heads[0][0]
-rect("m2", xr, low[1], rl_x2, low[3])
-stack(xr + 2.0, low[1], xr + 3.0, low[3], "m2", "m3")
-rect("m3", xr + 2.0, 0, xr + 3.0, low[3])
-label("m3", "ld", xr + 2.5, 0.3)
+stack(d_via[0], bus_y1, d_via[1], bus_y2, "m3", "m4")
 
-# ---- trim row: dummy, seven units, dummy, then CL on the same bus ----------
+# ld: the top heads joined on metal 2 and 3, half the current each way to a
+# 4 um strap at the middle that rises to the decoupling row
+ld_head = rl_heads[0][1]
+ld_bar = (ld_head[1], ld_head[3])
+strap("m3", xr, ld_bar[0], rl_x2, ld_bar[1], I_STAGE / 2, "ld bar", across="y")
+rect("m2", xr, ld_bar[0], rl_x2, ld_bar[1])
+ld_x = snap((xr + rl_x2) / 2)
+ld_strap = (ld_x - 2.0, ld_x + 2.0)
+
+# ---- trim row: dummy, seven units in common-centroid order, dummy, then CL ----
 xn_w = nfs * PITCH + SD
 # plates keep capm.11 from their neighbours, switches their m2 apart
 pitch = snap(max(unit_w + 1.6, xn_w + 2.0))
 # the first plate keeps capm.11's 1.34 um from the strips' metal 3 heads
-xt0 = rl_x2 + snap(max(4.5, unit_w / 2 + 0.2 + 1.34 + 0.3))
-columns = ["dummy"] + units + ["dummy", "cl"]
+xt0 = rl_x2 + snap(max(TRIM_GAP, unit_w / 2 + 0.2 + 1.34 + 0.3))
 cap_bot = yt - unit_l
 y0n = snap(cap_bot - 1.5 - 0.6 - BAR - BAR_GAP - wfs)
+TAP_N = (y0n - 1.6, y0n - 0.5)     # the switches' vss tap, metal 3 bus above it
 t_lines = {}
 for k, net in enumerate(("t0", "t1", "t2")):
-    t_lines[net] = (y0n - 1.6 - k * 0.8 - 0.4, y0n - 1.6 - k * 0.8)
-y0p = snap(y0n - 1.6 - 2 * 0.8 - 0.4 - 0.6 - BAR - BAR_GAP - wh)
+    t_lines[net] = (TAP_N[0] - 0.6 - k * 0.8 - 0.4, TAP_N[0] - 0.6 - k * 0.8)
+y0p = snap(t_lines["t2"][0] - 0.6 - BAR - BAR_GAP - wh)
+tab = min(TAB, unit_w - 2 * INSET) / 2
+TAB_TOP = bus_y1 - 0.3   # a unit's tab stops short of the d bus, which a bridge reaches
+
+# unit capacitor cell, also the dummies': MIM, plate stub and its tab toward d
+trim_cap = layout.create_cell("sopla_trim_cap")
+into(trim_cap)
+mim(-unit_w / 2, cap_bot, unit_w, unit_l)
+rect("m3", -0.4, cap_bot - 1.5, 0.4, cap_bot)
+stack(-0.4, cap_bot - 1.5, 0.4, cap_bot - 0.7, "m2", "m3")
+rect("m4", -tab, yt - 0.5, tab, TAB_TOP)
+
+# unit cell: the capacitor, its switch and the plate's hold pfet; AC only
+trim_unit = layout.create_cell("sopla_trim_unit")
+into(trim_unit)
+trim_unit.insert(db.CellInstArray(trim_cap.cell_index(), db.Trans(0, 0)))
+xn0 = snap(-xn_w / 2)
+switch = fet(xn0, y0n, wfs, ["vss" if j % 2 == 0 else "p" for j in range(nfs + 1)], ["t"] * nfs)
+strip_bus(switch, "p", y0n + snap(0.45 * wfs), y0n + wfs - 0.05)
+for a, b in switch["strips"]["vss"]:
+    rect("m1", a, TAP_N[1], b, y0n)
+sb = switch["bars"]["t"]
+rect("m1", xn0 - 1.1, sb[1], sb[0], sb[3])
+cuts("via1", xn0 - 1.1, sb[1], xn0 - 0.6, sb[3], 0.085, 0.07)
+hold = fet(-SD / 2, y0p, wh, ["p", "vdd"], ["t"], ptype=True)
+hb = hold["bars"]["t"]
+rect("m1", xn0 - 1.1, hb[1], hb[0], hb[3])
+cuts("via1", xn0 - 1.1, hb[1], xn0 - 0.6, hb[3], 0.085, 0.07)
+a, b = hold["strips"]["p"][0]
+cuts("via1", a, y0p, b, y0p + wh, 0.07, 0.085)
+a, b = hold["strips"]["vdd"][0]
+rect("m1", a, y0p - 0.5, b, y0p)
+rect("m2", -0.3, y0p, 0.3, cap_bot - 1.5)
+rect("m2", xn0 - 1.1, hb[1], xn0 - 0.6, sb[3])
+into(top_cell)
+
+columns = ["dummy"] + placed + ["dummy", "cl"]
 xc = xt0
 row_x1 = xt0 - pitch / 2
-for k, column in enumerate(columns):
-    w, l = (cl_w, cl_l) if column == "cl" else (unit_w, unit_l)
+for column in columns:
     if column == "cl":
         xc += snap(max(0, (cl_w - unit_w) / 2))
-    bottom = yt - l
-    right = xc + w / 2
-    mim(xc - w / 2, bottom, w, l)
-    rect("m3", xc - 0.4, bottom - 1.5, xc + 0.4, bottom)
-    stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m2", "m3")
-    if column == "dummy":
-        stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m3", "m4")
-        rect("m4", xc - 0.4, bottom - 1.5, xc + 0.4, bottom + 0.5)
-    else:
-        tab = min(TAB, w - 2 * INSET) / 2
-        rect("m4", xc - tab, yt - 0.5, xc + tab, bus_y2)
-    if column in ("dummy", "cl"):
-        rect("m2", xc - 0.3, y0n - 1.0, xc + 0.3, bottom - 1.5)
-        cuts("via1", xc - 0.3, y0n - 1.0, xc + 0.3, y0n - 0.5, 0.085, 0.07)
+        bottom = yt - cl_l
+        right = xc + cl_w / 2
+        mim(xc - cl_w / 2, bottom, cl_w, cl_l)
+        rect("m3", xc - 0.4, bottom - 1.5, xc + 0.4, bottom)
+        stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m2", "m3")
+        rect("m4", xc - min(TAB, cl_w - 2 * INSET) / 2, yt - 0.5, xc + min(TAB, cl_w - 2 * INSET) / 2, bus_y2)
+        rect("m2", xc - 0.3, TAP_N[0], xc + 0.3, bottom - 1.5)
+        cuts("via1", xc - 0.3, TAP_N[0], xc + 0.3, TAP_N[1], 0.085, 0.07)
         xc += pitch
         continue
-
-    # switch, top gate bar toward its MIM
-    xn0 = snap(xc - xn_w / 2)
-    switch = fet(xn0, y0n, wfs, ["vss" if j % 2 == 0 else "p" for j in range(nfs + 1)], ["t"] * nfs)
-    strip_bus(switch, "p", y0n + snap(0.45 * wfs), y0n + wfs - 0.05)
-    for a, b in switch["strips"]["vss"]:
-        rect("m1", a, y0n - 0.5, b, y0n)
-    sb = switch["bars"]["t"]
-    rect("m1", xn0 - 1.1, sb[1], sb[0], sb[3])
-    cuts("via1", xn0 - 1.1, sb[1], xn0 - 0.6, sb[3], 0.085, 0.07)
-
-    # plate hold pfet
-    hold = fet(xc - SD / 2, y0p, wh, ["p", "vdd"], ["t"], ptype=True)
-    hb = hold["bars"]["t"]
-    rect("m1", xn0 - 1.1, hb[1], hb[0], hb[3])
-    cuts("via1", xn0 - 1.1, hb[1], xn0 - 0.6, hb[3], 0.085, 0.07)
-    a, b = hold["strips"]["p"][0]
-    cuts("via1", a, y0p, b, y0p + wh, 0.07, 0.085)
-    a, b = hold["strips"]["vdd"][0]
-    rect("m1", a, y0p - 0.5, b, y0p)
-
-    # plate strap and gate drop on metal 2
-    rect("m2", xc - 0.3, y0p, xc + 0.3, bottom - 1.5)
-    rect("m2", xn0 - 1.1, hb[1], xn0 - 0.6, sb[3])
-    line = t_lines[gate_of[column]]
-    cuts("via1", xn0 - 1.1, line[0], xn0 - 0.6, line[1], 0.085, 0.085)
+    right = xc + unit_w / 2
+    offset = db.Trans(int(round(xc * 1000)), 0)
+    if column == "dummy":
+        # plates shorted together and held on vss
+        top_cell.insert(db.CellInstArray(trim_cap.cell_index(), offset))
+        stack(xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot - 0.7, "m3", "m4")
+        rect("m4", xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot + 0.5)
+        rect("m2", xc - 0.3, TAP_N[0], xc + 0.3, cap_bot - 1.5)
+        cuts("via1", xc - 0.3, TAP_N[0], xc + 0.3, TAP_N[1], 0.085, 0.07)
+    else:
+        top_cell.insert(db.CellInstArray(trim_unit.cell_index(), offset))
+        rect("m4", xc - tab, TAB_TOP - 0.5, xc + tab, bus_y2)
+        line = t_lines[gate_of[column]]
+        cuts("via1", xc + xn0 - 1.1, line[0], xc + xn0 - 0.6, line[1], 0.085, 0.085)
     xc += pitch
 row_x2 = max(xc - pitch / 2, right + 0.2) + 0.5
 for net, (a, b) in t_lines.items():
-    rect("m1", row_x1 - 2.5, a, row_x2, b)
-tap_strip(row_x1 - 1.0, y0n - 1.0, row_x2, y0n - 0.5)
+    rect("m1", row_x1 - 4.5 + 1.2 * int(net[1]), a, row_x2, b)
+tap_strip(row_x1 - 1.0, TAP_N[0], row_x2, TAP_N[1])
+# the switches' ground: a metal 3 bus over the tap, tied to the rail by a
+# metal 3 strap between every pair of columns; AC only
+rect("m3", row_x1 - 1.0, TAP_N[0], row_x2, TAP_N[1])
+for k in range(len(columns)):
+    x = row_x1 + k * pitch
+    stack(x - 0.5, TAP_N[0], x + 0.5, TAP_N[1], "m1", "m3")
+    rect("m3", x - 0.5, RAIL[0], x + 0.5, TAP_N[1])
 tap_strip(row_x1 - 1.0, y0p - 1.0, row_x2, y0p - 0.5, ptype=False)
 rect("nwell", row_x1 - 1.2, y0p - 1.2, row_x2 + 0.2, y0p + wh + 0.2)
+# switch gate pins leave on metal 4 over the rail
+t_x = {}
 for k, net in enumerate(("t0", "t1", "t2")):
-    x = row_x1 - 2.5 + k * 0.8
-    rect("m2", x, 0, x + 0.4, t_lines[net][1])
-    cuts("via1", x, t_lines[net][0], x + 0.4, t_lines[net][1], 0.085)
-    label("m2", net, x + 0.2, 0.3)
-rect("m2", row_x2 - 1.0, 1.0, row_x2, y0n - 0.5)
-cuts("via1", row_x2 - 1.0, y0n - 1.0, row_x2, y0n - 0.5, 0.085, 0.07)
-cuts("via1", row_x2 - 1.0, 1.0, row_x2, 2.8, 0.085)
+    x = row_x1 - 4.5 + k * 1.2
+    t_x[net] = x
+    rect("m2", x, RAIL[1] + 0.5, x + 0.8, t_lines[net][1])
+    cuts("via1", x, t_lines[net][0], x + 0.8, t_lines[net][1], 0.085)
+    stack(x, RAIL[1] + 0.5, x + 0.8, RAIL[1] + 1.3, "m2", "m4")
+    rect("m4", x, 0, x + 0.8, RAIL[1] + 1.3)
+    label("m4", net, x + 0.4, 0.3)
 
 # supply of the hold pfets, on metal 3 between the row and Cc
 x_vt = row_x2 + 1.5
@@ -507,7 +699,7 @@ rect("m1", row_x2 - 0.5, y0p - 1.0, x_vt + 0.6, y0p - 0.5)
 # ---- buffer: Cc pair, Rbb, M3 and M4 ----------------------------------------
 cc_w, cc_l = size(BUF, "XCC1", "w"), size(BUF, "XCC1", "l")
 cc_n = count(BUF, "XCC")
-xcc = x_vt + 0.6 + 2.2
+xcc = x_vt + 0.6 + CC_GAP
 for k in range(cc_n):
     mim(xcc + k * (cc_w + 1.0), yt - cc_l, cc_w, cc_l)
 xcc2 = xcc + cc_n * cc_w + (cc_n - 1) * 1.0
@@ -515,34 +707,45 @@ rect("m3", xcc - 0.2, yt - cc_l - 0.2, xcc2 + 0.2, yt + 0.2)
 rect("m4", xcc + INSET, yt - cc_l + INSET, xcc2 - INSET, yt - INSET)
 rect("m4", xcc + INSET, yt - 0.5, xcc + INSET + TAB, bus_y2)
 rect("m4", d_via[0], bus_y1, xcc + INSET + TAB, bus_y2)
-label("m2", "d", xr + 2.9, (bus_y1 + bus_y2) / 2)
+label("m3", "d", xr + 2.9, (bus_y1 + bus_y2) / 2)
 
 # Rbb: vbb low, bg high into a tab of the Cc plate
 rbb_l = size(BUF, "XRBB", "l")
-x_rb = xcc2 + 2.5
-rb = poly_res(x_rb, 6.5, 0.35, rbb_l)
+x_rb = xcc2 + RBB_GAP
+rb = poly_res(x_rb, snap(RAIL[1] + 2.8), 0.35, rbb_l)
 stack(x_rb - 0.2, rb[1][1], x_rb + 0.55, rb[1][3], "m1", "m3")
 rect("m3", xcc2, min(rb[1][1], yt - cc_l), xcc2 + 1.0, max(rb[1][3], yt - cc_l))
 rect("m3", xcc2, rb[1][1], x_rb + 2.0, rb[1][3])
 stack(x_rb - 0.2, rb[0][1], x_rb + 0.55, rb[0][3], "m1", "m3")
-rect("m3", x_rb - 0.2, 0, x_rb + 0.55, rb[0][3])
-label("m3", "vbb", x_rb + 0.17, 0.3)
+stack(x_rb - 0.2, RAIL[1] + 0.5, x_rb + 0.55, rb[0][3], "m3", "m4")
+rect("m4", x_rb - 0.2, 0, x_rb + 0.55, rb[0][3])
+label("m4", "vbb", x_rb + 0.17, 0.3)
 
 # M3 driver: rfout and vss, gate bar at the bottom
-xb = x_rb + 6.0
+xb = x_rb + DRIVER_GAP
 y03 = 7.5
-m3 = fet(xb, y03, wf3, ["vss" if j % 2 == 0 else "rfout" for j in range(nf3 + 1)], ["b"] * nf3)
+# gates contacted by a bar at each end, the bars joined at the left
+m3 = fet(xb, y03, wf3, ["vss" if j % 2 == 0 else "rfout" for j in range(nf3 + 1)], ["bt"] * nf3)
 m3x2 = m3["x"][1]
-strip_bus(m3, "vss", y03 + 0.1, y03 + snap(0.45 * wf3))
-strip_bus(m3, "rfout", y03 + snap(0.55 * wf3), y03 + wf3 - 0.1)
-ring_3 = (xb - 3.2, y03 - BAR_GAP - BAR - 0.8, m3x2 + 1.0, y03 + wf3 + 0.8)
+m3_vss = (y03 + 0.1, y03 + snap(0.45 * wf3))
+m3_out = (y03 + snap(0.55 * wf3), y03 + wf3 - 0.1)
+strip_bus(m3, "vss", *m3_vss, current=I_BUFFER)
+strip_bus(m3, "rfout", *m3_out, current=I_BUFFER)
+vx1, vx2 = m3["strips"]["vss"][0][0], m3["strips"]["vss"][-1][1]
+cuts("via2", vx1, m3_vss[0], vx2, m3_vss[1], 0.1, current=I_BUFFER, what="M3 vss via2")
+# the buffer's ground: straight down to its own vss label on metal 3 as wide
+# as M3, 7 mA in 11 um, and onto the rail
+strap("m3", vx1, 0, vx2, m3_vss[1], I_BUFFER, "M3 vss strap")
+label("m3", "vss", (vx1 + vx2) / 2, 1.0)
+ring_3 = (xb - 3.2, y03 - BAR_GAP - BAR - 0.8, m3x2 + 1.0, y03 + wf3 + BAR_GAP + BAR + 0.6)
 ring(*ring_3)
-rect("m2", m3x2 - 1.0, ring_3[1] - 0.5, m3x2, y03 + snap(0.45 * wf3))
-cuts("via1", m3x2 - 1.0, ring_3[1] - 0.5, m3x2, ring_3[1], 0.085)
-rect("m1", m3x2 - 1.0, 1.0, m3x2, ring_3[1])
 b3 = m3["bars"]["b"]
 rect("m1", xb - 2.6, b3[1], b3[0], b3[3])
 stack(xb - 2.6, b3[1] - 0.3, xb - 1.6, b3[3] + 0.3, "m1", "m2")
+t3 = m3["bars"]["t"]
+rect("m1", xb - 2.6, t3[1], t3[0], t3[3])
+stack(xb - 2.6, t3[1] - 0.2, xb - 1.6, t3[3], "m1", "m2")
+rect("m2", xb - 2.6, b3[1] - 0.3, xb - 1.6, t3[3])
 rect("m2", x_rb + 1.2, b3[1] - 0.3, xb - 1.6, b3[3] + 0.3)
 rect("m2", x_rb + 1.2, b3[1] - 0.3, x_rb + 2.0, rb[1][3])
 stack(x_rb + 1.2, rb[1][1], x_rb + 2.0, rb[1][3], "m2", "m3")
@@ -553,65 +756,112 @@ m4 = fet(xb, y04, wf4, ["vdd" if j % 2 == 0 else "rfout" for j in range(nf4 + 1)
          ptype=True)
 m4x2 = m4["x"][1]
 b4 = m4["bars"]["b"]
-strip_bus(m4, "rfout", b4[1], y04 + snap(0.45 * wf4), b4[0], b4[2])
+m4_out = (b4[1], y04 + snap(0.45 * wf4))
+m4_vdd = (y04 + snap(0.55 * wf4), y04 + wf4 - 0.1)
+strip_bus(m4, "rfout", *m4_out, b4[0], b4[2], current=I_BUFFER)
 cuts("via1", b4[0], b4[1], b4[2], b4[3], 0.085, 0.07)
-strip_bus(m4, "vdd", y04 + snap(0.55 * wf4), y04 + wf4 - 0.1)
+strip_bus(m4, "vdd", *m4_vdd, current=I_BUFFER)
 ring_4 = (xb - 1.0, y04 - BAR_GAP - BAR - 0.8, m4x2 + 1.0, y04 + wf4 + 0.8)
 ring(*ring_4, ptype=False)
-vdd_x1 = m4["strips"]["vdd"][-1][0]
-rect("m2", vdd_x1 - 0.7, y04 + snap(0.55 * wf4), m4x2, ring_4[3] + 0.5)
-cuts("via1", vdd_x1 - 0.7, ring_4[3], m4x2, ring_4[3] + 0.5, 0.085)
+ux1, ux2 = m4["strips"]["vdd"][0][0], m4["strips"]["vdd"][-1][1]
+rect("m2", ux2 - 0.7, m4_vdd[0], m4x2, ring_4[3] + 0.5)
+cuts("via1", ux2 - 0.7, ring_4[3], m4x2, ring_4[3] + 0.5, 0.085)
+# the buffer's supply: vdd band up through metal 3 to a metal 4 strap as
+# wide as M4, 7 mA in 14 um, to the decoupling plate above
+stack(ux1, m4_vdd[0], ux2, m4_vdd[1], "m2", "m4", current=I_BUFFER, what="M4 vdd")
 
-# rfout joins both buses and leaves on the right
+# rfout joins both buses on metal 2 and 3 and leaves on the right
 rx1 = max(xb, m4["strips"]["rfout"][0][0])
 rx2 = min(m3x2, m4x2) - 1.2
-rect("m2", rx1, y03 + snap(0.55 * wf3), rx2, y04 + snap(0.45 * wf4))
-x_end = max(m4x2, m3x2) + 8.0
+strap("m2", rx1, m3_out[0], rx2, m4_out[1], I_BUFFER, "rfout join")
+x_end = max(m4x2, m3x2) + EDGE_GAP
 
-# ---- decoupling along vdd and vss -------------------------------------------
+# ---- decoupling row ---------------------------------------------------------
+# Direct MIMs sit at Ld's supply end, where ld leaves, and over the buffer;
+# the damped pair between them has its strips beneath. All AC.
 cd_w = size(CORE, "XCD1", "w")
 rd_l = size(CORE, "XRD1", "l")
-ycd = snap(max(cb_y2 + 6.0, yc + cdc_l + 6.0, ring_4[3] + 12.0 + rd_l, bus_y2 + 12.0 + rd_l))
-cd_x = [X_LEFT, X_LEFT + cd_w + 1.0, X_LEFT + 2 * cd_w + 5.0, X_LEFT + 3 * cd_w + 6.0]
-for x in cd_x:
-    mim(x, ycd, cd_w, cd_w)
-rect("m3", cd_x[0] - 0.2, ycd - 0.2, cd_x[1] + cd_w + 0.2, ycd + cd_w + 0.2)
-rect("m3", cd_x[2] - 0.2, ycd - 0.2, cd_x[3] + cd_w + 0.2, ycd + cd_w + 0.2)
-x_end = max(x_end, cd_x[3] + cd_w + 4.0)
-rect("m4", cd_x[0] - 0.1, ycd - 0.1, x_end - 3.0, ycd + cd_w + 0.1)
-label("m4", "vdd", cd_x[0] + 2, ycd + 2)
-
-# left vss column up to the first plate
-rect("m3", 0.5, ycd, cd_x[0], ycd + 2.0)
-stack(0.5, ycd, 1.5, ycd + 2.0, "m2", "m3")
-rect("m2", 0.5, 1.0, 1.5, ycd + 2.0)
-cuts("via1", 0.5, 1.0, 1.5, 2.8, 0.085)
-
-# damping resistors under the second plate pair
 rd_n = count(CORE, "XRD")
-xd = cd_x[2] + 2.0
-yd = ycd - 2.0 - 2.12 - rd_l - 2.16 - 0.5
-rd_heads = [poly_res(xd + k * (5.73 + 1.5), yd, 5.73, rd_l) for k in range(rd_n)]
+strip_h = 2.16 + rd_l + 2.16
+ycd = snap(max(cb_y2 + DECAP_GAP, yc + cdc_l + DECAP_GAP, ring_4[3] + 12.0,
+               bus_y2 + DECAP_GAP + TIE + strip_h + 2.0))
+# capm.2b keeps 1.2 um between a bottom plate and the ld strap
+cd_ld = ld_strap[0] - 1.3 - 0.2 - cd_w
+cd_damped = [ld_strap[1] + 1.3 + 0.2, ld_strap[1] + 1.3 + 0.2 + cd_w + 1.0]
+cd_buffer = x_end - 3.0 - cd_w
+stage_x2 = cd_damped[1] + cd_w + 0.1
+assert stage_x2 > x_vt + 0.6 and stage_x2 + 3.0 < cd_buffer, "the hold-pfet supply under the stage's plate"
+for x in [cd_ld, *cd_damped, cd_buffer]:
+    mim(x, ycd, cd_w, cd_w)
+rect("m3", cd_damped[0] - 0.2, ycd - 0.2, cd_damped[1] + cd_w + 0.2, ycd + cd_w + 0.2)
+# the stage's and the buffer's supply plates apart, joined by the level above
+rect("m4", cd_ld - 0.1, ycd - 0.1, stage_x2, ycd + cd_w + 0.1)
+rect("m4", cd_buffer - 0.1, ycd - 0.1, cd_buffer + cd_w + 0.1, ycd + cd_w + 0.1)
+label("m4", "vdd", ld_x, ycd + 2.0)
+
+# vss rail on metal 2 along the row's lower edge, on the stage's side from
+# the spine, on the buffer's from the column beside it
+rail_y = (ycd - TIE - 0.2, ycd - 0.8)
+rect("m2", spine[0], rail_y[0], stage_x2, rail_y[1])
+rect("m2", cd_buffer - 0.2, rail_y[0], x_end - 0.5, rail_y[1])
+rect("m2", spine[0], cb_y2 + 0.2, spine[1], rail_y[1])
+rect("m3", spine[0], cb_y2 + 0.2, spine[1], rail_y[0])
+cuts("via2", spine[0], rail_y[0] - 1.0, spine[1], rail_y[0] - 0.2, 0.1)
+for x in (cd_ld, cd_buffer):
+    # direct MIMs' bottom plates tied to the rail along their whole lower edge
+    rect("m3", x - 0.2, rail_y[0], x + cd_w + 0.2, ycd)
+    cuts("via2", x - 0.2, rail_y[0], x + cd_w + 0.2, rail_y[1], 0.1)
+x_side = (x_end - 4.5, x_end - 1.5)
+rect("m3", x_side[0], RAIL[0], x_side[1], rail_y[1])
+
+# ld up between the plates to the row's lower edge, its label beside the
+# vdd label of Ld's supply end; 10 mA in 4 um of metal 3
+strap("m3", ld_strap[0], ld_bar[0], ld_strap[1], ycd, I_STAGE, "ld strap")
+label("m3", "ld", ld_x, ycd - 0.4)
+
+# damping strips under the damped pair, low heads on a metal 2 bar joined
+# to the rail between the strips
+strip_y = snap(rail_y[0] - 0.5 - 2.12 - rd_l)
+span = 2 * cd_w + 1.0 - 4.0 - 5.73
+rd_pitch = snap(span / (rd_n - 1))
+rd_heads = [poly_res(cd_damped[0] + 2.0 + k * rd_pitch, strip_y, 5.73, rd_l) for k in range(rd_n)]
 for low, high in rd_heads:
-    stack(high[0], high[1], high[2], high[3], "m1", "m3")
+    stack(*high, "m1", "m3")
     rect("m3", high[0], high[1], high[2], ycd)
-    stack(low[0], low[1], low[2], low[3], "m1", "m2")
+    stack(*low, "m1", "m2")
 low = rd_heads[0][0]
-rect("m2", cd_x[1] + cd_w - 4.0, low[1], rd_heads[-1][0][2], low[3])
-stack(cd_x[1] + cd_w - 4.0, low[1], cd_x[1] + cd_w - 2.0, low[3], "m2", "m3")
-rect("m3", cd_x[1] + cd_w - 4.0, low[1], cd_x[1] + cd_w - 2.0, ycd)
+rect("m2", low[0], low[1], rd_heads[-1][0][2], low[3])
+for k in range(rd_n - 1):
+    gap = rd_heads[k][0][2] + 1.0
+    rect("m2", gap, low[1], gap + 1.0, rail_y[1])
 
 # supplies down to the hold pfets and M4
 stack(x_vt, bus_y2 + 2.0, x_vt + 0.6, bus_y2 + 2.6, "m3", "m4")
 rect("m3", x_vt, y0p - 1.0, x_vt + 0.6, bus_y2 + 2.6)
 rect("m4", x_vt, bus_y2 + 2.0, x_vt + 0.6, ycd)
-stack(m4x2 - 1.0, ring_4[3], m4x2, ring_4[3] + 0.5, "m2", "m4")
-rect("m4", m4x2 - 1.0, ring_4[3], m4x2, ycd)
+strap("m4", ux1, m4_vdd[0], ux2, ycd, I_BUFFER, "M4 vdd strap")
+label("m4", "vdd", (ux1 + ux2) / 2, m4_vdd[1] + 1.0)
 
-# rfout on the right edge, chip ground along the bottom
+# rfout on the right edge
 rect("m2", rx1, y04 - 1.6, x_end, b4[1] + 0.1)
 label("m2", "rfout", x_end - 0.3, y04 - 1.25)
-rect("m1", 0, 0.5, x_end, 3.0)
-label("m1", "vss", 2.0, 1.75)
+
+# vss rail along the bottom edge on metals 1 to 3, apart between the stage's
+# side and the buffer's; metal 3 stops short of the pins that cross it
+cut = (x_vt + 0.9, xcc - 0.3)
+crossing = sorted([(sx1 - 0.5, sx2 + 0.5), (x_rg - 0.7, x_rg + 1.05), cut])
+start = 0.0
+for a, b in crossing + [(x_end, x_end)]:
+    if b > start and a > start + 1.0:
+        rect("m3", start, RAIL[0], a, RAIL[1])
+        cuts("via2", start, RAIL[0], a, RAIL[1], 0.1)
+    start = max(start, b)
+for a, b in ((0.0, cut[0]), (cut[1], x_end)):
+    rect("m1", a, RAIL[0], b, RAIL[1])
+    rect("m2", a, RAIL[0], b, RAIL[1])
+    cuts("via1", a, RAIL[0], b, RAIL[1], 0.085)
+
+# the stage's vss label at the spine's foot
+label("m3", "vss", (spine[0] + spine[1]) / 2, 1.0)
 
 layout.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "sopla_core.gds"))
