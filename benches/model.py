@@ -24,10 +24,12 @@ Z0         = 50.0
 
 # compression run: 16 steps a period, each level read over two windows. The
 # first level is the small-signal reference, since the fixed step moves the
-# transient's gain by about 0.2 dB from the AC gain.
+# transient's gain by about 0.2 dB from the AC gain. The buffer's bias behind
+# Rbb and Cc settles with about 10 ns after each step of the level, so a level
+# is held 40 ns and read at half its hold and at its end.
 STEP       = 1 / (16 * F0)
 LEVELS     = (0.005, 0.02, 0.04)  # V, source amplitude
-LEVEL_TIME = 3e-9
+LEVEL_TIME = 40e-9
 WINDOW     = 1e-9
 SETTLE_DB  = 0.1
 
@@ -292,23 +294,30 @@ wrdata compression.dat v(rfo)
         times, vectors = rf.read_wrdata(env["dir"] / "compression.dat", ["v(rfo)"], complex_values=False)
     except rf.WrdataError as error:
         fail(f"compression: {error}")
+    result["gains"] = level_gains(times, vectors["v(rfo)"], steps)
+    return result
+
+
+def level_gains(times, samples, steps) -> list[float]:
+    """Gain of every level from its final window, once it has moved by no more
+    than SETTLE_DB since the window at half its hold."""
     gains = []
-    for number, (start, level) in enumerate(steps):
-        end = start + LEVEL_TIME
+    for start, level in steps:
         readings = []
-        for window_end in (end - WINDOW, end):
+        for window_end in (start + LEVEL_TIME / 2, start + LEVEL_TIME):
             inside = (times >= window_end - WINDOW - STEP / 2) & (times < window_end - STEP / 2)
             try:
-                amplitude = abs(model.tone(vectors["v(rfo)"][inside], times[inside], F0))
+                amplitude = abs(model.tone(samples[inside], times[inside], F0))
             except model.FitError as error:
                 fail(f"compression at {level} V: {error}")
             readings.append(amplitude / level)
+        if not min(readings) > 0:
+            fail(f"compression at {level} V: no tone in a window")
         change = abs(20 * math.log10(readings[1] / readings[0]))
-        if change > SETTLE_DB:
+        if not change <= SETTLE_DB:
             fail(f"compression at {level} V: the gain moves {change:.3f} dB between its two windows")
         gains.append(readings[1])
-    result["gains"] = gains
-    return result
+    return gains
 
 
 # ----------------------------------------------------------------------------
