@@ -6,6 +6,9 @@
 Reads values.csv of build/signoff/sopla/spec and build/signoff/sopla_core/spec
 (or the folders given), as `signoff run` leaves them. Run it from the project
 root after the sign-off: python3 doc/characteristics.py
+
+Every row needs a finite figure at each of its corners, so a corner that
+crashed or printed nan stops the script instead of narrowing the range.
 """
 
 import argparse
@@ -16,6 +19,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
+# rows that the specification holds at fewer corners
+ROW_CORNERS = {"power": ("tt",)}
 
 # row: parameter, condition, bench, view
 ROWS = (
@@ -49,22 +54,42 @@ ROWS = (
 )
 
 
-def read(path: Path) -> dict:
-    """{row: {corner: (value, unit)}}, the worst of several samples."""
+def read(path: Path, rows) -> dict:
+    """{row: {corner: [(value, unit)]}} of the given rows, every sample kept."""
     if not path.is_file():
         raise SystemExit(f"characteristics: {path} is missing; run the sign-off first")
     table = {}
     with path.open(newline="") as handle:
         for line in csv.DictReader(handle):
             try:
+                row, where, unit = line["row"], line["where"], line["unit"]
                 value = float(line["value"])
             except (KeyError, TypeError, ValueError):
                 raise SystemExit(f"characteristics: {path}: garbled line {line!r}") from None
-            corner = next((name for name in CORNERS if line["where"].startswith(name)), None)
-            if corner is None or not math.isfinite(value):
+            if row not in rows:
                 continue
-            table.setdefault(line["row"], {}).setdefault(corner, []).append((value, line["unit"]))
+            # a mismatch sample is "tt sample 3"
+            words = where.split()
+            corner = words[0] if words else ""
+            if corner not in CORNERS:
+                raise SystemExit(f"characteristics: {path}: row {row} has a figure at {where!r}, "
+                                 f"which is not a corner")
+            if not math.isfinite(value):
+                raise SystemExit(f"characteristics: {path}: row {row} is {value} at {where}")
+            table.setdefault(row, {}).setdefault(corner, []).append((value, unit))
     return table
+
+
+def check_corners(row: str, found: dict) -> None:
+    """Stop unless the row has figures at exactly its corners."""
+    wanted = ROW_CORNERS.get(row, CORNERS)
+    missing = [corner for corner in wanted if corner not in found]
+    extra = [corner for corner in found if corner not in wanted]
+    if missing:
+        raise SystemExit(f"characteristics: row {row} has no figure at {', '.join(missing)}")
+    if extra:
+        raise SystemExit(f"characteristics: row {row} has figures at {', '.join(extra)}, "
+                         f"where only {', '.join(wanted)} is run")
 
 
 def main(argv=None) -> int:
@@ -73,8 +98,9 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "characteristics.rst")
     args = parser.parse_args(argv)
 
-    values = read(args.runs / "sopla" / "spec" / "values.csv")
-    core = read(args.runs / "sopla_core" / "spec" / "values.csv")
+    names = {row for row, *_ in ROWS} - {"core_s21"}
+    values = read(args.runs / "sopla" / "spec" / "values.csv", names)
+    core = read(args.runs / "sopla_core" / "spec" / "values.csv", {"core_s21", "s21"})
     values["core_s21"] = core.get("core_s21") or core.get("s21") or {}
 
     width = max(len(parameter) for _, parameter, *_ in ROWS)
@@ -92,6 +118,7 @@ def main(argv=None) -> int:
         if not found:
             missing.append(row)
             continue
+        check_corners(row, found)
         # several samples at a corner (mismatch): the largest and the smallest both count
         every = [value for samples in found.values() for value, _ in samples]
         unit = next(iter(found.values()))[0][1] or "-"
