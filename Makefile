@@ -25,8 +25,10 @@ signoff: build
 	signoff run signoff/sopla_core.toml
 	signoff run signoff/sopla.toml
 
-# The trim procedure on the whole circuit at the typical corner
-trim: build
+# The trim procedure on the whole circuit at the typical corner. It runs on the
+# committed network values and needs only the register's co-simulation and the
+# drawn core, so it starts no search.
+trim: ctrl layout
 	signoff sim signoff/sopla.toml trim --corner tt
 
 clean:
