@@ -26,10 +26,16 @@ ff_cold, and from ``make test``, unless the row names another run.
        while the RF detector's is held, so K2 reads low and the gain high.
      - Both detectors sit under cascodes whose gates come from the replica
        stack.
-     - detk2 bench (sopla_det alone, K2 from a 4 GHz tone of about 30 mV on
-       the RF detector against K2 from the 30 mV steps): 0.05 to 0.28 dB
-       against 0.1 dB, open after three attempts (SOPLA Design Failures,
-       section 7). det_err itself is 0.36 dB at worst.
+     - detk2 bench (sopla_det alone on its schematic with the 8/0.5 um
+       detectors, K2 from a 4 GHz tone of about 30 mV on the RF detector
+       against K2 from the 30 mV steps, ``signoff sim signoff/sopla.toml
+       detk2`` at each corner): 0.12 (tt), 0.18 (ss_cold), 0.19 (ss_hot) and
+       0.09 dB (ff_cold) against 0.1 dB, open after three attempts on the
+       cascodes and the drain bypass and three on the detectors' width (SOPLA
+       Design Failures, sections 7 and 23). det_err itself is 0.13 dB at tt and
+       0.02 to 0.18 dB over its five mismatch samples there (det bench on the
+       extracted core, ``signoff sim signoff/sopla.toml det --corner tt``), and
+       0.55 dB at worst (ff_cold, the same bench without mismatch).
    * - R2
      - high
      - The constant-gm bias raises ID1 where mobility and the resistors are
@@ -129,9 +135,10 @@ ff_cold, and from ``make test``, unless the row names another run.
        CI: the model's S21 at 4 GHz and code 4 is 14.83 (tt), 12.20
        (ss_cold), 12.94 (ss_hot) and 17.67 dB (ff_cold), within 0.09 to
        0.11 dB of the separate transistor run of sopla_ana with the fixture.
-       Fault 1 (the replica of M1 drawn 50 um wide) took it to -3.14 dB at
-       ss_cold by hand on a copy of the design before the detectors were
-       widened, and the sign-off's fault run catches it on the row
+       With fault 1 (the replica of M1 drawn 50 um wide) patched into a
+       copy of the design, the model bench (``signoff sim
+       signoff/sopla.toml model``) gives 2.16 dB at tt and -3.15 dB at
+       ss_cold, and the sign-off's fault run catches it on the row
        model_gain.
 
 2. Cases from a second review

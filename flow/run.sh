@@ -88,13 +88,23 @@ one() {
 }
 
 # Routing DRC
+# A clean route leaves an empty report, so the count of the report's entries
+# must equal the router's own count in its metrics.
+route_metrics=$logs/5_2_route.json
+[ -f "$route_metrics" ] || fail "missing metrics $route_metrics"
 drc_report=$reports/5_route_drc.rpt
 [ -f "$drc_report" ] || fail "missing report $drc_report"
 drc=$(grep -c 'violation type' "$drc_report")
+drc_metrics=$(sed -n 's/^[[:space:]]*"detailedroute__route__drc_errors": *\(.*\)$/\1/p' "$route_metrics")
+count=$(printf '%s' "$drc_metrics" | grep -c .)
+[ "$count" -eq 1 ] || fail "expected one detailedroute__route__drc_errors in $route_metrics, found $count"
+drc_metric=${drc_metrics%,}
+printf '%s\n' "$drc_metric" | grep -Eqx '[0-9]+' \
+    || fail "detailedroute__route__drc_errors in $route_metrics is '$drc_metric', not a count"
+[ "$drc" -eq "$drc_metric" ] \
+    || fail "$drc_report lists $drc DRC violations where $route_metrics counts $drc_metric"
 
 # Antennas, from the last check after detailed routing
-route_metrics=$logs/5_2_route.json
-[ -f "$route_metrics" ] || fail "missing metrics $route_metrics"
 antennas=$(sed -n 's/^[[:space:]]*"detailedroute__antenna__violating__nets": *\([0-9][0-9]*\),*$/\1/p' \
     "$route_metrics" | tail -n 1)
 [ -n "$antennas" ] || fail "no antenna count in $route_metrics"
