@@ -38,3 +38,4 @@ include mk/crossings.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
+include mk/rc.mk

@@ -70,23 +70,23 @@ COIL_BENCHES = ("trim",)
 # ----------------------------------------------------------------------------
 # Rows
 # ----------------------------------------------------------------------------
-def load(path: Path) -> dict:
+def load(path: Path, program: str = "crossings") -> dict:
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except OSError as error:
-        raise SystemExit(f"crossings: cannot read {path}: {error.strerror}") from None
+        raise SystemExit(f"{program}: cannot read {path}: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
-        raise SystemExit(f"crossings: {path}: {error}") from None
+        raise SystemExit(f"{program}: {path}: {error}") from None
 
 
-def sources() -> list[tuple[Path, dict]]:
-    """signoff/sopla.toml and every file it includes, includes first."""
-    project = load(PROJECT)
+def sources(path: Path = PROJECT, program: str = "crossings") -> list[tuple[Path, dict]]:
+    """A configuration and every file it includes, includes first."""
+    project = load(path, program)
     included = project.get("include", [])
     if isinstance(included, str):
         included = [included]
-    return [(ROOT / path, load(ROOT / path)) for path in included] + [(PROJECT, project)]
+    return [(ROOT / name, load(ROOT / name, program)) for name in included] + [(path, project)]
 
 
 def crossing_rows(files: list[tuple[Path, dict]]) -> list[dict]:
@@ -121,7 +121,7 @@ def crossing_rows(files: list[tuple[Path, dict]]) -> list[dict]:
 # ----------------------------------------------------------------------------
 # TOML output
 # ----------------------------------------------------------------------------
-def value_text(value) -> str:
+def value_text(value, program: str = "crossings") -> str:
     if isinstance(value, bool):
         return "true" if value else "false"
     if isinstance(value, (int, float)):
@@ -129,16 +129,16 @@ def value_text(value) -> str:
     if isinstance(value, str):
         return json.dumps(value)
     if isinstance(value, list):
-        return "[" + ", ".join(value_text(item) for item in value) + "]"
+        return "[" + ", ".join(value_text(item, program) for item in value) + "]"
     if isinstance(value, dict):
-        return "{" + ", ".join(f"{key} = {value_text(item)}" for key, item in value.items()) + "}"
-    raise SystemExit(f"crossings: cannot write {value!r} as TOML")
+        return "{" + ", ".join(f"{key} = {value_text(item, program)}" for key, item in value.items()) + "}"
+    raise SystemExit(f"{program}: cannot write {value!r} as TOML")
 
 
-def table_text(header: str, entries: dict) -> list[str]:
+def table_text(header: str, entries: dict, program: str = "crossings") -> list[str]:
     width = max((len(key) for key in entries), default=0)
     lines = [header]
-    lines += [f"{key:<{width}} = {value_text(value)}" for key, value in entries.items()]
+    lines += [f"{key:<{width}} = {value_text(value, program)}" for key, value in entries.items()]
     return lines + [""]
 
 

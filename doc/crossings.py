@@ -28,52 +28,59 @@ spec.loader.exec_module(crossings)
 STATUS = {"pass": "met", "fail": "missed", "error": "no value"}
 
 
-def fail(message: str) -> None:
-    raise SystemExit(f"doc/crossings.py: {message}")
+def fail(message: str, program: str = "doc/crossings.py") -> None:
+    raise SystemExit(f"{program}: {message}")
 
 
 # ----------------------------------------------------------------------------
 # Inputs
 # ----------------------------------------------------------------------------
-def read_config(path: Path) -> dict:
+def read_config(path: Path, program: str = "doc/crossings.py") -> dict:
     try:
         with path.open("rb") as handle:
             return tomllib.load(handle)
     except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+        fail(f"cannot read {path}: {error.strerror}", program)
     except tomllib.TOMLDecodeError as error:
-        fail(f"{path}: {error}")
+        fail(f"{path}: {error}", program)
 
 
-def read_report(path: Path) -> dict:
+def read_report(path: Path, program: str = "doc/crossings.py") -> dict:
     try:
         report = json.loads(path.read_text())
     except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    except json.JSONDecodeError as error:
-        fail(f"{path}: not JSON: {error}")
-    if "verdict" not in report or "spec" not in report.get("checks", {}):
-        fail(f"{path}: no verdict or no spec check")
+        fail(f"cannot read {path}: {error.strerror}", program)
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        fail(f"{path}: not JSON: {error}", program)
+    if not isinstance(report, dict) or "verdict" not in report \
+            or not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
+        fail(f"{path}: no verdict or no spec check", program)
     return report
 
 
-def read_values(path: Path, names: set[str]) -> dict[tuple[str, str], float]:
+def value_rows(path: Path, names: set[str],
+               program: str = "doc/crossings.py") -> list[tuple[str, str, float]]:
+    """(row, where, value) of every line of a spec/values.csv, in its order."""
     try:
         text = path.read_text()
     except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
+        fail(f"cannot read {path}: {error.strerror}", program)
     rows = list(csv.DictReader(text.splitlines()))
     if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
-        fail(f"{path}: expected the columns row, where, value, unit, netlist")
-    values = {}
+        fail(f"{path}: expected the columns row, where, value, unit, netlist", program)
+    values = []
     for number, row in enumerate(rows, start=2):
         if row["row"] not in names:
-            fail(f"{path}:{number}: row {row['row']!r} is not in the configuration")
+            fail(f"{path}:{number}: row {row['row']!r} is not in the configuration", program)
         try:
-            values[(row["row"], row["where"])] = float(row["value"])
+            values.append((row["row"], row["where"], float(row["value"])))
         except (TypeError, ValueError):
-            fail(f"{path}:{number}: garbled value {row['value']!r}")
+            fail(f"{path}:{number}: garbled value {row['value']!r}", program)
     return values
+
+
+def read_values(path: Path, names: set[str]) -> dict[tuple[str, str], float]:
+    return {(row, where): value for row, where, value in value_rows(path, names)}
 
 
 # ----------------------------------------------------------------------------
