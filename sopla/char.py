@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sopla import rf
+from sopla import rf, wires
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "char" / "device.spice"
@@ -23,7 +23,9 @@ BIAS = ROOT / "cir" / "sopla_bias.spice"
 BUFFER = ROOT / "cir" / "sopla_buf.spice"
 TRIM = ROOT / "cir" / "sopla_trim.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
-BUFFER_FILE = "buffer.dat"
+WIRES = ROOT / "cir" / "sopla_wires.spice"
+# buffer runs with the extracted supply and ground paths, and without them
+BUFFER_FILES = {"buffer": "buffer.dat", "buffer_schematic": "buffer_schematic.dat"}
 BUFFER_VECTORS = ("y_in", "a_bg", "a_out", "a_vdd")
 BANK_FILE = "bank.dat"
 BANK_VECTORS = ("y_code0", "y_code7")
@@ -140,13 +142,21 @@ def run_deck(deck, corner, folder, log_name):
     return log
 
 
-def run_corner(corner, library, folder):
+def paths_text(path=WIRES):
+    """Path resistances of the wires file as parameters: M1's source for its operating point, the buffer's
+    supply and ground for its runs."""
+    found = wires.read_paths(path)
+    return "".join(f".param r_path_{name} = {found[name]}\n" for name in ("source", "supply", "ground"))
+
+
+def run_corner(corner, library, folder, paths):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "corner.spice").write_text(corner_header(corner, library))
     (folder / "cells.spice").write_text(f".include {BIAS}\n.include {BUFFER}\n.include {TRIM}\n"
                                         f".include {FIXTURE}\n")
+    (folder / "paths.spice").write_text(paths)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    for name in (BUFFER_FILE, BANK_FILE):
+    for name in (*BUFFER_FILES.values(), BANK_FILE):
         (folder / name).unlink(missing_ok=True)
     values = parse_log(run_deck(DECK, corner, folder, "run.log"), corner["name"])
     buffer_log = run_deck(BUFFER_DECK, corner, folder, "buffer.log")
@@ -154,7 +164,8 @@ def run_corner(corner, library, folder):
     if not vbb:
         raise ValueError(f"corner {corner['name']}: the buffer run printed no vbb")
     values["vbb"] = float(vbb[1])
-    values["buffer"] = read_band(folder / BUFFER_FILE, BUFFER_VECTORS, "buffer", corner["name"])
+    for run, name in BUFFER_FILES.items():
+        values[run] = read_band(folder / name, BUFFER_VECTORS, run.replace("_", " "), corner["name"])
     run_deck(BANK_DECK, corner, folder, "bank.log")
     values["bank"] = read_band(folder / BANK_FILE, BANK_VECTORS, "bank", corner["name"])
     return values
@@ -218,7 +229,7 @@ def extract(values, corner):
     cgg = admittance("y_m1_gg").imag / omega
     cgd = -admittance("y_m1_gd").imag / omega
     stack = [[admittance(f"y_{row}{column}") for column in STACK_PORTS] for row in STACK_PORTS]
-    return {
+    record = {
         "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
         "res": corner.get("res", "typ"), "cap": corner.get("cap", "typ"),
         "vgs": values["vgs"], "vcas": values["vcas"], "id": values["id1"], "id_stack": values["id_stack"],
@@ -234,13 +245,19 @@ def extract(values, corner):
         "mim_ca": root_ca ** 2 * 1e15, "mim_dw": mim_dw,
         "strip_r0": r0, "strip_r_per_um": r_per_um,
         "vbb": values["vbb"],
-        "buffer_f": [float(value) for value in values["buffer"]["f"]],
-        **{f"buffer_{name}": [[float(value.real), float(value.imag)] for value in values["buffer"][name]]
-           for name in BUFFER_VECTORS},
-        "bank_f": [float(value) for value in values["bank"]["f"]],
-        **{f"bank_{name}": [[float(value.real), float(value.imag)] for value in values["bank"][name]]
-           for name in BANK_VECTORS},
     }
+    for run in BUFFER_FILES:
+        record.update(band_record(values[run], run, BUFFER_VECTORS))
+    record.update(band_record(values["bank"], "bank", BANK_VECTORS))
+    return record
+
+
+def band_record(run, prefix, names):
+    """A band run as JSON lists: its frequencies and each vector as real and imaginary pairs."""
+    record = {f"{prefix}_f": [float(value) for value in run["f"]]}
+    record.update({f"{prefix}_{name}": [[float(value.real), float(value.imag)] for value in run[name]]
+                   for name in names})
+    return record
 
 
 # ------------------------------------------------------------------- main ----
@@ -254,11 +271,12 @@ def main(argv=None):
 
     corners = read_corners(arguments.limits) + [dict(crossing) for crossing in CROSSINGS]
     library = pdk_library()
+    paths = paths_text()
     output = Path(arguments.out)
     folder = output.parent
 
     with ThreadPoolExecutor(max_workers=max(1, min(len(corners), arguments.jobs))) as pool:
-        runs = {corner["name"]: pool.submit(run_corner, corner, library, folder / corner["name"])
+        runs = {corner["name"]: pool.submit(run_corner, corner, library, folder / corner["name"], paths)
                 for corner in corners}
         data = {name: extract(run.result(), next(c for c in corners if c["name"] == name))
                 for name, run in runs.items()}

@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize
 
-from sopla import char
+from sopla import char, wires
 
 ROOT = Path(__file__).resolve().parent.parent
 DEVICE_FILE = ROOT / "build" / "char" / "device.json"
@@ -111,7 +111,8 @@ CORNER_KEYS = ("process", "res", "cap")
 DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "vbb", "gm", "cgs", "cgd", "cd", "stack_f", "stack_g_band",
                "stack_c_band", "mim_ca", "mim_dw", "strip_r0", "strip_r_per_um")
 SHAPES = {"stack_f": (3,), "stack_g_band": (3, 3, 3), "stack_c_band": (3, 3, 3)}
-BLOCK_RUNS = {"buffer": ("y_in", "a_bg", "a_out", "a_vdd"), "bank": ("y_code0", "y_code7")}
+BLOCK_RUNS = {"buffer": ("y_in", "a_bg", "a_out", "a_vdd"), "buffer_schematic": ("y_in", "a_bg", "a_out", "a_vdd"),
+              "bank": ("y_code0", "y_code7")}
 
 
 # ----------------------------------------------------------- data types ----
@@ -142,6 +143,10 @@ class Device:
     buffer_gate: np.ndarray
     buffer_out: np.ndarray
     buffer_supply: np.ndarray
+    schematic_buffer_f: np.ndarray
+    schematic_buffer_gate: np.ndarray
+    schematic_buffer_out: np.ndarray
+    schematic_buffer_supply: np.ndarray
     bank_f: np.ndarray
     switch_on: np.ndarray
     switch_off: np.ndarray
@@ -267,6 +272,7 @@ def supply_impedance(device, mim, frequencies, network=None):
 
 
 WIRES               = wire_loads()
+PATHS               = wires.read_paths(WIRES_FILE)
 TRIM_SIDE_UM        = trim_side()
 COUPLING_SIZES      = coupling_sizes()
 SUPPLY              = supply_network()
@@ -277,6 +283,8 @@ C_WIRE_D            = WIRES["d"]
 C_WIRE_BG           = WIRES["bg"]
 C_PLATE_TOP         = WIRES["trim_plate_top"]
 C_PLATE_BOTTOM      = WIRES["trim_plate_bottom"]
+R_PATH_GATE         = PATHS["gate"]
+R_PATH_SOURCE       = PATHS["source"]
 
 def band(f_low=BAND_LOW, f_high=BAND_HIGH, points=BAND_POINTS):
     if not (math.isfinite(f_low) and math.isfinite(f_high)) or f_low <= 0:
@@ -332,6 +340,10 @@ def load_devices(source=DEVICE_FILE):
             buffer_gate=blocks["buffer_y_in"] / blocks["buffer_a_bg"],
             buffer_out=blocks["buffer_a_out"],
             buffer_supply=blocks["buffer_a_vdd"] / blocks["buffer_a_bg"],
+            schematic_buffer_f=blocks["buffer_schematic_f"],
+            schematic_buffer_gate=blocks["buffer_schematic_y_in"] / blocks["buffer_schematic_a_bg"],
+            schematic_buffer_out=blocks["buffer_schematic_a_out"],
+            schematic_buffer_supply=blocks["buffer_schematic_a_vdd"] / blocks["buffer_schematic_a_bg"],
             bank_f=blocks["bank_f"],
             switch_on=switch_side(blocks["bank_y_code7"] / TRIM_UNITS, unit),
             switch_off=switch_side(blocks["bank_y_code0"] / TRIM_UNITS, unit))
@@ -352,8 +364,8 @@ def block_runs(entry, where):
                 or np.any(np.diff(frequencies) <= 0)):
             raise ValueError(f"{where} has a bad {run}_f: {entry[f'{run}_f']!r}")
         if frequencies[0] > BAND_LOW + 1.0 or frequencies[-1] < BAND_HIGH - 1.0:
-            raise ValueError(f"{where}: the {run} run spans {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz, "
-                             f"not the band")
+            raise ValueError(f"{where}: the {run.replace('_', ' ')} run spans {frequencies[0]:.4g} to "
+                             f"{frequencies[-1]:.4g} Hz, not the band")
         found[f"{run}_f"] = frequencies
         for name in names:
             key = f"{run}_{name}"
@@ -390,18 +402,24 @@ def series(first, second):
     return first * second / (first + second)
 
 
-def buffer_response(device, mim, frequencies, wire_bg=None):
+def buffer_response(device, mim, frequencies, wire_bg=None, schematic=False):
     """Buffer admittance at d, gain from d to the 50 ohm load and current from vdd per volt at d.
 
-    Cc is taken at a MIM corner, and bg carries its wiring.
+    Cc is taken at a MIM corner, and bg carries its wiring. The drawn buffer
+    has its extracted supply and ground paths, the schematic's has none.
     """
     wire_bg = C_WIRE_BG if wire_bg is None else wire_bg
+    if schematic:
+        grid, gate, out, supply = (device.schematic_buffer_f, device.schematic_buffer_gate,
+                                   device.schematic_buffer_out, device.schematic_buffer_supply)
+    else:
+        grid, gate, out, supply = device.buffer_f, device.buffer_gate, device.buffer_out, device.buffer_supply
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
-    gate = along_band(device.buffer_f, device.buffer_gate, frequencies) + 1j * omega * wire_bg
+    gate = along_band(grid, gate, frequencies) + 1j * omega * wire_bg
     coupling = 1j * omega * coupling_capacitance(mim)
     divider = coupling / (coupling + gate)
-    return (series(coupling, gate), divider * along_band(device.buffer_f, device.buffer_out, frequencies),
-            divider * along_band(device.buffer_f, device.buffer_supply, frequencies))
+    return (series(coupling, gate), divider * along_band(grid, out, frequencies),
+            divider * along_band(grid, supply, frequencies))
 
 
 def bank_units(device, mim, frequencies, plate_top=None, plate_bottom=None):
@@ -422,8 +440,8 @@ def blocks(spread, frequencies, wiring=None):
     """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, a unit on and
     off, and the impedance of the chip's vdd.
 
-    The drawn view carries the extracted wiring of bg and the plates, or wiring's values in their place;
-    the schematic carries none.
+    The drawn view carries the extracted wiring of bg and the plates, or wiring's values in their place,
+    and the buffer's supply and ground paths; the schematic carries none.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     wiring = tuple(sorted((wiring or {}).items()))
@@ -437,9 +455,9 @@ def blocks(spread, frequencies, wiring=None):
     parts = {}
     for corner, mim, drawn in set(rows):
         device, capacitor = spread.devices[corner], spread.mims[mim]
-        wires = given if drawn else schematic
-        buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, wires.get("bg"))
-        on, off = bank_units(device, capacitor, frequencies, wires.get("plate_top"), wires.get("plate_bottom"))
+        loads = given if drawn else schematic
+        buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, loads.get("bg"), not drawn)
+        on, off = bank_units(device, capacitor, frequencies, loads.get("plate_top"), loads.get("plate_bottom"))
         parts[corner, mim, drawn] = (buffer_y, gain, supply, on, off,
                                      supply_impedance(device, capacitor, frequencies))
     result = tuple(np.stack([parts[row][index] for row in rows]) for index in range(6))
@@ -575,9 +593,11 @@ def stamp(matrix, a, b, admittance):
         matrix[..., b, a] -= admittance
 
 
-def coil_admittance(inductance, omega):
+def coil_admittance(inductance, omega, wiring=0.0):
+    """A coil with its loss, and wiring resistance in series where given."""
     inductance = np.asarray(inductance)[..., None]
-    return 1.0 / (coil_resistance(1.0) * inductance + 1j * omega * inductance)
+    wiring = np.asarray(wiring)[..., None]
+    return 1.0 / (coil_resistance(1.0) * inductance + wiring + 1j * omega * inductance)
 
 
 def stack_admittance(device, frequencies):
@@ -594,8 +614,23 @@ def stack_admittance(device, frequencies):
     return conductance + 1j * 2 * np.pi * frequencies[:, None, None] * capacitance
 
 
+def behind_gate(stack, resistance):
+    """Stack admittance (g, s, d) seen through a series resistance on its gate.
+
+    This is the stack with the gate path as a node of its own, eliminated, so
+    that a zero resistance needs no special case.
+    """
+    resistance = np.asarray(resistance, dtype=float).reshape(np.shape(resistance) + (1, 1, 1))
+    column, row = stack[..., :, :1], stack[..., :1, :]
+    return stack - resistance * column * row / (1.0 + resistance * stack[..., :1, :1])
+
+
 def input_solution(frequencies, design, spread, kit):
-    """Columns rfin and d of the impedance matrix, source included, load left off."""
+    """Columns rfin and d of the impedance matrix, source included, load left off.
+
+    In the drawn view the gate path lies between node g and the stack's gate,
+    and the source path in series with Ls.
+    """
     omega = 2 * np.pi * np.asarray(frequencies)
     count = len(spread.corner)
     moved = {part: getattr(design, part) * (1 + TOLERANCE * spread.signs[:, k])
@@ -613,11 +648,12 @@ def input_solution(frequencies, design, spread, kit):
     stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
     stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * drawn)
     stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G * drawn)
-    stamp(matrix, S, None, coil_admittance(moved["ls"], omega) + jw * C_WIRE_S * drawn)
+    stamp(matrix, S, None, coil_admittance(moved["ls"], omega, R_PATH_SOURCE * spread.drawn)
+          + jw * C_WIRE_S * drawn)
     stamp(matrix, D, None, jw * C_WIRE_D * drawn)
 
     stack = np.stack([stack_admittance(device, frequencies) for device in spread.devices])[spread.corner]
-    matrix[..., G:D + 1, G:D + 1] += stack
+    matrix[..., G:D + 1, G:D + 1] += behind_gate(stack, R_PATH_GATE * spread.drawn)
 
     return solve_ports(matrix, RFIN, D)
 
@@ -945,19 +981,19 @@ def search_target(target, devices, kit, frequencies):
     return target, sizes, drawn, evaluate(drawn, devices, kit, frequencies)
 
 
-def search(devices, kit, frequencies, jobs=1):
+def search(devices, kit, frequencies, jobs=1, targets=REQ_TARGETS):
     """The first Req target whose drawn result meets every bound, else the one with the fewest misses
     and then the least worst S11, with every target's result.
 
     With jobs above 1 the targets run side by side and the choice is the same.
     """
     tried = []
-    if jobs > 1:
+    if jobs > 1 and len(targets) > 1:
         with ProcessPoolExecutor(max_workers=jobs) as pool:
-            runs = [pool.submit(search_target, target, devices, kit, frequencies) for target in REQ_TARGETS]
+            runs = [pool.submit(search_target, target, devices, kit, frequencies) for target in targets]
             tried = [run.result() for run in runs]
     else:
-        for target in REQ_TARGETS:
+        for target in targets:
             tried.append(search_target(target, devices, kit, frequencies))
             if not misses(tried[-1][3], tried[-1][2]):
                 break
@@ -965,6 +1001,23 @@ def search(devices, kit, frequencies, jobs=1):
         if not misses(result[3], result[2]):
             return result, tried
     return min(tried, key=lambda result: (len(misses(result[3], result[2])), result[3].s11_db)), tried
+
+
+def recorded_target(path):
+    """The Req target in ohm that a values file records, or None where it records none."""
+    text = read_netlist(path, "values")
+    match = re.search(rf"^\.param\s+search_req_target\s*=\s*({NUMBER})\b", text, re.M)
+    return None if match is None else checked_target(match[1], path)
+
+
+def checked_target(text, where="--target"):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{where}: a Req target must be a positive number of ohm, got {text!r}")
+    return value
 
 
 def drop(design):
@@ -1004,6 +1057,23 @@ def realise(design, devices, kit):
     return sizes, drawn
 
 
+def read_values(path, devices, kit):
+    """The drawn design and its sizes from a values file, as realise gives them."""
+    text = read_netlist(path, "values")
+    sizes = {}
+    for name in ("l1", "lg", "ls", "ld", "ct_w", "ct_l", "cdc_w", "cdc_l", "cl_w", "cl_l", "rl_l"):
+        match = re.search(rf"^\.param\s+{name}\s*=\s*({NUMBER})\s*(?:\$.*)?$", text, re.M)
+        if not match:
+            raise ValueError(f"{path}: no value for {name}")
+        sizes[name] = float(match[1])
+    nominal = nominal_device(devices)
+    design = Design(l1=sizes.pop("l1"), lg=sizes.pop("lg"), ls=sizes.pop("ls"), ld=sizes.pop("ld"),
+                    **{part: mim_capacitance(sizes[f"{part}_w"], sizes[f"{part}_l"], kit.mim_ca, kit.mim_dw)
+                       for part in ("ct", "cdc", "cl")},
+                    rl=strip_resistance(sizes["rl_l"], nominal))
+    return design, sizes
+
+
 def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDER):
     """The drawn networks around transistors in ngspice at typical, and one RL strip."""
     nominal = nominal_device(devices)
@@ -1013,7 +1083,8 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
                   "vgs_bias": nominal.vgs, "vcas_bias": nominal.vcas, "vbb_bias": nominal.vbb,
                   "coil_q": COIL_Q, "coil_f0": COIL_F0,
                   "c_pad": C_PAD, "r_gate": R_GATE, "c_bottom_gi": mim_bottom(design.cdc, kit),
-                  "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D}
+                  "c_wire_tn": C_WIRE_TN, "c_wire_g": C_WIRE_G, "c_wire_s": C_WIRE_S, "c_wire_d": C_WIRE_D,
+                  **{f"r_path_{name}": value for name, value in PATHS.items()}}
     if TRIM_CODE != 4:
         raise ValueError(f"the network check's deck sets code 4, not {TRIM_CODE}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -1064,8 +1135,8 @@ def compare_network(measured, design, devices, kit, frequencies):
     if abs(measured["r_strip"] - expected_strip) > 0.005 * expected_strip:
         raise RuntimeError(f"one RL strip measures {measured['r_strip']:.2f} ohm, not {expected_strip:.2f} ohm")
     spread = make_spread({nominal.name: nominal}, tolerance=False)
-    # the check's deck carries the plate load of Cdc and the node wiring, and the blocks without bg's or
-    # the plates' wiring
+    # the check's deck carries the plate load of Cdc, the node wiring and the paths, and the blocks
+    # without bg's or the plates' wiring
     wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     s11, gain = respond(input_solution(frequencies, design, spread, kit),
                         load_admittance(frequencies, design, spread, kit, spread.load_signs, wiring=wiring))
@@ -1086,11 +1157,12 @@ def compare_network(measured, design, devices, kit, frequencies):
 def range_edges(design):
     """A line for each value that the search left on an edge of its range, with what binds there."""
     notes = []
+    cdc_range = f"{CDC_RANGE[0] * 1e12:g} to {CDC_RANGE[1] * 1e12:g} pF"
     if design.cdc <= CDC_RANGE[0] * 1.01:
-        notes.append("Cdc sits on the low edge of the plan's 3 to 5 pF: its bottom plate loads gi, "
-                     "so S11 wants it smaller")
+        notes.append(f"Cdc sits on the low edge of its {cdc_range} range: its bottom plate loads gi, "
+                     f"so S11 wants it smaller")
     elif design.cdc >= CDC_RANGE[1] * 0.99:
-        notes.append("Cdc sits on the high edge of the plan's 3 to 5 pF")
+        notes.append(f"Cdc sits on the high edge of its {cdc_range} range")
     for name, value, (low, high) in (("Ld", design.ld, LD_RANGE), ("CL", design.cl, CL_RANGE)):
         if value <= low * 1.01:
             notes.append(f"{name} sits on the low edge of its range: node d holds more capacitance than the "
@@ -1100,7 +1172,7 @@ def range_edges(design):
     return notes
 
 
-def values_text(design, sizes, figures, command, missed=()):
+def values_text(design, sizes, figures, command, missed=(), target=None):
     rows = [("l1", design.l1, "H"), ("lg", design.lg, "H"), ("ls", design.ls, "H"), ("ld", design.ld, "H"),
             ("ct_w", sizes["ct_w"], "um"), ("ct_l", sizes["ct_l"], "um"),
             ("cdc_w", sizes["cdc_w"], "um"), ("cdc_l", sizes["cdc_l"], "um"),
@@ -1118,6 +1190,8 @@ def values_text(design, sizes, figures, command, missed=()):
         text = f"{value:.4e}" if unit == "H" else f"{value:.2f}"
         lines.append(f".param {name:<6} = {text:<11} $ {unit}")
     lines.append(f".param search_s11_db = {figures.s11_db:.2f}  $ dB, predicted worst S11 over the spread")
+    if target is not None:
+        lines.append(f".param search_req_target = {target:g}  $ ohm, Req at typical that Ls was sized for")
     lines += [
         "",
         f"* Typical values: CT {design.ct * 1e15:.0f} fF, Cdc {design.cdc * 1e15:.0f} fF, "
@@ -1131,7 +1205,7 @@ def values_text(design, sizes, figures, command, missed=()):
               f"{figures.reset_gain_db[name]:6.2f} dB" for name in figures.codes]
     lines += [f"* {note}" for note in range_edges(design)]
     if missed:
-        lines.append("* missed bounds of the search, the best found at any Req target: " + ", ".join(missed))
+        lines.append("* bounds missed at this Req target: " + ", ".join(missed))
     return "\n".join(lines) + "\n"
 
 
@@ -1141,7 +1215,22 @@ def main(argv=None):
     parser.add_argument("--out", default=str(VALUES_FILE))
     parser.add_argument("--command", default="make search", help="command named in the written file's header")
     parser.add_argument("--jobs", type=int, default=1, help="Req targets searched at once")
+    chosen = parser.add_mutually_exclusive_group()
+    chosen.add_argument("--target", metavar="OHMS", help="search this Req target alone")
+    chosen.add_argument("--target-from", metavar="VALUES",
+                        help="search the Req target that a values file records, or every target where it "
+                             "records none")
     arguments = parser.parse_args(argv)
+
+    targets = REQ_TARGETS
+    if arguments.target is not None:
+        targets = (checked_target(arguments.target),)
+    elif arguments.target_from is not None:
+        recorded = recorded_target(arguments.target_from)
+        if recorded is None:
+            print(f"{arguments.target_from} records no Req target: searching every target", file=sys.stderr)
+        else:
+            targets = (recorded,)
 
     devices = load_devices(arguments.device)
     kit = read_kit()
@@ -1152,7 +1241,7 @@ def main(argv=None):
     frequencies = band()
 
     # search, draw, then judge what is drawn
-    (target, sizes, drawn, figures), tried = search(devices, kit, frequencies, arguments.jobs)
+    (target, sizes, drawn, figures), tried = search(devices, kit, frequencies, arguments.jobs, targets)
     for other, _, design, result in tried:
         print(f"Req target {other:.0f} ohm: worst S11 {result.s11_db:.2f} dB, gain floor {result.gain_db:.2f} dB, "
               f"flatness {result.flatness_db:.2f} dB, misses: {', '.join(misses(result, design)) or 'none'}")
@@ -1171,7 +1260,7 @@ def main(argv=None):
           f"{model['s21_db'].min():.2f} to {model['s21_db'].max():.2f} dB, one strip {measured['r_strip']:.2f} ohm")
 
     missed = misses(figures, drawn)
-    Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command, missed))
+    Path(arguments.out).write_text(values_text(drawn, sizes, figures, arguments.command, missed, target))
     print(f"wrote {arguments.out}" + (", missing " + ", ".join(missed) if missed else ""))
 
     print(f"predicted worst S11   {figures.s11_db:6.2f} dB (bound {S11_BOUND_DB} dB) at {figures.s11_where}")

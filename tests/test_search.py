@@ -5,6 +5,7 @@
 import copy
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,12 @@ KIT = search.Kit(mim_ca=2e-15, mim_dw=0.15)
 
 
 def device_record():
-    return json.loads((CASES / "search_device.json").read_text())
+    """The case's corner, its buffer run without paths the same as with them."""
+    record = json.loads((CASES / "search_device.json").read_text())
+    for entry in record["corners"].values():
+        for key in [key for key in entry if key.startswith("buffer_")]:
+            entry[key.replace("buffer_", "buffer_schematic_", 1)] = copy.deepcopy(entry[key])
+    return record
 
 
 # ------------------------------------------------------- known answers ----
@@ -52,7 +58,8 @@ def test_series_l_shunt_c_into_resistor():
 
 
 def test_input_ladder_with_resistive_gate():
-    # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder
+    # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder, the gate
+    # path in series with it in the drawn view
     record = device_record()
     entry = record["corners"]["tt"]
     entry["stack_g_band"] = [[[0.01, 0, 0], [0, 0, 0], [0, 0, 1e-3]]] * 3
@@ -77,13 +84,67 @@ def test_input_ladder_with_resistive_gate():
     assert list(spread.drawn) == [1.0, 0.0]
     for row, drawn in enumerate((1.0, 0.0)):
         bottom = search.mim_bottom(design.cdc, KIT) * drawn
-        gate = 1 / (0.01 + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
+        device = 1 / (100 + search.R_PATH_GATE * drawn)
+        gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
         branch = coil(design.lg) + 1 / node_gi
         node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / branch
         z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
         assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
     assert abs(s11[0, 0, 0] - s11[1, 0, 0]) > 1e-3
+
+
+def test_gate_and_source_paths_in_the_drawn_view(monkeypatch):
+    # a device that is 100 ohm from gate to source: the gate path, that resistor, then s with its wiring
+    # beside the source path and Ls
+    monkeypatch.setattr(search, "R_PATH_GATE", 25.0)
+    monkeypatch.setattr(search, "R_PATH_SOURCE", 4.0)
+    record = device_record()
+    entry = record["corners"]["tt"]
+    entry["stack_g_band"] = [[[0.01, -0.01, 0], [-0.01, 0.01, 0], [0, 0, 1e-3]]] * 3
+    entry["stack_c_band"] = [[[0, 0, 0], [0, 0, 0], [0, 0, 0]]] * 3
+    entry["mim_ca"], entry["mim_dw"] = KIT.mim_ca * 1e15, KIT.mim_dw
+    spread = search.make_spread(search.load_devices(record), tolerance=False)
+    design = search.Design(l1=2e-9, ct=0.4e-12, lg=6e-9, ls=0.4e-9, cdc=4e-12, rl=40.0, ld=1.5e-9, cl=50e-15)
+    frequency = 4e9
+    omega = 2 * math.pi * frequency
+    s11, _ = search.respond(search.input_solution([frequency], design, spread, KIT), np.zeros((1, 1, 1)))
+
+    def coil(inductance):
+        return omega * inductance / search.COIL_Q + 1j * omega * inductance
+
+    for row, drawn in enumerate(spread.drawn):
+        source = 1 / (1j * omega * search.C_WIRE_S * drawn + 1 / (4.0 * drawn + coil(design.ls)))
+        device = 1 / (25.0 * drawn + 100 + source)
+        gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
+        node_gi = 1j * omega * search.mim_bottom(design.cdc, KIT) * drawn + 1 / (1 / (1j * omega * design.cdc) + gate)
+        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / (coil(design.lg) + 1 / node_gi)
+        z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
+        assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-9)
+
+    # half the gate path moves the drawn view's S11, not the schematic's
+    monkeypatch.setattr(search, "R_PATH_GATE", 12.5)
+    halved, _ = search.respond(search.input_solution([frequency], design, spread, KIT), np.zeros((1, 1, 1)))
+    assert abs(halved[0, 0, 0] - s11[0, 0, 0]) > 1e-3
+    assert halved[1, 0, 0] == pytest.approx(s11[1, 0, 0], abs=1e-12)
+
+
+def test_stack_behind_the_gate_path_is_the_node_eliminated():
+    # the g node, then the stack's own gate behind 30 ohm, its source and drain; the gate node eliminated
+    rng = np.random.default_rng(7)
+    stack = rng.normal(size=(3, 3)) * 1e-2 + 1j * rng.normal(size=(3, 3)) * 1e-2
+    full = np.zeros((4, 4), dtype=complex)
+    full[1:, 1:] = stack
+    search.stamp(full, 0, 1, 1 / 30.0)
+    outside = [0, 2, 3]
+    eliminated = full[np.ix_(outside, outside)] - np.outer(full[outside, 1], full[1, outside]) / full[1, 1]
+    # shape (scenario, frequency, 3, 3) against one resistance per scenario
+    assert search.behind_gate(stack[None, None], np.array([30.0]))[0, 0] == pytest.approx(eliminated, rel=1e-12)
+    assert search.behind_gate(stack[None, None], np.array([0.0]))[0, 0] == pytest.approx(stack, rel=1e-15)
+    # by hand for a plain 100 ohm from gate to ground: 1 / (30 + 100)
+    plain = np.zeros((1, 1, 3, 3), dtype=complex)
+    plain[0, 0, 0, 0] = 0.01
+    assert search.behind_gate(plain, np.array([30.0]))[0, 0, 0, 0] == pytest.approx(1 / 130, rel=1e-12)
 
 
 def test_stack_admittance_follows_the_band():
@@ -125,12 +186,16 @@ def test_char_extraction_known_values():
     band = np.array([3.1e9, 4.8e9])
     values.update(vbb=0.85, buffer={"f": band, "y_in": np.array([1e-3j, 2e-3j]), "a_bg": np.array([0.9, 0.9]),
                                     "a_out": np.array([-0.8, -0.7]), "a_vdd": np.array([0.015, 0.016])},
+                  buffer_schematic={"f": band, "y_in": np.array([1e-3j, 2e-3j]), "a_bg": np.array([0.9, 0.9]),
+                                    "a_out": np.array([-0.9, -0.8]), "a_vdd": np.array([0.015, 0.016])},
                   bank={"f": band, "y_code0": np.array([1e-3 + 2e-3j, 1e-3 + 3e-3j]),
                         "y_code7": np.array([2e-3 + 12e-3j, 3e-3 + 18e-3j])})
     entry = char.extract(values, {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27})
     assert entry["vbb"] == 0.85
     assert entry["buffer_f"] == [3.1e9, 4.8e9]
     assert entry["buffer_a_out"] == [[-0.8, 0.0], [-0.7, 0.0]]
+    assert entry["buffer_schematic_a_out"] == [[-0.9, 0.0], [-0.8, 0.0]]
+    assert entry["buffer_schematic_f"] == [3.1e9, 4.8e9]
     assert entry["bank_y_code7"][1] == [3e-3, 18e-3]
     assert entry["cgd"] == pytest.approx(50e-15, rel=1e-9)
     assert entry["cgs"] == pytest.approx(200e-15, rel=1e-9)
@@ -502,3 +567,78 @@ def test_trim_side_from_the_netlist(tmp_path):
         search.trim_side(netlist)
     with pytest.raises(ValueError, match="cannot read"):
         search.trim_side(tmp_path / "missing.spice")
+
+
+# ------------------------------------------------------------ Req target ----
+
+def fake_result(target, s11_db):
+    design = search.Design(l1=2.6e-9, ct=0.56e-12, lg=7e-9, ls=target * 1e-11, cdc=3e-12, rl=21.1, ld=1.79e-9,
+                           cl=5e-15)
+    sizes = {"ct_w": 16.54, "ct_l": 16.54, "cdc_w": 30.0, "cdc_l": 49.6, "cl_w": 1.43, "cl_l": 1.43, "rl_l": 1.7}
+    figures = search.Figures(s11_db, "tt, mim typ, 4.46 GHz", 9.5, "ss_cold, mim high, 3.10 GHz", 2.5,
+                             "ff_hot, mim high", {"tt": s11_db - 2}, {"tt": target}, {"tt": 4}, {"tt": 1.1},
+                             {"tt": 12.9})
+    return target, sizes, design, figures
+
+
+def test_one_target_writes_what_the_sweep_writes(monkeypatch):
+    # 140 and 130 ohm miss S11, 120 ohm meets every bound, so the sweep takes 120 ohm
+    results = {140.0: fake_result(140.0, -6.5), 130.0: fake_result(130.0, -6.8), 120.0: fake_result(120.0, -7.4),
+               110.0: fake_result(110.0, -7.9)}
+    monkeypatch.setattr(search, "search_target", lambda target, *rest: results[target])
+    swept, tried = search.search(None, KIT, search.band(), targets=tuple(results))
+    assert swept[0] == 120.0 and len(tried) == 3
+    alone, tried = search.search(None, KIT, search.band(), targets=(120.0,))
+    assert alone == swept and len(tried) == 1
+
+    texts = [search.values_text(result[2], result[1], result[3], "make search", search.misses(result[3], result[2]),
+                                result[0]) for result in (swept, alone)]
+    assert texts[0] == texts[1]
+    assert ".param search_req_target = 120  $ ohm" in texts[0]
+    assert "plan" not in texts[0]
+
+    # where every target misses, the fewest misses and then the least worst S11 win, in both orders
+    for order in ((140.0, 130.0), (130.0, 140.0)):
+        chosen, _ = search.search(None, KIT, search.band(), targets=order)
+        assert chosen[0] == 130.0
+    missed = search.values_text(results[140.0][2], results[140.0][1], results[140.0][3], "make search",
+                                search.misses(results[140.0][3], results[140.0][2]), 140.0)
+    assert "* bounds missed at this Req target: worst S11 above -7.0 dB" in missed
+
+
+def test_recorded_target_reads_back(tmp_path):
+    result = fake_result(97.5, -7.4)
+    values = tmp_path / "values.spice"
+    values.write_text(search.values_text(result[2], result[1], result[3], "make search", (), result[0]))
+    assert search.recorded_target(values) == 97.5
+    values.write_text(".param search_s11_db = -6.98\n")
+    assert search.recorded_target(values) is None
+    values.write_text(".param search_req_target = -100\n")
+    with pytest.raises(ValueError, match="positive number of ohm"):
+        search.recorded_target(values)
+    with pytest.raises(ValueError, match="positive number of ohm, got 'many'"):
+        search.checked_target("many")
+    with pytest.raises(ValueError, match="cannot read the values"):
+        search.recorded_target(tmp_path / "missing.spice")
+
+
+def test_range_edges_name_the_cdc_range():
+    design = fake_result(120.0, -7.4)[2]
+    notes = search.range_edges(design)
+    assert notes[0].startswith("Cdc sits on the low edge of its 3 to 5 pF range")
+    assert search.range_edges(replace(design, cdc=5e-12))[0] == "Cdc sits on the high edge of its 3 to 5 pF range"
+
+
+def test_schematic_view_takes_the_buffer_without_paths():
+    record = device_record()
+    entry = record["corners"]["tt"]
+    entry["buffer_schematic_a_out"] = [[-1.6, 0.0] for _ in entry["buffer_schematic_a_out"]]
+    device = search.load_devices(record)["tt"]
+    frequency = np.array([4e9])
+    _, drawn, _ = search.buffer_response(device, KIT, frequency, wire_bg=0.0)
+    _, schematic, _ = search.buffer_response(device, KIT, frequency, wire_bg=0.0, schematic=True)
+    # the case's drawn buffer gives -0.8 from bg to the load, the schematic's twice that
+    assert schematic == pytest.approx(2 * drawn, rel=1e-9)
+    del record["corners"]["tt"]["buffer_schematic_f"]
+    with pytest.raises(ValueError, match="no buffer_schematic_f; run make char"):
+        search.load_devices(record)

@@ -2,14 +2,20 @@
 * ----------------------------------------------------------------------------
 * buffer.spice  Buffer input admittance and gain for the search
 * ----------------------------------------------------------------------------
-* The corner comes from corner.spice and the bias block, buffer and fixture
-* from cells.spice in the run folder, both written by python3 -m sopla.char.
-* The search takes Cc and the wiring of bg out of these figures and puts back
-* its own, so it reads the admittance at d, the divider onto bg, the gain
-* from bg to the load and the current that the buffer draws from its supply.
+* The corner comes from corner.spice, the bias block, buffer and fixture from
+* cells.spice and the extracted wiring resistance of the buffer's supply and
+* ground paths from paths.spice in the run folder, all written by python3 -m
+* sopla.char. The search takes Cc and the wiring of bg out of these figures
+* and puts back its own, so it reads the admittance at d, the divider onto
+* bg, the gain from bg to the load and the current that the buffer draws
+* from its supply. The run is made with the paths for the drawn core, then
+* without them for the schematic.
 
 .include corner.spice
 .include cells.spice
+.include paths.spice
+
+.param wired = 1
 
 * ---------------------------------------------------------------- bias ------
 * vbb as the bias block gives it, copied onto a quiet source
@@ -19,8 +25,11 @@ Vbq    vbq  0  0
 
 * ------------------------------------------------------------ buffer -------
 * node d driven at the supply, its DC level behind Cc making no difference
+* The paths stay 1 uohm without wiring, since ngspice warns on a 0 ohm resistor.
 Vd     d    0  {vdd} ac 1
-XBUF   d rfout vbq vsup 0 sopla_buf
+Rsup   vsup bvdd {max(wired * r_path_supply, 1e-6)}
+Rgnd   bvss 0    {max(wired * r_path_ground, 1e-6)}
+XBUF   d rfout vbq bvdd bvss sopla_buf
 XPOUT  rfout 0 fx_pad
 XCPL   rfout rfo fx_couple
 RLOAD  rfo  0  50
@@ -43,6 +52,17 @@ let a_bg = v(xbuf.bg)
 let a_out = v(rfo) / v(xbuf.bg)
 let a_vdd = -i(vsup)
 wrdata buffer.dat y_in a_bg a_out a_vdd
+
+* the schematic, without the paths
+alterparam wired = 0
+reset
+alter Vbq dc = $vbb
+ac lin 18 3.1e9 4.8e9
+let y_in = -i(vd)
+let a_bg = v(xbuf.bg)
+let a_out = v(rfo) / v(xbuf.bg)
+let a_vdd = -i(vsup)
+wrdata buffer_schematic.dat y_in a_bg a_out a_vdd
 .endc
 
 .end

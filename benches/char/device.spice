@@ -2,11 +2,13 @@
 * ----------------------------------------------------------------------------
 * device.spice  M1, M1-M2 stack and passive characterisation
 * ----------------------------------------------------------------------------
-* The corner (models, .temp, .param vdd) comes from corner.spice and the bias
-* block from cells.spice in the run folder, both written by python3 -m sopla.char.
+* The corner (models, .temp, .param vdd) comes from corner.spice, the bias
+* block from cells.spice and the extracted wiring resistance of M1's source
+* path from paths.spice in the run folder, all written by python3 -m sopla.char.
 
 .include corner.spice
 .include cells.spice
+.include paths.spice
 
 .param vds1      = 0.5
 .param vd_stack  = {vdd - 0.25}
@@ -21,36 +23,51 @@ Vcb    cb   0  1.5
 
 * Forty 5 um fingers with 0.29 um diffusions give 20 drain and 21 source
 * strips. M2's source is M1's drain diffusion, so it is counted once, on M1.
+* M1's source sits on the DC drop of its extracted path. The path is bypassed
+* by 1 F, so it moves the operating point alone, and the search puts it in
+* series with Ls over the band. It stays 1 uohm where there is no wiring,
+* since ngspice warns on 0 ohm.
+.param r_source_dc = {max(r_path_source, 1e-6)}
 
 * ------------------------------------------------- M1 alone, two drives -----
 * a: gate driven, b: drain driven
 Vga    ga   gb 0 ac 1
 Vda    da   0  {vds1}
-Xa     da   ga 0  0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+Xa     da   ga sa 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+Rsa    sa   0  {r_source_dc}
+Csa    sa   0  1
 
 Vgbb   gbb  gb 0
 Vdb    db   0  {vds1} ac 1
-Xb     db   gbb 0 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+Xb     db   gbb sb 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+Rsb    sb   0  {r_source_dc}
+Csb    sb   0  1
 
 * ------------------------------------ M1-M2 stack, gate, source, drain -----
 * Ports g, s and d are driven one at a time, bulk and vcas held at AC ground.
 Vgg    gg   gb 0 ac 1
 Vsg    sg   0  0
 Vdg    dg   0  {vd_stack}
-X1g    xg   gg sg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X1g    xg   gg mg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 X2g    dg   cb xg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+Rsg    sg   mg {r_source_dc}
+Csg    sg   mg 1
 
 Vgs    gs   gb 0
 Vss    ss   0  0 ac 1
 Vds    ds   0  {vd_stack}
-X1s    xs   gs ss 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X1s    xs   gs ms 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 X2s    ds   cb xs 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+Rss    ss   ms {r_source_dc}
+Css    ss   ms 1
 
 Vgd    gd   gb 0
 Vsd    sd   0  0
 Vdd    dd   0  {vd_stack} ac 1
-X1d    xd   gd sd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X1d    xd   gd md 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 X2d    dd   cb xd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+Rsd    sd   md {r_source_dc}
+Csd    sd   md 1
 
 * ------------------------------------------------------------ passives -----
 * MIM squares of 10 and 30 um, res_high_po strips of 10 and 20 um

@@ -2,8 +2,9 @@
 * ----------------------------------------------------------------------------
 * network.spice  Search result on transistors, and one RL strip
 * ----------------------------------------------------------------------------
-* corner.spice, values.spice (network values, bias and wiring), cells.spice
-* (the trim bank, the buffer and the fixture) and supply.spice (the core's
+* corner.spice, values.spice (network values, bias, wiring and the wiring
+* resistance of the gate, source, supply and ground paths), cells.spice (the
+* trim bank, the buffer and the fixture) and supply.spice (the core's
 * decoupling) come from the run folder, written by python3 -m sopla.search.
 * The bank sits at code 4 and the buffer drives the 50 ohm load through the
 * fixture's pad and coupling.
@@ -30,23 +31,29 @@ Cgi    gi   0    {c_bottom_gi}
 Rg     g    vb1  {r_gate}
 Vb1    vb1  0    {vgs_bias}
 Cg     g    0    {c_wire_g}
+* gate path to M1, 1 uohm where there is no wiring, since ngspice warns on 0 ohm
+Rpg    g    gm   {max(r_path_gate, 1e-6)}
 
 * ------------------------------------------------------ stage ------------
 * M2's source is M1's drain diffusion, so it is counted once, on M1.
-XM1    x    g    s    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM1    x    gm   s    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 XM2    d    vcas x    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
 Vcas   vcas 0    {vcas_bias}
-XLS    s    0    net_coil l={ls}
+Rps    s    sl   {max(r_path_source, 1e-6)}
+XLS    sl   0    net_coil l={ls}
 Cs     s    0    {c_wire_s}
 
 * ------------------------------------------------------------- load ------
-* d's wiring, the trim bank at code 4 and the buffer into its load
+* d's wiring, the trim bank at code 4 and the buffer into its load behind its
+* supply and ground paths
 Cd     d    0    {c_wire_d}
 Vt0    t0   0    0
 Vt1    t1   0    0
 Vt2    t2   0    {vdd}
 XBANK  d    t0   t1   t2   vdd  0 sopla_trim
-XBUF   d    rfout vbb vdd  0    sopla_buf
+XBUF   d    rfout vbb bvdd bvss sopla_buf
+Rpv    vdd  bvdd {max(r_path_supply, 1e-6)}
+Rpn    bvss 0    {max(r_path_ground, 1e-6)}
 Vbb    vbb  0    {vbb_bias}
 XPOUT  rfout 0   fx_pad
 XCPL   rfout rfo fx_couple
