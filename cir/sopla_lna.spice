@@ -16,10 +16,11 @@ XRG   vb1 g    vss sky130_fd_pr__res_high_po_0p35 l=26
 
 * input device and cascode
 * M1: 200 um at 30 uA/um sets fT near 35 GHz and gm near 55 mS at 6 mA;
-* 64 fingers of 3.1 um contacted at both ends hold the gate network near 5 ohm
-XM1   n1  g    s    vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=64 ad=29 as=29.91 pd=218.56 ps=225.39
+* 40 fingers of 5 um, contacted at both ends: more, shorter fingers lower
+* the gate network but load g with their poly (SOPLA Design Failures, section 25)
+XM1   n1  g    s    vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * M2: same size as M1 so the shared diffusion is one strip
-XM2   d   vcas n1   vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=64 ad=29 as=29.91 pd=218.56 ps=225.39
+XM2   d   vcas n1   vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * vcas bypass, 2 pF keeps the cascode gate still to 20 GHz
 XCB1  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCB2  vcas vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

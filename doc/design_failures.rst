@@ -580,3 +580,78 @@ model. The design keeps the gain margin of the row that the specification
 holds and prints the untrimmed flatness as unmet; such a load would also
 need a new search with the reset code's flatness in its cost and a redrawn
 core (RL is drawn).
+
+25. Gate network of M1 against its load on g
+============================================
+
+The first drawing contacted M1's gates on one side only, through a 0.29 um
+bar of metal 1 fed from its end, and the resistance extraction put 33.9 ohm
+between g and M1's gates (``make wires``, the path resistance of sopla.wires).
+Three stages were drawn with the gates contacted at both ends of every finger,
+the top contacts on a staple row beyond the vcas row, and searched at a Req
+target of 140 ohm with the path resistances in the network model:
+
+================================  ==========  ===========  ==============  ===============
+Stage                             Gate path   Wiring on g  Worst S11,      Trimmed gain
+                                                           spread          floor, spread
+================================  ==========  ===========  ==============  ===============
+40 fingers of 5 um, one side      33.9 ohm    30.3 fF      not searched    not searched
+64 fingers of 3.125 um, both      12.0 ohm    76.0 fF      -6.41 dB        6.70 dB
+40 fingers of 5 um, both          19.0 ohm    55.2 fF      -7.06 dB        7.67 dB
+================================  ==========  ===========  ==============  ===============
+
+Shorter fingers lower the gate path, but every finger adds poly outside the
+channel, whose fringe to the substrate loads g (the 64-finger stage carried
+581 um of poly perimeter on g in Magic's extraction). The extra load on g
+costs more of S11 and the gain than the resistance it saves, so M1 keeps
+40 fingers of 5 um, contacted at both ends. Note that the extraction lumps
+each finger's gate into one node between its two contacts, which gives about
+a quarter of the finger's poly resistance, where a gate distributed along the
+finger and contacted at both ends gives a twelfth, so the extracted 19 ohm
+overstates the gate path. The plan's budget of about 5 ohm is not met on the
+extraction and stands in the list of open items.
+
+26. Ground of the redrawn core
+==============================
+
+The first redraw kept one vss across the core, with its port at a single
+label: on the resistance extraction the trim switches' ground lay 15 to 30 ohm
+from the port, the vcas bypass 18 ohm and CT 8.6 ohm, and the core's S21 at
+code 4 was 5.24 dB at tt (``signoff sim`` of the core bench on a copy of the
+core's configuration). A second vss label on the same metal does not make a
+second port, because the extraction takes one label of a connected net as its
+port node. The stage's and the buffer's grounds were then drawn apart and
+listed as joined, so that each labelled piece meets the port, and the stage's
+ground got a spine beside the ring, a rail on metals 1 to 3 and wide ties to
+CT, the bypass, the ring and the trim switches.
+
+Tying M3's tap ring to the buffer's ground then merged the two grounds again
+through the substrate, and the extraction reached the stage's ground through
+about 3.2 kohm of substrate from the buffer's label: S21 at code 4 was
+7.11 dB at tt. M3's ring moved to the stage's ground, which alone taps the
+substrate, and the buffer's ground touches no tap, which gave 8.74 dB at tt
+and 5.20 dB at ss_cold (``signoff run signoff/sopla_core.toml``). The two
+grounds stay one net in the schematic and in LVS.
+
+27. Wiring capacitance of the redrawn core
+==========================================
+
+The wiring that carries the stage's current added capacitance where the
+network is most sensitive. Metal 1 over the whole finger on s and d puts the
+strips side by side, 29 fF from d to s against 11 fF before; a g staple row
+next to d's band gave 14.2 fF from g to d (Miller), which the vcas row placed
+between them brings to 6.9 fF; an s strap as wide as the stage over the rail
+gave s 112 fF, 70 fF with a 12 um strap; d and ld both on metals 2 and 3 along
+the load strips' heads gave 12.8 fF between them, and d now runs on metal 3
+and ld on metal 2. The search's own figures over the spread moved from the
+old drawing's loads and model to the new drawing's loads with the path
+resistances (the values files' headers):
+
+====================  ==================  ==================
+Figure                Old drawing         Redrawn core
+====================  ==================  ==================
+Worst S11             -6.98 dB            -7.02 dB
+Trimmed gain floor    9.48 dB             7.53 dB
+Trimmed flatness      3.44 dB             4.23 dB
+Wiring on g, s, d     30, 38, 56 fF       57, 63, 95 fF
+====================  ==================  ==================

@@ -398,6 +398,7 @@ CAPM_GAP    = 3.5     # between capm edges of separate MIMs, capm.11 and the m3 
 RG_GAP      = 4.0     # Cdc's edge to Rg's body
 STAGE_GAP   = 17.0    # Cdc's edge to the stage's first finger: Rg, the vss spine, the vcas via stack and the ring
 SPINE       = 4.0     # width of the stage's vss spine between Rg and the ring
+S_STRAP     = 12.0    # the s strap to its pin: 10 mA in 12 um of metal 3, 0.1 ohm over its length
 RING_IN     = 3.2     # first finger to the ring's inner edge: the side strap and the vcas stack
 RING_OUT    = 1.2     # last finger to the ring's inner edge: the side strap in metal 1
 STAPLE_GAP  = 0.3     # between the g and the vcas staple rows, for metal 1 and li spacing
@@ -418,9 +419,9 @@ trim_height = max(unit_l, cl_l) + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 5.35 + 1.2
 yt = max(trim_height + 4.5, size(BUF, "XCC1", "l") + 7.0, 16.0)
 
 # stage bands from the diffusion's lower edge: s, n1 and d, d on the bus level
-S_BAND  = (0.1, 1.3)
-N1_BAND = (1.44, 1.76)
-D_BAND  = (1.9, wf - 0.1)
+S_BAND  = (0.1, snap(0.4 * wf))
+N1_BAND = (S_BAND[1] + 0.14, S_BAND[1] + 0.46)
+D_BAND  = (N1_BAND[1] + 0.14, wf - 0.1)
 bus_y1 = snap(yt + 0.5)
 y0s = snap(bus_y1 - D_BAND[0])
 bus_y2 = y0s + D_BAND[1]
@@ -482,8 +483,11 @@ carried("d band", (D_BAND[1] - D_BAND[0]) * (WIDTH_LIMIT["m2"] + WIDTH_LIMIT["m3
 
 # s leaves straight down to its pin on metal 3 as wide as the stage:
 # 10 mA in 37 um against 6.8 mA/um, under 0.1 ohm of sheet
-strap("m3", sx1, 0, sx2, y0s + S_BAND[1], I_STAGE, "s strap")
-label("m3", "s", (sx1 + sx2) / 2, 0.3)
+s_mid = snap((sx1 + sx2) / 2)
+s_strap = (s_mid - S_STRAP / 2, s_mid + S_STRAP / 2)
+rect("m3", sx1, y0s + S_BAND[0], sx2, y0s + S_BAND[1])
+strap("m3", s_strap[0], 0, s_strap[1], y0s + S_BAND[1], I_STAGE, "s strap")
+label("m3", "s", s_mid, 0.3)
 
 # gate network: the bottom bar and the top line joined at both ends, fed at
 # the top line's middle; AC only
@@ -511,8 +515,12 @@ vcas_x = (x0s - 2.6, x0s - 1.6)
 rect("m1", vcas_x[0], vcas_line[1], vcas_line[0], vcas_line[3])
 stack(vcas_x[0], vcas_line[1], vcas_x[1], vcas_line[3] + 0.3, "m1", "m2")
 
+# the ring holds M1's body: 1 um wide, its left side on the spine, its
+# lower side tied to the rail either side of the s strap and its upper side
+# to the bypass plates
 ring_s = (x0s - RING_IN, gb[1] - 0.6, x1s + RING_OUT, g_feed[1] + 0.6)
-ring(*ring_s)
+RING_W = 1.0
+ring(*ring_s, width=RING_W)
 # the stage's vss spine on metal 2 and 3, from the rail to the decoupling
 # row, between Rg and the ring; AC only. The ring's left side is its own
 # strap onto it.
@@ -549,6 +557,8 @@ rect("m4", x0s - 0.1, cb_y - 0.1, cb_x2 + 0.1, cb_y2 + 0.1)
 rect("m3", spine[0], cb_y - 0.2, x0s, cb_y2 + 0.2)
 rect("m2", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
 rect("m3", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
+stack(x0s - 0.2, ring_s[3], cb_x2 + 0.2, ring_s[3] + RING_W, "m1", "m3")
+rect("m3", x0s - 0.2, ring_s[3], cb_x2 + 0.2, cb_y)
 rect("m2", vcas_x[0], vcas_line[3], vcas_x[1], cb_y2 + 2.5)
 stack(vcas_x[0], cb_y2 + 1.5, vcas_x[1], cb_y2 + 2.5, "m2", "m4")
 rect("m4", vcas_x[0], cb_y2 - 1.0, x0s + 1.0, cb_y2 + 2.5)
@@ -561,32 +571,50 @@ xr = x1s + RL_GAP
 rl_y = snap((bus_y1 + bus_y2) / 2 + 1.04)
 rl_heads = [poly_res(xr + k * (5.73 + STRIP_GAP), rl_y, 5.73, rl_l) for k in range(rl_n)]
 rl_x2 = rl_heads[-1][0][2]
+
+# substrate taps between the strips hold the strips' body, joined on a
+# metal 1 bar below the heads that drops to the rail; AC only
+rl_low = rl_y - HEAD - 0.2
+rl_high = rl_y + rl_l + HEAD + 0.2
+tap_bar = (rl_low - 1.5, rl_low - 0.8)
+for k in range(1, rl_n + 1):
+    xg = xr + k * (5.73 + STRIP_GAP) - STRIP_GAP / 2
+    tap_strip(xg - 0.21, rl_low, xg + 0.21, rl_high)
+    rect("m1", xg - 0.21, tap_bar[0], xg + 0.21, rl_low)
+rect("m1", xr, tap_bar[0], rl_x2 + STRIP_GAP / 2 + 0.21, tap_bar[1])
+rect("psdm", xr - 0.11, rl_low - 0.125, rl_x2 + STRIP_GAP / 2 + 0.335, rl_high + 0.125)
+for k in (0, rl_n // 2 - 1):
+    xk = xr + k * (5.73 + STRIP_GAP) + 1.0
+    rect("m1", xk, RAIL[1] - 0.5, xk + 2.0, tap_bar[1])
 # each strip carries an eighth of the stage's current through its heads
 for low, high in rl_heads:
-    cuts("via1", low[0], bus_y1, low[2], bus_y2, 0.085, current=I_STAGE / rl_n, what="RL d head via1")
-    stack(*high, "m1", "m3", current=I_STAGE / rl_n, what="RL ld head")
+    rect("m2", *low)
+    cuts("via1", low[0], max(low[1], bus_y1), low[2], min(low[3], bus_y2), 0.085, current=I_STAGE / rl_n,
+         what="RL d head via1")
+    stack(*high, "m1", "m2", current=I_STAGE / rl_n, what="RL ld head")
 
-# d on metal 2 and 3 from the stage along the heads: 10 mA in 2.1 um of
-# metal 3 (14 mA), up to metal 4 past the last strip
+# d on metal 3 from the stage along the heads, 10 mA in 2.1 um (14 mA),
+# and up to metal 4 past the last strip; metal 2 only on the heads, to keep
+# d's coupling to the ld bar down
 rect("m2", dx2, bus_y1, x1s + 1.0, bus_y2)
 rect("m3", dx2, bus_y1, x1s + 1.0, bus_y2)
 cuts("via2", x1s + 0.3, bus_y1, x1s + 1.0, bus_y2, 0.1)
 d_strap = (bus_y1 - 0.5, bus_y2 + 0.5)
-strap("m2", x1s + 0.9, d_strap[0], rl_x2, d_strap[1], 0, "d bus", across="y")
 strap("m3", x1s + 0.9, d_strap[0], rl_x2, d_strap[1], I_STAGE, "d bus", across="y")
 for low, _ in rl_heads:
-    cuts("via2", low[0], bus_y1, low[2], bus_y2, 0.1, current=I_STAGE / rl_n, what="RL d head via2")
+    cuts("via2", low[0], max(low[1], bus_y1), low[2], min(low[3], bus_y2), 0.1, current=I_STAGE / rl_n,
+         what="RL d head via2")
 d_via = (rl_x2 - 2.0, rl_x2)
 stack(d_via[0], bus_y1, d_via[1], bus_y2, "m3", "m4")
 
-# ld: the top heads joined on metal 2 and 3, half the current each way to a
-# 4 um strap at the middle that rises to the decoupling row
+# ld: the top heads joined on metal 2, half the current each way to a 4 um
+# metal 3 strap at the middle that rises to the decoupling row
 ld_head = rl_heads[0][1]
 ld_bar = (ld_head[1], ld_head[3])
-strap("m3", xr, ld_bar[0], rl_x2, ld_bar[1], I_STAGE / 2, "ld bar", across="y")
-rect("m2", xr, ld_bar[0], rl_x2, ld_bar[1])
+strap("m2", xr, ld_bar[0], rl_x2, ld_bar[1], I_STAGE / 2, "ld bar", across="y")
 ld_x = snap((xr + rl_x2) / 2)
 ld_strap = (ld_x - 2.0, ld_x + 2.0)
+cuts("via2", ld_strap[0], ld_bar[0], ld_strap[1], ld_bar[1], 0.1, current=I_STAGE, what="ld via2")
 
 # ---- trim row: dummy, seven units in common-centroid order, dummy, then CL ----
 xn_w = nfs * PITCH + SD
@@ -739,6 +767,7 @@ strap("m3", vx1, 0, vx2, m3_vss[1], I_BUFFER, "M3 vss strap")
 label("m3", "vss", (vx1 + vx2) / 2, 1.0)
 ring_3 = (xb - 3.2, y03 - BAR_GAP - BAR - 0.8, m3x2 + 1.0, y03 + wf3 + BAR_GAP + BAR + 0.6)
 ring(*ring_3)
+rect("m1", ring_3[0] - 0.5, RAIL[1] - 0.5, ring_3[2] + 0.5, ring_3[1])
 b3 = m3["bars"]["b"]
 rect("m1", xb - 2.6, b3[1], b3[0], b3[3])
 stack(xb - 2.6, b3[1] - 0.3, xb - 1.6, b3[3] + 0.3, "m1", "m2")
@@ -846,20 +875,32 @@ label("m4", "vdd", (ux1 + ux2) / 2, m4_vdd[1] + 1.0)
 rect("m2", rx1, y04 - 1.6, x_end, b4[1] + 0.1)
 label("m2", "rfout", x_end - 0.3, y04 - 1.25)
 
-# vss rail along the bottom edge on metals 1 to 3, apart between the stage's
-# side and the buffer's; metal 3 stops short of the pins that cross it
+# The stage's vss rail along the bottom edge on metals 1 to 3, its metal 3
+# short of the pins that cross it. Only this ground taps the substrate, so
+# it runs on under the buffer in metal 1 to hold M3's ring; the buffer's own
+# ground touches no tap and stays a piece of its own.
 cut = (x_vt + 0.9, xcc - 0.3)
-crossing = sorted([(sx1 - 0.5, sx2 + 0.5), (x_rg - 0.7, x_rg + 1.05), cut])
+crossing = sorted([(s_strap[0] - 0.5, s_strap[1] + 0.5), (x_rg - 0.7, x_rg + 1.05)])
 start = 0.0
-for a, b in crossing + [(x_end, x_end)]:
-    if b > start and a > start + 1.0:
+for a, b in crossing + [(cut[0], cut[0])]:
+    if a > start + 1.0:
         rect("m3", start, RAIL[0], a, RAIL[1])
         cuts("via2", start, RAIL[0], a, RAIL[1], 0.1)
     start = max(start, b)
-for a, b in ((0.0, cut[0]), (cut[1], x_end)):
-    rect("m1", a, RAIL[0], b, RAIL[1])
+# under the s strap the rail keeps metal 1 alone, to hold s's load down
+for a, b in ((0.0, s_strap[0] - 0.5), (s_strap[1] + 0.5, cut[0])):
     rect("m2", a, RAIL[0], b, RAIL[1])
     cuts("via1", a, RAIL[0], b, RAIL[1], 0.085)
+rect("m1", 0.0, RAIL[0], x_end, RAIL[1])
+
+# the buffer's ground joins M3's strap to the column beside the buffer
+rect("m3", vx1, 0, x_side[1], 2.0)
+
+for a, b in ((ring_s[0], s_strap[0] - 1.0), (s_strap[1] + 1.0, ring_s[2] + RING_W)):
+    rect("m1", a, RAIL[1] - 0.5, b, ring_s[1])
+    rect("m2", a, RAIL[1] - 0.5, b, ring_s[1] - RING_W)
+    cuts("via1", a, ring_s[1] - RING_W, b, ring_s[1], 0.085)
+    rect("m2", a, ring_s[1] - RING_W, b, ring_s[1])
 
 # the stage's vss label at the spine's foot
 label("m3", "vss", (spine[0] + spine[1]) / 2, 1.0)
