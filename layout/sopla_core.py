@@ -177,19 +177,23 @@ PITCH = 0.46    # gate pitch, 0.15 gate and 0.31 contacted diffusion
 SD = 0.31
 GATE = 0.15
 BAR_GAP = 0.36
+# A staple row stands closer to the diffusion than a bar, since its pads clear
+# the other net's gates sideways.
+STAPLE_REACH = 0.15
 BAR = 0.37
 
 
-def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_top=None, bar_depth=0.0):
+def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_top=None, bar_depth=0.0,
+        poly_bottom=None):
     """Fingers left to right; nets per diffusion, sides 'b', 't' or '' per gate.
 
     short maps a net to the band (from y0) where its diffusions are
     contacted, for a net that carries no current through its contacts.
     reach keeps a net's metal 1 to a band while its local interconnect
     runs the full width, to hold that metal clear of the other strips.
-    poly_top maps a gate with no top bar to the height its poly runs up
-    to, where a staple row contacts it. bar_depth widens the metal 1 of
-    the bottom bar away from the diffusion.
+    poly_top and poly_bottom map a gate with no bar at that end to the
+    height its poly runs to, where a staple row contacts it. bar_depth
+    widens the metal 1 of the bottom bar away from the diffusion.
     """
     gates = len(sides)
     x1 = x0 + gates * PITCH + SD
@@ -211,7 +215,7 @@ def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_to
     bottom, over = y0 - BAR_GAP - BAR, y0 + width + BAR_GAP + BAR
     for i, side in enumerate(sides):
         gx = x0 + SD + i * PITCH
-        low = bottom if "b" in side else y0 - 0.13
+        low = bottom if "b" in side else (poly_bottom or {}).get(i, y0 - 0.13)
         high = over if "t" in side else (poly_top or {}).get(i, y0 + width + 0.13)
         rect("poly", gx, low, gx + GATE, high)
     for side in "bt":
@@ -447,14 +451,17 @@ label("m4", "g", 0.3, yc + cdc_l - 2.5)
 # top; the vcas staple row lies between that row and d, which it shields.
 x0s = X_LEFT + cdc_w + STAGE_GAP
 gate_net = ["g" if i % 4 in (0, 3) else "vcas" for i in range(2 * nf1)]
-sides = ["b" if net == "g" else "" for net in gate_net]
 nets = [("s", "n1", "d", "n1")[j % 4] for j in range(2 * nf1 + 1)]
-y_vcas = y0s + wf + BAR_GAP
+y_vcas = y0s + wf + STAPLE_REACH
 y_g = y_vcas + BAR + STAPLE_GAP
+y_gb = y0s - STAPLE_REACH - BAR
 poly_top = {i: (y_g if net == "g" else y_vcas) + BAR for i, net in enumerate(gate_net)}
-stage = fet(x0s, y0s, wf, nets, sides, short={"n1": N1_BAND}, poly_top=poly_top, bar_depth=GATE_DEPTH)
+poly_bottom = {i: y_gb for i, net in enumerate(gate_net) if net == "g"}
+stage = fet(x0s, y0s, wf, nets, [""] * len(gate_net), short={"n1": N1_BAND}, poly_top=poly_top,
+            poly_bottom=poly_bottom)
 x1s = stage["x"][1]
 rect("npc", x0s, y_vcas, x1s, y_g + BAR)
+rect("npc", x0s, y_gb, x1s, y_gb + BAR)
 
 g_pairs, vcas_pairs = [], []
 for i, net in enumerate(gate_net):
@@ -465,6 +472,10 @@ for i, net in enumerate(gate_net):
         group.append((i,))
 vcas_line = staples(stage, vcas_pairs, y_vcas)
 g_line = staples(stage, g_pairs, y_g)
+g_low = staples(stage, g_pairs, y_gb)
+# the lower line's metal 1 widens away from the diffusion
+rect("m1", g_low[0], g_low[1] - GATE_DEPTH, g_low[2], g_low[3])
+g_low = (g_low[0], g_low[1] - GATE_DEPTH, g_low[2], g_low[3])
 
 # s, n1 and d buses on metal 2 over their bands; the stage's current through
 # s and d: via1 on every strip, via2 up to metal 3 over the whole band
@@ -491,7 +502,7 @@ label("m3", "s", s_mid, 0.3)
 
 # gate network: the bottom bar and the top line joined at both ends, fed at
 # the top line's middle; AC only
-gb = stage["bars"]["b"]
+gb = g_low
 side_l = (x0s - 1.0, x0s - 0.5)
 side_r = (x1s + 0.2, x1s + 0.7)
 rect("m1", side_l[0], gb[1], gb[0], gb[3])

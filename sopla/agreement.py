@@ -177,15 +177,19 @@ def simulate(parasitics, jobs, folder=FOLDER, corners=CORNERS):
     return parse_sim(result.stdout, corners)
 
 
-def modelled(devices, kit, design, corners=CORNERS, codes=CODES, frequencies=FREQUENCIES):
-    """The search's S21 in dB, drawn view at nominal passives, of every corner, code and test frequency."""
+def modelled(devices, kit, design, corners=CORNERS, codes=CODES, frequencies=FREQUENCIES, resisted=1.0):
+    """The search's S21 in dB, drawn view at nominal passives, of every corner, code and test frequency.
+
+    resisted picks the drawn view with the path resistances (1, for the resistance extraction) or the
+    one without them (0, for the capacitance-only extraction).
+    """
     nominal = search.nominal_device(devices)
     found = {}
     for corner in corners:
         if corner not in devices:
             raise AgreementError(f"the device data has no corner {corner}; run make char")
         spread = search.make_spread({corner: devices[corner]}, tolerance=False, typical=nominal)
-        drawn = int(np.flatnonzero(spread.drawn == 1.0)[0])
+        drawn = int(np.flatnonzero((spread.drawn == 1.0) & (spread.resisted == resisted))[0])
         gains = search.code_gains(design, spread, kit, np.array(frequencies), codes=codes)
         found[corner] = gains[:, drawn, 0, :]
     return found
@@ -225,8 +229,8 @@ def main(argv=None):
     devices = search.load_devices(arguments.device)
     kit = search.read_kit()
     design, _ = search.read_values(arguments.values, devices, kit)
-    model = modelled(devices, kit, design)
     for parasitics in arguments.parasitics:
+        model = modelled(devices, kit, design, resisted=1.0 if parasitics == "rc" else 0.0)
         try:
             core = simulate(parasitics, arguments.jobs)
         except AgreementError as error:

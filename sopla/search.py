@@ -86,10 +86,13 @@ MIM_MAX_WIDTH_UM    = 30.0
 MIM_BOTTOM_AREA     = 12.37e-18
 MIM_BOTTOM_EDGE     = 40.99e-18
 
-# Two views of the circuit: the drawn core, with its extracted wiring and the
-# bottom plate of Cdc, and the schematic, with neither (the kit's MIM model has
-# no bottom plate). S11 is held in both, gain and flatness in the drawn one.
-VIEWS               = (1.0, 0.0)
+# Views of the circuit as (wiring, path resistance): the drawn core with its
+# extracted wiring, the bottom plate of Cdc and the path resistances, as the
+# resistance extraction has it; the same without the resistances, as the
+# capacitance-only extraction of CI has it; and the schematic, with none (the
+# kit's MIM model has no bottom plate). S11 is held in all three, gain and
+# flatness in both drawn views.
+VIEWS               = ((1.0, 1.0), (1.0, 0.0), (0.0, 0.0))
 
 # model against transistors at typical
 MODEL_S11_ERROR_DB  = 1.0
@@ -177,6 +180,7 @@ class Spread:
     corner: np.ndarray
     mim: np.ndarray
     drawn: np.ndarray
+    resisted: np.ndarray
     signs: np.ndarray
     load_signs: np.ndarray
     typical: Device
@@ -440,8 +444,8 @@ def blocks(spread, frequencies, wiring=None):
     """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, a unit on and
     off, and the impedance of the chip's vdd.
 
-    The drawn view carries the extracted wiring of bg and the plates, or wiring's values in their place,
-    and the buffer's supply and ground paths; the schematic carries none.
+    The drawn views carry the extracted wiring of bg and the plates, or wiring's values in their place,
+    and the view with path resistance the buffer's supply and ground paths; the schematic carries none.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     wiring = tuple(sorted((wiring or {}).items()))
@@ -451,14 +455,14 @@ def blocks(spread, frequencies, wiring=None):
         return cached[1]
     given = dict(wiring)
     schematic = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
-    rows = list(zip(spread.corner.tolist(), spread.mim.tolist(), spread.drawn.tolist()))
+    rows = list(zip(spread.corner.tolist(), spread.mim.tolist(), spread.drawn.tolist(), spread.resisted.tolist()))
     parts = {}
-    for corner, mim, drawn in set(rows):
+    for corner, mim, drawn, resisted in set(rows):
         device, capacitor = spread.devices[corner], spread.mims[mim]
         loads = given if drawn else schematic
-        buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, loads.get("bg"), not drawn)
+        buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, loads.get("bg"), not resisted)
         on, off = bank_units(device, capacitor, frequencies, loads.get("plate_top"), loads.get("plate_bottom"))
-        parts[corner, mim, drawn] = (buffer_y, gain, supply, on, off,
+        parts[corner, mim, drawn, resisted] = (buffer_y, gain, supply, on, off,
                                      supply_impedance(device, capacitor, frequencies))
     result = tuple(np.stack([parts[row][index] for row in rows]) for index in range(6))
     if len(_BLOCKS) > 64:
@@ -566,7 +570,8 @@ def make_spread(devices, tolerance=True, typical=None):
     return Spread(devices=corners, mims=mims,
                   corner=np.array([row[0] for row in rows]),
                   mim=np.array([row[1] for row in rows]),
-                  drawn=np.array([row[2] for row in rows]),
+                  drawn=np.array([row[2][0] for row in rows]),
+                  resisted=np.array([row[2][1] for row in rows]),
                   signs=np.array([row[3] for row in rows]),
                   load_signs=np.array(list(itertools.product(levels, repeat=len(LOAD_PARTS)))),
                   typical=typical or nominal_device(devices))
@@ -579,7 +584,7 @@ def scenario_label(spread, index, load_index=None):
     if load_index is not None:
         signs += list(zip(LOAD_PARTS, spread.load_signs[load_index]))
     moved = " ".join(f"{part}{'+' if sign > 0 else '-'}" for part, sign in signs if sign)
-    view = "" if spread.drawn[index] else ", schematic"
+    view = ("" if spread.resisted[index] else ", capacitance only") if spread.drawn[index] else ", schematic"
     return f"{corner}, mim {mim}{view}" + (f", {moved}" if moved else "")
 
 
@@ -628,7 +633,7 @@ def behind_gate(stack, resistance):
 def input_solution(frequencies, design, spread, kit):
     """Columns rfin and d of the impedance matrix, source included, load left off.
 
-    In the drawn view the gate path lies between node g and the stack's gate,
+    In the view with path resistance the gate path lies between node g and the stack's gate,
     and the source path in series with Ls.
     """
     omega = 2 * np.pi * np.asarray(frequencies)
@@ -648,12 +653,12 @@ def input_solution(frequencies, design, spread, kit):
     stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
     stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * drawn)
     stamp(matrix, G, None, 1.0 / R_GATE + jw * C_WIRE_G * drawn)
-    stamp(matrix, S, None, coil_admittance(moved["ls"], omega, R_PATH_SOURCE * spread.drawn)
+    stamp(matrix, S, None, coil_admittance(moved["ls"], omega, R_PATH_SOURCE * spread.resisted)
           + jw * C_WIRE_S * drawn)
     stamp(matrix, D, None, jw * C_WIRE_D * drawn)
 
     stack = np.stack([stack_admittance(device, frequencies) for device in spread.devices])[spread.corner]
-    matrix[..., G:D + 1, G:D + 1] += behind_gate(stack, R_PATH_GATE * spread.drawn)
+    matrix[..., G:D + 1, G:D + 1] += behind_gate(stack, R_PATH_GATE * spread.resisted)
 
     return solve_ports(matrix, RFIN, D)
 

@@ -90,8 +90,13 @@ def test_model_side_is_the_searchs_drawn_view():
     found = agreement.modelled(devices, kit, design, corners=("tt",))
     spread = search.make_spread(devices, tolerance=False)
     expected = search.code_gains(design, spread, kit, np.array(agreement.FREQUENCIES), codes=(0, 7))[:, 0, 0, :]
-    assert list(spread.drawn) == [1.0, 0.0]
+    assert list(spread.drawn) == [1.0, 1.0, 0.0]
     assert found["tt"] == pytest.approx(expected, rel=1e-12)
-    assert np.all(np.abs(found["tt"][1] - found["tt"][0]) > 0.1)
+    # the capacitance-only view is the second drawn row
+    plain = agreement.modelled(devices, kit, design, corners=("tt",), resisted=0.0)
+    assert plain["tt"] == pytest.approx(search.code_gains(design, spread, kit, np.array(agreement.FREQUENCIES),
+                                                          codes=(0, 7))[:, 1, 0, :], rel=1e-12)
+    # codes 0 and 7 differ, so a swapped code index shows
+    assert np.abs(found["tt"][1] - found["tt"][0]).max() > 0.1
     with pytest.raises(agreement.AgreementError, match="no corner ss_hot"):
         agreement.modelled(devices, kit, design, corners=("ss_hot",))

@@ -80,11 +80,13 @@ def test_input_ladder_with_resistive_gate():
     # Cdc of 4 pF is drawn 30 x 66.03 um, its bottom plate on gi
     assert search.mim_bottom(design.cdc, KIT) == pytest.approx(
         12.37e-18 * 30 * 66.03 + 40.99e-18 * 2 * (30 + 66.03), rel=1e-4)
-    # one row drawn, with the plate load and the wiring, one as on the schematic without them
-    assert list(spread.drawn) == [1.0, 0.0]
-    for row, drawn in enumerate((1.0, 0.0)):
+    # drawn rows with the plate load and the wiring, the first with the gate path, and one as on the
+    # schematic without any of them
+    assert list(spread.drawn) == [1.0, 1.0, 0.0]
+    assert list(spread.resisted) == [1.0, 0.0, 0.0]
+    for row, (drawn, resisted) in enumerate(((1.0, 1.0), (1.0, 0.0), (0.0, 0.0))):
         bottom = search.mim_bottom(design.cdc, KIT) * drawn
-        device = 1 / (100 + search.R_PATH_GATE * drawn)
+        device = 1 / (100 + search.R_PATH_GATE * resisted)
         gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
         branch = coil(design.lg) + 1 / node_gi
@@ -113,9 +115,9 @@ def test_gate_and_source_paths_in_the_drawn_view(monkeypatch):
     def coil(inductance):
         return omega * inductance / search.COIL_Q + 1j * omega * inductance
 
-    for row, drawn in enumerate(spread.drawn):
-        source = 1 / (1j * omega * search.C_WIRE_S * drawn + 1 / (4.0 * drawn + coil(design.ls)))
-        device = 1 / (25.0 * drawn + 100 + source)
+    for row, (drawn, resisted) in enumerate(zip(spread.drawn, spread.resisted)):
+        source = 1 / (1j * omega * search.C_WIRE_S * drawn + 1 / (4.0 * resisted + coil(design.ls)))
+        device = 1 / (25.0 * resisted + 100 + source)
         gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * search.mim_bottom(design.cdc, KIT) * drawn + 1 / (1 / (1j * omega * design.cdc) + gate)
         node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / (coil(design.lg) + 1 / node_gi)
