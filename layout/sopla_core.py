@@ -128,7 +128,7 @@ def cuts(layer, x1, y1, x2, y2, ex, ey=None, current=None, what=None):
             rect(layer, x, y, x + cut, y + cut)
     number = len(xs) * len(ys)
     if current is not None:
-        carried(what or layer, number * CUT_LIMIT[layer], current)
+        carried(what or layer, number * CUT_LIMIT[layer], current, f"{number} cuts")
     return number
 
 
@@ -152,22 +152,27 @@ WIDTH_LIMIT = {"m1": 2.8e-3, "m2": 2.8e-3, "m3": 6.8e-3, "m4": 6.8e-3}    # A/um
 CUT_LIMIT = {"mcon": 0.36e-3, "via1": 0.29e-3, "via2": 0.48e-3, "via3": 0.48e-3}  # A a cut
 
 # Design currents of the straps: the stage's 5.5 mA and the buffer's 4.2 mA
-# at ff_cold, raised for the crossing of ff transistors at 85 C and 1.71 V,
-# where the constant-gm bias gives up to 1.6 times the typical current.
+# at ff_cold, raised for the crossings, where M1 runs up to 9.5 mA (ss
+# transistors with low passives, make char).
 I_STAGE = 10e-3
 I_BUFFER = 7e-3
 
 
-def carried(what, capacity, current):
+CHECKED = []
+
+
+def carried(what, capacity, current, drawn=""):
+    """Stop the drawing where a strap or cut array carries less than its DC current."""
     if capacity < current:
         raise SystemExit(f"layout: {what} carries {capacity * 1e3:.2f} mA, under its {current * 1e3:.2f} mA")
+    CHECKED.append((what, current, drawn, capacity))
 
 
 def strap(layer, x1, y1, x2, y2, current, what, across="x"):
     """A metal strap whose width (its extent across the current) carries current."""
     rect(layer, x1, y1, x2, y2)
     width = abs(x2 - x1) if across == "x" else abs(y2 - y1)
-    carried(what, width * WIDTH_LIMIT[layer], current)
+    carried(what, width * WIDTH_LIMIT[layer], current, f"{width:.2f} um of {layer}")
 
 
 # ----------------------------------------------------------------------------
@@ -258,21 +263,27 @@ def staples(device, pairs, y, extend=0.3):
     return (x1, y + 0.04, x2, y + BAR - 0.04)
 
 
-def strip_bus(device, net, y1, y2, x1=None, x2=None, layer="m2", current=None):
+def strip_bus(device, net, y1, y2, x1=None, x2=None, layer="m2", current=None, fingers=None):
     """An m2 bus across the device with via1 on every strip of net.
 
     With current, the device's current through net, each strip's via1 must
-    carry its share: an inner strip feeds two fingers, an end strip one.
+    carry its share: an inner strip feeds two of the fingers that carry it
+    (every gate unless fingers says fewer), an end strip one.
     """
     spans = device["strips"][net]
     x1 = spans[0][0] if x1 is None else x1
     x2 = spans[-1][1] if x2 is None else x2
     rect(layer, x1, y1, x2, y2)
     low, high = max(y1, device["y"][0]), min(y2, device["y"][1])
-    fingers = device["gates"]
+    fingers = fingers or device["gates"]
     for a, b in spans:
         share = None if current is None else 2 * current / fingers
         cuts("via1", a, low, b, high, 0.07, 0.085, current=share, what=f"via1 on a {net} strip")
+    if current is not None:
+        # the strip's mcon column, as fet draws it over the strip's metal 1
+        top, foot = device["y"]
+        mcons = len(spread(top, foot, CUT["mcon"][0], CUT["mcon"][1], 0.06))
+        carried(f"mcon on a {net} strip", mcons * CUT_LIMIT["mcon"], 2 * current / fingers, f"{mcons} cuts")
 
 
 def ring(x1, y1, x2, y2, ptype=True, width=0.5):
@@ -477,23 +488,26 @@ g_low = staples(stage, g_pairs, y_gb)
 rect("m1", g_low[0], g_low[1] - GATE_DEPTH, g_low[2], g_low[3])
 g_low = (g_low[0], g_low[1] - GATE_DEPTH, g_low[2], g_low[3])
 
-# s, n1 and d buses on metal 2 over their bands; the stage's current through
-# s and d: via1 on every strip, via2 up to metal 3 over the whole band
-strip_bus(stage, "s", y0s + S_BAND[0], y0s + S_BAND[1], current=I_STAGE)
+# s, n1 and d buses on metal 2 over their bands. An inner s or d strip feeds
+# two fingers, 0.5 mA of the 10 mA: 14 mcon (5.0 mA) and 5 via1 on s (1.45 mA)
+# or 7 on d (2.0 mA). via2 up to metal 3 over each band: 368 on s and 440 on
+# d (177 and 211 mA).
+strip_bus(stage, "s", y0s + S_BAND[0], y0s + S_BAND[1], current=I_STAGE, fingers=nf1)
 n1_x = (stage["strips"]["n1"][0][0] - 0.05, stage["strips"]["n1"][-1][1] + 0.05)
 strip_bus(stage, "n1", y0s + N1_BAND[0], y0s + N1_BAND[1], *n1_x)
-strip_bus(stage, "d", y0s + D_BAND[0], y0s + D_BAND[1], current=I_STAGE)
+strip_bus(stage, "d", y0s + D_BAND[0], y0s + D_BAND[1], current=I_STAGE, fingers=nf2)
 sx1, sx2 = stage["strips"]["s"][0][0], stage["strips"]["s"][-1][1]
 dx1, dx2 = stage["strips"]["d"][0][0], stage["strips"]["d"][-1][1]
 cuts("via2", sx1, y0s + S_BAND[0], sx2, y0s + S_BAND[1], 0.1, current=I_STAGE, what="s via2")
 cuts("via2", dx1, y0s + D_BAND[0], dx2, y0s + D_BAND[1], 0.1, current=I_STAGE, what="d via2")
 # d's band on metal 2 and 3 over the stage: 10 mA at its right end in
-# 1.1 um of each (10.6 mA)
+# 2.3 um of each (22 mA)
 rect("m3", dx1, y0s + D_BAND[0], dx2, y0s + D_BAND[1])
-carried("d band", (D_BAND[1] - D_BAND[0]) * (WIDTH_LIMIT["m2"] + WIDTH_LIMIT["m3"]), I_STAGE)
+carried("d band", (D_BAND[1] - D_BAND[0]) * (WIDTH_LIMIT["m2"] + WIDTH_LIMIT["m3"]), I_STAGE,
+        f"{D_BAND[1] - D_BAND[0]:.2f} um of m2 and m3")
 
-# s leaves straight down to its pin on metal 3 as wide as the stage:
-# 10 mA in 37 um against 6.8 mA/um, under 0.1 ohm of sheet
+# s leaves straight down to its pin on a 12 um metal 3 strap (10 mA against
+# 82 mA), about 0.1 ohm of sheet, with the band's full width above it
 s_mid = snap((sx1 + sx2) / 2)
 s_strap = (s_mid - S_STRAP / 2, s_mid + S_STRAP / 2)
 rect("m3", sx1, y0s + S_BAND[0], sx2, y0s + S_BAND[1])
@@ -597,16 +611,18 @@ rect("psdm", xr - 0.11, rl_low - 0.125, rl_x2 + STRIP_GAP / 2 + 0.335, rl_high +
 for k in (0, rl_n // 2 - 1):
     xk = xr + k * (5.73 + STRIP_GAP) + 1.0
     rect("m1", xk, RAIL[1] - 0.5, xk + 2.0, tap_bar[1])
-# each strip carries an eighth of the stage's current through its heads
+# each strip carries an eighth of the stage's current, 1.25 mA, through its
+# heads: 102 via1 and 70 via2 on the d head (30 and 34 mA), 102 via1 on the
+# ld head
 for low, high in rl_heads:
     rect("m2", *low)
     cuts("via1", low[0], max(low[1], bus_y1), low[2], min(low[3], bus_y2), 0.085, current=I_STAGE / rl_n,
          what="RL d head via1")
     stack(*high, "m1", "m2", current=I_STAGE / rl_n, what="RL ld head")
 
-# d on metal 3 from the stage along the heads, 10 mA in 2.1 um (14 mA),
-# and up to metal 4 past the last strip; metal 2 only on the heads, to keep
-# d's coupling to the ld bar down
+# d on metal 3 from the stage along the heads, 10 mA in 3.3 um (22 mA), and
+# up to metal 4 past the last strip, where no DC flows; metal 2 only on the
+# heads, to keep d's coupling to the ld bar down
 rect("m2", dx2, bus_y1, x1s + 1.0, bus_y2)
 rect("m3", dx2, bus_y1, x1s + 1.0, bus_y2)
 cuts("via2", x1s + 0.3, bus_y1, x1s + 1.0, bus_y2, 0.1)
@@ -618,8 +634,9 @@ for low, _ in rl_heads:
 d_via = (rl_x2 - 2.0, rl_x2)
 stack(d_via[0], bus_y1, d_via[1], bus_y2, "m3", "m4")
 
-# ld: the top heads joined on metal 2, half the current each way to a 4 um
-# metal 3 strap at the middle that rises to the decoupling row
+# ld: the top heads joined on metal 2, 5 mA each way in 2.08 um (5.8 mA),
+# to 50 via2 (24 mA) under a 4 um metal 3 strap at the middle that rises to
+# the decoupling row
 ld_head = rl_heads[0][1]
 ld_bar = (ld_head[1], ld_head[3])
 strap("m2", xr, ld_bar[0], rl_x2, ld_bar[1], I_STAGE / 2, "ld bar", across="y")
@@ -760,10 +777,10 @@ stack(x_rb - 0.2, RAIL[1] + 0.5, x_rb + 0.55, rb[0][3], "m3", "m4")
 rect("m4", x_rb - 0.2, 0, x_rb + 0.55, rb[0][3])
 label("m4", "vbb", x_rb + 0.17, 0.3)
 
-# M3 driver: rfout and vss, gate bar at the bottom
+# M3 driver: rfout and vss, its gates contacted by a bar at each end and the
+# bars joined at the left
 xb = x_rb + DRIVER_GAP
 y03 = 7.5
-# gates contacted by a bar at each end, the bars joined at the left
 m3 = fet(xb, y03, wf3, ["vss" if j % 2 == 0 else "rfout" for j in range(nf3 + 1)], ["bt"] * nf3)
 m3x2 = m3["x"][1]
 m3_vss = (y03 + 0.1, y03 + snap(0.45 * wf3))
@@ -772,8 +789,10 @@ strip_bus(m3, "vss", *m3_vss, current=I_BUFFER)
 strip_bus(m3, "rfout", *m3_out, current=I_BUFFER)
 vx1, vx2 = m3["strips"]["vss"][0][0], m3["strips"]["vss"][-1][1]
 cuts("via2", vx1, m3_vss[0], vx2, m3_vss[1], 0.1, current=I_BUFFER, what="M3 vss via2")
-# the buffer's ground: straight down to its own vss label on metal 3 as wide
-# as M3, 7 mA in 11 um, and onto the rail
+# The buffer's ground: an inner strip feeds two of M3's 24 fingers, 0.58 mA
+# of 7 mA, through 14 mcon and 6 via1 (1.74 mA); 140 via2 (67 mA) up to a
+# metal 3 strap as wide as M3, 11.3 um (77 mA), straight down to its own vss
+# label.
 strap("m3", vx1, 0, vx2, m3_vss[1], I_BUFFER, "M3 vss strap")
 label("m3", "vss", (vx1 + vx2) / 2, 1.0)
 ring_3 = (xb - 3.2, y03 - BAR_GAP - BAR - 0.8, m3x2 + 1.0, y03 + wf3 + BAR_GAP + BAR + 0.6)
@@ -806,11 +825,13 @@ ring(*ring_4, ptype=False)
 ux1, ux2 = m4["strips"]["vdd"][0][0], m4["strips"]["vdd"][-1][1]
 rect("m2", ux2 - 0.7, m4_vdd[0], m4x2, ring_4[3] + 0.5)
 cuts("via1", ux2 - 0.7, ring_4[3], m4x2, ring_4[3] + 0.5, 0.085)
-# the buffer's supply: vdd band up through metal 3 to a metal 4 strap as
-# wide as M4, 7 mA in 14 um, to the decoupling plate above
+# The buffer's supply: 0.47 mA a strip of M4's 30 fingers through 6 via1
+# (1.74 mA); 175 via2 and 175 via3 (84 mA each) up to a metal 4 strap as wide
+# as M4, 14.1 um (96 mA), to the decoupling plate above.
 stack(ux1, m4_vdd[0], ux2, m4_vdd[1], "m2", "m4", current=I_BUFFER, what="M4 vdd")
 
-# rfout joins both buses on metal 2 and 3 and leaves on the right
+# rfout joins both buses on 9.7 um of metal 2 (7 mA against 27 mA) and
+# leaves on the right
 rx1 = max(xb, m4["strips"]["rfout"][0][0])
 rx2 = min(m3x2, m4x2) - 1.2
 strap("m2", rx1, m3_out[0], rx2, m4_out[1], I_BUFFER, "rfout join")
@@ -916,4 +937,11 @@ for a, b in ((ring_s[0], s_strap[0] - 1.0), (s_strap[1] + 1.0, ring_s[2] + RING_
 # the stage's vss label at the spine's foot
 label("m3", "vss", (spine[0] + spine[1]) / 2, 1.0)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "sopla_core.gds"))
+for what, current, drawn, capacity in CHECKED:
+    print(f"{what:<28} {current * 1e3:6.2f} mA  {drawn:<22} carries {capacity * 1e3:7.2f} mA")
+
+# Written without timestamps, so that the same netlists always give the same
+# file and a run that compares its inputs' digests sees no change.
+options = db.SaveLayoutOptions()
+options.gds2_write_timestamps = False
+layout.write(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", "sopla_core.gds"), options)

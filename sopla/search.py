@@ -1209,6 +1209,9 @@ def values_text(design, sizes, figures, command, missed=(), target=None):
     lines += [f"*   {name:<8} code {figures.codes[name]}, {figures.interior_db[name]:5.2f} dB, "
               f"{figures.reset_gain_db[name]:6.2f} dB" for name in figures.codes]
     lines += [f"* {note}" for note in range_edges(design)]
+    if sizes["rl_l"] <= STRIP_MIN_UM + 1e-9:
+        lines.append(f"* RL sits on its shortest strip of {STRIP_MIN_UM:g} um: the gain floor and the flatness over "
+                     f"the spread want a lower Q of the load than the strips can give")
     if missed:
         lines.append("* bounds missed at this Req target: " + ", ".join(missed))
     return "\n".join(lines) + "\n"

@@ -631,6 +631,15 @@ def test_range_edges_name_the_cdc_range():
     assert search.range_edges(replace(design, cdc=5e-12))[0] == "Cdc sits on the high edge of its 3 to 5 pF range"
 
 
+def test_values_text_names_the_shortest_strip():
+    result = fake_result(120.0, -7.4)
+    shortest = dict(result[1], rl_l=search.STRIP_MIN_UM)
+    longer = dict(result[1], rl_l=search.STRIP_MIN_UM + 0.5)
+    note = "RL sits on its shortest strip"
+    assert note in search.values_text(result[2], shortest, result[3], "make search")
+    assert note not in search.values_text(result[2], longer, result[3], "make search")
+
+
 def test_schematic_view_takes_the_buffer_without_paths():
     record = device_record()
     entry = record["corners"]["tt"]
