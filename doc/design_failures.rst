@@ -647,11 +647,91 @@ and ld on metal 2. The search's own figures over the spread moved from the
 old drawing's loads and model to the new drawing's loads with the path
 resistances (the values files' headers):
 
-====================  ==================  ==================
-Figure                Old drawing         Redrawn core
-====================  ==================  ==================
-Worst S11             -6.98 dB            -7.02 dB
-Trimmed gain floor    9.48 dB             7.53 dB
-Trimmed flatness      3.44 dB             4.23 dB
-Wiring on g, s, d     30, 38, 56 fF       57, 63, 95 fF
-====================  ==================  ==================
+====================  ==================  ==================  ==================
+Figure                Old drawing         Redrawn core        Redrawn core, S11
+                                                              also held on the
+                                                              capacitance-only
+                                                              view (section 29)
+====================  ==================  ==================  ==================
+Worst S11             -6.98 dB            -7.02 dB            -6.56 dB
+Trimmed gain floor    9.48 dB             7.53 dB             7.53 dB
+Trimmed flatness      3.44 dB             4.23 dB             4.58 dB
+Wiring on g, s, d     30, 38, 56 fF       57, 63, 95 fF       52, 63, 96 fF
+Gate path             none in the model   19.0 ohm            20.2 ohm
+====================  ==================  ==================  ==================
+
+The g and vcas staple rows now stand 0.15 um from the diffusion, where the
+pads clear the other net's gates sideways, against 0.36 um for a bar; that
+took g's wiring from 57 to 52 fF. RL sits at its shortest strip of 1 um
+(16.2 ohm for eight strips): the load's gain floor and flatness over the
+spread want a lower Q than the strips can give, and a ninth strip would add
+to node d.
+
+28. The core's S21 on the resistance extraction at the slow corners (open)
+==========================================================================
+
+On the resistance extraction the core's S21 at code 4 is 8.78 dB at tt,
+5.21 dB at ss_cold, 6.21 dB at ss_hot and 12.40 dB at ff_cold against the
+core row's 8 dB (``signoff run signoff/sopla_core.toml``), where the
+capacitance-only extraction of the same drawing gives about 3.8 dB more at
+tt. One-off runs at tt with the wiring of one net at a time shorted in the
+extracted netlist put that difference on vss (1.8 dB: M1's body through the
+substrate to its ring, M3's source contacts, the MIMs' and the switches'
+grounds), g (0.7 dB), bg (0.3 dB), s, d and ld (0.2 to 0.3 dB each). Much of
+it is the contact resistance of each finger's source and drain, about 40 ohm
+a finger on M3, and the substrate between M1's fingers and its ring, which no
+wiring reaches. The three drawings of sections 25 and 26 gave 3.30, 3.74 and
+5.21 dB at ss_cold. At ss_cold M1 runs 3.4 mA against 5.5 mA at tt (``make
+char``), because the bias holds gm of its own long devices rather than M1's
+current density (SOPLA Design Review, R28); the bias that holds M1's current
+density is the sixth stage's. The row stays open with its best figure.
+
+29. S11 on the capacitance-only extraction (open)
+=================================================
+
+The capacitance-only extraction that CI signs off carries the wiring's
+capacitance but not the 20 ohm of the gate path that the resistance
+extraction puts in series with M1's gate, and that path adds to the real
+part of the input. A network searched with the gate path in its model gave
+S11 with the passive extremes of -5.34 dB at ff_cold on the capacitance-only
+extraction (s11 bench, ``signoff sim signoff/sopla.toml s11 --corner C``).
+Three attempts were run, each on the s11 bench of both extractions:
+
+===========================================  ===================  ===================
+Attempt                                      Capacitance only,    Resistance
+                                             worst corner         extraction, worst
+===========================================  ===================  ===================
+S11 held on the resistance view alone        -5.34 dB (ff_cold)   not run
+S11 also held on the capacitance-only view   -5.63 dB (ss_cold)   -6.14 dB (ss_cold)
+Staple rows nearer the diffusion, g 52 fF    -5.72 dB (ss_cold)   -6.26 dB (ss_cold)
+===========================================  ===================  ===================
+
+The search's network model reads 0.7 to 0.8 dB better than the s11 bench on
+either extraction, as it did on the first drawing (-6.98 dB against
+-6.41 dB). The resistance extraction, which carries the gate path, meets the
+specification's -6 dB at every corner; the capacitance-only one misses it at
+ss_cold, ss_hot and ff_cold, and the row stays open with its best figure.
+
+30. Noise figure on the resistance extraction (open)
+====================================================
+
+On the resistance extraction NF is 6.15 dB at tt, 6.95 dB at ss_cold,
+8.29 dB at ss_hot and 4.05 dB at ff_cold against the specification's 6 dB,
+where the capacitance-only extraction gives 4.00, 4.50, 5.71 and 2.50 dB
+(``make rc``, noise bench). The first drawing gave 9.42 dB at tt and 11.84 dB
+at ss_hot on the same extraction (single noise runs on a copy of the
+configuration with resistance). One-off runs of the ss_hot noise deck with
+the wiring of one net at a time shorted in the extracted netlist gave 5.71 dB
+with every net shorted and took off 0.81 dB for g (the gate path's thermal
+noise), 0.92 dB for vss (0.46 dB of it M1's body through the substrate), 0.30
+dB for bg, 0.13 dB for s and 0.12 dB for rfout, each at code 7 and 4.8 GHz.
+The gate path is overstated by the extraction's lumped fingers (section 25),
+and the rest lies in the contacts and the substrate. A third drawing with two
+licons in every staple pad, in place of one, took the gate path from 20.2 to
+18.0 ohm and NF at ss_hot from 8.29 to 8.20 dB (a one-off noise run at ss_hot
+on a copy of the drawing, values unchanged); it was not kept, because so
+small a gain would need the search and both sign-off runs again. NF at ss_hot already had
+0.3 dB of margin on the capacitance-only extraction; the margins of NF, with
+more current in M3 and a bias that holds M1's current density, are the sixth
+stage's. The row is met in CI and stays listed as missed on the resistance
+extraction with its best figure.

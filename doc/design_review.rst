@@ -323,3 +323,189 @@ below with the run that now covers it.
      - The model bench prints the model's S21 at code 4 and compares the
        model with a separate transistor run.
      - As R12.
+
+5. Review of the first release
+==============================
+
+The release with the whole specification built and the core drawn and
+extracted with capacitance only was read as netlists, layout, decks, logs and
+documents, and runs were made on a clean clone, on single benches and on
+copies of the configurations with the core extracted with resistance. The
+fourth stage takes R24, R29, R32, R33 and R35; the fifth stage (the ground
+plan with a bond on every pin, and the buffer's termination) takes R25, R26
+and R27; the sixth (margins, the model over the band, the product datasheet)
+takes R28, R30 and R31; the seventh (ESD and the drawn bias) takes R34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R24
+     - high
+     - With the core extracted with resistance, the core's S21 at code 4
+       fell from 12.72 to 1.66 dB at tt: M3's source returned through three
+       via1 cuts at 1.28 mA a cut and 18 ohm of 1 um straps, M4's supply
+       through 10 ohm, M1's gate network was 34 ohm, and the d bus carried
+       5.9 mA in 1.6 um of metal 2.
+     - The core is redrawn with every strap and via array checked against
+       its DC current in the layout script, M1's gates contacted at both
+       ends and fed at the middle of the top line, the stage's and the
+       buffer's grounds and supplies on their own straps and labels, and
+       the core's own configuration extracts with resistance. The whole
+       sign-off on the resistance extraction runs outside CI (``make rc``).
+       Fault 5 draws the buffer's ground strap 0.4 um wide with one via2.
+     - core bench on the resistance extraction (``signoff run
+       signoff/sopla_core.toml``): 8.78 dB at tt, 5.21 dB at ss_cold,
+       6.21 dB at ss_hot and 12.40 dB at ff_cold, against 1.66 dB at tt on
+       the first drawing; open at the slow corners (SOPLA Design Failures,
+       sections 25, 26 and 28). Fault 5 is caught by the project's row
+       core_s21_typ. The whole sign-off on the resistance extraction
+       (``make rc``, SOPLA Resistance-Extraction Runs) meets S21
+       after trim (8.66 dB at worst) and S11 with the passive extremes
+       (-6.23 dB at worst), and misses NF at tt, ss_cold and ss_hot (8.29 dB
+       at worst, SOPLA Design Failures, section 30) beside the rows open on
+       both extractions; its faults are all caught.
+   * - R25
+     - high
+     - Ls ends on node 0 while every on-chip ground shares one vss; with the
+       fixture's 0.5 nH return K is -1.37 at 0.89 GHz at tt.
+     - A ground plan of three references with a bond on every pin.
+     - Fifth stage. The present pins are kept; k_ground_return stays open.
+   * - R26
+     - medium
+     - The output resistance spans 36.2 to 61.1 ohm over the corners.
+     - An AC termination that sets most of the 50 ohm and takes no DC.
+     - Fifth stage. rout_low and rout_high stay open.
+   * - R27
+     - medium
+     - NF at ss_hot reaches 5.58 dB at code 7, with the buffer's back end
+       adding 0.89 of F-1.
+     - More current in M3 once R26 frees it; NF printed at the procedure's
+       code.
+     - Fifth and sixth stages.
+   * - R28
+     - medium
+     - M1 runs 3.75 mA at ss_cold against about 6 mA designed (3.42 mA in
+       the present characterisation), and ss_cold is the worst corner for
+       the gain at code 4.
+     - A bias that holds M1's current density over the corners.
+     - Sixth stage. It binds the core's row on the resistance extraction at
+       ss_cold (SOPLA Design Failures, section 28).
+   * - R29
+     - medium
+     - The model bench held each compression level 3 ns and read windows
+       1 ns apart, so the cubic term came out about 10% low.
+     - Each level is held 40 ns, read at half the hold and at its end.
+     - model bench at tt: compression at 40 mV -0.8135 dB (-0.7374 dB with
+       the short hold), IIP3 -13.85 dBm (-13.42); at ss_hot -12.68 dBm
+       (-12.33), on the previous drawing (``signoff sim signoff/sopla.toml
+       model``). The window check has its own tests.
+   * - R30
+     - medium
+     - The model is compared with the transistors at 4 GHz only.
+     - The band's worst S21 and S11 errors at codes 0, 4 and 7.
+     - Sixth stage.
+   * - R31
+     - medium
+     - The datasheet lacks ratings, the application circuit, serial
+       timing, current in each mode, S22, S12 and P1dB.
+     - A product datasheet generated from one sign-off run.
+     - Sixth stage.
+   * - R32
+     - low
+     - ``doc/characteristics.py`` dropped NaN values and unknown corners in
+       silence.
+     - Each row needs its corners (four, or tt alone for power); a NaN, an
+       infinite value or an unknown corner stops the script.
+     - pytest, 15 cases on a made-up report; the previous script fails 10.
+   * - R33
+     - low
+     - ``make trim`` rebuilt the search before the trim.
+     - ``make trim`` needs only the register's co-simulation and the drawn
+       core, on the committed values.
+     - ``make trim`` on a fresh clone: 2 min 57 s of wall time, 178 CPU-s,
+       no search, code 3 (previous drawing).
+   * - R34
+     - low
+     - The RF pins have no ESD protection.
+     - Diodes and a clamp inside the input search.
+     - Seventh stage.
+   * - R35
+     - low
+     - The trim units ran t0 t1 t1 t2 t2 t2 t2 with dummies unlike the units;
+       fault and review texts did not match their runs; the flow's routing
+       DRC count was a grep count.
+     - Units in the order t2 t1 t2 t0 t2 t1 t2 from one unit cell, the
+       dummies from the same capacitor cell with its tab; texts brought to
+       their runs; the flow's count checked against the router's metric,
+       a missing or disagreeing figure failing the bench.
+     - LVS of sopla_core; fault 3 leaves the last unit out and is caught;
+       the flow bench, 0 violations, with tests on a stand-in flow.
+
+6. Review of the plan for the fourth stage
+==========================================
+
+The plan's changes for the fourth stage were reviewed by reading, against the
+specification, the netlists and the sign-off's manual. The fifth stage takes
+R36, R37 and R39.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R36
+     - high
+     - A ground shared by CT, the pad and the stage keeps the first
+       release's return path.
+     - Three references, CT's on a pin of its own.
+     - Fifth stage.
+   * - R37
+     - high
+     - A poly resistor in parallel with the pfet diode draws 8 mA or more.
+     - The termination takes no DC, through a MIM of 8 pF or more.
+     - Fifth stage.
+   * - R38
+     - high
+     - On a resistance extraction, ``sopla/wires.py`` matched whole net
+       names and counted about a quarter of each load, and the search's
+       network held no wiring resistance.
+     - Pieces are mapped to their nets; the wires file carries the gate,
+       source, ground and supply paths, which the network model and the
+       buffer's characterisation take; ``make agreement`` compares the
+       model with the core at codes 0 and 7.
+     - pytest on a piece-named netlist (the capacitance-only and resistance
+       extractions agree to 0.01 fF); paths on the redrawn core: gate
+       20.2, source 1.25, ground 1.71 and supply 3.44 ohm. ``make
+       agreement`` (nominal passives, codes 0 and 7 at 3.3, 4.0 and 4.6 GHz,
+       four corners): the model is within -0.63 to +0.56 dB of the
+       capacitance-only extraction, and 0.2 to 2.8 dB above the resistance
+       extraction, most at code 7 and 4.6 GHz, because the model carries
+       the four paths alone while the extraction also has the substrate
+       under M1 and the grounds of the MIMs and switches (SOPLA Design
+       Failures, section 28).
+   * - R39
+     - high
+     - Two grounds that both tap the substrate are shorted by the
+       extraction.
+     - Exactly one ground taps the substrate.
+     - Fifth stage for the pins. The redrawn core already keeps the
+       buffer's ground off every tap, with M3's ring on the stage's ground,
+       and LVS shows the two pieces of vss apart (SOPLA Design Failures,
+       section 26).
+   * - R40
+     - medium
+     - The plan's budgets added to 92 to 95 CPU-minutes of CI.
+     - The sign-off on the resistance extraction runs outside CI, and CI
+       rebuilds the values at the committed Req target alone.
+     - The rebuilt search took 159 CPU-s (1,189 CPU-s for the sweep of
+       seven targets, ``make search``). The whole CI: RC_CI_RESULT

@@ -59,7 +59,7 @@ def test_good_report_gives_min_typ_max(tmp_path):
     assert rows[("Gain flatness after trim", "3.1 to 4.8 GHz, the procedure's code")] \
         == ("1.54", "1.73", "1.87", "dB")
     assert rows[("Input match S11, worst in band", "codes 0, 4, 7")] == ("-11.34", "-11.34", "-9.62", "dB")
-    assert rows[("Gain S21 of the drawn core, least in band", "code 4, bias schematic")] \
+    assert rows[("Gain S21 of the drawn core, least in band", "code 4, bias schematic, with resistance")] \
         == ("9.08", "12.72", "15.48", "dB")
 
 
