@@ -428,8 +428,8 @@ takes R28, R30 and R31; the seventh (ESD and the drawn bias) takes R34.
      - ``make trim`` rebuilt the search before the trim.
      - ``make trim`` needs only the register's co-simulation and the drawn
        core, on the committed values.
-     - ``make trim`` on a fresh clone: 2 min 57 s of wall time, 178 CPU-s,
-       no search, code 3 (previous drawing).
+     - ``make trim`` on a fresh clone: 179 s of wall time and 179 CPU-s, no
+       search, code 3.
    * - R34
      - low
      - The RF pins have no ESD protection.
@@ -507,5 +507,8 @@ R36, R37 and R39.
      - The plan's budgets added to 92 to 95 CPU-minutes of CI.
      - The sign-off on the resistance extraction runs outside CI, and CI
        rebuilds the values at the committed Req target alone.
-     - The rebuilt search took 159 CPU-s (1,189 CPU-s for the sweep of
-       seven targets, ``make search``). The whole CI: RC_CI_RESULT
+     - The rebuilt search takes 224 CPU-s at the committed target (1,715
+       CPU-s for the sweep of seven targets over the search's three views,
+       ``make search``). The whole of ``.ci/run`` on a clean clone with an
+       empty HOME took 10.0 minutes and 38.0 CPU-minutes on 8 cores; ``make
+       rc`` took 70 minutes and 353 CPU-minutes.

@@ -50,9 +50,10 @@ review in `doc/design_review.rst`, the failures met in bring-up in
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/sopla.toml`, the
-configuration that CI signs off, as `make rc` ran it on commit f05e67b, over
-the corners tt, ss_cold, ss_hot and ff_cold of the locked limits. Every figure
-comes from that run, on the extracted core (`build/gds/sopla_core.gds`
+configuration that CI signs off, as `make rc` ran it on commit f9614a0, over
+the corners tt, ss_cold, ss_hot and ff_cold of the locked limits; CI on a
+clean clone of commit a86f729 gave the same figures. Every figure comes from
+that run, on the extracted core (`build/gds/sopla_core.gds`
 through `signoff extract`, capacitance only) with the schematics of the
 bias, the detectors, the coils and the kit's drivers. The sign-off's own
 table marks these rows "on the schematic", because the bias and detector
@@ -241,8 +242,8 @@ code.
     make trim
 
 It uses the committed network values and starts no search: on a fresh clone
-it took 2 min 57 s of wall time and 178 CPU-seconds, the trim bench's own 175
-seconds among them (on the previous drawing).
+of commit a86f729 it took 179 s of wall time and 179 CPU-seconds, most of it
+the trim bench.
 
 The tests (pytest, then the whole sign-off):
 
@@ -322,11 +323,19 @@ det counts its five mismatch samples. Some of these runs missed a row (the
 log beside each time file under `build/rc/cpu/` says which), which does not
 change their time.
 
-The register's logic bench and its flow run once and have no corner; on the
-previous drawing the logic bench took 1.1 CPU-seconds and the flow 104
-CPU-seconds (89 s of wall time on two threads).
+The register's logic bench and its flow run once, have no corner and do not
+depend on the core; the flow took 70 CPU-seconds and 67 s of wall time on the
+previous drawing, and the logic bench about a second.
 
-CI_TIME_TEXT
+The whole of `.ci/run` on a clean clone of commit a86f729 with an empty HOME
+and a copy of the shared folder beside it, on 8 cores, took 10.0 minutes of
+wall time and 38.0 CPU-minutes (user 2227 s and system 53 s, `/usr/bin/time`),
+within the plan's budget of 60 CPU-minutes: pytest (342 tests), the core's
+sign-off on the resistance extraction with its two faults, the search's
+rebuild at the committed Req target alone (224 CPU-seconds; the sweep of
+seven targets that `make search` keeps takes 1,715 CPU-seconds), the benches
+on the capacitance-only extraction at four corners, the 20 mismatch runs of
+det and the three faults of `signoff/sopla.toml`.
 
 ## 7. Repository
 
