@@ -540,9 +540,9 @@ vcas_x = (x0s - 2.6, x0s - 1.6)
 rect("m1", vcas_x[0], vcas_line[1], vcas_line[0], vcas_line[3])
 stack(vcas_x[0], vcas_line[1], vcas_x[1], vcas_line[3] + 0.3, "m1", "m2")
 
-# the ring holds M1's body: 1 um wide, its left side on the spine, its
-# lower side tied to the rail either side of the s strap and its upper side
-# to the bypass plates
+# the ring holds M1's body, AC only: 1 um wide, its left side on the spine,
+# its lower side tied to the rail either side of the s strap and its upper
+# side to the bypass plates
 ring_s = (x0s - RING_IN, gb[1] - 0.6, x1s + RING_OUT, g_feed[1] + 0.6)
 RING_W = 1.0
 ring(*ring_s, width=RING_W)
@@ -578,7 +578,7 @@ cb_x2 = x0s + cb_cols * cb_w + (cb_cols - 1) * 1.0
 cb_y2 = cb_y + cb_rows * cb_w + (cb_rows - 1) * 1.0
 rect("m3", x0s - 0.2, cb_y - 0.2, cb_x2 + 0.2, cb_y2 + 0.2)
 rect("m4", x0s - 0.1, cb_y - 0.1, cb_x2 + 0.1, cb_y2 + 0.1)
-# the bypass plates' tie to the spine along their whole height
+# the bypass plates' tie to the spine along their whole height, AC only
 rect("m3", spine[0], cb_y - 0.2, x0s, cb_y2 + 0.2)
 rect("m2", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
 rect("m3", spine[0], ring_s[3] + 0.5, spine[1], cb_y2 + 0.2)
@@ -747,7 +747,7 @@ for k, net in enumerate(("t0", "t1", "t2")):
     rect("m4", x, 0, x + 0.8, RAIL[1] + 1.3)
     label("m4", net, x + 0.4, 0.3)
 
-# supply of the hold pfets, on metal 3 between the row and Cc
+# supply of the hold pfets, on metal 3 between the row and Cc; leakage only
 x_vt = row_x2 + 1.5
 stack(x_vt, y0p - 1.0, x_vt + 0.6, y0p - 0.4, "m1", "m3")
 rect("m1", row_x2 - 0.5, y0p - 1.0, x_vt + 0.6, y0p - 0.5)
@@ -861,7 +861,7 @@ rect("m4", cd_buffer - 0.1, ycd - 0.1, cd_buffer + cd_w + 0.1, ycd + cd_w + 0.1)
 label("m4", "vdd", ld_x, ycd + 2.0)
 
 # vss rail on metal 2 along the row's lower edge, on the stage's side from
-# the spine, on the buffer's from the column beside it
+# the spine, on the buffer's from the column beside it; AC only
 rail_y = (ycd - TIE - 0.2, ycd - 0.8)
 rect("m2", spine[0], rail_y[0], stage_x2, rail_y[1])
 rect("m2", cd_buffer - 0.2, rail_y[0], x_end - 0.5, rail_y[1])
@@ -908,7 +908,8 @@ rect("m2", rx1, y04 - 1.6, x_end, b4[1] + 0.1)
 label("m2", "rfout", x_end - 0.3, y04 - 1.25)
 
 # The stage's vss rail along the bottom edge on metals 1 to 3, its metal 3
-# short of the pins that cross it. Only this ground taps the substrate, so
+# short of the pins that cross it; it carries no DC, since the stage's
+# current leaves through s. Only this ground taps the substrate, so
 # it runs on under the buffer in metal 1 to hold M3's ring; the buffer's own
 # ground touches no tap and stays a piece of its own.
 cut = (x_vt + 0.9, xcc - 0.3)
@@ -925,7 +926,8 @@ for a, b in ((0.0, s_strap[0] - 0.5), (s_strap[1] + 0.5, cut[0])):
     cuts("via1", a, RAIL[0], b, RAIL[1], 0.085)
 rect("m1", 0.0, RAIL[0], x_end, RAIL[1])
 
-# the buffer's ground joins M3's strap to the column beside the buffer
+# the buffer's ground joins M3's strap to the column beside the buffer, which
+# carries the decoupling's AC current alone
 rect("m3", vx1, 0, x_side[1], 2.0)
 
 for a, b in ((ring_s[0], s_strap[0] - 1.0), (s_strap[1] + 1.0, ring_s[2] + RING_W)):
