@@ -735,3 +735,14 @@ small a gain would need the search and both sign-off runs again. NF at ss_hot al
 more current in M3 and a bias that holds M1's current density, are the sixth
 stage's. The row is met in CI and stays listed as missed on the resistance
 extraction with its best figure.
+
+31. Sign-off record voided by a rewritten layout file
+=====================================================
+
+``make rc`` checks, before it writes its document, that every input of both
+runs still has the digest that the runs read. A ``make layout`` during the
+runs (the layout target of ``make agreement``) wrote the same drawing again,
+and the file differed in its GDS timestamps alone, so the document would have
+been refused after an hour of runs; the run was stopped and made again. The
+layout script now writes the GDS without timestamps, so the same netlists give
+the same file byte for byte (two writes compared with ``cmp``).
