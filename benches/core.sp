@@ -15,12 +15,13 @@ core bench
 .include fixture.spice
 
 * supply and ports
+* lgnd is the ground bonds' inductance, which the bond sweeps move
+.param lgnd=0.5n
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfsrc vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfsrc vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -30,15 +31,15 @@ Vt1   t1 0 0
 Vt2   t2 0 {vdd}
 Ven   en 0 0
 
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdd vss sopla_core
-XBIAS vdd vss en vb1 vcas vbb idet sopla_bias
-RDET  idet vss 1meg
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi sopla_core
+XBIAS vdda vssa en vb1 vcas vbb idet sopla_bias
+RDET  idet vssa 1meg
 
 * coils, off the drawn core
 XL1   rfsrc tn  sopla_coil l={l1}
 XLG   tn    gi  sopla_coil l={lg}
 XLS   s     0   sopla_coil l={ls}
-XLD   ld    vdd sopla_coil l={ld}
+XLD   ld    vdda sopla_coil l={ld}
 
 .control
 set num_threads=1

@@ -1,25 +1,32 @@
 * ----------------------------------------------------------------------------
-* fixture.spice  Bench side: pads, bond wire, output coupling, logic pins
+* fixture.spice  Bench side: package bonds, pads, output coupling, logic pins
 * ----------------------------------------------------------------------------
 * The 50 ohm ports themselves are sources of each deck (portnum for .sp).
+* Node 0 is the board's ground. Every supply and ground pin reaches it, or
+* the board's supply, through its bond.
 
-* RF pad, 100 fF
+* RF pad, 100 fF to the pin's own ground
 .subckt fx_pad n ref
 Cpad n ref 100f
 .ends fx_pad
 
-* supply bond, 1 nH and 0.1 ohm
-.subckt fx_bond ext chip
-Lb ext m 1n
-Rb m chip 0.1
+* bond wire: 1 nH and 0.1 ohm for one bond, 0.5 nH for two in parallel
+.subckt fx_bond ext chip l=1n r=0.1
+Lb ext m {l}
+Rb m chip {r}
 .ends fx_bond
 
-* ground return of several bonds in parallel, 0.5 nH and 0.1 ohm
-* With on=0 it is a short, for the benches that judge the chip alone.
-.subckt fx_return chip ext on=1
-Lr chip m {0.5n*on + 1e-15}
-Rr m ext {0.1*on + 1e-6}
-.ends fx_return
+* package: the bonds of every supply and ground pin
+* lgnd sets the bonds of the stage's and the buffer's grounds (the k row
+* takes the datasheet's double bonds, the ground-return row and the sweeps
+* larger ones); tbi moves the input ground's bond for the passive extremes.
+.subckt fx_package board vdda vssa vddb vssb vssi lgnd=0.5n tbi=1
+XVDA  board vdda fx_bond l=1n
+XVDB  board vddb fx_bond l=0.5n
+XVSA  vssa  0    fx_bond l={lgnd}
+XVSB  vssb  0    fx_bond l={lgnd}
+XVSI  vssi  0    fx_bond l={1n*tbi}
+.ends fx_package
 
 * output AC coupling to the 50 ohm load port
 .subckt fx_couple chip ext
@@ -30,3 +37,6 @@ Cblk chip ext 100p
 .subckt fx_logic src pin
 Rs src pin 50
 .ends fx_logic
+
+* the datasheet's largest bond inductance of a ground pin
+.param ground_bond_max = 1n

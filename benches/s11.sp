@@ -4,22 +4,24 @@ s11 bench
 * ----------------------------------------------------------------------------
 * Coils move by their tol parameter. The MIMs CT, Cdc and CL move by a parallel
 * element of +-10% of their kit value at this corner, from tn, across gi-g and
-* from d. Ld and CL are moved on the worst case of the input extremes.
-* s11_return_db is the nominal case with the fixture's ground return in place.
+* from d. The input ground's bond moves with the coils, since it is part of
+* the input network. Ld and CL are moved on the worst case of the input
+* extremes. s11_return_db is the nominal case with the ground bonds of the
+* stage and the buffer at the datasheet's largest inductance.
 .include dut.spice
 
-.param tl1=1 tlg=1 tls=1 tld=1 xct=0 xcdc=0 xcl=0 code=4 ret=0
+.param tl1=1 tlg=1 tls=1 tld=1 tbi=1 xct=0 xcdc=0 xcl=0 code=4 ret=0 lgnd_sweep=0
+.param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n + ret*(ground_bond_max - 0.5n)}
 .param cmim_ct  = {sw_cap_mim_ca*(ct_w+sw_cap_mim_dw*1e6)*(ct_l+sw_cap_mim_dw*1e6)}
 .param cmim_cdc = {sw_cap_mim_ca*(cdc_w+sw_cap_mim_dw*1e6)*(cdc_l+sw_cap_mim_dw*1e6)}
 .param cmim_cl  = {sw_cap_mim_ca*(cl_w+sw_cap_mim_dw*1e6)*(cl_l+sw_cap_mim_dw*1e6)}
 
 * supply and ports
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on={ret}
+XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={tbi}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfsrc vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfsrc vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -29,15 +31,15 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
 
 * the search's predicted worst, carried as a node voltage
 VPRED pred 0 {search_s11_db}
 
 * MIM extremes
-CXCT  xdut.tn 0          {xct*cmim_ct}
+CXCT  xdut.tn vssi       {xct*cmim_ct}
 CXCDC xdut.gi xdut.g     {xcdc*cmim_cdc}
-CXCL  xdut.d 0           {xcl*cmim_cl}
+CXCL  xdut.d vssa        {xcl*cmim_cl}
 
 .control
 set num_threads=1
@@ -58,6 +60,7 @@ set worst_lg = 1
 set worst_ls = 1
 set worst_ct = 0
 set worst_cdc = 0
+set worst_bi = 1
 foreach code 0 4 7
   alterparam code = $code
   alterparam tl1 = 1
@@ -65,6 +68,7 @@ foreach code 0 4 7
   alterparam tls = 1
   alterparam xct = 0
   alterparam xcdc = 0
+  alterparam tbi = 1
   reset
   sp lin 18 3.1e9 4.8e9
   let s11 = db(s_1_1)
@@ -90,11 +94,13 @@ foreach code 0 4 7
       foreach c 0.9 1.1
         foreach d -0.1 0.1
           foreach e -0.1 0.1
+           foreach f 0.9 1.1
             alterparam tl1 = $a
             alterparam tlg = $b
             alterparam tls = $c
             alterparam xct = $d
             alterparam xcdc = $e
+            alterparam tbi = $f
             reset
             sp lin 18 3.1e9 4.8e9
             let s11 = db(s_1_1)
@@ -111,8 +117,10 @@ foreach code 0 4 7
               set worst_ls = $c
               set worst_ct = $d
               set worst_cdc = $e
-              echo "new worst: code $code l1 $a lg $b ls $c ct $d cdc $e s11 $&w dB"
+              set worst_bi = $f
+              echo "new worst: code $code l1 $a lg $b ls $c ct $d cdc $e bond $f s11 $&w dB"
             end
+           end
           end
         end
       end
@@ -128,6 +136,7 @@ alterparam tlg = $worst_lg
 alterparam tls = $worst_ls
 alterparam xct = $worst_ct
 alterparam xcdc = $worst_cdc
+alterparam tbi = $worst_bi
 foreach ldx 0.9 1.1
   foreach clx -0.1 0.1
     alterparam tld = $ldx

@@ -2,17 +2,19 @@ stab bench
 * ----------------------------------------------------------------------------
 * stab.sp  Two-port S at every code and mode, with and without the ground return
 * ----------------------------------------------------------------------------
-* Writes one S file a return, mode and code for benches/stab_post.py.
+* Writes one S file a return, mode and code for benches/stab_post.py. ret=1
+* puts the ground bonds of the stage and the buffer at the datasheet's
+* largest inductance and the input ground's bond at its +10% extreme.
 .include dut.spice
 
 .param code=4 mode=0 ret=0
+.param lgnd={0.5n + ret*(ground_bond_max - 0.5n)}
 
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on={ret}
+XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={1 + 0.1*ret}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfsrc vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfsrc vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -21,7 +23,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 {vdd*mode}
 
-XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -41,9 +41,9 @@ XC2A  vcas vcas c2  vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32
 XC2B  c2   c2   vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * buffer gate bias
-* 124 uA into a 1/30 replica of M3 gives 3.85 mA in M3
+* 124 uA into a 1/30 replica of M3, at M3's length
 XP3   vbb vp  vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
-XR3   vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3   vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * detector current, about 45 uA, gated by det_en
 * SW is wide so that it drops under 50 mV. The inverter is minimum size.

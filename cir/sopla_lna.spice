@@ -2,13 +2,14 @@
 * sopla_lna.spice  Source-degenerated cascode input stage and its load
 * ----------------------------------------------------------------------------
 * Network values (ct, cdc, cl, rl) come from cir/sopla_values.spice. A MIM's
-* first terminal is its top plate.
+* first terminal is its top plate. vss is the stage's ground, the one that
+* taps the substrate; vssi holds CT's bottom plate and nothing else.
 
-.subckt sopla_lna tn gi g s d ld vb1 vcas vdd vss
+.subckt sopla_lna tn gi g s d ld vb1 vcas vss vssi
 
 * input network capacitors
-* CT: shunt arm of the T network, from the search
-XCT   tn  vss  sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
+* CT: shunt arm of the T network, from the search, returned by its own pin
+XCT   tn  vssi sky130_fd_pr__cap_mim_m3_1 w={ct_w}  l={ct_l}
 * Cdc: DC block, bottom plate on gi to keep its substrate load off the gate
 XCDC  g   gi   sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
 * Rg: 25 kohm gate bias, far above Req so it costs under 0.1 dB of NF
