@@ -11,11 +11,10 @@ det bench
 .param pav=1e-6 fin=4e9 ton=20n
 
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XPKG  vext vdda vssa vddb vssb vssi fx_package
 VIN   rfsrc 0 dc 0 ac 1 sin(0 {2*sqrt(100*pav)} {fin} {ton}) portnum 1 z0 50
-XPIN  rfsrc vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfsrc vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 
@@ -29,7 +28,7 @@ Ven   en 0 {vdd}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
 
-XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -11,12 +11,11 @@ noise bench
 .option sparse
 
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XPKG  vext vdda vssa vddb vssb vssi fx_package
 VIN   src 0 dc 0 ac 1
 RSRC  src rfin 50 noisy=0
-XPIN  rfin vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfin vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50 noisy=0
 
@@ -25,7 +24,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -10,11 +10,10 @@ power bench
 .include ctrl_cosim.spice
 
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XPKG  vext vdda vssa vddb vssb vssi fx_package
 RIN   rfin 0 50
-XPIN  rfin vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfin vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50
 
@@ -31,8 +30,8 @@ XLDI  sdi_src sdi fx_logic
 XLLE  sle_src sle fx_logic
 XLRS  rst_src rst_n fx_logic
 
-XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdd 0 ctrl_cosim
-XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdda vssa ctrl_cosim
+XDUT  rfin rfout vdda vssa vddb vssb vssi trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -4,19 +4,18 @@ startup bench
 * ----------------------------------------------------------------------------
 * The reference is the operating point with the supply up, the one the gain
 * rows use. settle is counted from the end of the ramp until the M1 and M3
-* currents stay within 5% of it. M1's current is read in Ld, and M3's at the
-* core's supply pin, where the diode M4 draws it. A current still outside at the end of the run
-* prints settle_us = 1000, so a bias that never starts fails.
+* currents stay within 5% of it. M1's current is read in Ld, and M3's in the
+* buffer's supply bond. A current still outside at the end of the run prints
+* settle_us = 1000, so a bias that never starts fails.
 .include dut.spice
 
 .param tramp=1u
 
 Vsup  vext 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
+XPKG  vext vdda vssa vddb vssb vssi fx_package
 RIN   rfin 0 50
-XPIN  rfin vss fx_pad
-XPOUT rfout vss fx_pad
+XPIN  rfin vssi fx_pad
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 RLOAD rfo 0 50
 
@@ -26,11 +25,11 @@ Vt0   t0 0 0
 Vt1   t1 0 0
 Ven   en 0 0
 
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
-* core current through Ld, buffer current through the core's supply pin
+* core current through Ld, buffer current through its supply bond
 .save l.xdut.xld.l1#branch
-.save v.xdut.vcore#branch
+.save l.xpkg.xvdb.lb#branch
 .save @m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id]
 
 .control
@@ -39,7 +38,7 @@ set num_threads=1
 * reference operating point, supply up
 op
 let icore = -l.xdut.xld.l1#branch
-let ibuf  = v.xdut.vcore#branch
+let ibuf  = l.xpkg.xvdb.lb#branch
 set icore_op = $&icore
 set ibuf_op = $&ibuf
 let icore_op_ma = icore*1e3
@@ -55,7 +54,7 @@ foreach ramp 1 100
   let tstop = $tr + 20e-6
   tran 10n $&tstop 0 20n uic
   let icore = -l.xdut.xld.l1#branch
-  let ibuf  = v.xdut.vcore#branch
+  let ibuf  = l.xpkg.xvdb.lb#branch
   let iref  = abs(@m.xdut.xbias.xpa.msky130_fd_pr__pfet_01v8[id])
   let bad = ((abs(icore-$icore_op) gt 0.05*abs($icore_op)) + (abs(ibuf-$ibuf_op) gt 0.05*abs($ibuf_op))) gt 0
   let late = bad * (time gt $tr)
