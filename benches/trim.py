@@ -100,9 +100,8 @@ def values(log: str, name: str, names) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 STATIC_PORTS = """
 Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
-XPOUT rfout vss fx_pad
+XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 """
 
@@ -111,7 +110,7 @@ def calibration(env: dict) -> dict[str, float]:
     """DC readings of the test-mode check and the vcal steps, code 4."""
     text = preamble(env, "trim bench: vcal steps") + STATIC_PORTS + f"""
 RIN   rfin 0 50
-XPIN  rfin vss fx_pad
+XPIN  rfin vssi fx_pad
 RLOAD rfo 0 50
 Vt0   t0 0 0
 Vt1   t1 0 0
@@ -119,7 +118,7 @@ Vt2   t2 0 {{vdd}}
 Ven   en 0 {{vdd}}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -257,12 +256,12 @@ def enable(env: dict, points: dict[str, list]) -> dict[str, float]:
     late = idle_read + ENABLE_WAIT
     text = preamble(env, "trim bench: detector enable") + STATIC_PORTS + """
 RIN   rfin 0 50
-XPIN  rfin vss fx_pad
+XPIN  rfin vssi fx_pad
 RLOAD rfo 0 50
 
 """ + register_sources(points, end=idle_read) + f"""
 * the tester's vcal pin is open
-XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -305,12 +304,12 @@ def sweep(env: dict, label: str, frequency: float, points: dict[str, list]) -> d
 Venv  env 0 {envelope}
 BTONE tone 0 v = {amplitude:.6g} * v(env) * sin(2*pi*{drive:.9g}*time)
 RSRC  tone rfin 50
-XPIN  rfin vss fx_pad
+XPIN  rfin vssi fx_pad
 RLOAD rfo 0 50
 
 {register_sources(points, start)}
 * the tester's vcal pin is open
-XDUT  rfin rfout vdd vss trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -383,10 +382,10 @@ XRM2  rd2 rg2 0 rb2 {sizes["XM2"]}
 let vn1 = v({n1})
 let vds1 = vn1 - v(xdut.s)
 let vgs1 = v(xdut.g) - v(xdut.s)
-let vbs1 = v(vss) - v(xdut.s)
+let vbs1 = v(vssa) - v(xdut.s)
 let vds2 = v(xdut.d) - vn1
 let vgs2 = v(xdut.vcas) - vn1
-let vbs2 = v(vss) - vn1
+let vbs2 = v(vssa) - vn1
 set vds1 = $&vds1
 set vds2 = $&vds2
 alter vrd1 dc = $&vds1
@@ -424,17 +423,17 @@ sp lin 18 3.1e9 4.8e9
 wrdata ac_{name}.dat s_2_1
 destroy all""")
     devices, control = replicas(env)
-    text = (preamble(env, "trim bench: AC") + STATIC_PORTS.replace("fx_return on=0", "fx_return on={ground}")
+    text = (preamble(env, "trim bench: AC") + STATIC_PORTS.replace("fx_package", "fx_package lgnd={0.5n + ground*(ground_bond_max - 0.5n)} tbi={1 + 0.1*ground}")
             + devices + f"""
 .param b0={chosen[0]} b1={chosen[1]} b2={chosen[2]} mode=0 ground=0
 VIN   rfin 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfin vss fx_pad
+XPIN  rfin vssi fx_pad
 VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
 Vt0   t0 0 {{vdd*b0}}
 Vt1   t1 0 {{vdd*b1}}
 Vt2   t2 0 {{vdd*b2}}
 Ven   en 0 {{vdd*mode}}
-XDUT  rfin rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
