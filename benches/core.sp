@@ -15,8 +15,9 @@ core bench
 .include fixture.spice
 
 * supply and ports
-* lgnd is the ground bonds' inductance, which the bond sweeps move
-.param lgnd=0.5n
+* lgnd_sweep, where set, moves the ground bonds for the bond sweeps
+.param lgnd_sweep=0
+.param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n}
 Vsup  vext 0 {vdd}
 XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50

@@ -5,10 +5,12 @@ stab bench
 * Writes one S file a return, mode and code for benches/stab_post.py. ret=1
 * puts the ground bonds of the stage and the buffer at the datasheet's
 * largest inductance and the input ground's bond at its +10% extreme.
+* lgnd_sweep, where set, puts every ground bond of the stage and the buffer
+* at that inductance for the bond sweeps.
 .include dut.spice
 
-.param code=4 mode=0 ret=0
-.param lgnd={0.5n + ret*(ground_bond_max - 0.5n)}
+.param code=4 mode=0 ret=0 lgnd_sweep=0
+.param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n + ret*(ground_bond_max - 0.5n)}
 
 Vsup  vext 0 {vdd}
 XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={1 + 0.1*ret}
