@@ -22,6 +22,7 @@ BANK_DECK = ROOT / "benches" / "char" / "bank.spice"
 BIAS = ROOT / "cir" / "sopla_bias.spice"
 BUFFER = ROOT / "cir" / "sopla_buf.spice"
 TRIM = ROOT / "cir" / "sopla_trim.spice"
+CORE = ROOT / "cir" / "sopla_core.spice"
 FIXTURE = ROOT / "benches" / "fixture.spice"
 WIRES = ROOT / "cir" / "sopla_wires.spice"
 # buffer runs with the extracted supply and ground paths, and without them
@@ -149,8 +150,18 @@ def paths_text(path=WIRES):
     return "".join(f".param r_path_{name} = {found[name]}\n" for name in ("source", "supply", "ground"))
 
 
+def decoupling_text(path=CORE):
+    """The buffer's decoupling, copied from the core's netlist."""
+    lines = [line for line in path.read_text().splitlines()
+             if re.match(r"^X(CD|RD)\w*\s+(vddb|dmpb)\s", line)]
+    if not lines:
+        raise ValueError(f"{path}: no decoupling on vddb")
+    return "\n".join(lines) + "\n"
+
+
 def run_corner(corner, library, folder, paths):
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / "decoupling.spice").write_text(decoupling_text())
     (folder / "corner.spice").write_text(corner_header(corner, library))
     (folder / "cells.spice").write_text(f".include {BIAS}\n.include {BUFFER}\n.include {TRIM}\n"
                                         f".include {FIXTURE}\n")

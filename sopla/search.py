@@ -48,9 +48,13 @@ COIL_Q              = 10.0
 COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
-# the fixture's supply bond, as the benches have it, from the chip's vdd to the supply
+# the package's bonds, as the fixture has them: the stage's supply pin on one
+# bond, its ground on two, and CT's own ground on one, which the input
+# network holds with its spread
 L_BOND              = 1e-9
 R_BOND              = 0.1
+L_GROUND_BOND       = 0.5e-9
+L_INPUT_BOND        = 1e-9
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 BUFFER_FILE         = ROOT / "cir" / "sopla_buf.spice"
@@ -106,9 +110,11 @@ LD_RANGE            = (0.3e-9, 8e-9)
 CL_RANGE            = (5e-15, 1e-12)      # 5 fF is a 1.43 um MIM, above capm.1's 1 um
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-NODES = ("rfin", "tn", "gi", "g", "s", "d")
-RFIN, TN, GI, G, S, D = range(len(NODES))
-INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc")
+NODES = ("rfin", "tn", "gi", "g", "s", "d", "vssi")
+RFIN, TN, GI, G, S, D, VSSI = range(len(NODES))
+INPUT_PARTS = ("l1", "ct", "lg", "ls", "cdc", "bond")
+# parts of the input network that the search holds but does not choose
+FIXED_PARTS = {"bond": L_INPUT_BOND}
 LOAD_PARTS = ("ld", "cl")
 CORNER_KEYS = ("process", "res", "cap")
 DEVICE_KEYS = ("vdd", "temp", "vgs", "vcas", "vbb", "gm", "cgs", "cgd", "cd", "stack_f", "stack_g_band",
@@ -246,23 +252,26 @@ def coupling_capacitance(corner, sizes=None):
     return sum(mim_capacitance(width, length, corner.mim_ca, corner.mim_dw) for width, length in sizes)
 
 
-def supply_network(path=CORE_FILE):
-    """The core's decoupling from the netlist: MIMs from vdd to vss, MIMs from vdd to dmp, strips from dmp to vss."""
+def supply_network(path=CORE_FILE, supply="vdda", ground="vssa", damped="dmpa"):
+    """One supply's decoupling from the core netlist: MIMs from the supply to its ground, MIMs from the
+    supply to the damped node, and strips from that node to the ground."""
     text = read_netlist(path, "core")
-    mims = re.findall(r"^XCD\w*\s+vdd\s+(vss|dmp)\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$",
-                      text, re.M)
-    strips = re.findall(r"^XRD\w*\s+dmp\s+vss\s+vss\s+sky130_fd_pr__res_high_po_5p73\s+l=([0-9.]+)\s*$", text, re.M)
-    network = {"direct": tuple((float(w), float(l)) for node, w, l in mims if node == "vss"),
-               "damped": tuple((float(w), float(l)) for node, w, l in mims if node == "dmp"),
+    mims = re.findall(rf"^XCD\w*\s+{supply}\s+({ground}|{damped})\s+sky130_fd_pr__cap_mim_m3_1\s+"
+                      rf"w=([0-9.]+)\s+l=([0-9.]+)\s*$", text, re.M)
+    strips = re.findall(rf"^XRD\w*\s+{damped}\s+{ground}\s+\w+\s+sky130_fd_pr__res_high_po_5p73\s+"
+                        rf"l=([0-9.]+)\s*$", text, re.M)
+    network = {"direct": tuple((float(w), float(l)) for node, w, l in mims if node == ground),
+               "damped": tuple((float(w), float(l)) for node, w, l in mims if node == damped),
                "strips": tuple(float(length) for length in strips)}
     if not network["direct"] or (not network["damped"]) != (not network["strips"]):
-        raise ValueError(f"{path}: no decoupling 'XCD.. vdd vss sky130_fd_pr__cap_mim_m3_1 w=.. l=..', or damped "
-                         f"MIMs to dmp without strips 'XRD.. dmp vss vss sky130_fd_pr__res_high_po_5p73 l=..'")
+        raise ValueError(f"{path}: no decoupling 'XCD.. {supply} {ground} sky130_fd_pr__cap_mim_m3_1 w=.. l=..', "
+                         f"or damped MIMs to {damped} without strips 'XRD.. {damped} {ground} BODY "
+                         f"sky130_fd_pr__res_high_po_5p73 l=..'")
     return network
 
 
 def supply_impedance(device, mim, frequencies, network=None):
-    """Impedance of the chip's vdd to AC ground: the decoupling beside the fixture's bond to the supply."""
+    """Impedance of the stage's vdda to AC ground: the decoupling on its ground bond, beside the supply bond."""
     network = SUPPLY if network is None else network
     omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
     direct = sum(mim_capacitance(w, l, mim.mim_ca, mim.mim_dw) for w, l in network["direct"])
@@ -272,7 +281,8 @@ def supply_impedance(device, mim, frequencies, network=None):
         resistance = 1.0 / sum(1.0 / (device.strip_r0 + device.strip_r_per_um * length)
                                for length in network["strips"])
         chip = chip + 1.0 / (resistance + 1.0 / (1j * omega * damped))
-    return 1.0 / (chip + 1.0 / (R_BOND + 1j * omega * L_BOND))
+    ground = R_BOND + 1j * omega * L_GROUND_BOND
+    return 1.0 / (1.0 / (1.0 / chip + ground) + 1.0 / (R_BOND + 1j * omega * L_BOND))
 
 
 WIRES               = wire_loads()
@@ -280,6 +290,7 @@ PATHS               = wires.read_paths(WIRES_FILE)
 TRIM_SIDE_UM        = trim_side()
 COUPLING_SIZES      = coupling_sizes()
 SUPPLY              = supply_network()
+BUFFER_SUPPLY       = supply_network(supply="vddb", ground="vssb", damped="dmpb")
 C_WIRE_TN           = WIRES["tn"]
 C_WIRE_G            = WIRES["g"]
 C_WIRE_S            = WIRES["s"]
@@ -442,7 +453,7 @@ _BLOCKS = {}
 
 def blocks(spread, frequencies, wiring=None):
     """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, a unit on and
-    off, and the impedance of the chip's vdd.
+    off, and the impedance of the stage's vdda.
 
     The drawn views carry the extracted wiring of bg and the plates, or wiring's values in their place,
     and the view with path resistance the buffer's supply and ground paths; the schematic carries none.
@@ -638,17 +649,20 @@ def input_solution(frequencies, design, spread, kit):
     """
     omega = 2 * np.pi * np.asarray(frequencies)
     count = len(spread.corner)
-    moved = {part: getattr(design, part) * (1 + TOLERANCE * spread.signs[:, k])
+    moved = {part: FIXED_PARTS.get(part, getattr(design, part, None)) * (1 + TOLERANCE * spread.signs[:, k])
              for k, part in enumerate(INPUT_PARTS)}
     factor = {part: np.array([mim_at(getattr(design, part), kit, mim) / getattr(design, part)
                               for mim in spread.mims])[spread.mim] for part in ("ct", "cdc")}
 
     matrix = np.zeros((count, len(omega), len(NODES), len(NODES)), dtype=complex)
     jw = 1j * omega[None, :]
-    stamp(matrix, RFIN, None, 1.0 / Z0 + jw * C_PAD)
+    stamp(matrix, RFIN, None, 1.0 / Z0)
+    stamp(matrix, RFIN, VSSI, jw * C_PAD)
     drawn = spread.drawn[:, None]
     stamp(matrix, RFIN, TN, coil_admittance(moved["l1"], omega))
-    stamp(matrix, TN, None, jw * (moved["ct"] * factor["ct"])[:, None] + jw * C_WIRE_TN * drawn)
+    stamp(matrix, TN, VSSI, jw * (moved["ct"] * factor["ct"])[:, None])
+    stamp(matrix, TN, None, jw * C_WIRE_TN * drawn)
+    stamp(matrix, VSSI, None, 1.0 / (R_BOND + 1j * omega[None, :] * moved["bond"][:, None]))
     stamp(matrix, TN, GI, coil_admittance(moved["lg"], omega))
     stamp(matrix, GI, G, jw * (moved["cdc"] * factor["cdc"])[:, None])
     stamp(matrix, GI, None, jw * mim_bottom(design.cdc, kit) * drawn)
@@ -693,15 +707,15 @@ def load_parts(frequencies, design, spread, kit, load_signs, wiring=None):
     rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
     strip = strip_capacitance(length)
 
-    buffer_y, _, supply, on, off, z_vdd = blocks(spread, frequencies, wiring)
+    buffer_y, _, _, on, off, z_vdd = blocks(spread, frequencies, wiring)
 
-    # RL from d to ld, which carries half the strips' capacitance, and Ld on to the chip's vdd, which the
-    # buffer also draws from; nodes ld and vdd solved for 1 V at d
+    # RL from d to ld, which carries half the strips' capacitance, and Ld on to the stage's vdda; nodes ld
+    # and vdda solved for 1 V at d. The buffer draws from its own supply pin.
     g_rl = 1.0 / rl[:, None, None]
     y_coil = 1.0 / (coil_resistance(ld) + 1j * omega * ld)
     a = g_rl + 1j * omega * strip / 2 + y_coil
     b = y_coil + 1.0 / z_vdd[:, None, :]
-    v_ld = (g_rl * b - y_coil * supply[:, None, :]) / (a * b - y_coil ** 2)
+    v_ld = g_rl * b / (a * b - y_coil ** 2)
     return (1j * omega * (cl_moved * cl_factor[:, None, None] + strip / 2) + buffer_y[:, None, :]
             + g_rl * (1.0 - v_ld)), on, off
 
@@ -1108,15 +1122,17 @@ def check_network(design, sizes, devices, kit, frequencies, folder=NETWORK_FOLDE
     return parse_network_log(log, frequencies)
 
 
-def supply_text(network=None):
-    """The core's decoupling as netlist lines for the network check, vss on ground."""
-    network = SUPPLY if network is None else network
-    lines = [f"XCD{index} vdd 0 sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
-             for index, (w, l) in enumerate(network["direct"], start=1)]
-    lines += [f"XCD{index} vdd dmp sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
-              for index, (w, l) in enumerate(network["damped"], start=len(lines) + 1)]
-    lines += [f"XRD{index} dmp 0 0 sky130_fd_pr__res_high_po_5p73 l={length}"
-              for index, length in enumerate(network["strips"], start=1)]
+def supply_text(network=None, buffer=None):
+    """The stage's and the buffer's decoupling as netlist lines for the network check."""
+    lines = []
+    for (supply, ground, node), chosen in ((("vdda", "vssa", "dmpa"), SUPPLY if network is None else network),
+                                           (("vddb", "vssb", "dmpb"), BUFFER_SUPPLY if buffer is None else buffer)):
+        lines += [f"XCD{supply}{index} {supply} {ground} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
+                  for index, (w, l) in enumerate(chosen["direct"], start=1)]
+        lines += [f"XCD{node}{index} {supply} {node} sky130_fd_pr__cap_mim_m3_1 w={w} l={l}"
+                  for index, (w, l) in enumerate(chosen["damped"], start=1)]
+        lines += [f"XRD{node}{index} {node} {ground} vssa sky130_fd_pr__res_high_po_5p73 l={length}"
+                  for index, length in enumerate(chosen["strips"], start=1)]
     return "\n".join(lines) + "\n"
 
 

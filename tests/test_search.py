@@ -57,6 +57,20 @@ def test_series_l_shunt_c_into_resistor():
     assert gain[0, 0, 0] == pytest.approx(0.85420 - 1.11255j, abs=1e-4)
 
 
+def input_impedance(omega, design, tn_load):
+    """Impedance into rfin: the pad and CT return on vssi, whose bond closes a triangle with L1, turned
+    into a star by hand."""
+    z_pad = 1 / (1j * omega * search.C_PAD)
+    z_l1 = omega * design.l1 / search.COIL_Q + 1j * omega * design.l1
+    z_ct = 1 / (1j * omega * design.ct)
+    z_bond = search.R_BOND + 1j * omega * search.L_INPUT_BOND
+    total = z_pad + z_l1 + z_ct
+    arm_rfin, arm_tn, arm_vssi = z_pad * z_l1 / total, z_l1 * z_ct / total, z_pad * z_ct / total
+    tn = arm_tn + 1 / tn_load
+    ground = arm_vssi + z_bond
+    return arm_rfin + tn * ground / (tn + ground)
+
+
 def test_input_ladder_with_resistive_gate():
     # a device that is only 100 ohm from gate to ground leaves the T network as a plain ladder, the gate
     # path in series with it in the drawn view
@@ -90,8 +104,7 @@ def test_input_ladder_with_resistive_gate():
         gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * bottom + 1 / (1 / (1j * omega * design.cdc) + gate)
         branch = coil(design.lg) + 1 / node_gi
-        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / branch
-        z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
+        z_in = input_impedance(omega, design, 1j * omega * search.C_WIRE_TN * drawn + 1 / branch)
         assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-6)
     assert abs(s11[0, 0, 0] - s11[1, 0, 0]) > 1e-3
 
@@ -120,8 +133,8 @@ def test_gate_and_source_paths_in_the_drawn_view(monkeypatch):
         device = 1 / (25.0 * resisted + 100 + source)
         gate = 1 / (device + 1 / search.R_GATE + 1j * omega * search.C_WIRE_G * drawn)
         node_gi = 1j * omega * search.mim_bottom(design.cdc, KIT) * drawn + 1 / (1 / (1j * omega * design.cdc) + gate)
-        node_tn = 1j * omega * (design.ct + search.C_WIRE_TN * drawn) + 1 / (coil(design.lg) + 1 / node_gi)
-        z_in = 1 / (1j * omega * search.C_PAD + 1 / (coil(design.l1) + 1 / node_tn))
+        z_in = input_impedance(omega, design, 1j * omega * search.C_WIRE_TN * drawn
+                               + 1 / (coil(design.lg) + 1 / node_gi))
         assert s11[row, 0, 0] == pytest.approx((z_in - 50) / (z_in + 50), abs=1e-9)
 
     # half the gate path moves the drawn view's S11, not the schematic's
@@ -510,33 +523,41 @@ def test_supply_impedance_by_hand():
     frequency = 4e9
     omega = 2 * math.pi * frequency
     bond = search.R_BOND + 1j * omega * search.L_BOND
-    # 10 pF alone beside the bond
+    ground = search.R_BOND + 1j * omega * search.L_GROUND_BOND
+    # 10 pF alone on the ground bond, beside the supply bond
     network = {"direct": ((70.56, 70.56),), "damped": (), "strips": ()}
     chip = 1j * omega * 2e-15 * 70.71 ** 2
     assert chip.imag / omega == pytest.approx(10e-12, rel=1e-3)
     z = search.supply_impedance(device, KIT, [frequency], network)[0]
-    assert z == pytest.approx(1 / (chip + 1 / bond), rel=1e-9)
+    assert z == pytest.approx(1 / (1 / (1 / chip + ground) + 1 / bond), rel=1e-9)
     # a damped half behind two 1 um strips in parallel
     network = {"direct": ((70.56, 70.56),), "damped": ((70.56, 70.56),), "strips": (1.0, 1.0)}
     strip = (device.strip_r0 + device.strip_r_per_um) / 2
     z = search.supply_impedance(device, KIT, [frequency], network)[0]
-    assert z == pytest.approx(1 / (chip + 1 / (strip + 1 / chip) + 1 / bond), rel=1e-9)
+    decoupling = chip + 1 / (strip + 1 / chip)
+    assert z == pytest.approx(1 / (1 / (1 / decoupling + ground) + 1 / bond), rel=1e-9)
 
 
 def test_supply_network_from_the_netlist(tmp_path):
     netlist = tmp_path / "core.spice"
-    netlist.write_text("XCD1  vdd vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
-                       "XCD3  vdd dmp sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n"
-                       "XRD1  dmp vss vss sky130_fd_pr__res_high_po_5p73 l=1\n")
+    netlist.write_text("XCD1  vdda vssa sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
+                       "XCD2  vdda dmpa sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n"
+                       "XRD1  dmpa vssa vssa sky130_fd_pr__res_high_po_5p73 l=1\n"
+                       "XCD3  vddb vssb sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n"
+                       "XCD4  vddb dmpb sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+                       "XRD5  dmpb vssb vssa sky130_fd_pr__res_high_po_5p73 l=2\n")
     assert search.supply_network(netlist) == {"direct": ((55.0, 55.0),), "damped": ((50.0, 40.0),),
                                               "strips": (1.0,)}
-    netlist.write_text("XCD3  vdd dmp sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n")
+    assert search.supply_network(netlist, "vddb", "vssb", "dmpb") == {"direct": ((30.0, 30.0),),
+                                                                       "damped": ((20.0, 20.0),),
+                                                                       "strips": (2.0,)}
+    netlist.write_text("XCD3  vdda dmpa sky130_fd_pr__cap_mim_m3_1 w=50 l=40\n")
     with pytest.raises(ValueError, match="no decoupling"):
         search.supply_network(netlist)
 
 
 def test_load_through_the_chip_supply_by_hand():
-    """RL, ld and Ld to the chip's vdd, which the buffer draws from, solved as a three-node network."""
+    """RL, ld and Ld to the stage's vdda, solved as a three-node network."""
     spread, design, frequency, omega = load_case()
     wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     total = search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 0, wiring)[0, 0, 0]
@@ -549,12 +570,12 @@ def test_load_through_the_chip_supply_by_hand():
     # nodes d, ld, vdd with 1 V forced on d: the current out of the source
     matrix = np.array([[1 / rl + 1j * omega * strip / 2 + y_coil, -y_coil],
                        [-y_coil, y_coil + 1 / z_vdd]])
-    v_ld, v_vdd = np.linalg.solve(matrix, np.array([1 / rl, -supply]))
+    v_ld, v_vdd = np.linalg.solve(matrix, np.array([1 / rl, 0]))
     branch = (1 - v_ld) / rl
     expected = 1j * omega * (cl + strip / 2) + buffer_y + 7 * off + branch
     assert total == pytest.approx(expected, rel=1e-9)
-    # the buffer's pull on vdd changes the branch, as a real supply would
-    assert abs(branch - (1 / (rl + 1 / (1j * omega * strip / 2 + 1 / (1 / y_coil + z_vdd))))) > 1e-4
+    # the same branch as a ladder, the supply's impedance in series with Ld
+    assert branch == pytest.approx(1 / (rl + 1 / (1j * omega * strip / 2 + 1 / (1 / y_coil + z_vdd))), rel=1e-9)
 
 
 def test_trim_side_from_the_netlist(tmp_path):

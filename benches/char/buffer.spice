@@ -3,9 +3,9 @@
 * buffer.spice  Buffer input admittance and gain for the search
 * ----------------------------------------------------------------------------
 * The corner comes from corner.spice, the bias block, buffer and fixture from
-* cells.spice and the extracted wiring resistance of the buffer's supply and
-* ground paths from paths.spice in the run folder, all written by python3 -m
-* sopla.char. The search takes Cc and the wiring of bg out of these figures
+* cells.spice, the buffer's decoupling from decoupling.spice and the extracted
+* wiring resistance of the buffer's supply and ground paths from paths.spice
+* in the run folder, all written by python3 -m sopla.char. The search takes Cc and the wiring of bg out of these figures
 * and puts back its own, so it reads the admittance at d, the divider onto
 * bg, the gain from bg to the load and the current that the buffer draws
 * from its supply. The run is made with the paths for the drawn core, then
@@ -24,13 +24,19 @@ XBIAS  vsup 0  0 vb1 vbc vbb idet sopla_bias
 Vbq    vbq  0  0
 
 * ------------------------------------------------------------ buffer -------
-* node d driven at the supply, its DC level behind Cc making no difference
-* The paths stay 1 uohm without wiring, since ngspice warns on a 0 ohm resistor.
+* node d driven at the supply, its DC level behind Cc making no difference.
+* The buffer's pins take their bonds and its decoupling (decoupling.spice),
+* and its wiring paths lie between the pins and the devices. The paths stay
+* 1 uohm without wiring, since ngspice warns on a 0 ohm resistor.
 Vd     d    0  {vdd} ac 1
-Rsup   vsup bvdd {max(wired * r_path_supply, 1e-6)}
-Rgnd   bvss 0    {max(wired * r_path_ground, 1e-6)}
-XBUF   d rfout vbq bvdd bvss sopla_buf
-XPOUT  rfout 0 fx_pad
+XBVD   vsup vddb fx_bond l=0.5n
+XBVS   vssb 0    fx_bond l=0.5n
+Vsub   vssa 0  0
+.include decoupling.spice
+Rsup   vddb bvdd {max(wired * r_path_supply, 1e-6)}
+Rgnd   bvss vssb {max(wired * r_path_ground, 1e-6)}
+XBUF   d rfout vbq bvdd bvss 0 sopla_buf
+XPOUT  rfout vssb fx_pad
 XCPL   rfout rfo fx_couple
 RLOAD  rfo  0  50
 

@@ -4,10 +4,11 @@
 * ----------------------------------------------------------------------------
 * corner.spice, values.spice (network values, bias, wiring and the wiring
 * resistance of the gate, source, supply and ground paths), cells.spice (the
-* trim bank, the buffer and the fixture) and supply.spice (the core's
-* decoupling) come from the run folder, written by python3 -m sopla.search.
-* The bank sits at code 4 and the buffer drives the 50 ohm load through the
-* fixture's pad and coupling.
+* trim bank, the buffer and the fixture) and supply.spice (the stage's and
+* the buffer's decoupling) come from the run folder, written by python3 -m
+* sopla.search. The bank sits at code 4 and the buffer drives the 50 ohm
+* load through the fixture's pad and coupling. The pins take the fixture's
+* bonds, and the stage's devices return on node 0.
 
 .include corner.spice
 .include values.spice
@@ -21,9 +22,10 @@ R1 m b {2*3.14159265*coil_f0*l/coil_q}
 * ------------------------------------------------------------ input ------
 Vs     src  0    dc 0 ac 2
 Rs     src  rfin 50
-Cpad   rfin 0    {c_pad}
+Cpad   rfin vssi {c_pad}
 XL1    rfin tn   net_coil l={l1}
-XCT    tn   0    sky130_fd_pr__cap_mim_m3_1 w={ct_w} l={ct_l}
+XCT    tn   vssi sky130_fd_pr__cap_mim_m3_1 w={ct_w} l={ct_l}
+XBI    vssi 0    fx_bond l=1n
 Ctn    tn   0    {c_wire_tn}
 XLG    tn   gi   net_coil l={lg}
 XCDC   gi   g    sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
@@ -50,12 +52,12 @@ Cd     d    0    {c_wire_d}
 Vt0    t0   0    0
 Vt1    t1   0    0
 Vt2    t2   0    {vdd}
-XBANK  d    t0   t1   t2   vdd  0 sopla_trim
-XBUF   d    rfout vbb bvdd bvss sopla_buf
-Rpv    vdd  bvdd {max(r_path_supply, 1e-6)}
-Rpn    bvss 0    {max(r_path_ground, 1e-6)}
+XBANK  d    t0   t1   t2   vdda 0 sopla_trim
+XBUF   d    rfout vbb bvdd bvss 0 sopla_buf
+Rpv    vddb bvdd {max(r_path_supply, 1e-6)}
+Rpn    bvss vssb {max(r_path_ground, 1e-6)}
 Vbb    vbb  0    {vbb_bias}
-XPOUT  rfout 0   fx_pad
+XPOUT  rfout vssb fx_pad
 XCPL   rfout rfo fx_couple
 RLOAD  rfo  0    50
 XCL    d    0    sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
@@ -67,11 +69,14 @@ XR5    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR6    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR7    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR8    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
-XLD    ld   vdd  net_coil l={ld}
+XLD    ld   vdda net_coil l={ld}
 
-* the chip's vdd, decoupled as in the core and bonded to the supply
+* the stage's and the buffer's pins, decoupled as in the core and bonded
 .include supply.spice
-XBOND  vsup vdd  fx_bond
+XBVA   vsup vdda fx_bond l=1n
+XBVB   vsup vddb fx_bond l=0.5n
+XBSA   vssa 0    fx_bond l=0.5n
+XBSB   vssb 0    fx_bond l=0.5n
 Vdd    vsup 0    {vdd}
 
 * ------------------------------------------------------- one strip -------
