@@ -8,7 +8,7 @@ A node's load is every wiring capacitor on it, to any other net, except to the
 net across a designed capacitor from it (g to gi across Cdc, d to bg across Cc),
 where the wiring only adds to that capacitor. The buffer's gate node bg is
 written as its own load, which the search divides down through Cc. The trim
-units' plates are the nets across a MIM from d other than vss and bg: the
+units' plates are the nets across a MIM from d other than a ground and bg: the
 wiring from d to a plate adds to its unit, and the plate's wiring to the rest
 adds to its switch's off capacitance, each as the mean over the units.
 
@@ -47,9 +47,13 @@ NODES = {
 PATHS = {
     "gate":   ("g",   "M1", "gates"),
     "source": ("s",   "M1", "sources"),
-    "ground": ("vss", "M3", "sources"),
-    "supply": ("vdd", "M4", "sources"),
+    "ground": ("vssb", "M3", "sources"),
+    "supply": ("vddb", "M4", "sources"),
 }
+
+
+# the core's grounds: the stage's, the buffer's and CT's own
+GROUNDS = ("vssa", "vssb", "vssi")
 
 
 class WireError(ValueError):
@@ -108,12 +112,12 @@ def capacitors(text: str) -> list[tuple[str, str, float]]:
 
 
 def plates(text: str) -> set[str]:
-    """Bottom plates of the trim units: nets across a MIM from d, other than vss and bg."""
+    """Bottom plates of the trim units: nets across a MIM from d, other than a ground and bg."""
     found = set()
     for nodes, model in parse(text).devices:
         if model.endswith("cap_mim_m3_1") and len(nodes) == 2:
             top, bottom = net_of(nodes[0]), net_of(nodes[1])
-            if top == "d" and bottom not in ("vss", "xbuf_bg"):
+            if top == "d" and bottom not in GROUNDS + ("xbuf_bg",):
                 found.add(bottom)
     return found
 
@@ -148,8 +152,9 @@ def loads(text: str) -> dict[str, float]:
 def path_terminals(extraction: Extraction) -> dict[str, tuple[str, list[str]]]:
     """Port and device terminals (extracted nodes) of each path.
 
-    M1 is every nfet with its gate on g, M3 every nfet and M4 every pfet with a
-    diffusion on rfout. A finger's drain and source may be drawn either way round.
+    M1 is every nfet with its gate on g, M3 every nfet and M4 every pfet (the
+    diode and the pfet source) with a diffusion on rfout. A finger's drain and
+    source may be drawn either way round.
     """
     def fets(kind):
         return [nodes for nodes, model in extraction.devices if f"__{kind}" in model and len(nodes) == 4]
@@ -165,7 +170,7 @@ def path_terminals(extraction: Extraction) -> dict[str, tuple[str, list[str]]]:
         if not fingers:
             raise WireError(f"no {name}: no {what}")
     found = {"gate": [nodes[1] for nodes in m1], "source": diffusions(m1, "s"),
-             "ground": diffusions(m3, "vss"), "supply": diffusions(m4, "vdd")}
+             "ground": diffusions(m3, "vssb"), "supply": diffusions(m4, "vddb")}
     result = {}
     for path, (port, device, _) in PATHS.items():
         if not found[path]:

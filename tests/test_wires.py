@@ -21,11 +21,11 @@ def without_resistance(text):
 
 def test_known_totals():
     values = wires.loads((CASES / "wires_core.spice").read_text())
-    # g: 20 to vss and 2 to d; 100 to gi lies across Cdc and is left out
+    # g: 20 to vssa and 2 to d; 100 to gi lies across Cdc and is left out
     assert values["g"] == pytest.approx(22e-15)
     # d: 2 + 30 + 40; 80 across Cc and the plates' 4 and 6 left out
     assert values["d"] == pytest.approx(72e-15)
-    # the buffer gate: 25 to vss, 80 across Cc left out
+    # the buffer gate: 25 to vssa, 80 across Cc left out
     assert values["bg"] == pytest.approx(25e-15)
     # plates: mean of 4 and 6 from d, mean of 7 and 9 + 2 to the rest
     assert values["plate_top"] == pytest.approx(5e-15)
@@ -97,8 +97,8 @@ def test_unreached_terminal_fails():
     text = PIECES.replace("Rw3 g__a g__t2 4\n", "")
     with pytest.raises(wires.WireError, match="gate path: g__t2 is not reached from the port g"):
         wires.paths(text)
-    text = PIECES.replace("Rw8 vdd vdd__b 6\n", "")
-    with pytest.raises(wires.WireError, match="supply path: vdd__b"):
+    text = PIECES.replace("Rw8 vddb vddb__b 6\n", "")
+    with pytest.raises(wires.WireError, match="supply path: vddb__b"):
         wires.paths(text)
 
 
@@ -132,7 +132,7 @@ def test_written_file_reads_back_in_the_search(tmp_path):
 
 
 def test_garbled_value_fails():
-    text = (CASES / "wires_core.spice").read_text().replace("Cw5 d vss 40f", "Cw5 d vss forty")
+    text = (CASES / "wires_core.spice").read_text().replace("Cw5 d vssa 40f", "Cw5 d vssa forty")
     with pytest.raises(wires.WireError, match="not a capacitance"):
         wires.loads(text)
 
