@@ -7,10 +7,12 @@ s11 bench
 * from d. The input ground's bond moves with the coils, since it is part of
 * the input network. Ld and CL are moved on the worst case of the input
 * extremes. s11_return_db is the nominal case with the ground bonds of the
-* stage and the buffer at the datasheet's largest inductance.
+* stage and the buffer at the datasheet's largest inductance. lgnd_sweep and
+* tbi_sweep move the ground bonds and the input ground's bond for the bond
+* sweeps, the extremes of the latter about its swept value.
 .include dut.spice
 
-.param tl1=1 tlg=1 tls=1 tld=1 tbi=1 xct=0 xcdc=0 xcl=0 code=4 ret=0 lgnd_sweep=0
+.param tl1=1 tlg=1 tls=1 tld=1 tbi=1 xct=0 xcdc=0 xcl=0 code=4 ret=0 lgnd_sweep=0 tbi_sweep=1
 .param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n + ret*(ground_bond_max - 0.5n)}
 .param cmim_ct  = {sw_cap_mim_ca*(ct_w+sw_cap_mim_dw*1e6)*(ct_l+sw_cap_mim_dw*1e6)}
 .param cmim_cdc = {sw_cap_mim_ca*(cdc_w+sw_cap_mim_dw*1e6)*(cdc_l+sw_cap_mim_dw*1e6)}
@@ -18,7 +20,7 @@ s11 bench
 
 * supply and ports
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={tbi}
+XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={tbi*tbi_sweep}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vssi fx_pad
 XPOUT rfout vssb fx_pad

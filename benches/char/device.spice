@@ -44,28 +44,39 @@ Rsb    sb   0  {r_source_dc}
 Csb    sb   0  1
 
 * ------------------------------------ M1-M2 stack, gate, source, drain -----
-* Ports g, s and d are driven one at a time, bulk and vcas held at AC ground.
+* Ports g, s and d are driven one at a time. The bulk and the cascode's
+* bypass sit on the stage's ground, which returns to AC ground through the
+* package's double bond as in the fixture, because its motion feeds back into
+* the gate and the source.
+.subckt stage_stack d g s cas
+X1     x    g    s    u sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+X2     d    casu x    u sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+Rcas   cas  casu 100k
+XCB1   casu u    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB2   casu u    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB3   casu u    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB4   casu u    sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XBOND  u    0    fx_bond l=0.5n
+.ends stage_stack
+
 Vgg    gg   gb 0 ac 1
 Vsg    sg   0  0
 Vdg    dg   0  {vd_stack}
-X1g    xg   gg mg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2g    dg   cb xg 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+XSg    dg   gg   mg   cb stage_stack
 Rsg    sg   mg {r_source_dc}
 Csg    sg   mg 1
 
 Vgs    gs   gb 0
 Vss    ss   0  0 ac 1
 Vds    ds   0  {vd_stack}
-X1s    xs   gs ms 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2s    ds   cb xs 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+XSs    ds   gs   ms   cb stage_stack
 Rss    ss   ms {r_source_dc}
 Css    ss   ms 1
 
 Vgd    gd   gb 0
 Vsd    sd   0  0
 Vdd    dd   0  {vd_stack} ac 1
-X1d    xd   gd md 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-X2d    dd   cb xd 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+XSd    dd   gd   md   cb stage_stack
 Rsd    sd   md {r_source_dc}
 Csd    sd   md 1
 
@@ -92,7 +103,7 @@ set vcas = $&vcas_found
 alter Vgb dc = $vgs
 alter Vcb dc = $vcas
 op
-let vx_found = v(xg)
+let vx_found = v(xsg.x)
 set vds1 = $&vx_found
 alter Vda dc = $vds1
 alter Vdb dc = $vds1
@@ -101,15 +112,15 @@ alter Vdb dc = $vds1
 op
 let id1      = -i(vda)
 let id_stack = -i(vdg)
-let vx       = v(xg)
+let vx       = v(xsg.x)
 let gm1_op   = @m.xa.msky130_fd_pr__nfet_01v8[gm]
 let gds1_op  = @m.xa.msky130_fd_pr__nfet_01v8[gds]
 let cgg1_op  = @m.xa.msky130_fd_pr__nfet_01v8[cgg]
-let vdsat1   = @m.x1g.msky130_fd_pr__nfet_01v8[vdsat]
-let vds1_op  = @m.x1g.msky130_fd_pr__nfet_01v8[vds]
-let vdsat2   = @m.x2g.msky130_fd_pr__nfet_01v8[vdsat]
-let vds2_op  = @m.x2g.msky130_fd_pr__nfet_01v8[vds]
-let gm2_op   = @m.x2g.msky130_fd_pr__nfet_01v8[gm]
+let vdsat1   = @m.xsg.x1.msky130_fd_pr__nfet_01v8[vdsat]
+let vds1_op  = @m.xsg.x1.msky130_fd_pr__nfet_01v8[vds]
+let vdsat2   = @m.xsg.x2.msky130_fd_pr__nfet_01v8[vdsat]
+let vds2_op  = @m.xsg.x2.msky130_fd_pr__nfet_01v8[vds]
+let gm2_op   = @m.xsg.x2.msky130_fd_pr__nfet_01v8[gm]
 let r10      = 0.1 / -i(vr10)
 let r20      = 0.1 / -i(vr20)
 echo vgs = $vgs
