@@ -94,9 +94,10 @@ def values(log: str, name: str, names) -> dict[str, float]:
 
 
 def transistors(env: dict, title: str) -> str:
+    # The netlist's cells come first, so dut.spice's copy of the core is the
+    # one ngspice ignores: an extracted core is the one that runs.
     return (f"{title}\n.include {env['header']}\n.include {env['netlist']}\n"
-            f".include {ROOT}/cir/sopla_values.spice\n.include {ROOT}/cir/sopla_coil.spice\n"
-            f".include {ROOT}/benches/fixture.spice\n.param vdd={env['vdd']}\n")
+            f".include {ROOT}/benches/dut.spice\n.param vdd={env['vdd']}\n")
 
 
 def coils() -> dict[str, float]:
@@ -115,48 +116,99 @@ def code_levels(code: int) -> str:
 
 
 # ----------------------------------------------------------------------------
+# Package and ports
+# ----------------------------------------------------------------------------
+# The model has the chip's supply and ground pins, so the chip and the model
+# sit in the same package. The model's Ls ends on its pin board, which goes to
+# node 0 as sopla_ana's Ls does.
+PACKAGE = """
+Vsup  vext 0 {vdd}
+XPKG  vext vdda vssa vddb vssb vssi fx_package
+"""
+
+CHIP_PINS  = "vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref"
+MODEL_PINS = ("rfin", "rfout", "vdda", "vssa", "vddb", "vssb", "vssi", "board", "vcal", "det_rf",
+              "det_ref")
+
+
+# S-parameter ports, pads on their own pins' grounds
+S_PORTS = """VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
+XPIN  rfsrc vssi fx_pad
+XPOUT rfout vssb fx_pad
+XCPL  rfout rfo fx_couple
+VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
+"""
+
+# 50 ohm source resistor and load; each deck adds its source at src
+LOADED_PORTS = """RSRC  src rfin 50
+XPIN  rfin vssi fx_pad
+XPOUT rfout vssb fx_pad
+XCPL  rfout rfo fx_couple
+RLOAD rfo 0 50
+"""
+
+
+def model_line(**nodes) -> str:
+    """The model's instance at the check code, every pin on the node of its
+    own name and board on node 0, unless nodes moves them."""
+    unknown = sorted(set(nodes) - set(MODEL_PINS))
+    if unknown:
+        fail(f"the model has no pin {', '.join(unknown)}")
+    wired = " ".join(dict({"board": "0"}, **nodes).get(pin, pin) for pin in MODEL_PINS)
+    return f"NDUT  {wired} sopla_fit code={CHECK_CODE}\n"
+
+
+# ----------------------------------------------------------------------------
 # Block runs on transistors
 # ----------------------------------------------------------------------------
 def core_block(env: dict, code: int) -> np.ndarray:
     """The core's admittance matrix at one code, every port held by a source."""
-    held = {"tn": "0", "gi": "0", "s": "0", "ld": "{vdd}", "vdd": "{vdd}"}
+    held = {"tn": "0", "gi": "0", "s": "0", "ld": "{vdd}", "vdda": "{vdd}", "vddb": "{vdd}",
+            "vssb": "0"}
     lines = []
     for number, port in enumerate(model.PORTS, start=1):
-        node = "vddc" if port == "vdd" else port
         if port in held:
-            lines.append(f"VP{number} {node} 0 dc {held[port]} ac 0")
+            lines.append(f"VP{number} {port} 0 dc {held[port]} ac 0")
         else:
             # g, d and rfout find their own level first, then are held at it
             lines.append(f"VP{number} h{number} 0 dc 0 ac 0")
-            lines.append(f"RP{number} h{number} {node} 1e12")
+            lines.append(f"RP{number} h{number} {port} 1e12")
     free = [number for number, port in enumerate(model.PORTS, start=1) if port not in held]
-    alters = "\n".join(f"let dc{number} = v({'vddc' if model.PORTS[number - 1] == 'vdd' else model.PORTS[number - 1]})\n"
+    alters = "\n".join(f"let dc{number} = v({model.PORTS[number - 1]})\n"
                        f"alter vp{number} dc = dc{number}\nalter rp{number} = 1e-3" for number in free)
     columns = []
     currents = " ".join(f"i(vp{number})" for number in range(1, len(model.PORTS) + 1))
     for number in range(1, len(model.PORTS) + 1):
         columns.append(f"alter vp{number} acmag = 1\nac lin 1 {F0:.6g} {F0:.6g}\n"
                        f"wrdata y{code}_{number}.dat {currents}\nalter vp{number} acmag = 0")
+    stage = " - ".join(f"i(vp{model.PORTS.index(port) + 1})" for port in ("ld", "vdda"))
+    buffer = f"i(vp{model.PORTS.index('vddb') + 1})"
     text = transistors(env, f"model bench: core admittance, code {code}") + code_levels(code) + f"""
-Vsup  vdd 0 {{vdd}}
 Ven   en 0 0
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vddc 0 sopla_core
-XBIAS vdd 0 en vb1 vcas vbb idet sopla_bias
+
+* bias on a supply of its own, so that the ports see the core alone
+Vsup  vbias 0 {{vdd}}
+XBIAS vbias 0 en vb1 vcas vbb idet sopla_bias
 RDET  idet 0 1meg
+
+* the stage's and the input's grounds are node 0, the buffer's is a port
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda 0 vddb vssb 0 sopla_core
 {chr(10).join(lines)}
 
 .control
 set num_threads=1
 op
-let idd = -i(vsup) - i(vp6) - i(vp8)
+let idd = -i(vsup) - {stage}
+let idd_b = -{buffer}
 echo "idd = $&idd"
+echo "idd_b = $&idd_b"
 {alters}
 {chr(10).join(columns)}
 .endc
 .end
 """
     log = run(env, f"core{code}", text)
-    env.setdefault("idd", {})[code] = values(log, f"core{code}", ["idd"])["idd"]
+    env.setdefault("currents", {})[code] = values(log, f"core{code}", ["idd", "idd_b"])
     try:
         return model.read_y_columns([env["dir"] / f"y{code}_{number}.dat"
                                      for number in range(1, len(model.PORTS) + 1)])
@@ -169,19 +221,19 @@ def detector_block(env: dict) -> dict:
     alpha in test mode, where the procedure reads them, and the RF detector's
     input in normal mode."""
     text = transistors(env, "model bench: detectors") + """
-Vsup  vdd 0 {vdd}
+Vsup  vdda 0 {vdd}
 Ven   en 0 {vdd}
-XBIAS vdd 0 en vb1 vcas vbb idet sopla_bias
+XBIAS vdda 0 en vb1 vcas vbb idet sopla_bias
 RB1   vb1 0 1meg
 VRF   rfout 0 dc 0.75 ac 1
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
-XDET  rfout vcal det_rf det_ref idet vdd 0 sopla_det
+XDET  rfout vcal det_rf det_ref idet vdda 0 sopla_det
 
 .control
 set num_threads=1
 op
-let vs = v(vdd)
+let vs = v(vdda)
 let v0 = v(vcal)
 let d0 = v(det_ref)
 let r0 = v(det_rf)
@@ -225,71 +277,51 @@ echo "y_in_im = $&yi"
     return values(run(env, "detectors", text), "detectors", names)
 
 
-LNA_PORTS = """
-Vsup  vdd 0 {vdd}
-Ven   en 0 0
-RSRC  src rfin 50
-XCPL  rfout rfo fx_couple
-RLOAD rfo 0 50
-"""
-
-
 def lna_block(env: dict) -> dict:
-    """The core with its coils and bias between 50 ohm ports at code 4: AC
-    gain and drive of d, output noise, and the gain at two tone levels."""
+    """The analog top in its package between 50 ohm ports at code 4: AC gain
+    and the buffer's drive, output noise, and the gain at two tone levels."""
     stop = LEVEL_TIME * len(LEVELS)
-    steps = []
-    for number, level in enumerate(LEVELS):
-        start = number * LEVEL_TIME
-        steps.append((start, level))
+    steps = [(number * LEVEL_TIME, level) for number, level in enumerate(LEVELS)]
     # amplitude steps at whole periods, 20 ps ramps
     points = ["0 0"]
     for start, level in steps:
         points.append(f"{start + 20e-12:.6g} {level:.6g}")
         points.append(f"{start + LEVEL_TIME:.6g} {level:.6g}")
-    text = transistors(env, "model bench: core with coils") + code_levels(CHECK_CODE) + LNA_PORTS + f"""
-VIN   src 0 dc 0 ac 1
-BIN   srcb 0 v = v(amp) * sin({2 * math.pi * F0:.9g} * time)
-VAMP  amp 0 pwl({' '.join(points)})
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdd 0 sopla_core
-XBIAS vdd 0 en vb1 vcas vbb idet sopla_bias
-RDET  idet 0 1meg
-XL1   rfin tn  sopla_coil l={{l1}}
-XLG   tn   gi  sopla_coil l={{lg}}
-XLS   s    0   sopla_coil l={{ls}}
-XLD   ld   vdd sopla_coil l={{ld}}
+    circuit = (transistors(env, "model bench: analog top in its package") + code_levels(CHECK_CODE)
+               + PACKAGE + LOADED_PORTS
+               + f"Ven   en 0 0\nXDUT  rfin rfout {CHIP_PINS} sopla_ana\n")
+
+    # the buffer's drive is d against its own ground, as the model's
+    log = run(env, "lna", circuit + f"""VIN   src 0 dc 0 ac 1
 
 .control
 set num_threads=1
 op
 ac lin 1 {F0:.6g} {F0:.6g}
 let gs = mag(v(rfo))
-let dv = mag(v(d))
+let dv = mag(v(xdut.d) - v(vssb))
 echo "gain_small = $&gs"
 echo "drive_d = $&dv"
 noise v(rfo) vin lin 1 {F0:.6g} {F0:.6g}
 setplot noise1
 let on = onoise_spectrum * onoise_spectrum
 echo "onoise = $&on"
-setplot const
-alter vin dc = 0
 .endc
 .end
-"""
-    # The noise and AC share one deck; the tone run has its own, since the
-    # source is replaced.
-    log = run(env, "lna", text.replace("VIN   src 0 dc 0 ac 1\nBIN   srcb 0 v = v(amp) * sin",
-                                        "VIN   src 0 dc 0 ac 1\n* BIN sin"))
+""")
     result = values(log, "lna", ["gain_small", "drive_d", "onoise"])
 
-    tone_text = text.replace("VIN   src 0 dc 0 ac 1\n", "").replace("srcb 0", "src 0")
-    tone_text = re.sub(r"\.control.*\.endc", f""".control
+    run(env, "compression", circuit + f"""BIN   src 0 v = v(amp) * sin({2 * math.pi * F0:.9g} * time)
+VAMP  amp 0 pwl({' '.join(points)})
+
+.control
 set num_threads=1
 tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}
 linearize v(rfo)
 wrdata compression.dat v(rfo)
-.endc""", tone_text, flags=re.S)
-    run(env, "compression", tone_text)
+.endc
+.end
+""")
     try:
         times, vectors = rf.read_wrdata(env["dir"] / "compression.dat", ["v(rfo)"], complex_values=False)
     except rf.WrdataError as error:
@@ -330,14 +362,8 @@ def model_text(env: dict, card: Path, title: str) -> str:
 
 
 def model_noise(env: dict, card: Path) -> float:
-    text = model_text(env, card, "model bench: model noise") + f"""
-Vsup  vdd 0 {{vdd}}
-RSRC  src rfin 50
-VIN   src 0 dc 0 ac 1
-XCPL  rfout rfo fx_couple
-RLOAD rfo 0 50
-NDUT  rfin rfout vdd 0 vcal det_rf det_ref sopla_fit code={CHECK_CODE}
-
+    text = (model_text(env, card, "model bench: model noise") + PACKAGE + LOADED_PORTS
+            + "VIN   src 0 dc 0 ac 1\n" + model_line() + f"""
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -347,20 +373,8 @@ let on = onoise_spectrum * onoise_spectrum
 echo "onoise = $&on"
 .endc
 .end
-"""
+""")
     return values(run(env, f"noise_{card.stem}", text), "model noise", ["onoise"])["onoise"]
-
-
-FIXTURE = """
-Vsup  vext 0 {vdd}
-XBOND vext vdd fx_bond
-XRET  vss 0 fx_return on=0
-VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
-XPIN  rfsrc vss fx_pad
-XPOUT rfout vss fx_pad
-XCPL  rfout rfo fx_couple
-VOUT  rfo 0 dc 0 ac 0 portnum 2 z0 50
-"""
 
 
 def s21(env: dict, name: str, text: str) -> float:
@@ -382,17 +396,14 @@ echo "s21_im = $&s21i"
 
 
 def model_s21(env: dict, card: Path) -> dict:
-    text = model_text(env, card, "model bench: model S21") + FIXTURE + \
-        f"NDUT  rfsrc rfout vdd vss vcal det_rf det_ref sopla_fit code={CHECK_CODE}\n"
+    text = model_text(env, card, "model bench: model S21") + PACKAGE + S_PORTS + model_line(rfin="rfsrc")
     return s21(env, "model_s21", text)
 
 
 def transistor_s21(env: dict) -> dict:
-    text = (f"model bench: transistor S21\n.include {env['header']}\n.include {env['netlist']}\n"
-            f".include {ROOT}/benches/dut.spice\n.param vdd={env['vdd']}\n") + FIXTURE + \
-        code_levels(CHECK_CODE) + """Ven   en 0 0
-XDUT  rfsrc rfout vdd vss t0 t1 t2 en vcal det_rf det_ref sopla_ana
-"""
+    text = (transistors(env, "model bench: transistor S21") + code_levels(CHECK_CODE)
+            + PACKAGE + S_PORTS
+            + f"Ven   en 0 0\nXDUT  rfsrc rfout {CHIP_PINS} sopla_ana\n")
     return s21(env, "transistor_s21", text)
 
 
@@ -400,17 +411,9 @@ def two_tone(env: dict, card: Path) -> float:
     """Input IP3 of the model from two tones, read over two common periods."""
     amplitude = math.sqrt(8 * Z0 * 10 ** (TONE_DBM / 10) * 1e-3)
     stop = 3 * COMMON
-    text = model_text(env, card, "model bench: two tones") + f"""Vsup  vext 0 {{vdd}}
-XBOND vext vdd fx_bond
-VIN   src 0 dc 0 sin(0 {amplitude:.6g} {F1:.6g}) 
-VIN2  src2 src dc 0 sin(0 {amplitude:.6g} {F2:.6g})
-RSRC  src2 rfsrc 50
-XPIN  rfsrc 0 fx_pad
-XPOUT rfout 0 fx_pad
-XCPL  rfout rfo fx_couple
-RLOAD rfo 0 50
-NDUT  rfsrc rfout vdd 0 vcal det_rf det_ref sopla_fit code={CHECK_CODE}
-
+    text = (model_text(env, card, "model bench: two tones") + PACKAGE + LOADED_PORTS + f"""VIN   tone 0 dc 0 sin(0 {amplitude:.6g} {F1:.6g})
+VIN2  src tone dc 0 sin(0 {amplitude:.6g} {F2:.6g})
+""" + model_line() + f"""
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -419,7 +422,7 @@ linearize v(rfo)
 wrdata two_tone.dat v(rfo)
 .endc
 .end
-"""
+""")
     run(env, "two_tone", text)
     try:
         times, vectors = rf.read_wrdata(env["dir"] / "two_tone.dat", ["v(rfo)"], complex_values=False)
@@ -462,7 +465,7 @@ def main() -> int:
             complex(detectors["alpha_re"], detectors["alpha_im"])))
     except model.FitError as error:
         fail(f"fit: {error}")
-    params["idd"] = env["idd"][CHECK_CODE]
+    params.update(env["currents"][CHECK_CODE])
     params.update(coils())
     params["b3"] = 0.0
 

@@ -2,20 +2,21 @@
 // sopla.va  Behavioural model of the SOPLA amplifier and detectors
 // ----------------------------------------------------------------------------
 // A small-signal model about the operating point, fitted at 4 GHz from block
-// runs of the transistor circuit. Nodes d, lc and rfout rest at vdd and the
-// others at 0 V. A conductance from d or rfout to vss goes through a 1 nF
-// block, so that no DC flows where the circuit has none. Ls returns to vss,
-// which a bench ties to its package ground.
+// runs of the transistor circuit, on the chip's supply and ground pins. CT
+// alone returns on vssi, and Ls ends on board, the board's ground, as in
+// sopla_ana. Nodes d and lc rest at vdda, rfout at vddb and the others at
+// 0 V. A conductance from d or rfout to a ground goes through a 1 nF block,
+// so that no DC flows where the circuit has none.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
-    inout rfin, rfout, vdd, vss, vcal, det_rf, det_ref;
-    electrical rfin, rfout, vdd, vss, vcal, det_rf, det_ref;
+module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref);
+    inout rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref;
+    electrical rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref;
     electrical tn, gi, g, s, d, lc;
     electrical l1_m, lg_m, ls_m, ld_m;
-    electrical nqs, cas, xb, bp, dec, det_in, dblk, oblk;
+    electrical nqs, cas, xb, bp, dec, decb, det_in, dblk, oblk;
 
     // operating mode
     (* type="instance" *) parameter real code   = 4     from [0:7];
@@ -69,21 +70,29 @@ module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
     parameter real g_dv   = 0.27e-3;
     parameter real c_dv   = 2.6e-15;
 
-    // buffer
-    parameter real gm3    = 31e-3;
-    parameter real tau_3  = 0.8e-12   from [0:inf);
+    // buffer, on vddb and vssb
+    parameter real gm3    = 30.6e-3;
+    parameter real tau_3  = 1.0e-12   from [0:inf);
+    parameter real g_mb3  = 7.4e-3;     // driver's body effect, its body on vssa
     parameter real b3     = 0;          // third-order term of the driver, 1/V^2
-    parameter real c_dr   = 29e-15;
+    parameter real c_db   = 127e-15;    // driver's gate through Cc
+    parameter real c_dr   = 32e-15;
     parameter real g_dr   = 0;
-    parameter real g_m4   = 19.8e-3;
-    parameter real c_m4   = 189e-15;
-    parameter real g_o    = 2.4e-3;
-    parameter real c_o    = 67e-15;
+    parameter real g_m4   = 2.1e-3;
+    parameter real c_m4   = 110e-15;
+    parameter real g_o    = 18.1e-3;
+    parameter real c_o    = 49e-15;
+    parameter real c_oa   = 82e-15;     // rfout to vssa, the bodies of the strips
+    parameter real g_bs   = 0.12e-3;    // vssb to vssa
+    parameter real c_bs   = 93e-15;
 
-    // supply decoupling and current
-    parameter real r_dec  = 0.5       from (0:inf);
-    parameter real c_dec  = 13.8e-12  from (0:inf);
-    parameter real idd    = 9.5e-3;
+    // supply decoupling and current, stage and buffer
+    parameter real r_dec  = 1.1       from (0:inf);
+    parameter real c_dec  = 6.5e-12   from (0:inf);
+    parameter real r_decb = 1.1       from (0:inf);
+    parameter real c_decb = 6.5e-12   from (0:inf);
+    parameter real idd    = 6.3e-3;
+    parameter real idd_b  = 3.4e-3;
 
     // noise of the devices, one current at d, A^2/Hz
     parameter real in_d   = 0         from [0:inf);
@@ -96,7 +105,7 @@ module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
     parameter real r_b    = 10e3      from (0:inf);
     parameter real r_d    = 10e3      from (0:inf);
     parameter real c_f    = 200e-15   from (0:inf);
-    parameter real drop_rf  = 0.4;      // idle drop of det_rf below vdd
+    parameter real drop_rf  = 0.4;      // idle drop of det_rf below vdda
     parameter real drop_ref = 0.4;
     parameter real r_di   = 50        from (0:inf);
     parameter real c_di   = 15e-15    from (0:inf);
@@ -120,80 +129,86 @@ module sopla(rfin, rfout, vdd, vss, vcal, det_rf, det_ref);
         gd  = g_d0 + code * g_du;
 
         // coils
-        V(b_l1) <+ ddt(l1 * tl1 * I(b_l1));
-        V(b_lg) <+ ddt(lg * tlg * I(b_lg));
-        V(b_ls) <+ ddt(ls * tls * I(b_ls));
-        V(b_ld) <+ ddt(ld * tld * I(b_ld));
-        I(l1_m, tn)  <+ V(l1_m, tn) / r1;
-        I(lg_m, gi)  <+ V(lg_m, gi) / rg;
-        I(ls_m, vss) <+ V(ls_m, vss) / rs;
-        I(ld_m, vdd) <+ V(ld_m, vdd) / rd;
-        I(l1_m, tn)  <+ white_noise(kt4 / r1, "l1");
-        I(lg_m, gi)  <+ white_noise(kt4 / rg, "lg");
-        I(ls_m, vss) <+ white_noise(kt4 / rs, "ls");
-        I(ld_m, vdd) <+ white_noise(kt4 / rd, "ld");
+        V(b_l1)        <+ ddt(l1 * tl1 * I(b_l1));
+        V(b_lg)        <+ ddt(lg * tlg * I(b_lg));
+        V(b_ls)        <+ ddt(ls * tls * I(b_ls));
+        V(b_ld)        <+ ddt(ld * tld * I(b_ld));
+        I(l1_m, tn)    <+ V(l1_m, tn) / r1;
+        I(lg_m, gi)    <+ V(lg_m, gi) / rg;
+        I(ls_m, board) <+ V(ls_m, board) / rs;
+        I(ld_m, vdda)  <+ V(ld_m, vdda) / rd;
+        I(l1_m, tn)    <+ white_noise(kt4 / r1, "l1");
+        I(lg_m, gi)    <+ white_noise(kt4 / rg, "lg");
+        I(ls_m, board) <+ white_noise(kt4 / rs, "ls");
+        I(ld_m, vdda)  <+ white_noise(kt4 / rd, "ld");
 
         // input network
-        I(tn, vss) <+ ddt((c_tn + dc_tn) * V(tn, vss));
-        I(gi, vss) <+ ddt(c_gi * V(gi, vss));
-        I(gi, g)   <+ ddt((c_dc + dc_dc) * V(gi, g)) + g_dc * V(gi, g);
-        I(g, vss)  <+ ddt(c_g * V(g, vss)) + g_g * V(g, vss);
-        I(g, vss)  <+ white_noise(kt4 * g_g, "rg");
+        I(tn, vssi) <+ ddt((c_tn + dc_tn) * V(tn, vssi));
+        I(gi, vssa) <+ ddt(c_gi * V(gi, vssa));
+        I(gi, g)    <+ ddt((c_dc + dc_dc) * V(gi, g)) + g_dc * V(gi, g);
+        I(g, vssa)  <+ ddt(c_g * V(g, vssa)) + g_g * V(g, vssa);
+        I(g, vssa)  <+ white_noise(kt4 * g_g, "rg");
 
         // input device: gate charge, channel current with its lag
-        I(g, s)    <+ ddt(c_gs * V(g, s)) + g_gs * V(g, s);
-        I(g, d)    <+ ddt(c_gd * V(g, d));
-        I(s, vss)  <+ ddt(c_s * V(s, vss)) + g_s * V(s, vss);
-        I(s, d)    <+ ddt(c_sd * V(s, d)) + g_sd * V(s, d);
-        I(nqs, vss) <+ V(nqs, vss) - V(g, s) + tau_m * ddt(V(nqs, vss));
-        i_dev = gm * V(nqs, vss) - gmb * V(s, vss);
-        I(vss, s)  <+ i_dev;
+        I(g, s)      <+ ddt(c_gs * V(g, s)) + g_gs * V(g, s);
+        I(g, d)      <+ ddt(c_gd * V(g, d));
+        I(s, vssa)   <+ ddt(c_s * V(s, vssa)) + g_s * V(s, vssa);
+        I(s, d)      <+ ddt(c_sd * V(s, d)) + g_sd * V(s, d);
+        I(nqs, vssa) <+ V(nqs, vssa) - V(g, s) + tau_m * ddt(V(nqs, vssa));
+        i_dev = gm * V(nqs, vssa) - gmb * V(s, vssa);
+        I(vssa, s)   <+ i_dev;
 
         // cascode: the channel current reaches d through one pole
-        I(cas, vss) <+ V(cas, vss) - i_dev * 1e3 + tau_c * ddt(V(cas, vss));
-        I(d, vss)  <+ a_cas * V(cas, vss) / 1e3;
-        I(d, vss)  <+ white_noise(in_d, "devices");
+        I(cas, vssa) <+ V(cas, vssa) - i_dev * 1e3 + tau_c * ddt(V(cas, vssa));
+        I(d, vssa)   <+ a_cas * V(cas, vssa) / 1e3;
+        I(d, vssa)   <+ white_noise(in_d, "devices");
 
         // load and trim bank
-        I(d, lc)   <+ V(d, lc) / r_l + ddt(c_rl * V(d, lc));
-        I(d, lc)   <+ white_noise(kt4 / r_l, "rl");
-        I(lc, vss) <+ ddt(c_lc * V(lc, vss));
-        I(d, vss)  <+ ddt(cd * V(d, vss));
-        I(d, dblk) <+ gd * V(d, dblk);
-        I(dblk, vss) <+ ddt(1e-9 * V(dblk, vss));
-        I(d, vdd)  <+ g_dv * V(d, vdd) + ddt(c_dv * V(d, vdd));
+        I(d, lc)      <+ V(d, lc) / r_l + ddt(c_rl * V(d, lc));
+        I(d, lc)      <+ white_noise(kt4 / r_l, "rl");
+        I(lc, vssa)   <+ ddt(c_lc * V(lc, vssa));
+        I(d, vssa)    <+ ddt(cd * V(d, vssa));
+        I(d, dblk)    <+ gd * V(d, dblk);
+        I(dblk, vssa) <+ ddt(1e-9 * V(dblk, vssa));
+        I(d, vdda)    <+ g_dv * V(d, vdda) + ddt(c_dv * V(d, vdda));
 
-        // buffer: d's swing passes a high-pass of 100 ns, placed below the
-        // band rather than fitted (the circuit's Cc Rbb is about 10 ns), then
-        // the driver's pole and its cubic term, and the pfet diode
-        I(xb, vss) <+ V(xb, vss) - V(d, vss) + 100e-9 * ddt(V(xb, vss));
-        I(bp, vss) <+ V(bp, vss) - V(d, xb) + tau_3 * ddt(V(bp, vss));
-        u = V(bp, vss);
-        I(rfout, vss) <+ gm3 * (u + b3 * u * u * u);
-        I(d, rfout)   <+ ddt(c_dr * V(d, rfout)) + g_dr * V(d, rfout);
-        I(rfout, vdd) <+ g_m4 * V(rfout, vdd) + ddt(c_m4 * V(rfout, vdd));
+        // buffer: d's swing against vssb passes a high-pass of 100 ns, placed
+        // below the band rather than fitted (the circuit's Cc Rbb is about
+        // 10 ns), then the driver's pole and its cubic term, and the pfet diode
+        I(xb, vssb)    <+ V(xb, vssb) - V(d, vssb) + 100e-9 * ddt(V(xb, vssb));
+        I(bp, vssb)    <+ V(bp, vssb) - V(d, xb) + tau_3 * ddt(V(bp, vssb));
+        u = V(bp, vssb);
+        I(rfout, vssb) <+ gm3 * (u + b3 * u * u * u) + g_mb3 * V(vssa, vssb);
+        I(d, vssb)     <+ ddt(c_db * V(d, vssb));
+        I(d, rfout)    <+ ddt(c_dr * V(d, rfout)) + g_dr * V(d, rfout);
+        I(rfout, vddb) <+ g_m4 * V(rfout, vddb) + ddt(c_m4 * V(rfout, vddb));
         I(rfout, oblk) <+ g_o * V(rfout, oblk);
-        I(oblk, vss)  <+ ddt(1e-9 * V(oblk, vss));
-        I(rfout, vss) <+ ddt(c_o * V(rfout, vss));
+        I(oblk, vssb)  <+ ddt(1e-9 * V(oblk, vssb));
+        I(rfout, vssb) <+ ddt(c_o * V(rfout, vssb));
+        I(rfout, vssa) <+ ddt(c_oa * V(rfout, vssa));
+        I(vssb, vssa)  <+ g_bs * V(vssb, vssa) + ddt(c_bs * V(vssb, vssa));
 
-        // supply
-        I(vdd, dec)  <+ V(vdd, dec) / r_dec;
-        I(dec, vss)  <+ ddt(c_dec * V(dec, vss));
-        I(vdd, vss)  <+ idd;
+        // supplies
+        I(vdda, dec)  <+ V(vdda, dec) / r_dec;
+        I(dec, vssa)  <+ ddt(c_dec * V(dec, vssa));
+        I(vdda, vssa) <+ idd;
+        I(vddb, decb) <+ V(vddb, decb) / r_decb;
+        I(decb, vssb) <+ ddt(c_decb * V(decb, vssb));
+        I(vddb, vssb) <+ idd_b;
 
         // RF detector's input: Cdet in series with its gate
         I(rfout, det_in) <+ V(rfout, det_in) / r_di;
-        I(det_in, vss)   <+ ddt(c_di * V(det_in, vss));
+        I(det_in, vssa)  <+ ddt(c_di * V(det_in, vssa));
 
         // detectors: square law under a cascode, Rd Cf output filter
-        v_rf  = alpha * V(rfout, vdd);
-        v_ref = V(vcal, vss) - v0 * test;
-        I(vcal, vss)    <+ V(vcal, vss) / r_b - v0 * test / r_b;
-        I(vdd, det_rf)  <+ V(vdd, det_rf) / r_d;
-        I(vdd, det_ref) <+ V(vdd, det_ref) / r_d;
-        I(det_rf, vss)  <+ ddt(c_f * V(det_rf, vss))
+        v_rf  = alpha * V(rfout, vddb);
+        v_ref = V(vcal, vssa) - v0 * test;
+        I(vcal, vssa)    <+ V(vcal, vssa) / r_b - v0 * test / r_b;
+        I(vdda, det_rf)  <+ V(vdda, det_rf) / r_d;
+        I(vdda, det_ref) <+ V(vdda, det_ref) / r_d;
+        I(det_rf, vssa)  <+ ddt(c_f * V(det_rf, vssa))
                          + test * (drop_rf + g1 * v_rf + k2 * v_rf * v_rf) / r_d;
-        I(det_ref, vss) <+ ddt(c_f * V(det_ref, vss))
+        I(det_ref, vssa) <+ ddt(c_f * V(det_ref, vssa))
                          + test * (drop_ref + g1 * v_ref + k2 * v_ref * v_ref) / r_d;
     end
 endmodule

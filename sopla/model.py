@@ -5,9 +5,11 @@
 
 The core's admittance matrix at 4 GHz, taken with every port held by a
 voltage source, gives the input network, the device, the load with its bank
-and the buffer element by element (``fit_core``). The detectors' DC steps and
-input admittance give the square law (``fit_detector``), two .noise runs of
-the model against one of the transistors give the noise current at d
+and the buffer element by element (``fit_core``). The stage's and the input's
+grounds are the block runs' reference; the buffer's supply and ground are
+ports of their own, since the package bonds them apart. The detectors' DC
+steps and input admittance give the square law (``fit_detector``), two .noise
+runs of the model against one of the transistors give the noise current at d
 (``fit_noise``), and the gain at two tone levels gives the buffer's cubic
 term (``fit_third``).
 """
@@ -21,14 +23,15 @@ import numpy as np
 
 from sopla import rf
 
-PORTS = ("tn", "gi", "g", "s", "d", "ld", "rfout", "vdd")
+# vssa and vssi are the reference of the block runs
+PORTS = ("tn", "gi", "g", "s", "d", "ld", "rfout", "vdda", "vddb", "vssb")
 F_FIT = 4e9
 CODE_LOW, CODE_HIGH = 0, 7
 
 # lumped values that the fit places on a node where a negative value would
 # make the model active or unstable
 NON_NEGATIVE = ("c_tn", "c_gi", "c_dc", "c_g", "c_gs", "c_lc", "r_l", "c_dec", "r_dec",
-                "gm", "gm3", "g_m4", "a_cas", "c_di", "r_di")
+                "c_decb", "r_decb", "gm", "gm3", "g_m4", "a_cas", "c_di", "r_di")
 
 
 class FitError(ValueError):
@@ -120,13 +123,22 @@ def core_y(params: dict, frequency: float = F_FIT, code: float = 4) -> np.ndarra
     branch("d", "ld", 1 / p["r_l"] + 1j * w * p["c_rl"])
     shunt("ld", 1j * w * p["c_lc"])
     shunt("d", p["g_d0"] + code * p["g_du"] + 1j * w * (p["c_d0"] + code * p["c_du"]))
-    branch("d", "vdd", p["g_dv"] + 1j * w * p["c_dv"])
+    branch("d", "vdda", p["g_dv"] + 1j * w * p["c_dv"])
 
-    source("rfout", "d", p["gm3"] * _pole(p["tau_3"], w))
+    shunt("vdda", 1 / (p["r_dec"] + 1 / (1j * w * p["c_dec"])))
+
+    # buffer, driven by d against its own ground
+    y3 = p["gm3"] * _pole(p["tau_3"], w)
+    for into, sign in (("rfout", 1), ("vssb", -1)):
+        source(into, "d", sign * y3)
+        source(into, "vssb", -sign * (y3 + p["g_mb3"]))
+    branch("d", "vssb", 1j * w * p["c_db"])
     branch("d", "rfout", p["g_dr"] + 1j * w * p["c_dr"])
-    branch("rfout", "vdd", p["g_m4"] + 1j * w * p["c_m4"])
-    shunt("rfout", p["g_o"] + 1j * w * p["c_o"])
-    shunt("vdd", 1 / (p["r_dec"] + 1 / (1j * w * p["c_dec"])))
+    branch("rfout", "vddb", p["g_m4"] + 1j * w * p["c_m4"])
+    branch("rfout", "vssb", p["g_o"] + 1j * w * p["c_o"])
+    shunt("rfout", 1j * w * p["c_oa"])
+    branch("vddb", "vssb", 1 / (p["r_decb"] + 1 / (1j * w * p["c_decb"])))
+    shunt("vssb", p["g_bs"] + 1j * w * p["c_bs"])
     return y
 
 
@@ -182,33 +194,48 @@ def fit_core(y_low: np.ndarray, y_high: np.ndarray, frequency: float = F_FIT) ->
         raise FitError(f"load resistor's admittance {y_rl:.4g} has no positive real part")
     p["r_l"], p["c_rl"] = 1 / y_rl.real, c(y_rl)
     p["c_lc"] = c(at(mean, "ld", "ld") - y_rl)
-    y_dv = -at(mean, "d", "vdd")
+    y_dv = -at(mean, "d", "vdda")
     p["g_dv"], p["c_dv"] = g(y_dv), c(y_dv)
     y_dr = -at(mean, "d", "rfout")
     p["g_dr"], p["c_dr"] = g(y_dr), c(y_dr)
+    p["c_db"] = c(-at(mean, "d", "vssb"))
     rest = []
     for matrix in (y_low, y_high):
-        rest.append(at(matrix, "d", "d") - y_rl - y_dv - y_dr - y_sd - 1j * w * p["c_gd"])
+        rest.append(at(matrix, "d", "d") - y_rl - y_dv - y_dr - y_sd - 1j * w * p["c_gd"]
+                    - 1j * w * p["c_db"])
     span = CODE_HIGH - CODE_LOW
     p["g_du"] = (g(rest[1]) - g(rest[0])) / span
     p["c_du"] = (c(rest[1]) - c(rest[0])) / span
     p["g_d0"] = g(rest[0]) - CODE_LOW * p["g_du"]
     p["c_d0"] = c(rest[0]) - CODE_LOW * p["c_du"]
 
-    # buffer and supply
+    # stage's supply
+    p["r_dec"], p["c_dec"] = _decoupling(at(mean, "vdda", "vdda") - y_dv, w, "stage's")
+
+    # buffer on its own supply and ground; the driver's body sits on vssa
     p["gm3"], p["tau_3"] = _from_pole(at(mean, "rfout", "d") + y_dr, w)
-    y_m4 = -at(mean, "rfout", "vdd")
+    y3 = p["gm3"] * _pole(p["tau_3"], w)
+    y_m4 = -at(mean, "rfout", "vddb")
     p["g_m4"], p["c_m4"] = g(y_m4), c(y_m4)
-    y_o = at(mean, "rfout", "rfout") - y_m4 - y_dr
+    y_o = -at(mean, "vssb", "rfout")
     p["g_o"], p["c_o"] = g(y_o), c(y_o)
-    y_dec = at(mean, "vdd", "vdd") - y_m4 - y_dv
-    if y_dec.imag <= 0:
-        raise FitError(f"supply decoupling {y_dec:.4g} is not capacitive")
-    z_dec = 1 / y_dec
-    p["r_dec"], p["c_dec"] = max(z_dec.real, 1e-3), -1 / (w * z_dec.imag)
+    p["g_mb3"] = g(-at(mean, "rfout", "vssb") - y_o - y3)
+    p["c_oa"] = c(at(mean, "rfout", "rfout") - y_m4 - y_dr - y_o)
+    y_decb = -at(mean, "vddb", "vssb")
+    p["r_decb"], p["c_decb"] = _decoupling(y_decb, w, "buffer's")
+    y_bs = at(mean, "vssb", "vssb") - y_decb - y_o - 1j * w * p["c_db"] - y3 - p["g_mb3"]
+    p["g_bs"], p["c_bs"] = g(y_bs), c(y_bs)
 
     _check_signs(p)
     return p
+
+
+def _decoupling(y: complex, omega: float, name: str) -> tuple[float, float]:
+    """Series R and C of a decoupling network through its admittance."""
+    if y.imag <= 0:
+        raise FitError(f"{name} supply decoupling {y:.4g} is not capacitive")
+    z = 1 / y
+    return max(z.real, 1e-3), -1 / (omega * z.imag)
 
 
 def _check_signs(params: dict) -> None:
@@ -397,7 +424,8 @@ def iip3_dbm(p_in_dbm: float, fundamentals, products) -> float:
 MODEL_NAMES = ("c_tn", "c_gi", "c_dc", "g_dc", "c_g", "g_g", "c_gs", "g_gs", "c_gd", "gm",
                "tau_m", "gmb", "c_s", "g_s", "c_sd", "g_sd", "a_cas", "tau_c", "r_l", "c_rl",
                "c_lc", "c_d0", "c_du", "g_d0", "g_du", "g_dv", "c_dv", "gm3", "tau_3", "b3",
-               "c_dr", "g_dr", "g_m4", "c_m4", "g_o", "c_o", "r_dec", "c_dec", "idd", "in_d",
+               "c_dr", "g_dr", "c_db", "g_mb3", "g_m4", "c_m4", "g_o", "c_o", "c_oa", "r_dec",
+               "c_dec", "r_decb", "c_decb", "g_bs", "c_bs", "idd", "idd_b", "in_d",
                "alpha", "k2", "g1", "v0", "r_b", "drop_rf", "drop_ref", "r_di", "c_di")
 
 

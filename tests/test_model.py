@@ -2,14 +2,16 @@
 # test_model.py  Parameter fit of the Verilog-A model
 # ----------------------------------------------------------------------------
 import math
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from sopla import model
+from sopla import model, rf
 
 CASES = Path(__file__).parent / "cases"
+SOURCE = Path(__file__).resolve().parents[1] / "model" / "sopla.va"
 
 # element values near the core's at tt, every one distinct
 CORE = {
@@ -18,9 +20,10 @@ CORE = {
     "tau_m": 1.73e-12, "gmb": 11.4e-3, "c_s": 125e-15, "g_s": 35e-6, "c_sd": 11.1e-15,
     "g_sd": 222e-6, "a_cas": 1.005, "tau_c": 5.4e-12, "r_l": 21.13, "c_rl": 3.16e-15,
     "c_lc": 24.4e-15, "c_d0": 409e-15, "c_du": 75e-15, "g_d0": 388e-6, "g_du": 95e-6,
-    "g_dv": 311e-6, "c_dv": 2.92e-15, "gm3": 31e-3, "tau_3": 0.78e-12, "c_dr": 29.3e-15,
-    "g_dr": 1.7e-6, "g_m4": 19.75e-3, "c_m4": 189e-15, "g_o": 2.38e-3, "c_o": 67.4e-15,
-    "r_dec": 0.504, "c_dec": 13.8e-12,
+    "g_dv": 311e-6, "c_dv": 2.92e-15, "gm3": 30.6e-3, "tau_3": 1.05e-12, "g_mb3": 7.4e-3,
+    "c_db": 127e-15, "c_dr": 31.8e-15, "g_dr": 1.7e-6, "g_m4": 2.1e-3, "c_m4": 110e-15,
+    "g_o": 18.1e-3, "c_o": 48.7e-15, "c_oa": 81.5e-15, "r_dec": 1.135, "c_dec": 6.55e-12,
+    "r_decb": 0.87, "c_decb": 6.14e-12, "g_bs": 119e-6, "c_bs": 93.3e-15,
 }
 
 
@@ -55,6 +58,14 @@ def test_core_fit_rejects_garbled_matrix():
 def test_core_fit_rejects_reversed_transconductance():
     y = model.core_y(dict(CORE, gm=-CORE["gm"]), code=0)
     with pytest.raises(model.FitError):
+        model.fit_core(y, y)
+
+
+def test_core_fit_rejects_buffer_decoupling_of_the_wrong_sign():
+    y = model.core_y(CORE, code=0)
+    supply, ground = model.PORTS.index("vddb"), model.PORTS.index("vssb")
+    y[supply, ground] = -y[supply, ground]
+    with pytest.raises(model.FitError, match="buffer's supply decoupling"):
         model.fit_core(y, y)
 
 
@@ -95,6 +106,114 @@ def test_block_run_files_at_another_frequency(tmp_path):
     paths = write_columns(tmp_path, model.core_y(CORE, code=4), frequency=3.9e9)
     with pytest.raises(model.FitError):
         model.read_y_columns(paths)
+
+
+# ----------------------------------------------------------------------------
+# Verilog-A model against the fit's admittance
+# ----------------------------------------------------------------------------
+COILS    = {"l1": 2.62e-9, "lg": 6.95e-9, "ls": 0.53e-9, "ld": 1.83e-9}
+DETECTOR = {"alpha": 0.888, "k2": 19.2, "g1": 3.0, "v0": 0.5, "r_b": 10e3, "drop_rf": 0.4,
+            "drop_ref": 0.4, "r_di": 52.0, "c_di": 19e-15}
+PINS     = ("rfin", "rfout", "vdda", "vddb", "vssb", "vssi", "board")
+INNER    = ("tn", "gi", "g", "s", "d", "ld")
+
+
+def pin_admittance(params: dict, frequency: float = 4e9, code: int = 4) -> np.ndarray:
+    """Admittance at the model's pins with vssa as reference, from the fit's
+    core matrix with the coils, CT's own return and the detector's input."""
+    w = 2 * math.pi * frequency
+    names = list(model.PORTS) + ["rfin", "board", "vssi"]
+    index = {name: number for number, name in enumerate(names)}
+    y = np.zeros((len(names), len(names)), dtype=complex)
+    y[:len(model.PORTS), :len(model.PORTS)] = model.core_y(params, frequency, code)
+
+    def branch(a, b, value):
+        i, j = index[a], index[b]
+        y[i, i] += value
+        y[j, j] += value
+        y[i, j] -= value
+        y[j, i] -= value
+
+    # the model's coils, Q of 10 at 4 GHz
+    def coil(inductance):
+        return 1 / (1j * w * inductance + 2 * math.pi * 4e9 * inductance / 10)
+
+    y[index["tn"], index["tn"]] -= 1j * w * params["c_tn"]
+    branch("tn", "vssi", 1j * w * params["c_tn"])
+    branch("rfin", "tn", coil(params["l1"]))
+    branch("tn", "gi", coil(params["lg"]))
+    branch("s", "board", coil(params["ls"]))
+    branch("ld", "vdda", coil(params["ld"]))
+    y[index["rfout"], index["rfout"]] += 1 / (params["r_di"] + 1 / (1j * w * params["c_di"]))
+
+    pins = [index[name] for name in PINS]
+    inner = [index[name] for name in INNER]
+    a, b = y[np.ix_(pins, pins)], y[np.ix_(pins, inner)]
+    c, d = y[np.ix_(inner, pins)], y[np.ix_(inner, inner)]
+    return a - b @ np.linalg.solve(d, c)
+
+
+def simulated_pin_admittance(folder: Path, params: dict, frequency: float = 4e9) -> np.ndarray:
+    """The same matrix from ngspice on the compiled model, one pin driven a run."""
+    osdi = folder / "sopla.osdi"
+    subprocess.run(["openvaf", str(SOURCE), "-o", str(osdi)], check=True, capture_output=True)
+    card = model.model_card("sopla_fit", params) + "".join(
+        f"+ {name:<8} = {value:.6e}\n" for name, value in COILS.items())
+    sources = "\n".join(f"V{pin} {pin} 0 dc 0 ac 0" for pin in PINS)
+    runs = "\n".join(f"alter v{pin} acmag = 1\nac lin 1 {frequency:g} {frequency:g}\n"
+                     f"wrdata y_{pin}.dat {' '.join(f'i(v{other})' for other in PINS)}\n"
+                     f"alter v{pin} acmag = 0" for pin in PINS)
+    (folder / "pins.sp").write_text(f"""pin admittance of the model
+{card}
+{sources}
+Vdet  det 0 0
+NDUT  rfin rfout vdda 0 vddb vssb vssi board det det det sopla_fit code=4
+.control
+pre_osdi {osdi}
+set num_threads=1
+{runs}
+.endc
+.end
+""")
+    result = subprocess.run(["ngspice", "-b", "pins.sp"], cwd=folder, capture_output=True,
+                            text=True, check=False)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0 and "error" not in log.lower(), log
+    y = np.zeros((len(PINS), len(PINS)), dtype=complex)
+    for column, pin in enumerate(PINS):
+        _, vectors = rf.read_wrdata(folder / f"y_{pin}.dat", [f"i(v{other})" for other in PINS])
+        for row, other in enumerate(PINS):
+            y[row, column] = -vectors[f"i(v{other})"][0]
+    return y
+
+
+@pytest.fixture(scope="module")
+def card_params():
+    params = dict(CORE, **COILS, **DETECTOR)
+    params.update(b3=0.0, idd=6.3e-3, idd_b=3.4e-3, in_d=0.0)
+    return params
+
+
+def test_compiled_model_matches_core_y_at_its_pins(tmp_path, card_params):
+    simulated = simulated_pin_admittance(tmp_path, card_params)
+    expected = pin_admittance(card_params)
+    # the 1 nF blocks and the 100 ns high-pass move an entry by about 0.1%
+    error = np.abs(simulated - expected) / np.maximum(np.abs(expected), 1e-3)
+    assert error.max() < 3e-3
+    vssi, rfin = PINS.index("vssi"), PINS.index("rfin")
+    assert abs(simulated[vssi, rfin]) > 1e-3
+
+
+@pytest.mark.parametrize("changes", [
+    {"c_tn": 2 * CORE["c_tn"]},
+    {"c_decb": 2 * CORE["c_decb"]},
+    {"g_mb3": -CORE["g_mb3"]},
+    {"c_db": 2 * CORE["c_db"]},
+])
+def test_pin_admittance_sees_a_wrong_element(card_params, changes):
+    right = pin_admittance(card_params)
+    wrong = pin_admittance(dict(card_params, **changes))
+    assert np.max(np.abs(wrong - right) / np.maximum(np.abs(right), 1e-3)) > 1e-2
 
 
 # ----------------------------------------------------------------------------

@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_model_bench.py  Compression windows of the model bench
+# test_model_bench.py  Compression windows and model pins of the model bench
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -76,3 +77,23 @@ def test_garbled_sample_fails():
     samples[-10] = float("nan")
     with pytest.raises(SystemExit):
         bench.level_gains(times, samples, steps)
+
+
+# ----------------------------------------------------------------------------
+# Model pins
+# ----------------------------------------------------------------------------
+def test_model_pins_are_the_modules():
+    text = (Path(__file__).resolve().parents[1] / "model" / "sopla.va").read_text()
+    ports = re.search(r"^module\s+sopla\s*\(([^)]*)\)", text, re.M).group(1)
+    assert tuple(name.strip() for name in ports.split(",")) == bench.MODEL_PINS
+
+
+def test_model_line_wires_every_pin():
+    assert bench.model_line(rfin="rfsrc") == (
+        "NDUT  rfsrc rfout vdda vssa vddb vssb vssi 0 vcal det_rf det_ref sopla_fit code=4\n")
+    assert bench.model_line(board="vssa").split()[8] == "vssa"
+
+
+def test_model_line_with_an_unknown_pin_fails():
+    with pytest.raises(SystemExit):
+        bench.model_line(vss="0")
