@@ -41,3 +41,4 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/rc.mk
+include mk/bonds.mk
