@@ -32,6 +32,7 @@ from sopla import design, model, procedure, rf  # noqa: E402
 
 OSDI    = ROOT / "build" / "model" / "sopla.osdi"
 VALUES  = ROOT / "cir" / "sopla_values.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
 CORNERS = {"tt": (1.8, 27), "ss_cold": (1.71, -40), "ss_hot": (1.71, 85), "ff_cold": (1.89, -40)}
 AMPLITUDE = math.sqrt(8 * 50 * 1e-3 * 10 ** (procedure.P_AV_DBM / 10))   # V, source EMF
 VCAL_STEP = 0.03
@@ -78,19 +79,19 @@ def ngspice(folder: Path, name: str, text: str) -> str:
 
 def instance(tag: str, vdd: float, code: int, test: int, spread: dict, source: str,
              vcal: str = "") -> str:
-    """One model with its own supply, pads and 50 ohm ports."""
+    """One model with its own supply, the package's bonds, pads and 50 ohm ports."""
     extras = " ".join(f"{key}={value:.6g}" for key, value in spread.items())
     lines = [
         f"Vs{tag} e{tag} 0 {vdd}",
-        f"Lb{tag} e{tag} b{tag} 1n",
-        f"Rb{tag} b{tag} v{tag} 0.1",
+        f"XK{tag} e{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} fx_package",
         f"{source}",
         f"Rs{tag} s{tag} i{tag} 50 noisy=0",
-        f"Cpi{tag} i{tag} 0 100f",
-        f"Cpo{tag} o{tag} 0 100f",
+        f"Cpi{tag} i{tag} gi{tag} 100f",
+        f"Cpo{tag} o{tag} gb{tag} 100f",
         f"Cc{tag} o{tag} l{tag} 100p",
         f"Rl{tag} l{tag} 0 50 noisy=0",
-        f"N{tag} i{tag} o{tag} v{tag} 0 c{tag} r{tag} f{tag} sopla_fit code={code} test={test} {extras}",
+        f"N{tag} i{tag} o{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} 0 c{tag} r{tag} f{tag} sopla_fit "
+        f"code={code} test={test} {extras}",
     ]
     if vcal:
         lines.append(vcal)
@@ -134,7 +135,7 @@ def trim_case(job) -> dict:
         tag = f"a{code}"
         parts.append(instance(tag, vdd, code, 0, spread, f"Vi{tag} s{tag} 0 dc 0 ac 1"))
 
-    text = (f"records: trim, {corner}\n.include {card}\n.temp {temp}\n" + "".join(parts) + f"""
+    text = (f"records: trim, {corner}\n.include {card}\n.include {FIXTURE}\n.temp {temp}\n" + "".join(parts) + f"""
 .control
 pre_osdi {OSDI}
 set num_threads=1
@@ -219,7 +220,7 @@ def curves(job) -> dict:
     noise = "\n".join(f"noise v(la{code}) Via{code} lin {len(CURVE)} {CURVE[0]:.6g} {CURVE[-1]:.6g}\n"
                       f"setplot noise{2 * number + 1}\nwrdata noise{code}.dat inoise_spectrum"
                       for number, code in enumerate(procedure.CODES))
-    text = (f"records: curves, {corner}\n.include {card}\n.temp {temp}\n" + "".join(parts) + f"""
+    text = (f"records: curves, {corner}\n.include {card}\n.include {FIXTURE}\n.temp {temp}\n" + "".join(parts) + f"""
 .option sparse
 .control
 pre_osdi {OSDI}
