@@ -189,7 +189,7 @@ BAR = 0.37
 
 
 def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_top=None, bar_depth=0.0,
-        poly_bottom=None):
+        poly_bottom=None, length=GATE):
     """Fingers left to right; nets per diffusion, sides 'b', 't' or '' per gate.
 
     short maps a net to the band (from y0) where its diffusions are
@@ -198,15 +198,17 @@ def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_to
     runs the full width, to hold that metal clear of the other strips.
     poly_top and poly_bottom map a gate with no bar at that end to the
     height its poly runs to, where a staple row contacts it. bar_depth
-    widens the metal 1 of the bottom bar away from the diffusion.
+    widens the metal 1 of the bottom bar away from the diffusion. length is
+    the gate length, which sets the pitch.
     """
     gates = len(sides)
-    x1 = x0 + gates * PITCH + SD
+    pitch = length + SD
+    x1 = x0 + gates * pitch + SD
     rect("diff", x0, y0, x1, y0 + width)
     rect("psdm" if ptype else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
     strips = {}
     for j, net in enumerate(nets):
-        xc = x0 + j * PITCH + SD / 2
+        xc = x0 + j * pitch + SD / 2
         low, high = (short or {}).get(net, (0, width))
         low, high = y0 + low, y0 + high
         cuts("licon", xc - 0.085, low, xc + 0.085, high, 0, 0.06)
@@ -219,16 +221,16 @@ def fet(x0, y0, width, nets, sides, ptype=False, short=None, reach=None, poly_to
     bars = {}
     bottom, over = y0 - BAR_GAP - BAR, y0 + width + BAR_GAP + BAR
     for i, side in enumerate(sides):
-        gx = x0 + SD + i * PITCH
+        gx = x0 + SD + i * pitch
         low = bottom if "b" in side else (poly_bottom or {}).get(i, y0 - 0.13)
         high = over if "t" in side else (poly_top or {}).get(i, y0 + width + 0.13)
-        rect("poly", gx, low, gx + GATE, high)
+        rect("poly", gx, low, gx + length, high)
     for side in "bt":
-        picked = [x0 + SD + i * PITCH for i in range(gates) if side in sides[i]]
+        picked = [x0 + SD + i * pitch for i in range(gates) if side in sides[i]]
         if not picked:
             continue
         yb = bottom if side == "b" else y0 + width + BAR_GAP
-        bx1, bx2 = picked[0] - 0.2, picked[-1] + GATE + 0.2
+        bx1, bx2 = picked[0] - 0.2, picked[-1] + length + 0.2
         rect("poly", bx1, yb, bx2, yb + BAR)
         rect("npc", bx1, yb, bx2, yb + BAR)
         cuts("licon", bx1, yb, bx2, yb + BAR, 0.1)
@@ -394,6 +396,8 @@ nfs, wfs = fingers(UNIT, "XMS")
 _, wh = fingers(UNIT, "XMH")
 nf3, wf3 = fingers(BUF, "XM3")
 nf4, wf4 = fingers(BUF, "XM4")
+nfp, wfp = fingers(BUF, "XMP")
+assert wf4 == wfp and size(BUF, "XM4", "l") == size(BUF, "XMP", "l"), "M4 and MP share one diffusion"
 unit_w, unit_l = size(UNIT, "XC", "w"), size(UNIT, "XC", "l")
 cl_w, cl_l = size(LNA, "XCL", "w"), size(LNA, "XCL", "l")
 units = sorted(n for n in TRIM)                                 # XU0 .. XU6
@@ -407,12 +411,12 @@ placed = [pool[bit].pop(0) for bit in ORDER]
 
 # ---- offsets ----------------------------------------------------------------
 X_LEFT      = 4.0     # left edge to the input column, for the pin metal of tn, gi and g
-RAIL        = (0.5, 4.5)   # vss rail along the bottom edge, metal 1 to 3
-CT_Y        = 5.0     # CT's capm above the rail, with its bottom plate's tie below
+RAIL        = (0.5, 4.5)   # vssa rail along the bottom edge, metal 1 to 3
+CT_Y        = 5.0     # CT's capm above the rail, whose metal 3 stops short of it
 CAPM_GAP    = 3.5     # between capm edges of separate MIMs, capm.11 and the m3 plates apart
 RG_GAP      = 4.0     # Cdc's edge to Rg's body
-STAGE_GAP   = 17.0    # Cdc's edge to the stage's first finger: Rg, the vss spine, the vcas via stack and the ring
-SPINE       = 4.0     # width of the stage's vss spine between Rg and the ring
+STAGE_GAP   = 17.0    # Cdc's edge to the stage's first finger: Rg, the vssa spine, the vcas via stack and the ring
+SPINE       = 4.0     # width of the stage's vssa spine between Rg and the ring
 S_STRAP     = 12.0    # the s strap to its pin: 10 mA in 12 um of metal 3, 0.1 ohm over its length
 RING_IN     = 3.2     # first finger to the ring's inner edge: the side strap and the vcas stack
 RING_OUT    = 1.2     # last finger to the ring's inner edge: the side strap in metal 1
@@ -424,9 +428,9 @@ TRIM_GAP    = 4.5     # last load strip to the first trim plate, capm.11 from th
 CC_GAP      = 2.2     # hold-pfet supply strap to the first Cc plate
 RBB_GAP     = 2.5     # Cc's edge to Rbb
 DRIVER_GAP  = 6.0     # Rbb to M3's first finger, room for the gate drop
-EDGE_GAP    = 8.0     # the buffer to the right edge: the vss strap beside it and rfout
+RT_EDGE     = 1.5     # MP's well tap to the first termination strip
+RT_GAP      = 0.6     # between termination strips
 DECAP_GAP   = 6.0     # the tallest block below to the decoupling row
-LD_GAP      = 5.0     # between the decoupling plates where ld leaves
 TIE         = 2.5     # bottom-plate tie strip of a decoupling MIM, along its lower edge
 
 # vertical plan, from the trim column and the coupling caps
@@ -444,10 +448,11 @@ bus_y2 = y0s + D_BAND[1]
 # ---- input column: CT and Cdc ----------------------------------------------
 ct_w, ct_l = size(LNA, "XCT", "w"), size(LNA, "XCT", "l")
 ct = mim(X_LEFT, CT_Y, ct_w, ct_l)
-# CT's plate to the rail over its whole width: the shunt arm's AC current only
-rect("m3", X_LEFT - 0.2, RAIL[0], X_LEFT + ct_w + 0.2, CT_Y)
 rect("m4", 0, CT_Y + ct_l / 2 - 1, X_LEFT + 1.0, CT_Y + ct_l / 2 + 1)
 label("m4", "tn", 0.3, CT_Y + ct_l / 2)
+# CT's plate returns by its own pin below tn, the shunt arm's AC current only
+rect("m3", 0, CT_Y + 1, X_LEFT, CT_Y + 4)
+label("m3", "vssi", 0.3, CT_Y + 2.5)
 
 cdc_w, cdc_l = size(LNA, "XCDC", "w"), size(LNA, "XCDC", "l")
 yc = CT_Y + ct_l + CAPM_GAP
@@ -546,7 +551,7 @@ stack(vcas_x[0], vcas_line[1], vcas_x[1], vcas_line[3] + 0.3, "m1", "m2")
 ring_s = (x0s - RING_IN, gb[1] - 0.6, x1s + RING_OUT, g_feed[1] + 0.6)
 RING_W = 1.0
 ring(*ring_s, width=RING_W)
-# the stage's vss spine on metal 2 and 3, from the rail to the decoupling
+# the stage's vssa spine on metal 2 and 3, from the rail to the decoupling
 # row, between Rg and the ring; AC only. The ring's left side is its own
 # strap onto it.
 spine = (x0s - RING_IN - 0.5 - SPINE + 0.5, x0s - RING_IN)
@@ -652,7 +657,7 @@ pitch = snap(max(unit_w + 1.6, xn_w + 2.0))
 xt0 = rl_x2 + snap(max(TRIM_GAP, unit_w / 2 + 0.2 + 1.34 + 0.3))
 cap_bot = yt - unit_l
 y0n = snap(cap_bot - 1.5 - 0.6 - BAR - BAR_GAP - wfs)
-TAP_N = (y0n - 1.6, y0n - 0.5)     # the switches' vss tap, metal 3 bus above it
+TAP_N = (y0n - 1.6, y0n - 0.5)     # the switches' vssa tap, metal 3 bus above it
 t_lines = {}
 for k, net in enumerate(("t0", "t1", "t2")):
     t_lines[net] = (TAP_N[0] - 0.6 - k * 0.8 - 0.4, TAP_N[0] - 0.6 - k * 0.8)
@@ -711,7 +716,7 @@ for column in columns:
     right = xc + unit_w / 2
     offset = db.Trans(int(round(xc * 1000)), 0)
     if column == "dummy":
-        # plates shorted together and held on vss
+        # plates shorted together and held on vssa
         top_cell.insert(db.CellInstArray(trim_cap.cell_index(), offset))
         stack(xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot - 0.7, "m3", "m4")
         rect("m4", xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot + 0.5)
@@ -752,7 +757,7 @@ x_vt = row_x2 + 1.5
 stack(x_vt, y0p - 1.0, x_vt + 0.6, y0p - 0.4, "m1", "m3")
 rect("m1", row_x2 - 0.5, y0p - 1.0, x_vt + 0.6, y0p - 0.5)
 
-# ---- buffer: Cc pair, Rbb, M3 and M4 ----------------------------------------
+# ---- buffer: Cc pair, Rbb, M3, MP and M4, RF and CG -------------------------
 cc_w, cc_l = size(BUF, "XCC1", "w"), size(BUF, "XCC1", "l")
 cc_n = count(BUF, "XCC")
 xcc = x_vt + 0.6 + CC_GAP
@@ -777,24 +782,25 @@ stack(x_rb - 0.2, RAIL[1] + 0.5, x_rb + 0.55, rb[0][3], "m3", "m4")
 rect("m4", x_rb - 0.2, 0, x_rb + 0.55, rb[0][3])
 label("m4", "vbb", x_rb + 0.17, 0.3)
 
-# M3 driver: rfout and vss, its gates contacted by a bar at each end and the
+# M3 driver: rfout and vssb, its gates contacted by a bar at each end and the
 # bars joined at the left
 xb = x_rb + DRIVER_GAP
 y03 = 7.5
-m3 = fet(xb, y03, wf3, ["vss" if j % 2 == 0 else "rfout" for j in range(nf3 + 1)], ["bt"] * nf3)
+m3 = fet(xb, y03, wf3, ["vssb" if j % 2 == 0 else "rfout" for j in range(nf3 + 1)], ["bt"] * nf3,
+         length=size(BUF, "XM3", "l"))
 m3x2 = m3["x"][1]
 m3_vss = (y03 + 0.1, y03 + snap(0.45 * wf3))
 m3_out = (y03 + snap(0.55 * wf3), y03 + wf3 - 0.1)
-strip_bus(m3, "vss", *m3_vss, current=I_BUFFER)
+strip_bus(m3, "vssb", *m3_vss, current=I_BUFFER)
 strip_bus(m3, "rfout", *m3_out, current=I_BUFFER)
-vx1, vx2 = m3["strips"]["vss"][0][0], m3["strips"]["vss"][-1][1]
-cuts("via2", vx1, m3_vss[0], vx2, m3_vss[1], 0.1, current=I_BUFFER, what="M3 vss via2")
+vx1, vx2 = m3["strips"]["vssb"][0][0], m3["strips"]["vssb"][-1][1]
+cuts("via2", vx1, m3_vss[0], vx2, m3_vss[1], 0.1, current=I_BUFFER, what="M3 vssb via2")
 # The buffer's ground: an inner strip feeds two of M3's 24 fingers, 0.58 mA
-# of 7 mA, through 14 mcon and 6 via1 (1.74 mA); 140 via2 (67 mA) up to a
-# metal 3 strap as wide as M3, 11.3 um (77 mA), straight down to its own vss
+# of 7 mA, through 16 mcon and 8 via1 (2.32 mA); 180 via2 (86 mA) up to a
+# metal 3 strap as wide as M3, 12.1 um (82 mA), straight down to the vssb
 # label.
-strap("m3", vx1, 0, vx2, m3_vss[1], I_BUFFER, "M3 vss strap")
-label("m3", "vss", (vx1 + vx2) / 2, 1.0)
+strap("m3", vx1, 0, vx2, m3_vss[1], I_BUFFER, "M3 vssb strap")
+label("m3", "vssb", (vx1 + vx2) / 2, 1.0)
 ring_3 = (xb - 3.2, y03 - BAR_GAP - BAR - 0.8, m3x2 + 1.0, y03 + wf3 + BAR_GAP + BAR + 0.6)
 ring(*ring_3)
 rect("m1", ring_3[0] - 0.5, RAIL[1] - 0.5, ring_3[2] + 0.5, ring_3[1])
@@ -809,62 +815,123 @@ rect("m2", x_rb + 1.2, b3[1] - 0.3, xb - 1.6, b3[3] + 0.3)
 rect("m2", x_rb + 1.2, b3[1] - 0.3, x_rb + 2.0, rb[1][3])
 stack(x_rb + 1.2, rb[1][1], x_rb + 2.0, rb[1][3], "m2", "m3")
 
-# M4 diode: rfout and vdd, gate bar at the bottom onto rfout
+# MP and M4 on one diffusion of rfout and vddb strips, so that they share
+# their length and Vsg: MP's gates on the top bar (vg), M4's two at the right
+# end on the bottom bar (rfout)
 y04 = snap(ring_3[3] + 0.5 + 1.5 + 0.2 + 0.5 + 0.8 + BAR + BAR_GAP)
-m4 = fet(xb, y04, wf4, ["vdd" if j % 2 == 0 else "rfout" for j in range(nf4 + 1)], ["b"] * nf4,
-         ptype=True)
-m4x2 = m4["x"][1]
-b4 = m4["bars"]["b"]
-m4_out = (b4[1], y04 + snap(0.45 * wf4))
-m4_vdd = (y04 + snap(0.55 * wf4), y04 + wf4 - 0.1)
-strip_bus(m4, "rfout", *m4_out, b4[0], b4[2], current=I_BUFFER)
-cuts("via1", b4[0], b4[1], b4[2], b4[3], 0.085, 0.07)
-strip_bus(m4, "vdd", *m4_vdd, current=I_BUFFER)
-ring_4 = (xb - 1.0, y04 - BAR_GAP - BAR - 0.8, m4x2 + 1.0, y04 + wf4 + 0.8)
+load = fet(xb, y04, wfp, ["vddb" if j % 2 == 0 else "rfout" for j in range(nfp + nf4 + 1)],
+           ["t"] * nfp + ["b"] * nf4, ptype=True, length=size(BUF, "XMP", "l"))
+lx2 = load["x"][1]
+tb, bb = load["bars"]["t"], load["bars"]["b"]
+load_out = (bb[1], y04 + snap(0.45 * wfp))
+load_vdd = (y04 + snap(0.55 * wfp), y04 + wfp - 0.1)
+strip_bus(load, "rfout", *load_out, x2=bb[2], current=I_BUFFER)
+cuts("via1", bb[0], bb[1], bb[2], bb[3], 0.085, 0.07)
+strip_bus(load, "vddb", *load_vdd, current=I_BUFFER)
+ring_4 = (xb - 1.0, y04 - BAR_GAP - BAR - 0.8, lx2 + 1.0, y04 + wfp + BAR_GAP + BAR + 0.6)
 ring(*ring_4, ptype=False)
-ux1, ux2 = m4["strips"]["vdd"][0][0], m4["strips"]["vdd"][-1][1]
-rect("m2", ux2 - 0.7, m4_vdd[0], m4x2, ring_4[3] + 0.5)
-cuts("via1", ux2 - 0.7, ring_4[3], m4x2, ring_4[3] + 0.5, 0.085)
-# The buffer's supply: 0.47 mA a strip of M4's 30 fingers through 6 via1
-# (1.74 mA); 175 via2 and 175 via3 (84 mA each) up to a metal 4 strap as wide
-# as M4, 14.1 um (96 mA), to the decoupling plate above.
-stack(ux1, m4_vdd[0], ux2, m4_vdd[1], "m2", "m4", current=I_BUFFER, what="M4 vdd")
+ux1, ux2 = load["strips"]["vddb"][0][0], load["strips"]["vddb"][-1][1]
+rect("m2", ux2 - 0.7, load_vdd[0], lx2, ring_4[3] + 0.5)
+cuts("via1", ux2 - 0.7, ring_4[3], lx2, ring_4[3] + 0.5, 0.085)
+# The buffer's supply: 0.47 mA a strip of the pair's 30 fingers through 13
+# via1 (3.77 mA); 506 via2 and 506 via3 (243 mA each) up to a metal 4 strap
+# as wide as the pair, 18.6 um (126 mA), to the decoupling plate above.
+stack(ux1, load_vdd[0], ux2, load_vdd[1], "m2", "m4", current=I_BUFFER, what="MP vddb")
 
-# rfout joins both buses on 9.7 um of metal 2 (7 mA against 27 mA) and
-# leaves on the right
-rx1 = max(xb, m4["strips"]["rfout"][0][0])
-rx2 = min(m3x2, m4x2) - 1.2
-strap("m2", rx1, m3_out[0], rx2, m4_out[1], I_BUFFER, "rfout join")
-x_end = max(m4x2, m3x2) + EDGE_GAP
+# rfout joins both buses on 10.3 um of metal 2 (7 mA against 29 mA)
+rx1 = max(xb, load["strips"]["rfout"][0][0])
+rx2 = min(m3x2, lx2) - 1.2
+strap("m2", rx1, m3_out[0], rx2, load_out[1], I_BUFFER, "rfout join")
+
+# RF above Rbb: rfout at its low head on a metal 2 stub into the join, vg at
+# its high head, over to MP's top bar on metal 2 and up to CG on metal 4
+rf_l = size(BUF, "XRF", "l")
+rf = poly_res(x_rb, snap(rb[1][3] + 3.6), 0.35, rf_l)
+stack(x_rb - 0.2, rf[0][1], x_rb + 0.55, rf[0][3], "m1", "m2")
+rect("m2", x_rb - 0.2, rf[0][1], rx1 + 1.0, rf[0][3])
+stack(x_rb - 0.2, rf[1][1], x_rb + 0.55, rf[1][3], "m1", "m4")
+vg_x = (x_rb + 1.0, x_rb + 1.5)
+rect("m2", x_rb - 0.2, rf[1][1], vg_x[1], rf[1][3])
+rect("m2", vg_x[0], tb[1] - 0.1, vg_x[1], rf[1][3])
+rect("m2", vg_x[0], tb[1] - 0.1, tb[2], tb[3] + 0.1)
+cuts("via1", tb[0], tb[1], tb[2], tb[3], 0.085, 0.07)
+
+# CG over Cc, 1.34 um from RF's metal 3; its bottom plate reaches under the
+# vddb strap for a via3 array
+cg_w = size(BUF, "XCG", "w")
+cg_x = snap(x_rb - 0.2 - 1.34 - 0.3 - cg_w)
+cg_y = snap(yt + 4.0)
+assert cg_x > xcc and rf[1][3] < cg_y + cg_w, "CG over Cc, beside RF's high head"
+mim(cg_x, cg_y, cg_w, cg_w)
+rect("m4", cg_x + cg_w - 1.0, rf[1][1], x_rb + 0.55, rf[1][3])
+cg_tie = (cg_y + cg_w / 2 + 1.0, cg_y + cg_w - 2.0)
+rect("m3", cg_x + cg_w, cg_tie[0], ux2, cg_tie[1])
+cuts("via3", ux1, cg_tie[0], ux2, cg_tie[1], 0.09)
+
+# ---- termination: RT strips and CT1 beside the buffer, CT2 in the row -------
+# The strips stand in one row, rfout heads level with the top of M3's ring
+# and rt heads under CT1. poly.9 wants 0.48 um between strips, rpm.2 more
+# between their rpm, so one rpm and one implant cover the row.
+rt_n = count(BUF, "XRT")
+rt_l = size(BUF, "XRT1", "l")
+xt = snap(ring_4[2] + 0.5 + RT_EDGE)
+rt_y = snap(ring_3[3] + 0.5 + 0.04)
+rt_heads = [poly_res(xt + k * (5.73 + RT_GAP), rt_y, 5.73, rt_l) for k in range(rt_n)]
+rt_x2 = rt_heads[-1][0][2]
+rt_low, rt_high = rt_heads[0]
+for layer, grow in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.095)):
+    rect(layer, xt - grow, rt_y - HEAD - grow, rt_x2 + grow, rt_y + rt_l + HEAD + grow)
+rect("m1", xt, rt_low[1], rt_x2, rt_low[3])
+for low, _ in rt_heads:
+    cuts("via1", *low, 0.085)
+stack(xt, rt_high[1], rt_x2, rt_high[3], "m1", "m4")
+
+# CT1 1.34 um above the rt heads' metal 3, its top plate on a metal 4 tab
+# down to them
+term_w = size(BUF, "XCT1", "w")
+xct = snap((xt + rt_x2 - term_w) / 2)
+y_ct = snap(rt_high[3] + 1.4)
+mim(xct, y_ct, term_w, term_w)
+rect("m4", xct + INSET, rt_high[1], xct + term_w - INSET, y_ct + 1.0)
+x_side = (rt_x2 + 1.0, rt_x2 + 6.0)
+x_end = x_side[1] + 1.5
 
 # ---- decoupling row ---------------------------------------------------------
-# Direct MIMs sit at Ld's supply end, where ld leaves, and over the buffer;
-# the damped pair between them has its strips beneath. All AC.
+# The stage's direct MIM sits at Ld's supply end, where ld leaves, with its
+# damped one beside it; the buffer's damped and direct MIMs follow, the direct
+# one over the buffer, then CT2 over CT1. Each damped MIM has its strips
+# beneath. All AC.
 cd_w = size(CORE, "XCD1", "w")
 rd_l = size(CORE, "XRD1", "l")
-rd_n = count(CORE, "XRD")
+rd_n = len([n for n in CORE if n.startswith("XRD") and CORE[n][0][0] == "dmpa"])
+assert 2 * rd_n == count(CORE, "XRD"), "as many strips under each damped plate"
 strip_h = 2.16 + rd_l + 2.16
-ycd = snap(max(cb_y2 + DECAP_GAP, yc + cdc_l + DECAP_GAP, ring_4[3] + 12.0,
-               bus_y2 + DECAP_GAP + TIE + strip_h + 2.0))
-# capm.2b keeps 1.2 um between a bottom plate and the ld strap
+ycd = snap(max(cb_y2 + DECAP_GAP, yc + cdc_l + DECAP_GAP, cg_y + cg_w + DECAP_GAP,
+               bus_y2 + DECAP_GAP + TIE + strip_h + 2.0, y_ct + term_w + TIE + 0.3))
+# capm.2b keeps 1.2 um between a bottom plate and the ld strap, and between
+# the two damped plates' bottoms
 cd_ld = ld_strap[0] - 1.3 - 0.2 - cd_w
-cd_damped = [ld_strap[1] + 1.3 + 0.2, ld_strap[1] + 1.3 + 0.2 + cd_w + 1.0]
-cd_buffer = x_end - 3.0 - cd_w
-stage_x2 = cd_damped[1] + cd_w + 0.1
-assert stage_x2 > x_vt + 0.6 and stage_x2 + 3.0 < cd_buffer, "the hold-pfet supply under the stage's plate"
+cd_damped = [ld_strap[1] + 1.3 + 0.2, ld_strap[1] + 1.3 + 0.2 + cd_w + 2.0]
+cd_buffer = snap(ux2 + 0.5 - cd_w)
+stage_x2 = cd_damped[0] + cd_w + 0.1
+assert cd_damped[1] + cd_w + CAPM_GAP < cd_buffer < ux1 and cd_buffer + cd_w + 1.6 < xct, "the row's plates apart"
 for x in [cd_ld, *cd_damped, cd_buffer]:
     mim(x, ycd, cd_w, cd_w)
-rect("m3", cd_damped[0] - 0.2, ycd - 0.2, cd_damped[1] + cd_w + 0.2, ycd + cd_w + 0.2)
-# the stage's and the buffer's supply plates apart, joined by the level above
+mim(xct, ycd, term_w, term_w)
+# supply plates: the stage's two joined across the ld strap, the buffer's two
+# across the gap between them
 rect("m4", cd_ld - 0.1, ycd - 0.1, stage_x2, ycd + cd_w + 0.1)
-rect("m4", cd_buffer - 0.1, ycd - 0.1, cd_buffer + cd_w + 0.1, ycd + cd_w + 0.1)
-label("m4", "vdd", ld_x, ycd + 2.0)
+rect("m4", cd_damped[1] - 0.1, ycd - 0.1, cd_buffer + cd_w + 0.1, ycd + cd_w + 0.1)
+label("m4", "vdda", ld_x, ycd + 2.0)
+# CT2's top plate on CT1's across the gap
+rect("m4", xct + INSET, y_ct + term_w - INSET, xct + term_w - INSET, ycd + INSET)
 
-# vss rail on metal 2 along the row's lower edge, on the stage's side from
-# the spine, on the buffer's from the column beside it; AC only
+# Rails on metal 2 along the row's lower edge, apart: vssa along the stage's
+# plates from the spine, vssb along the buffer's plates and CT2 to the column
+# at the right edge. AC only.
 rail_y = (ycd - TIE - 0.2, ycd - 0.8)
 rect("m2", spine[0], rail_y[0], stage_x2, rail_y[1])
-rect("m2", cd_buffer - 0.2, rail_y[0], x_end - 0.5, rail_y[1])
+rect("m2", cd_damped[1] - 0.2, rail_y[0], x_side[1], rail_y[1])
 rect("m2", spine[0], cb_y2 + 0.2, spine[1], rail_y[1])
 rect("m3", spine[0], cb_y2 + 0.2, spine[1], rail_y[0])
 cuts("via2", spine[0], rail_y[0] - 1.0, spine[1], rail_y[0] - 0.2, 0.1)
@@ -872,48 +939,58 @@ for x in (cd_ld, cd_buffer):
     # direct MIMs' bottom plates tied to the rail along their whole lower edge
     rect("m3", x - 0.2, rail_y[0], x + cd_w + 0.2, ycd)
     cuts("via2", x - 0.2, rail_y[0], x + cd_w + 0.2, rail_y[1], 0.1)
-x_side = (x_end - 4.5, x_end - 1.5)
-rect("m3", x_side[0], RAIL[0], x_side[1], rail_y[1])
+# CT1's and CT2's bottom plates on one metal 3 with CD3's and the column,
+# tied to the rail between the capms
+rect("m3", xct - 0.2, y_ct - 0.2, x_side[1], ycd)
+rect("m3", cd_buffer + cd_w, ycd - 0.2, xct, ycd + term_w + 0.2)
+rect("m3", x_side[0], 0, x_side[1], rail_y[1])
+cuts("via2", xct - 0.2, rail_y[0], x_side[1], rail_y[1], 0.1)
 
 # ld up between the plates to the row's lower edge, its label beside the
-# vdd label of Ld's supply end; 10 mA in 4 um of metal 3
+# vdda label of Ld's supply end; 10 mA in 4 um of metal 3
 strap("m3", ld_strap[0], ld_bar[0], ld_strap[1], ycd, I_STAGE, "ld strap")
 label("m3", "ld", ld_x, ycd - 0.4)
 
-# damping strips under the damped pair, low heads on a metal 2 bar joined
-# to the rail between the strips
+# damping strips under each damped plate, high heads up into its bottom
+# plate, low heads on a metal 2 bar joined to its rail between the strips
 strip_y = snap(rail_y[0] - 0.5 - 2.12 - rd_l)
-span = 2 * cd_w + 1.0 - 4.0 - 5.73
-rd_pitch = snap(span / (rd_n - 1))
-rd_heads = [poly_res(cd_damped[0] + 2.0 + k * rd_pitch, strip_y, 5.73, rd_l) for k in range(rd_n)]
-for low, high in rd_heads:
-    stack(*high, "m1", "m3")
-    rect("m3", high[0], high[1], high[2], ycd)
-    stack(*low, "m1", "m2")
-low = rd_heads[0][0]
-rect("m2", low[0], low[1], rd_heads[-1][0][2], low[3])
-for k in range(rd_n - 1):
-    gap = rd_heads[k][0][2] + 1.0
-    rect("m2", gap, low[1], gap + 1.0, rail_y[1])
+rd_pitch = snap((cd_w - 4.0 - 5.73) / (rd_n - 1))
+for x in cd_damped:
+    rd_heads = [poly_res(x + 2.0 + k * rd_pitch, strip_y, 5.73, rd_l) for k in range(rd_n)]
+    for low, high in rd_heads:
+        stack(*high, "m1", "m3")
+        rect("m3", high[0], high[1], high[2], ycd)
+        stack(*low, "m1", "m2")
+    low = rd_heads[0][0]
+    rect("m2", low[0], low[1], rd_heads[-1][0][2], low[3])
+    for k in range(rd_n - 1):
+        gap = rd_heads[k][0][2] + 1.0
+        rect("m2", gap, low[1], gap + 1.0, rail_y[1])
 
-# supplies down to the hold pfets and M4
+# The hold pfets' supply climbs beside the trim row and turns left under the
+# damping strips to the stage's damped plate, since the plate above it is the
+# buffer's; leakage only.
 stack(x_vt, bus_y2 + 2.0, x_vt + 0.6, bus_y2 + 2.6, "m3", "m4")
 rect("m3", x_vt, y0p - 1.0, x_vt + 0.6, bus_y2 + 2.6)
-rect("m4", x_vt, bus_y2 + 2.0, x_vt + 0.6, ycd)
-strap("m4", ux1, m4_vdd[0], ux2, ycd, I_BUFFER, "M4 vdd strap")
-label("m4", "vdd", (ux1 + ux2) / 2, m4_vdd[1] + 1.0)
+y_jog = snap(strip_y - 2.12 - 1.6)
+x_hold = stage_x2 - 1.7
+rect("m4", x_vt, bus_y2 + 2.0, x_vt + 0.6, y_jog + 0.6)
+rect("m4", x_hold, y_jog, x_vt + 0.6, y_jog + 0.6)
+rect("m4", x_hold, y_jog, x_hold + 0.6, ycd)
 
-# rfout on the right edge
-rect("m2", rx1, y04 - 1.6, x_end, b4[1] + 0.1)
-label("m2", "rfout", x_end - 0.3, y04 - 1.25)
+strap("m4", ux1, load_vdd[0], ux2, ycd, I_BUFFER, "MP vddb strap")
+label("m4", "vddb", (ux1 + ux2) / 2, load_vdd[1] + 1.0)
 
-# The stage's vss rail along the bottom edge on metals 1 to 3, its metal 3
-# short of the pins that cross it; it carries no DC, since the stage's
-# current leaves through s. Only this ground taps the substrate, so
-# it runs on under the buffer in metal 1 to hold M3's ring; the buffer's own
-# ground touches no tap and stays a piece of its own.
+# rfout: the strips' low heads on metal 2, from the join to the right edge
+rect("m2", rx2 - 1.0, rt_low[1], x_end, rt_low[3])
+label("m2", "rfout", x_end - 0.3, (rt_low[1] + rt_low[3]) / 2)
+
+# The stage's vssa rail along the bottom edge on metals 1 to 3, its metal 3
+# short of CT and of the pins that cross it; it carries no DC, since the
+# stage's current leaves through s. Only this ground taps the substrate, so
+# it runs on under the buffer in metal 1 to hold M3's ring.
 cut = (x_vt + 0.9, xcc - 0.3)
-crossing = sorted([(s_strap[0] - 0.5, s_strap[1] + 0.5), (x_rg - 0.7, x_rg + 1.05)])
+crossing = sorted([(0.0, X_LEFT + ct_w + 1.6), (s_strap[0] - 0.5, s_strap[1] + 0.5), (x_rg - 0.7, x_rg + 1.05)])
 start = 0.0
 for a, b in crossing + [(cut[0], cut[0])]:
     if a > start + 1.0:
@@ -924,11 +1001,16 @@ for a, b in crossing + [(cut[0], cut[0])]:
 for a, b in ((0.0, s_strap[0] - 0.5), (s_strap[1] + 0.5, cut[0])):
     rect("m2", a, RAIL[0], b, RAIL[1])
     cuts("via1", a, RAIL[0], b, RAIL[1], 0.085)
-rect("m1", 0.0, RAIL[0], x_end, RAIL[1])
+rect("m1", 0.0, RAIL[0], ring_3[2] + 0.5, RAIL[1])
 
-# the buffer's ground joins M3's strap to the column beside the buffer, which
-# carries the decoupling's AC current alone
-rect("m3", vx1, 0, x_side[1], 2.0)
+# The buffer's ground: a plate under the termination strips from M3's strap
+# to the column at the right edge, and a second column between MP and the
+# strips up to CT1. They carry AC alone, but part of the load's return comes
+# in by the buffer's supply bond and through CD3, so they are kept wide.
+rect("m3", vx2, 0, x_side[1], rt_low[1] - 0.6)
+x_left = (ux2 + 0.5, xt - 0.5)
+rect("m3", x_left[0], 0, x_left[1], y_ct + 10.0)
+rect("m3", x_left[0], y_ct - 0.2, xct, y_ct + 10.0)
 
 for a, b in ((ring_s[0], s_strap[0] - 1.0), (s_strap[1] + 1.0, ring_s[2] + RING_W)):
     rect("m1", a, RAIL[1] - 0.5, b, ring_s[1])
@@ -936,8 +1018,8 @@ for a, b in ((ring_s[0], s_strap[0] - 1.0), (s_strap[1] + 1.0, ring_s[2] + RING_
     cuts("via1", a, ring_s[1] - RING_W, b, ring_s[1], 0.085)
     rect("m2", a, ring_s[1] - RING_W, b, ring_s[1])
 
-# the stage's vss label at the spine's foot
-label("m3", "vss", (spine[0] + spine[1]) / 2, 1.0)
+# the stage's vssa label at the spine's foot
+label("m3", "vssa", (spine[0] + spine[1]) / 2, 1.0)
 
 for what, current, drawn, capacity in CHECKED:
     print(f"{what:<28} {current * 1e3:6.2f} mA  {drawn:<22} carries {capacity * 1e3:7.2f} mA")

@@ -29,11 +29,12 @@ def test_every_dc_strap_is_listed_with_its_current(tmp_path):
     result = draw(tmp_path)
     assert result.returncode == 0, result.stderr
     rows = {line[:28].strip(): line for line in result.stdout.splitlines()}
-    for strap in ("s strap", "d bus", "ld strap", "ld bar", "M3 vss strap", "M4 vdd strap", "s via2",
-                  "M3 vss via2", "M4 vdd via3", "via1 on a s strip", "mcon on a vss strip"):
+    for strap in ("s strap", "d bus", "ld strap", "ld bar", "M3 vssb strap", "MP vddb strap", "rfout join",
+                  "s via2", "M3 vssb via2", "MP vddb via3", "via1 on a s strip", "mcon on a vssb strip",
+                  "via1 on a vddb strip"):
         assert strap in rows
     # the stage's strap at 10 mA, the buffer's at 7 mA
-    assert "10.00 mA" in rows["s strap"] and "7.00 mA" in rows["M3 vss strap"]
+    assert "10.00 mA" in rows["s strap"] and "7.00 mA" in rows["M3 vssb strap"]
     assert (tmp_path / "core.gds").stat().st_size > 0
 
 
