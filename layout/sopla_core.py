@@ -1006,7 +1006,9 @@ rect("m1", 0.0, RAIL[0], ring_3[2] + 0.5, RAIL[1])
 # The buffer's ground: a plate under the termination strips from M3's strap
 # to the column at the right edge, and a second column between MP and the
 # strips up to CT1. They carry AC alone, but part of the load's return comes
-# in by the buffer's supply bond and through CD3, so they are kept wide.
+# in by the buffer's supply bond and through CD3, so they are kept wide. The
+# plate's foot runs under the whole strap.
+rect("m3", vx1, 0, x_side[1], 2.0)
 rect("m3", vx2, 0, x_side[1], rt_low[1] - 0.6)
 x_left = (ux2 + 0.5, xt - 0.5)
 rect("m3", x_left[0], 0, x_left[1], y_ct + 10.0)
