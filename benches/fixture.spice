@@ -25,7 +25,7 @@ XVDA  board vdda fx_bond l=1n
 XVDB  board vddb fx_bond l=0.5n
 XVSA  vssa  0    fx_bond l={lgnd}
 XVSB  vssb  0    fx_bond l={lgnd}
-XVSI  vssi  0    fx_bond l={1n*tbi}
+XVSI  vssi  0    fx_bond l={0.5n*tbi}
 .ends fx_package
 
 * output AC coupling to the 50 ohm load port

@@ -49,12 +49,12 @@ COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
 # the package's bonds, as the fixture has them: the stage's supply pin on one
-# bond, its ground on two, and CT's own ground on one, which the input
+# bond, its ground on two, and CT's own ground on two, which the input
 # network holds with its spread
 L_BOND              = 1e-9
 R_BOND              = 0.1
 L_GROUND_BOND       = 0.5e-9
-L_INPUT_BOND        = 1e-9
+L_INPUT_BOND        = 0.5e-9
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 BUFFER_FILE         = ROOT / "cir" / "sopla_buf.spice"

@@ -25,7 +25,7 @@ Rs     src  rfin 50
 Cpad   rfin vssi {c_pad}
 XL1    rfin tn   net_coil l={l1}
 XCT    tn   vssi sky130_fd_pr__cap_mim_m3_1 w={ct_w} l={ct_l}
-XBI    vssi 0    fx_bond l=1n
+XBI    vssi 0    fx_bond l=0.5n
 Ctn    tn   0    {c_wire_tn}
 XLG    tn   gi   net_coil l={lg}
 XCDC   gi   g    sky130_fd_pr__cap_mim_m3_1 w={cdc_w} l={cdc_l}
