@@ -28,7 +28,7 @@ Ven   en 0 {vdd}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
 
-XDUT  rfsrc rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -120,15 +120,15 @@ def code_levels(code: int) -> str:
 # ----------------------------------------------------------------------------
 # The model has the chip's supply and ground pins, so the chip and the model
 # sit in the same package. The model's Ls ends on its pin board, which goes to
-# node 0 as sopla_ana's Ls does.
+# node 0 as sopla_ana's Ls does, and its Ld on vdd_board, the supply.
 PACKAGE = """
 Vsup  vext 0 {vdd}
 XPKG  vext vdda vssa vddb vssb vssi fx_package
 """
 
-CHIP_PINS  = "vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref"
-MODEL_PINS = ("rfin", "rfout", "vdda", "vssa", "vddb", "vssb", "vssi", "board", "vcal", "det_rf",
-              "det_ref")
+CHIP_PINS  = "vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref"
+MODEL_PINS = ("rfin", "rfout", "vdda", "vssa", "vddb", "vssb", "vssi", "board", "vdd_board", "vcal",
+              "det_rf", "det_ref")
 
 
 # S-parameter ports, pads on their own pins' grounds
@@ -150,11 +150,12 @@ RLOAD rfo 0 50
 
 def model_line(**nodes) -> str:
     """The model's instance at the check code, every pin on the node of its
-    own name and board on node 0, unless nodes moves them."""
+    own name, board on node 0 and vdd_board on the supply, unless nodes moves
+    them."""
     unknown = sorted(set(nodes) - set(MODEL_PINS))
     if unknown:
         fail(f"the model has no pin {', '.join(unknown)}")
-    wired = " ".join(dict({"board": "0"}, **nodes).get(pin, pin) for pin in MODEL_PINS)
+    wired = " ".join(dict({"board": "0", "vdd_board": "vext"}, **nodes).get(pin, pin) for pin in MODEL_PINS)
     return f"NDUT  {wired} sopla_fit code={CHECK_CODE}\n"
 
 

@@ -24,7 +24,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ XLLE  sle_src sle fx_logic
 XLRS  rst_src rst_n fx_logic
 
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdda vssa ctrl_cosim
-XDUT  rfin rfout vdda vssa vddb vssb vssi trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

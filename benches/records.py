@@ -90,7 +90,7 @@ def instance(tag: str, vdd: float, code: int, test: int, spread: dict, source: s
         f"Cpo{tag} o{tag} gb{tag} 100f",
         f"Cc{tag} o{tag} l{tag} 100p",
         f"Rl{tag} l{tag} 0 50 noisy=0",
-        f"N{tag} i{tag} o{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} 0 c{tag} r{tag} f{tag} sopla_fit "
+        f"N{tag} i{tag} o{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} 0 e{tag} c{tag} r{tag} f{tag} sopla_fit "
         f"code={code} test={test} {extras}",
     ]
     if vcal:

@@ -33,7 +33,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfsrc rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
 
 * the search's predicted worst, carried as a node voltage
 VPRED pred 0 {search_s11_db}

@@ -25,7 +25,7 @@ Vt0   t0 0 0
 Vt1   t1 0 0
 Ven   en 0 0
 
-XDUT  rfin rfout vdda vssa vddb vssb vssi t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 * core current through Ld, buffer current through its supply bond
 .save l.xdut.xld.l1#branch

@@ -3,17 +3,17 @@
 // ----------------------------------------------------------------------------
 // A small-signal model about the operating point, fitted at 4 GHz from block
 // runs of the transistor circuit, on the chip's supply and ground pins. CT
-// alone returns on vssi, and Ls ends on board, the board's ground, as in
-// sopla_ana. Nodes d and lc rest at vdda, rfout at vddb and the others at
+// alone returns on vssi, Ls ends on board, the board's ground, and Ld on
+// vdd_board, the board's supply, as in sopla_ana. Nodes d and lc rest at vdda, rfout at vddb and the others at
 // 0 V. A conductance from d or rfout to a ground goes through a 1 nF block,
 // so that no DC flows where the circuit has none.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref);
-    inout rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref;
-    electrical rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det_ref;
+module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref);
+    inout rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref;
+    electrical rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref;
     electrical tn, gi, g, s, d, lc;
     electrical l1_m, lg_m, ls_m, ld_m;
     electrical nqs, cas, xb, bp, dec, decb, det_in, dblk, oblk;
@@ -136,11 +136,11 @@ module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vcal, det_rf, det
         I(l1_m, tn)    <+ V(l1_m, tn) / r1;
         I(lg_m, gi)    <+ V(lg_m, gi) / rg;
         I(ls_m, board) <+ V(ls_m, board) / rs;
-        I(ld_m, vdda)  <+ V(ld_m, vdda) / rd;
+        I(ld_m, vdd_board) <+ V(ld_m, vdd_board) / rd;
         I(l1_m, tn)    <+ white_noise(kt4 / r1, "l1");
         I(lg_m, gi)    <+ white_noise(kt4 / rg, "lg");
         I(ls_m, board) <+ white_noise(kt4 / rs, "ls");
-        I(ld_m, vdda)  <+ white_noise(kt4 / rd, "ld");
+        I(ld_m, vdd_board) <+ white_noise(kt4 / rd, "ld");
 
         // input network
         I(tn, vssi) <+ ddt((c_tn + dc_tn) * V(tn, vssi));

@@ -90,7 +90,7 @@ def deck_text(root=ROOT, codes=CODES, frequencies=FREQUENCIES, grid=GRID):
         "XL1   rfsrc tn  sopla_coil l={l1}",
         "XLG   tn    gi  sopla_coil l={lg}",
         "XLS   s     0   sopla_coil l={ls}",
-        "XLD   ld    vdda sopla_coil l={ld}",
+        "XLD   ld    vext sopla_coil l={ld}",
         "",
         ".control",
         "set num_threads=1",

@@ -48,12 +48,9 @@ COIL_Q              = 10.0
 COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
-# the package's bonds, as the fixture has them: the stage's supply pin on one
-# bond, its ground on two, and CT's own ground on two, which the input
+# CT's own ground on two bonds, as the fixture has it, which the input
 # network holds with its spread
-L_BOND              = 1e-9
 R_BOND              = 0.1
-L_GROUND_BOND       = 0.5e-9
 L_INPUT_BOND        = 0.5e-9
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
@@ -270,21 +267,6 @@ def supply_network(path=CORE_FILE, supply="vdda", ground="vssa", damped="dmpa"):
     return network
 
 
-def supply_impedance(device, mim, frequencies, network=None):
-    """Impedance of the stage's vdda to AC ground: the decoupling on its ground bond, beside the supply bond."""
-    network = SUPPLY if network is None else network
-    omega = 2 * np.pi * np.asarray(frequencies, dtype=float)
-    direct = sum(mim_capacitance(w, l, mim.mim_ca, mim.mim_dw) for w, l in network["direct"])
-    chip = 1j * omega * direct
-    if network["damped"]:
-        damped = sum(mim_capacitance(w, l, mim.mim_ca, mim.mim_dw) for w, l in network["damped"])
-        resistance = 1.0 / sum(1.0 / (device.strip_r0 + device.strip_r_per_um * length)
-                               for length in network["strips"])
-        chip = chip + 1.0 / (resistance + 1.0 / (1j * omega * damped))
-    ground = R_BOND + 1j * omega * L_GROUND_BOND
-    return 1.0 / (1.0 / (1.0 / chip + ground) + 1.0 / (R_BOND + 1j * omega * L_BOND))
-
-
 WIRES               = wire_loads()
 PATHS               = wires.read_paths(WIRES_FILE)
 TRIM_SIDE_UM        = trim_side()
@@ -452,8 +434,8 @@ _BLOCKS = {}
 
 
 def blocks(spread, frequencies, wiring=None):
-    """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, a unit on and
-    off, and the impedance of the stage's vdda.
+    """Per scenario, shape (scenario, frequency): buffer admittance, gain and supply current, and a unit on
+    and off.
 
     The drawn views carry the extracted wiring of bg and the plates, or wiring's values in their place,
     and the view with path resistance the buffer's supply and ground paths; the schematic carries none.
@@ -473,9 +455,8 @@ def blocks(spread, frequencies, wiring=None):
         loads = given if drawn else schematic
         buffer_y, gain, supply = buffer_response(device, capacitor, frequencies, loads.get("bg"), not resisted)
         on, off = bank_units(device, capacitor, frequencies, loads.get("plate_top"), loads.get("plate_bottom"))
-        parts[corner, mim, drawn, resisted] = (buffer_y, gain, supply, on, off,
-                                     supply_impedance(device, capacitor, frequencies))
-    result = tuple(np.stack([parts[row][index] for row in rows]) for index in range(6))
+        parts[corner, mim, drawn, resisted] = (buffer_y, gain, supply, on, off)
+    result = tuple(np.stack([parts[row][index] for row in rows]) for index in range(5))
     if len(_BLOCKS) > 64:
         _BLOCKS.clear()
     _BLOCKS[key] = (spread, result)
@@ -707,15 +688,13 @@ def load_parts(frequencies, design, spread, kit, load_signs, wiring=None):
     rl = np.array([strip_resistance(length, device) for device in spread.devices])[spread.corner]
     strip = strip_capacitance(length)
 
-    buffer_y, _, _, on, off, z_vdd = blocks(spread, frequencies, wiring)
+    buffer_y, _, _, on, off = blocks(spread, frequencies, wiring)
 
-    # RL from d to ld, which carries half the strips' capacitance, and Ld on to the stage's vdda; nodes ld
-    # and vdda solved for 1 V at d. The buffer draws from its own supply pin.
+    # RL from d to ld, which carries half the strips' capacitance, and Ld on to the board's decoupled
+    # supply; node ld solved for 1 V at d
     g_rl = 1.0 / rl[:, None, None]
     y_coil = 1.0 / (coil_resistance(ld) + 1j * omega * ld)
-    a = g_rl + 1j * omega * strip / 2 + y_coil
-    b = y_coil + 1.0 / z_vdd[:, None, :]
-    v_ld = g_rl * b / (a * b - y_coil ** 2)
+    v_ld = g_rl / (g_rl + 1j * omega * strip / 2 + y_coil)
     return (1j * omega * (cl_moved * cl_factor[:, None, None] + strip / 2) + buffer_y[:, None, :]
             + g_rl * (1.0 - v_ld)), on, off
 

@@ -114,7 +114,7 @@ def test_block_run_files_at_another_frequency(tmp_path):
 COILS    = {"l1": 2.62e-9, "lg": 6.95e-9, "ls": 0.53e-9, "ld": 1.83e-9}
 DETECTOR = {"alpha": 0.888, "k2": 19.2, "g1": 3.0, "v0": 0.5, "r_b": 10e3, "drop_rf": 0.4,
             "drop_ref": 0.4, "r_di": 52.0, "c_di": 19e-15}
-PINS     = ("rfin", "rfout", "vdda", "vddb", "vssb", "vssi", "board")
+PINS     = ("rfin", "rfout", "vdda", "vddb", "vssb", "vssi", "board", "vdd_board")
 INNER    = ("tn", "gi", "g", "s", "d", "ld")
 
 
@@ -122,7 +122,7 @@ def pin_admittance(params: dict, frequency: float = 4e9, code: int = 4) -> np.nd
     """Admittance at the model's pins with vssa as reference, from the fit's
     core matrix with the coils, CT's own return and the detector's input."""
     w = 2 * math.pi * frequency
-    names = list(model.PORTS) + ["rfin", "board", "vssi"]
+    names = list(model.PORTS) + ["rfin", "board", "vssi", "vdd_board"]
     index = {name: number for number, name in enumerate(names)}
     y = np.zeros((len(names), len(names)), dtype=complex)
     y[:len(model.PORTS), :len(model.PORTS)] = model.core_y(params, frequency, code)
@@ -143,7 +143,7 @@ def pin_admittance(params: dict, frequency: float = 4e9, code: int = 4) -> np.nd
     branch("rfin", "tn", coil(params["l1"]))
     branch("tn", "gi", coil(params["lg"]))
     branch("s", "board", coil(params["ls"]))
-    branch("ld", "vdda", coil(params["ld"]))
+    branch("ld", "vdd_board", coil(params["ld"]))
     y[index["rfout"], index["rfout"]] += 1 / (params["r_di"] + 1 / (1j * w * params["c_di"]))
 
     pins = [index[name] for name in PINS]
@@ -167,7 +167,7 @@ def simulated_pin_admittance(folder: Path, params: dict, frequency: float = 4e9)
 {card}
 {sources}
 Vdet  det 0 0
-NDUT  rfin rfout vdda 0 vddb vssb vssi board det det det sopla_fit code=4
+NDUT  rfin rfout vdda 0 vddb vssb vssi board vdd_board det det det sopla_fit code=4
 .control
 pre_osdi {osdi}
 set num_threads=1

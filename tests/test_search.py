@@ -518,26 +518,6 @@ def test_block_run_outside_the_band_fails():
         search.load_devices(record)
 
 
-def test_supply_impedance_by_hand():
-    device = search.load_devices(device_record())["tt"]
-    frequency = 4e9
-    omega = 2 * math.pi * frequency
-    bond = search.R_BOND + 1j * omega * search.L_BOND
-    ground = search.R_BOND + 1j * omega * search.L_GROUND_BOND
-    # 10 pF alone on the ground bond, beside the supply bond
-    network = {"direct": ((70.56, 70.56),), "damped": (), "strips": ()}
-    chip = 1j * omega * 2e-15 * 70.71 ** 2
-    assert chip.imag / omega == pytest.approx(10e-12, rel=1e-3)
-    z = search.supply_impedance(device, KIT, [frequency], network)[0]
-    assert z == pytest.approx(1 / (1 / (1 / chip + ground) + 1 / bond), rel=1e-9)
-    # a damped half behind two 1 um strips in parallel
-    network = {"direct": ((70.56, 70.56),), "damped": ((70.56, 70.56),), "strips": (1.0, 1.0)}
-    strip = (device.strip_r0 + device.strip_r_per_um) / 2
-    z = search.supply_impedance(device, KIT, [frequency], network)[0]
-    decoupling = chip + 1 / (strip + 1 / chip)
-    assert z == pytest.approx(1 / (1 / (1 / decoupling + ground) + 1 / bond), rel=1e-9)
-
-
 def test_supply_network_from_the_netlist(tmp_path):
     netlist = tmp_path / "core.spice"
     netlist.write_text("XCD1  vdda vssa sky130_fd_pr__cap_mim_m3_1 w=55 l=55\n"
@@ -556,26 +536,20 @@ def test_supply_network_from_the_netlist(tmp_path):
         search.supply_network(netlist)
 
 
-def test_load_through_the_chip_supply_by_hand():
-    """RL, ld and Ld to the stage's vdda, solved as a three-node network."""
+def test_load_to_the_board_supply_by_hand():
+    """RL, ld and Ld to the board's decoupled supply, a ladder from d."""
     spread, design, frequency, omega = load_case()
     wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     total = search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 0, wiring)[0, 0, 0]
-    buffer_y, _, supply, _, off, z_vdd = (value[0, 0] for value in search.blocks(spread, [frequency], wiring))
+    buffer_y, _, _, _, off = (value[0, 0] for value in search.blocks(spread, [frequency], wiring))
     length = search.strip_length(design.rl, spread.typical)
     rl = search.strip_resistance(length, spread.typical)
     strip = search.strip_capacitance(length)
     cl = search.mim_at(design.cl, KIT, spread.mims[0])
-    y_coil = 1 / (search.coil_resistance(design.ld) + 1j * omega * design.ld)
-    # nodes d, ld, vdd with 1 V forced on d: the current out of the source
-    matrix = np.array([[1 / rl + 1j * omega * strip / 2 + y_coil, -y_coil],
-                       [-y_coil, y_coil + 1 / z_vdd]])
-    v_ld, v_vdd = np.linalg.solve(matrix, np.array([1 / rl, 0]))
-    branch = (1 - v_ld) / rl
+    coil = search.coil_resistance(design.ld) + 1j * omega * design.ld
+    branch = 1 / (rl + 1 / (1j * omega * strip / 2 + 1 / coil))
     expected = 1j * omega * (cl + strip / 2) + buffer_y + 7 * off + branch
     assert total == pytest.approx(expected, rel=1e-9)
-    # the same branch as a ladder, the supply's impedance in series with Ld
-    assert branch == pytest.approx(1 / (rl + 1 / (1j * omega * strip / 2 + 1 / (1 / y_coil + z_vdd))), rel=1e-9)
 
 
 def test_trim_side_from_the_netlist(tmp_path):

@@ -38,9 +38,15 @@ Rpg    g    gm   {max(r_path_gate, 1e-6)}
 
 * ------------------------------------------------------ stage ------------
 * M2's source is M1's drain diffusion, so it is counted once, on M1.
-XM1    x    gm   s    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
-XM2    d    vcas x    0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
-Vcas   vcas 0    {vcas_bias}
+* Their bulk and the cascode's bypass sit on vssa, as in the core.
+XM1    x    gm   s    vssa sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
+XM2    d    vcas x    vssa sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=0 pd=211.6 ps=0
+Vcas   vcb  0    {vcas_bias}
+Rcas   vcb  vcas 100k
+XCB1   vcas vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB2   vcas vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB3   vcas vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XCB4   vcas vssa sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Rps    s    sl   {max(r_path_source, 1e-6)}
 XLS    sl   0    net_coil l={ls}
 Cs     s    0    {c_wire_s}
@@ -69,7 +75,7 @@ XR5    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR6    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR7    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR8    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
-XLD    ld   vdda net_coil l={ld}
+XLD    ld   vsup net_coil l={ld}
 
 * the stage's and the buffer's pins, decoupled as in the core and bonded
 .include supply.spice
