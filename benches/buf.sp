@@ -10,7 +10,7 @@ buf bench
 .include ../cir/sopla_buf.spice
 
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 RSI   vssi 0 1meg
 Ven   en 0 0
 XBIAS vdda vssa en vb1 vcas vbb idet sopla_bias

@@ -19,7 +19,7 @@ core bench
 .param lgnd_sweep=0
 .param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n}
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd}
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package lgnd={lgnd}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -32,7 +32,7 @@ Vt1   t1 0 0
 Vt2   t2 0 {vdd}
 Ven   en 0 0
 
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi sopla_core
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi vssl sopla_core
 XBIAS vdda vssa en vb1 vcas vbb idet sopla_bias
 RDET  idet vssa 1meg
 

@@ -11,7 +11,7 @@ det bench
 .param pav=1e-6 fin=4e9 ton=20n
 
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 VIN   rfsrc 0 dc 0 ac 1 sin(0 {2*sqrt(100*pav)} {fin} {ton}) portnum 1 z0 50
 XPIN  rfsrc vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -28,7 +28,7 @@ Ven   en 0 {vdd}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
 
-XDUT  rfsrc rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

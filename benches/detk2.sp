@@ -11,7 +11,7 @@ detk2 bench
 .param vrf=0.032 fin=4e9 ton=10n
 
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 Iidet vdda idet 50u
 VRF   rfsrc 0 dc 0.75 ac 1 sin(0.75 {vrf} {fin} {ton})
 RRF   rfsrc rfout 1

@@ -17,14 +17,15 @@ Rb m chip {r}
 .ends fx_bond
 
 * package: the bonds of every supply and ground pin
-* lgnd sets the bonds of the stage's and the buffer's grounds (the k row
+* lgnd sets the bonds of the stage's, the load's and the buffer's grounds (the k row
 * takes the datasheet's double bonds, the ground-return row and the sweeps
 * larger ones); tbi moves the input ground's bond for the passive extremes.
-.subckt fx_package board vdda vssa vddb vssb vssi lgnd=0.5n tbi=1
+.subckt fx_package board vdda vssa vddb vssb vssi vssl lgnd=0.5n tbi=1
 XVDA  board vdda fx_bond l=1n
 XVDB  board vddb fx_bond l=0.5n
 XVSA  vssa  0    fx_bond l={lgnd}
 XVSB  vssb  0    fx_bond l={lgnd}
+XVSL  vssl  0    fx_bond l={lgnd}
 XVSI  vssi  0    fx_bond l={0.5n*tbi}
 .ends fx_package
 

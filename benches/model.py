@@ -123,11 +123,11 @@ def code_levels(code: int) -> str:
 # node 0 as sopla_ana's Ls does, and its Ld on vdd_board, the supply.
 PACKAGE = """
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 """
 
-CHIP_PINS  = "vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref"
-MODEL_PINS = ("rfin", "rfout", "vdda", "vssa", "vddb", "vssb", "vssi", "board", "vdd_board", "vcal",
+CHIP_PINS  = "vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref"
+MODEL_PINS = ("rfin", "rfout", "vdda", "vssa", "vddb", "vssb", "vssi", "vssl", "board", "vdd_board", "vcal",
               "det_rf", "det_ref")
 
 
@@ -193,7 +193,7 @@ XBIAS vbias 0 en vb1 vcas vbb idet sopla_bias
 RDET  idet 0 1meg
 
 * the stage's and the input's grounds are node 0, the buffer's is a port
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda 0 vddb vssb 0 sopla_core
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda 0 vddb vssb 0 0 sopla_core
 {chr(10).join(lines)}
 
 .control

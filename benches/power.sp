@@ -10,7 +10,7 @@ power bench
 .include ctrl_cosim.spice
 
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 RIN   rfin 0 50
 XPIN  rfin vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -31,7 +31,7 @@ XLLE  sle_src sle fx_logic
 XLRS  rst_src rst_n fx_logic
 
 XCTRL sclk sdi sle rst_n sdo trim0 trim1 trim2 det_en vdda vssa ctrl_cosim
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

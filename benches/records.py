@@ -83,14 +83,14 @@ def instance(tag: str, vdd: float, code: int, test: int, spread: dict, source: s
     extras = " ".join(f"{key}={value:.6g}" for key, value in spread.items())
     lines = [
         f"Vs{tag} e{tag} 0 {vdd}",
-        f"XK{tag} e{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} fx_package",
+        f"XK{tag} e{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} gl{tag} fx_package",
         f"{source}",
         f"Rs{tag} s{tag} i{tag} 50 noisy=0",
         f"Cpi{tag} i{tag} gi{tag} 100f",
         f"Cpo{tag} o{tag} gb{tag} 100f",
         f"Cc{tag} o{tag} l{tag} 100p",
         f"Rl{tag} l{tag} 0 50 noisy=0",
-        f"N{tag} i{tag} o{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} 0 e{tag} c{tag} r{tag} f{tag} sopla_fit "
+        f"N{tag} i{tag} o{tag} v{tag} ga{tag} vb{tag} gb{tag} gi{tag} gl{tag} 0 e{tag} c{tag} r{tag} f{tag} sopla_fit "
         f"code={code} test={test} {extras}",
     ]
     if vcal:

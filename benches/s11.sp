@@ -20,7 +20,7 @@ s11 bench
 
 * supply and ports
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={tbi*tbi_sweep}
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package lgnd={lgnd} tbi={tbi*tbi_sweep}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -33,7 +33,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 0
 
-XDUT  rfsrc rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tl1={tl1} tlg={tlg} tls={tls} tld={tld}
 
 * the search's predicted worst, carried as a node voltage
 VPRED pred 0 {search_s11_db}
@@ -41,7 +41,7 @@ VPRED pred 0 {search_s11_db}
 * MIM extremes
 CXCT  xdut.tn vssi       {xct*cmim_ct}
 CXCDC xdut.gi xdut.g     {xcdc*cmim_cdc}
-CXCL  xdut.d vssa        {xcl*cmim_cl}
+CXCL  xdut.d vssl        {xcl*cmim_cl}
 
 .control
 set num_threads=1

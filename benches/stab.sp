@@ -13,7 +13,7 @@ stab bench
 .param lgnd={lgnd_sweep > 0 ? lgnd_sweep : 0.5n + ret*(ground_bond_max - 0.5n)}
 
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package lgnd={lgnd} tbi={1 + 0.1*ret}
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package lgnd={lgnd} tbi={1 + 0.1*ret}
 VIN   rfsrc 0 dc 0 ac 1 portnum 1 z0 50
 XPIN  rfsrc vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -25,7 +25,7 @@ Vt1   t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt2   t2 0 {vdd*floor(code/4)}
 Ven   en 0 {vdd*mode}
 
-XDUT  rfsrc rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfsrc rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ startup bench
 .param tramp=1u
 
 Vsup  vext 0 dc {vdd} pwl(0 0 {tramp} {vdd})
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 RIN   rfin 0 50
 XPIN  rfin vssi fx_pad
 XPOUT rfout vssb fx_pad
@@ -25,7 +25,7 @@ Vt0   t0 0 0
 Vt1   t1 0 0
 Ven   en 0 0
 
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana
 
 * core current through Ld, buffer current through its supply bond
 .save l.xdut.xld.l1#branch

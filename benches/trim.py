@@ -100,7 +100,7 @@ def values(log: str, name: str, names) -> dict[str, float]:
 # ----------------------------------------------------------------------------
 STATIC_PORTS = """
 Vsup  vext 0 {vdd}
-XPKG  vext vdda vssa vddb vssb vssi fx_package
+XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
 XPOUT rfout vssb fx_pad
 XCPL  rfout rfo fx_couple
 """
@@ -118,7 +118,7 @@ Vt2   t2 0 {{vdd}}
 Ven   en 0 {{vdd}}
 VFRC  frc 0 0
 RFRC  frc vcal 1e12
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -261,7 +261,7 @@ RLOAD rfo 0 50
 
 """ + register_sources(points, end=idle_read) + f"""
 * the tester's vcal pin is open
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -309,7 +309,7 @@ RLOAD rfo 0 50
 
 {register_sources(points, start)}
 * the tester's vcal pin is open
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext trim0 trim1 trim2 det_en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1
@@ -433,7 +433,7 @@ Vt0   t0 0 {{vdd*b0}}
 Vt1   t1 0 {{vdd*b1}}
 Vt2   t2 0 {{vdd*b2}}
 Ven   en 0 {{vdd*mode}}
-XDUT  rfin rfout vdda vssa vddb vssb vssi vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
+XDUT  rfin rfout vdda vssa vddb vssb vssi vssl vext t0 t1 t2 en vcal det_rf det_ref sopla_ana tld={env['tld']}
 
 .control
 set num_threads=1

@@ -6,10 +6,10 @@
 * ground, the only node 0 here. tl1 tlg tls tld scale the coils for the
 * passive extremes.
 
-.subckt sopla_ana rfin rfout vdda vssa vddb vssb vssi vdd_board trim0 trim1 trim2 det_en vcal det_rf det_ref
+.subckt sopla_ana rfin rfout vdda vssa vddb vssb vssi vssl vdd_board trim0 trim1 trim2 det_en vcal det_rf det_ref
 + tl1=1 tlg=1 tls=1 tld=1
 
-XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi sopla_core
+XCORE tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi vssl sopla_core
 XBIAS vdda vssa en vb1 vcas vbb idet sopla_bias
 XDET  rfout vcal det_rf det_ref idet vdda vssa sopla_det
 

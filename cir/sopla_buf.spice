@@ -29,19 +29,19 @@ XMP   rfout vg   vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=0.3 nf=28 ad=40.6 as=43
 XRF   rfout vg   vsub sky130_fd_pr__res_high_po_0p35 l=20
 XCG   vg   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* AC termination, about 58 ohm in series with 10 pF, no DC
-* Ten strips of 9 um keep the end resistance a small part; the MIM's
+* AC termination, about 61 ohm in series with 10 pF, no DC
+* Ten strips of 10 um keep the end resistance a small part; the MIM's
 * reactance is 4 ohm at 4 GHz.
-XRT1  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT2  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT3  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT4  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT5  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT6  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT7  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT8  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT9  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
-XRT10 rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=9.4
+XRT1  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT2  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT3  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT4  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT5  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT6  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT7  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT8  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT9  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+XRT10 rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
 XCT1  rt   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCT2  rt   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 

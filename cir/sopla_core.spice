@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
 * sopla_core.spice  Drawn core: input stage, trim bank, buffer, decoupling
 * ----------------------------------------------------------------------------
-* Three references: vssi for CT alone, vdda and vssa for the stage, vddb and
-* vssb for the buffer. Only vssa taps the substrate.
+* Grounds: vssi for CT alone, vssl for the load's CL and trim bank, vssa for
+* the stage, vssb for the buffer. Only vssa taps the substrate.
 
-.subckt sopla_core tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi
-XLNA  tn gi g s d ld vb1 vcas vssa vssi sopla_lna
-XTRIM d t0 t1 t2 vdda vssa sopla_trim
+.subckt sopla_core tn gi g s d ld vb1 vcas vbb rfout t0 t1 t2 vdda vssa vddb vssb vssi vssl
+XLNA  tn gi g s d ld vb1 vcas vssa vssi vssl sopla_lna
+XTRIM d t0 t1 t2 vdda vssl vssa sopla_trim
 XBUF  d rfout vbb vddb vssb vssa sopla_buf
 
 * stage decoupling

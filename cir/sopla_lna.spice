@@ -3,9 +3,10 @@
 * ----------------------------------------------------------------------------
 * Network values (ct, cdc, cl, rl) come from cir/sopla_values.spice. A MIM's
 * first terminal is its top plate. vss is the stage's ground, the one that
-* taps the substrate; vssi holds CT's bottom plate and nothing else.
+* taps the substrate; vssi holds CT's bottom plate and nothing else, and vssl
+* CL's and the trim bank's returns.
 
-.subckt sopla_lna tn gi g s d ld vb1 vcas vss vssi
+.subckt sopla_lna tn gi g s d ld vb1 vcas vss vssi vssl
 
 * input network capacitors
 * CT: shunt arm of the T network, from the search, returned by its own pin
@@ -40,6 +41,6 @@ XRL6  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XRL7  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XRL8  d   ld   vss sky130_fd_pr__res_high_po_5p73 l={rl_l}
 * CL: tunes the peak of the load with Ld, from the search
-XCL   d   vss  sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
+XCL   d   vssl sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
 
 .ends sopla_lna

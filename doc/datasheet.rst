@@ -12,7 +12,9 @@ source-degenerated cascode (M1 and M2 with Ls) takes the input through a
 third-order T network (L1, CT and Lg) and the DC block Cdc. Its shunt-peaked
 load (RL, Ld and CL) carries a 3-bit binary trim bank of MIM units on nfet
 switches, and a diode-loaded common-source buffer (M3 with the pfet diode M4)
-drives rfout. The values of both networks come from a tolerance-constrained
+drives rfout. An AC termination of poly strips in series with a MIM sets most
+of the buffer's 50 ohm output resistance and takes no DC, and a pfet source
+whose gate is held by an RC from rfout carries most of M3's current. The values of both networks come from a tolerance-constrained
 search that keeps S11 and the gain inside their bounds with every coil and
 capacitor at its +-10% extremes.
 
@@ -27,23 +29,24 @@ The signal path and the blocks around it are shown below.
 
 ::
 
-                                                 vdd                         vdd
-                                                  |                           |
-                                                 Ld*                      M4 diode
-                                                  | ld                        |
-                                      vcas       RL                           |
-              tn          gi    g      |          |   d     Cc      bg        |
-   rfin --L1*--+--Lg*-----Cdc---+--M1--M2---------+---------||---+-----M3-----+-- rfout
-               |                |   |             |              |     |      |
-               CT               Rg  s             +-- CL        Rbb   vss    Cdet
-               |                |   |             |              |            |
-              vss              vb1 Ls*            +-- trim bank vbb      RF detector -- det_rf
+                                              vdd_board                  vddb
+                                                  |                   +-------+-------+
+                                                 Ld*                  |       |       |
+                                                  | ld            M4 diode  MP source RT
+                                      vcas       RL                   |   (gate via RF,  |
+              tn          gi    g      |          |   d     Cc      bg    |    CG)       CTm
+   rfin --L1*--+--Lg*-----Cdc---+--M1--M2---------+---------||---+-----M3---+----------+-- rfout
+               |                |   |             |              |     |                  |
+               CT               Rg  s             +-- CL        Rbb   vssb               Cdet
+               |                |   |             |              |                        |
+              vssi             vb1 Ls*            +-- trim bank vbb              RF detector -- det_rf
                                     |                 (1, 2, 4 units)
-                                   vss                               vcal
-                                                                      |
-                                                            reference detector -- det_ref
+                                  board                                  vcal
+                                                                          |
+                                                                reference detector -- det_ref
 
-   bias     beta multiplier with start-up, gives vb1, vcas, vbb and idet
+   grounds  vssi for CT alone, vssa for the stage (the substrate), vssb for the buffer
+   bias     beta multiplier with start-up on vdda, gives vb1, vcas, vbb and idet
    serial   sclk, sdi, sle, rst_n -> sopla_ctrl -> trim[2:0], det_en, sdo
    *        lumped coil with a Q of 10, off the drawn core
 
@@ -56,8 +59,11 @@ sopla_lna   M1 and M2 (200/0.15 um), CT, Cdc, Rg, RL in eight strips, CL,
             2 pF of vcas bypass
 sopla_trim  seven 88 fF MIM units on 24 um nfet switches (1, 2 and 4 units
             for trim0, trim1 and trim2), plates held at vdd when off
-sopla_buf   Cc (2 pF), Rbb, M3 driver, M4 pfet diode
-sopla_core  sopla_lna, sopla_trim, sopla_buf and 24 pF of damped decoupling
+sopla_buf   Cc (2 pF), Rbb, M3 driver (144/0.18 um), M4 pfet diode and MP
+            pfet source (20 and 280/0.3 um), MP's gate held by RF and CG,
+            AC termination of ten poly strips and 10 pF
+sopla_core  sopla_lna, sopla_trim, sopla_buf and 12 pF of damped decoupling
+            on each of the stage's and the buffer's supplies
 sopla_bias  beta multiplier (K = 4) with a start-up that turns itself off,
             detector current gated by det_en
 sopla_det   RF and reference detectors (8/0.5 um) under cascodes, their
@@ -83,9 +89,13 @@ section 2.
 Pin        Direction  Function
 =========  =========  ===========================================================
 rfin       input      RF input, 50 ohm, DC-blocked on chip by Cdc
-rfout      output     RF output, 50 ohm, DC level near 0.75 V, AC-couple the load
-vdd        supply     1.71 to 1.89 V
-vss        supply     ground, returned to the package by its own bonds
+rfout      output     RF output, 50 ohm, DC level 0.45 to 0.6 V, AC-couple the load
+vdda       supply     the stage's supply, bias, detectors and drivers, 1.71 to 1.89 V
+vssa       ground     the stage's ground, the only one that taps the substrate
+vddb       supply     the buffer's supply, 1.71 to 1.89 V
+vssb       ground     the buffer's ground and the output's return
+vssi       ground     CT's ground and the input's return, nothing else
+vdd_board  board      the board's decoupled supply at Ld's far end
 trim0..2   input      trim code, CMOS levels, buffered on chip
 det_en     input      test mode when high, detectors and their replica on
 vcal       analog     reference detector's gate, open in use, forced by the tester
@@ -93,9 +103,11 @@ det_rf     output     RF detector, DC, at VDD in normal mode
 det_ref    output     reference detector, DC, at VDD in normal mode
 =========  =========  ===========================================================
 
-The coils are placed inside ``sopla_ana``, so none of their nodes is a pin.
-The subcircuit's parameters tl1, tlg, tls and tld (1 by default) scale L1, Lg,
-Ls and Ld for the passive extremes.
+The coils are placed inside ``sopla_ana``, so none of their nodes is a pin
+but Ld's far end (vdd_board), and Ls ends on the board's ground. The
+subcircuit's parameters tl1, tlg, tls and tld (1 by default) scale L1, Lg, Ls
+and Ld for the passive extremes. The bonds of every supply and ground pin are
+given in section 9.
 
 3. Modes
 ========
@@ -307,7 +319,9 @@ The drawn core is shown below.
 
 ``model/sopla.va`` is a small-signal Verilog-A model of the analog top about
 its operating point, written with ``ddt`` alone. It holds no DC solution of
-the circuit, so d, ld and rfout rest at vdd and the other nodes at 0 V. The
+the circuit, so d and ld rest at vdda, rfout at vddb and the other nodes at
+0 V. Its pins are the chip's supply and ground pins, so it sits in the same
+package as the chip. The
 model contains:
 
 * the four coils, each with its series loss at 4 GHz and the noise of that
@@ -326,18 +340,20 @@ model contains:
 The pins of the model are listed below. The model has no trim or det_en pins,
 because the code and the mode are instance parameters.
 
-=======  ====================================================================
-Pin      Function
-=======  ====================================================================
-rfin     RF input
-rfout    RF output
-vdd      supply
-vss      ground, which also returns Ls, so a bench ties it to its package
-         ground
-vcal     reference detector's gate
-det_rf   RF detector output
-det_ref  reference detector output
-=======  ====================================================================
+=========  ==================================================================
+Pin        Function
+=========  ==================================================================
+rfin       RF input
+rfout      RF output
+vdda vssa  the stage's supply and ground
+vddb vssb  the buffer's supply and ground
+vssi       CT's ground
+board      the board's ground, where Ls ends
+vdd_board  the board's supply, where Ld ends
+vcal       reference detector's gate
+det_rf     RF detector output
+det_ref    reference detector output
+=========  ==================================================================
 
 The instance parameters are listed below.
 
@@ -368,7 +384,7 @@ the fitted card is written as follows.
 
 ::
 
-   N1 rfin rfout vdd vss vcal det_rf det_ref sopla_fit code=4 test=0
+   N1 rfin rfout vdda vssa vddb vssb vssi 0 vext vcal det_rf det_ref sopla_fit code=4 test=0
 
 SOPLA Model Records, section 1, gives the trim over the passive spread that
 was run on the fitted model of every corner.

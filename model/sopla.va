@@ -4,16 +4,17 @@
 // A small-signal model about the operating point, fitted at 4 GHz from block
 // runs of the transistor circuit, on the chip's supply and ground pins. CT
 // alone returns on vssi, Ls ends on board, the board's ground, and Ld on
-// vdd_board, the board's supply, as in sopla_ana. Nodes d and lc rest at vdda, rfout at vddb and the others at
+// vdd_board, the board's supply, as in sopla_ana. The load's shunt at d,
+// which the trim bank and CL dominate, returns on vssl. Nodes d and lc rest at vdda, rfout at vddb and the others at
 // 0 V. A conductance from d or rfout to a ground goes through a 1 nF block,
 // so that no DC flows where the circuit has none.
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref);
-    inout rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref;
-    electrical rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, det_rf, det_ref;
+module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, vssl, board, vdd_board, vcal, det_rf, det_ref);
+    inout rfin, rfout, vdda, vssa, vddb, vssb, vssi, vssl, board, vdd_board, vcal, det_rf, det_ref;
+    electrical rfin, rfout, vdda, vssa, vddb, vssb, vssi, vssl, board, vdd_board, vcal, det_rf, det_ref;
     electrical tn, gi, g, s, d, lc;
     electrical l1_m, lg_m, ls_m, ld_m;
     electrical nqs, cas, xb, bp, dec, decb, det_in, dblk, oblk;
@@ -167,9 +168,9 @@ module sopla(rfin, rfout, vdda, vssa, vddb, vssb, vssi, board, vdd_board, vcal, 
         I(d, lc)      <+ V(d, lc) / r_l + ddt(c_rl * V(d, lc));
         I(d, lc)      <+ white_noise(kt4 / r_l, "rl");
         I(lc, vssa)   <+ ddt(c_lc * V(lc, vssa));
-        I(d, vssa)    <+ ddt(cd * V(d, vssa));
+        I(d, vssl)    <+ ddt(cd * V(d, vssl));
         I(d, dblk)    <+ gd * V(d, dblk);
-        I(dblk, vssa) <+ ddt(1e-9 * V(dblk, vssa));
+        I(dblk, vssl) <+ ddt(1e-9 * V(dblk, vssl));
         I(d, vdda)    <+ g_dv * V(d, vdda) + ddt(c_dv * V(d, vdda));
 
         // buffer: d's swing against vssb passes a high-pass of 100 ns, placed

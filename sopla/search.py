@@ -49,9 +49,11 @@ COIL_F0             = 4e9
 C_PAD               = 100e-15
 R_GATE              = 20e3
 # CT's own ground on two bonds, as the fixture has it, which the input
-# network holds with its spread
+# network holds with its spread, and the load's ground under CL and the
+# trim bank on two
 R_BOND              = 0.1
 L_INPUT_BOND        = 0.5e-9
+L_LOAD_BOND         = 0.5e-9
 WIRES_FILE          = ROOT / "cir" / "sopla_wires.spice"
 TRIM_FILE           = ROOT / "cir" / "sopla_trim.spice"
 BUFFER_FILE         = ROOT / "cir" / "sopla_buf.spice"
@@ -672,13 +674,20 @@ def load_admittance(frequencies, design, spread, kit, load_signs, code=TRIM_CODE
     """Admittance at d of the load, buffer, trim bank and strips, shape (scenario, load, frequency)."""
     if code not in TRIM_CODES:
         raise ValueError(f"trim code must be one of {TRIM_CODES}, got {code!r}")
-    base, on, off = load_parts(frequencies, design, spread, kit, load_signs, wiring)
-    return base + (code * on + (TRIM_UNITS - code) * off)[:, None, :]
+    return with_bank(load_parts(frequencies, design, spread, kit, load_signs, wiring), code)
+
+
+def with_bank(parts, code):
+    """The whole load at d for a code, a number or an array of shape (scenario, load, 1): CL and the bank
+    return together through the load ground's bond."""
+    base, shunt, on, off, bond = parts
+    on, off = on[:, None, :], off[:, None, :]
+    return base + series(shunt + code * on + (TRIM_UNITS - code) * off, 1.0 / bond)
 
 
 def load_parts(frequencies, design, spread, kit, load_signs, wiring=None):
-    """The load at d without the trim bank, shape (scenario, load, frequency), and a unit on and off,
-    shape (scenario, frequency)."""
+    """The load at d without CL and the trim bank, and CL, shape (scenario, load, frequency), a unit on and
+    off, shape (scenario, frequency), and the impedance of the load ground's bond."""
     omega = 2 * np.pi * np.asarray(frequencies)[None, None, :]
     ld = design.ld * (1 + TOLERANCE * load_signs[:, 0])[None, :, None]
     cl_moved = design.cl * (1 + TOLERANCE * load_signs[:, 1])[None, :, None]
@@ -695,8 +704,9 @@ def load_parts(frequencies, design, spread, kit, load_signs, wiring=None):
     g_rl = 1.0 / rl[:, None, None]
     y_coil = 1.0 / (coil_resistance(ld) + 1j * omega * ld)
     v_ld = g_rl / (g_rl + 1j * omega * strip / 2 + y_coil)
-    return (1j * omega * (cl_moved * cl_factor[:, None, None] + strip / 2) + buffer_y[:, None, :]
-            + g_rl * (1.0 - v_ld)), on, off
+    shunt = 1j * omega * cl_moved * cl_factor[:, None, None]
+    bond = R_BOND + 1j * omega * L_LOAD_BOND
+    return (1j * omega * strip / 2 + buffer_y[:, None, :] + g_rl * (1.0 - v_ld)), shunt, on, off, bond
 
 
 def respond(solution, admittance):
@@ -744,18 +754,15 @@ def code_gains(design, spread, kit, frequencies, solution=None, codes=TRIM_CODES
     if solution is None:
         solution = input_solution(frequencies, design, spread, kit)
     buffer_db = db(blocks(spread, frequencies)[1])[:, None, :]
-    base, on, off = load_parts(frequencies, design, spread, kit, spread.load_signs)
-    return np.stack([db(gain_at(solution, base + (code * on + (TRIM_UNITS - code) * off)[:, None, :]))
-                     + buffer_db for code in codes])
+    parts = load_parts(frequencies, design, spread, kit, spread.load_signs)
+    return np.stack([db(gain_at(solution, with_bank(parts, code))) + buffer_db for code in codes])
 
 
 def picked_gains(design, spread, kit, frequencies, solution, picked):
     """S21 in dB of one code per scenario and load, picked of shape (scenario, load), the same figures as
     code_gains gives for that code, shape (scenario, load, frequency)."""
     buffer_db = db(blocks(spread, frequencies)[1])[:, None, :]
-    base, on, off = load_parts(frequencies, design, spread, kit, spread.load_signs)
-    code = picked[..., None]
-    admittance = base + (code * on[:, None, :] + (TRIM_UNITS - code) * off[:, None, :])
+    admittance = with_bank(load_parts(frequencies, design, spread, kit, spread.load_signs), picked[..., None])
     return db(gain_at(solution, admittance)) + buffer_db
 
 

@@ -52,8 +52,8 @@ PATHS = {
 }
 
 
-# the core's grounds: the stage's, the buffer's and CT's own
-GROUNDS = ("vssa", "vssb", "vssi")
+# the core's grounds: the stage's, the buffer's, CT's and the load's own
+GROUNDS = ("vssa", "vssb", "vssi", "vssl")
 
 
 class WireError(ValueError):

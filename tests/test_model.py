@@ -167,7 +167,7 @@ def simulated_pin_admittance(folder: Path, params: dict, frequency: float = 4e9)
 {card}
 {sources}
 Vdet  det 0 0
-NDUT  rfin rfout vdda 0 vddb vssb vssi board vdd_board det det det sopla_fit code=4
+NDUT  rfin rfout vdda 0 vddb vssb vssi 0 board vdd_board det det det sopla_fit code=4
 .control
 pre_osdi {osdi}
 set num_threads=1

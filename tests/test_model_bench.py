@@ -90,8 +90,8 @@ def test_model_pins_are_the_modules():
 
 def test_model_line_wires_every_pin():
     assert bench.model_line(rfin="rfsrc") == (
-        "NDUT  rfsrc rfout vdda vssa vddb vssb vssi 0 vext vcal det_rf det_ref sopla_fit code=4\n")
-    assert bench.model_line(board="vssa").split()[8] == "vssa"
+        "NDUT  rfsrc rfout vdda vssa vddb vssb vssi vssl 0 vext vcal det_rf det_ref sopla_fit code=4\n")
+    assert bench.model_line(board="vssa").split()[9] == "vssa"
 
 
 def test_model_line_with_an_unknown_pin_fails():

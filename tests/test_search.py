@@ -461,7 +461,11 @@ def test_trim_codes_add_units_at_node_d():
     on = unit / 25 / (unit + 1 / 25)
     below = 1j * omega * (12e-15 + 5e-15)
     off = unit * below / (unit + below)
-    assert high - low == pytest.approx(7 * (on - off), rel=1e-9)
+    # the units and CL return through the load ground's bond
+    cl = 1j * omega * search.mim_at(design.cl, KIT, spread.mims[0])
+    bond = search.R_BOND + 1j * omega * search.L_LOAD_BOND
+    returned = [1 / (1 / (cl + 7 * unit_state) + bond) for unit_state in (off, on)]
+    assert high - low == pytest.approx(returned[1] - returned[0], rel=1e-9)
     with pytest.raises(ValueError):
         search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 8)
 
@@ -537,7 +541,8 @@ def test_supply_network_from_the_netlist(tmp_path):
 
 
 def test_load_to_the_board_supply_by_hand():
-    """RL, ld and Ld to the board's decoupled supply, a ladder from d."""
+    """RL, ld and Ld to the board's decoupled supply, a ladder from d, beside CL and the bank on their
+    bond."""
     spread, design, frequency, omega = load_case()
     wiring = {"bg": 0.0, "plate_top": 0.0, "plate_bottom": 0.0}
     total = search.load_admittance([frequency], design, spread, KIT, spread.load_signs, 0, wiring)[0, 0, 0]
@@ -548,7 +553,10 @@ def test_load_to_the_board_supply_by_hand():
     cl = search.mim_at(design.cl, KIT, spread.mims[0])
     coil = search.coil_resistance(design.ld) + 1j * omega * design.ld
     branch = 1 / (rl + 1 / (1j * omega * strip / 2 + 1 / coil))
-    expected = 1j * omega * (cl + strip / 2) + buffer_y + 7 * off + branch
+    # CL and the bank return through the load ground's bond
+    bank = 1j * omega * cl + 7 * off
+    bond = search.R_BOND + 1j * omega * search.L_LOAD_BOND
+    expected = 1j * omega * strip / 2 + buffer_y + branch + 1 / (1 / bank + bond)
     assert total == pytest.approx(expected, rel=1e-9)
 
 

@@ -17,7 +17,7 @@ Vd     d    0  {vdd - 0.15} ac 1
 Vt0    t0   0  {code7 * vdd}
 Vt1    t1   0  {code7 * vdd}
 Vt2    t2   0  {code7 * vdd}
-XBANK  d t0 t1 t2 vsup 0 sopla_trim
+XBANK  d t0 t1 t2 vsup 0 0 sopla_trim
 
 .control
 set wr_singlescale

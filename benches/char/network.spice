@@ -58,7 +58,7 @@ Cd     d    0    {c_wire_d}
 Vt0    t0   0    0
 Vt1    t1   0    0
 Vt2    t2   0    {vdd}
-XBANK  d    t0   t1   t2   vdda 0 sopla_trim
+XBANK  d    t0   t1   t2   vdda vssl 0 sopla_trim
 XBUF   d    rfout vbb bvdd bvss 0 sopla_buf
 Rpv    vddb bvdd {max(r_path_supply, 1e-6)}
 Rpn    bvss vssb {max(r_path_ground, 1e-6)}
@@ -66,7 +66,7 @@ Vbb    vbb  0    {vbb_bias}
 XPOUT  rfout vssb fx_pad
 XCPL   rfout rfo fx_couple
 RLOAD  rfo  0    50
-XCL    d    0    sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
+XCL    d    vssl sky130_fd_pr__cap_mim_m3_1 w={cl_w} l={cl_l}
 XR1    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR2    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
 XR3    d    ld   0 sky130_fd_pr__res_high_po_5p73 l={rl_l}
@@ -83,6 +83,7 @@ XBVA   vsup vdda fx_bond l=1n
 XBVB   vsup vddb fx_bond l=0.5n
 XBSA   vssa 0    fx_bond l=0.5n
 XBSB   vssb 0    fx_bond l=0.5n
+XBSL   vssl 0    fx_bond l=0.5n
 Vdd    vsup 0    {vdd}
 
 * ------------------------------------------------------- one strip -------

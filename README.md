@@ -13,12 +13,14 @@ with every coil and capacitor at its +-10% extremes.
 ## 1. Block diagram
 
 ```
- rfin -L1-+-Lg- gi -Cdc- g -M1-M2- d -+- RL - ld - Ld - vdd
+ rfin -L1-+-Lg- gi -Cdc- g -M1-M2- d -+- RL - ld - Ld - vdd_board (board)
           |               |  |        +- CL, trim bank (1, 2, 4 units)
-          CT              s vcas      +- Cc - M3 / M4 diode - rfout -> 50 ohm
-          |               |                                 |
-         vss              Ls                       Cdet - RF detector - det_rf
+          CT              s vcas      +- Cc - M3 / M4 diode, MP source - rfout -> 50 ohm
+          |               |                           +- RT - CTm - vssb
+         vssi             Ls - board ground                         |
+                                                   Cdet - RF detector - det_rf
                                 vcal ------------ reference detector - det_ref
+ pins: vssi (CT), vdda / vssa (stage, substrate), vddb / vssb (buffer)
  bias: beta multiplier with start-up -> vb1, vcas, vbb, idet
  sclk sdi sle rst_n -> sopla_ctrl -> trim[2:0], det_en, sdo
 ```
@@ -27,8 +29,8 @@ with every coil and capacitor at its +-10% extremes.
 |------------|------------------------|--------------------------------------------------------------------|
 | sopla_lna  | `cir/sopla_lna.spice`  | M1, M2 (200/0.15 um), CT, Cdc, Rg, RL in 8 strips, CL, vcas bypass |
 | sopla_trim | `cir/sopla_trim.spice` | seven 88 fF MIM units on 24 um nfet switches, plates held when off |
-| sopla_buf  | `cir/sopla_buf.spice`  | Cc, Rbb, M3 driver, M4 pfet diode                                  |
-| sopla_core | `cir/sopla_core.spice` | the three blocks and 24 pF of damped decoupling                    |
+| sopla_buf  | `cir/sopla_buf.spice`  | Cc, Rbb, M3 driver, M4 pfet diode, MP source, AC termination       |
+| sopla_core | `cir/sopla_core.spice` | the three blocks, 12 pF of damped decoupling for each supply       |
 | sopla_bias | `cir/sopla_bias.spice` | beta multiplier (K = 4) with a start-up that turns itself off      |
 | sopla_det  | `cir/sopla_det.spice`  | RF and reference detectors under cascodes, their replica           |
 | sopla_coil | `cir/sopla_coil.spice` | coil model, Q of 10 at 4 GHz, noisy series loss                    |
