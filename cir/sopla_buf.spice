@@ -29,19 +29,21 @@ XMP   rfout vg   vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=0.3 nf=28 ad=40.6 as=43
 XRF   rfout vg   vsub sky130_fd_pr__res_high_po_0p35 l=20
 XCG   vg   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* AC termination, about 61 ohm in series with 10 pF, no DC
-* Ten strips of 10 um keep the end resistance a small part; the MIM's
-* reactance is 4 ohm at 4 GHz.
-XRT1  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT2  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT3  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT4  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT5  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT6  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT7  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT8  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT9  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
-XRT10 rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10
+* AC termination, about 63 ohm in series with 10 pF, no DC
+* The strips move by -17% and +17% over the corners and M3's output
+* conductance rises with the code, so their length centres Rout between 40
+* ohm at ff_cold, code 7, and 60 ohm at ss_hot, code 0, both of which bind.
+* The MIM's reactance is 4 ohm at 4 GHz.
+XRT1  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT2  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT3  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT4  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT5  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT6  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT7  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT8  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT9  rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
+XRT10 rfout rt  vsub sky130_fd_pr__res_high_po_5p73 l=10.4
 XCT1  rt   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCT2  rt   vss  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
