@@ -432,9 +432,11 @@ RT_EDGE     = 1.5     # MP's well tap to the first termination strip
 RT_GAP      = 0.6     # between termination strips
 DECAP_GAP   = 6.0     # the tallest block below to the decoupling row
 TIE         = 2.5     # bottom-plate tie strip of a decoupling MIM, along its lower edge
+LOAD_STRAP  = 1.6     # width of a vssl strap between trim columns, from the switches' bar to the foot
+LOAD_FOOT   = 2.0     # height of vssl's metal 3 foot along the bottom edge under the trim row
 
 # vertical plan, from the trim column and the coupling caps
-trim_height = max(unit_l, cl_l) + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 5.35 + 1.2
+trim_height = max(unit_l, cl_l) + 1.5 + 0.6 + BAR + BAR_GAP + wfs + 6.25 + 1.2
 yt = max(trim_height + 4.5, size(BUF, "XCC1", "l") + 7.0, 16.0)
 
 # stage bands from the diffusion's lower edge: s, n1 and d, d on the bus level
@@ -657,7 +659,8 @@ pitch = snap(max(unit_w + 1.6, xn_w + 2.0))
 xt0 = rl_x2 + snap(max(TRIM_GAP, unit_w / 2 + 0.2 + 1.34 + 0.3))
 cap_bot = yt - unit_l
 y0n = snap(cap_bot - 1.5 - 0.6 - BAR - BAR_GAP - wfs)
-TAP_N = (y0n - 1.6, y0n - 0.5)     # the switches' vssa tap, metal 3 bus above it
+LOAD_BAR = (y0n - 1.6, y0n - 0.5)              # the switches' sources on vssl, metal 3 bus above it
+TAP_N = (LOAD_BAR[0] - 0.9, LOAD_BAR[0] - 0.3)  # the switches' body tap on vssa
 t_lines = {}
 for k, net in enumerate(("t0", "t1", "t2")):
     t_lines[net] = (TAP_N[0] - 0.6 - k * 0.8 - 0.4, TAP_N[0] - 0.6 - k * 0.8)
@@ -681,7 +684,7 @@ xn0 = snap(-xn_w / 2)
 switch = fet(xn0, y0n, wfs, ["vss" if j % 2 == 0 else "p" for j in range(nfs + 1)], ["t"] * nfs)
 strip_bus(switch, "p", y0n + snap(0.45 * wfs), y0n + wfs - 0.05)
 for a, b in switch["strips"]["vss"]:
-    rect("m1", a, TAP_N[1], b, y0n)
+    rect("m1", a, LOAD_BAR[1], b, y0n)
 sb = switch["bars"]["t"]
 rect("m1", xn0 - 1.1, sb[1], sb[0], sb[3])
 cuts("via1", xn0 - 1.1, sb[1], xn0 - 0.6, sb[3], 0.085, 0.07)
@@ -706,17 +709,15 @@ for column in columns:
         bottom = yt - cl_l
         right = xc + cl_w / 2
         mim(xc - cl_w / 2, bottom, cl_w, cl_l)
-        rect("m3", xc - 0.4, bottom - 1.5, xc + 0.4, bottom)
-        stack(xc - 0.4, bottom - 1.5, xc + 0.4, bottom - 0.7, "m2", "m3")
         rect("m4", xc - min(TAB, cl_w - 2 * INSET) / 2, yt - 0.5, xc + min(TAB, cl_w - 2 * INSET) / 2, bus_y2)
-        rect("m2", xc - 0.3, TAP_N[0], xc + 0.3, bottom - 1.5)
-        cuts("via1", xc - 0.3, TAP_N[0], xc + 0.3, TAP_N[1], 0.085, 0.07)
+        # the plate drops to vssl's foot on metal 3 as wide as itself; no DC
+        rect("m3", xc - cl_w / 2 - 0.2, 0, xc + cl_w / 2 + 0.2, bottom)
         xc += pitch
         continue
     right = xc + unit_w / 2
     offset = db.Trans(int(round(xc * 1000)), 0)
     if column == "dummy":
-        # plates shorted together and held on vssa
+        # plates shorted together and held on the vssa tap, across the vssl bar
         top_cell.insert(db.CellInstArray(trim_cap.cell_index(), offset))
         stack(xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot - 0.7, "m3", "m4")
         rect("m4", xc - 0.4, cap_bot - 1.5, xc + 0.4, cap_bot + 0.5)
@@ -731,14 +732,29 @@ for column in columns:
 row_x2 = max(xc - pitch / 2, right + 0.2) + 0.5
 for net, (a, b) in t_lines.items():
     rect("m1", row_x1 - 4.5 + 1.2 * int(net[1]), a, row_x2, b)
+
+# The switches' sources land on a metal 1 bar under a metal 3 bus with no
+# tap beneath, since a second net on the substrate would merge with vssa in
+# the extraction. Their bodies take a vssa tap below the bar.
+rect("m1", row_x1 - 1.0, LOAD_BAR[0], row_x2, LOAD_BAR[1])
+rect("m3", row_x1 - 1.0, LOAD_BAR[0], row_x2, LOAD_BAR[1])
 tap_strip(row_x1 - 1.0, TAP_N[0], row_x2, TAP_N[1])
-# the switches' ground: a metal 3 bus over the tap, tied to the rail by a
-# metal 3 strap between every pair of columns; AC only
-rect("m3", row_x1 - 1.0, TAP_N[0], row_x2, TAP_N[1])
+
+# vssl down to its foot on a metal 3 strap between every pair of columns;
+# no DC, the switches and CL carry AC alone
+rect("m3", row_x1 - 1.0, 0, row_x2, LOAD_FOOT)
 for k in range(len(columns)):
     x = row_x1 + k * pitch
-    stack(x - 0.5, TAP_N[0], x + 0.5, TAP_N[1], "m1", "m3")
-    rect("m3", x - 0.5, RAIL[0], x + 0.5, TAP_N[1])
+    stack(x - LOAD_STRAP / 2, LOAD_BAR[0], x + LOAD_STRAP / 2, LOAD_BAR[1], "m1", "m3")
+    rect("m3", x - LOAD_STRAP / 2, 0, x + LOAD_STRAP / 2, LOAD_BAR[1])
+    # the body tap down to the rail on metal 2 beside each strap; the first
+    # has the t2 pin beside it instead
+    if k:
+        rect("m2", x - 2.4, RAIL[1] - 0.5, x - 1.6, TAP_N[1])
+        cuts("via1", x - 2.4, TAP_N[0], x - 1.6, TAP_N[1], 0.085)
+label("m3", "vssl", (row_x1 - 1.0 + row_x2) / 2, 1.0)
+
+# hold pfets' well
 tap_strip(row_x1 - 1.0, y0p - 1.0, row_x2, y0p - 0.5, ptype=False)
 rect("nwell", row_x1 - 1.2, y0p - 1.2, row_x2 + 0.2, y0p + wh + 0.2)
 # switch gate pins leave on metal 4 over the rail
@@ -986,11 +1002,13 @@ rect("m2", rx2 - 1.0, rt_low[1], x_end, rt_low[3])
 label("m2", "rfout", x_end - 0.3, (rt_low[1] + rt_low[3]) / 2)
 
 # The stage's vssa rail along the bottom edge on metals 1 to 3, its metal 3
-# short of CT and of the pins that cross it; it carries no DC, since the
-# stage's current leaves through s. Only this ground taps the substrate, so
-# it runs on under the buffer in metal 1 to hold M3's ring.
+# short of CT, of the pins that cross it and of vssl's foot under the trim
+# row; it carries no DC, since the stage's current leaves through s. Only
+# this ground taps the substrate, so it runs on under the buffer in metal 1
+# to hold M3's ring.
 cut = (x_vt + 0.9, xcc - 0.3)
-crossing = sorted([(0.0, X_LEFT + ct_w + 1.6), (s_strap[0] - 0.5, s_strap[1] + 0.5), (x_rg - 0.7, x_rg + 1.05)])
+crossing = sorted([(0.0, X_LEFT + ct_w + 1.6), (s_strap[0] - 0.5, s_strap[1] + 0.5), (x_rg - 0.7, x_rg + 1.05),
+                   (row_x1 - 1.5, cut[0])])
 start = 0.0
 for a, b in crossing + [(cut[0], cut[0])]:
     if a > start + 1.0:
