@@ -41,8 +41,9 @@ XC2A  vcas vcas c2  vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32
 XC2B  c2   c2   vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * buffer gate bias
-* 124 uA into a 1/30 replica of M3, at M3's length
-XP3   vbb vp  vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58
+* 173 uA into a 1/30 replica of M3, at M3's length: 4.6 mA in M3 at tt, where
+* the buffer's own noise at 4.8 GHz needs its gm
+XP3   vbb vp  vdd vdd sky130_fd_pr__pfet_01v8 w=126 l=1 ad=36.54 as=36.54 pd=252.58 ps=252.58
 XR3   vbb vbb vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.18 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
 * detector current, about 45 uA, gated by det_en

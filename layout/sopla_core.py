@@ -151,11 +151,11 @@ def stack(x1, y1, x2, y2, low, high, current=None, what=None):
 WIDTH_LIMIT = {"m1": 2.8e-3, "m2": 2.8e-3, "m3": 6.8e-3, "m4": 6.8e-3}    # A/um
 CUT_LIMIT = {"mcon": 0.36e-3, "via1": 0.29e-3, "via2": 0.48e-3, "via3": 0.48e-3}  # A a cut
 
-# Design currents of the straps: the stage's 5.5 mA and the buffer's 4.2 mA
-# at ff_cold, raised for the crossings, where M1 runs up to 9.5 mA (ss
-# transistors with low passives, make char).
+# Design currents of the straps: the stage's 5.5 mA and the buffer's 4.6 mA
+# at ff_cold, raised for the crossings, where M1 runs up to 9.5 mA and M3
+# about 7.5 mA (ss transistors with low passives, make char, buf bench).
 I_STAGE = 10e-3
-I_BUFFER = 7e-3
+I_BUFFER = 8.5e-3
 
 
 CHECKED = []

@@ -76,8 +76,8 @@ def test_every_dc_strap_is_listed_with_its_current(tmp_path):
                   "s via2", "M3 vssb via2", "MP vddb via3", "via1 on a s strip", "mcon on a vssb strip",
                   "via1 on a vddb strip"):
         assert strap in rows
-    # the stage's strap at 10 mA, the buffer's at 7 mA
-    assert "10.00 mA" in rows["s strap"] and "7.00 mA" in rows["M3 vssb strap"]
+    # the stage's strap at 10 mA, the buffer's at 8.5 mA
+    assert "10.00 mA" in rows["s strap"] and "8.50 mA" in rows["M3 vssb strap"]
     assert (tmp_path / "core.gds").stat().st_size > 0
 
 
@@ -89,7 +89,7 @@ def test_a_strap_under_its_current_stops_the_drawing(tmp_path):
 
 
 def test_a_via_array_under_its_current_stops_the_drawing(tmp_path):
-    result = draw(tmp_path, ('I_BUFFER = 7e-3', 'I_BUFFER = 0.1'))
+    result = draw(tmp_path, ('I_BUFFER = 8.5e-3', 'I_BUFFER = 0.1'))
     assert result.returncode != 0
     assert "under its" in result.stderr + result.stdout
 
