@@ -45,13 +45,13 @@ TYPICAL = "tt"
 # least inductance that each of the stage's and the buffer's ground pins must take
 REQUIRED_NH = 0.5
 
-# The input ground's bond is 1 nH in the fixture, so its scale is also its inductance in nH.
-INPUT_BOND_NH = 1.0
+# The input ground's bond is two bonds, 0.5 nH in the fixture, which its scale multiplies.
+INPUT_BOND_NH = 0.5
 
 SWEEPS = {
-    "ground": {"param": "lgnd_sweep", "tag": "l", "values": (0.25, 0.5, 0.75, 1.0, 1.5, 2.0),
-               "scale": 1e-9, "about": "ground bonds of the stage and the buffer"},
-    "input":  {"param": "tbi_sweep", "tag": "bi", "values": (0.5, 0.75, 1.0, 1.5, 2.0),
+    "ground": {"param": "lgnd_sweep", "tag": "l", "values": (0.25, 0.5, 0.6, 0.75, 1.0, 1.5, 2.0),
+               "scale": 1e-9, "about": "ground bonds of the stage, the load and the buffer"},
+    "input":  {"param": "tbi_sweep", "tag": "bi", "values": (0.5, 1.0, 1.5, 2.0, 3.0),
                "scale": 1.0, "about": "input ground's bond"},
 }
 

@@ -39,5 +39,7 @@ Cblk chip ext 100p
 Rs src pin 50
 .ends fx_logic
 
-* the datasheet's largest bond inductance of a ground pin
-.param ground_bond_max = 1n
+* the datasheet's largest bond inductance of a ground pin: K falls below 1
+* at ff_cold between 0.5 and 0.75 nH on every ground pin (make bonds, SOPLA
+* Bond Sweeps), so the datasheet asks for two bonds on each
+.param ground_bond_max = 0.5n

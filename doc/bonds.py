@@ -212,10 +212,11 @@ def document(configs: dict, values: dict, state: dict, command: str) -> tuple[st
     ]
     lines += paragraph(
         "SOPLA sits in its package with a bond of 0.1 ohm on every supply and ground pin. "
-        "The stage's ground vssa and the buffer's ground vssb each reach the board's ground "
-        "through a bond of inductance lgnd, and CT's own ground vssi through a bond of 1 nH "
-        "scaled by tbi. The testbenches take lgnd at 0.5 nH, the datasheet's double bonds, "
-        "and the ground-return rows at the datasheet's largest ground bond of 1 nH. Each "
+        "The stage's ground vssa, the load's ground vssl and the buffer's ground vssb each "
+        "reach the board's ground through a bond of inductance lgnd, and CT's own ground vssi "
+        f"through two bonds of {generator.INPUT_BOND_NH:g} nH in all, scaled by tbi. The "
+        "testbenches take lgnd at 0.5 nH, the datasheet's double bonds, and the ground-return "
+        "rows at the datasheet's largest ground bond, ground_bond_max of the fixture. Each "
         "ground pin must take at least "
         f"{generator.REQUIRED_NH:g} nH. The sweeps below move lgnd from "
         f"{min(generator.SWEEPS['ground']['values']):g} to "
@@ -251,9 +252,10 @@ def document(configs: dict, values: dict, state: dict, command: str) -> tuple[st
                  generator.SWEEPS[row["name"].rsplit("_", 1)[1]]["about"]] for row in rows]
     lines += crossings.table(["Row", "Figure", "Limit", "Unit", "Swept"], row_rows)
 
-    lines += section("3", "Ground bonds of the stage and the buffer")
-    lines += paragraph("The figures against the inductance of each of the vssa and vssb bonds "
-                       "are given below, with the input ground's bond at 1 nH. A value marked "
+    lines += section("3", "Ground bonds of the stage, the load and the buffer")
+    lines += paragraph("The figures against the inductance of each of the vssa, vssl and vssb "
+                       f"bonds are given below, with the input ground's bond at "
+                       f"{generator.INPUT_BOND_NH:g} nH. A value marked "
                        "missed fails its row, and no value means that the run gave no figure. "
                        + source_text("ground", views))
     lines += sweep_table("ground", rows, values, lambda value: value)
@@ -266,7 +268,7 @@ def document(configs: dict, values: dict, state: dict, command: str) -> tuple[st
 
     lines += section("4", "Input ground bond")
     lines += paragraph("The input match against the inductance of the vssi bond is given below, "
-                       "with the stage's and the buffer's bonds at 0.5 nH. The passive extremes "
+                       "with the stage's, the load's and the buffer's bonds at 0.5 nH. The passive extremes "
                        "move the vssi bond by 10% about each swept value. "
                        + source_text("input", views))
     lines += sweep_table("input", rows, values, lambda value: value * scale)

@@ -746,3 +746,95 @@ and the file differed in its GDS timestamps alone, so the document would have
 been refused after an hour of runs; the run was stopped and made again. The
 layout script now writes the GDS without timestamps, so the same netlists give
 the same file byte for byte (two writes compared with ``cmp``).
+
+32. A pfet source from the bias under the buffer's diode
+========================================================
+
+The first cut of the terminated buffer fed the pfet source MP from the bias,
+through a replica of MP in the bias block, so that M4 carried the difference
+of M3's current and MP's. In a trial deck of the buffer with the bias block
+over the four corners and three crossings (kept outside the project), M4's
+current moved from 0.12 to 0.80 mA, its Vsg reached 1.47 V, rfout fell to
+0.19 V at ss with low passives and M3 left saturation (VDS - VDSAT of -8
+mV), because a 5% error of either 3.4 mA current moved M4's share by about
+half. M4's 1/gm of a few hundred ohm also needs a small current, where its
+Vsg is already near the pfet threshold of about 1 V. MP's gate is now held by
+18 kohm and 1.8 pF from rfout, so at DC MP and M4 are both diodes sharing one
+Vsg and M4 carries exactly 20/300 of M3's current at every corner, while
+above about 5 MHz MP is a current source. The diode's 1/gm is then 0.66 to
+0.93 kohm (SOPLA Design Review, section 7).
+
+33. The input ground's bond in CT's arm
+=======================================
+
+With CT's bottom plate on its own pin behind one 1 nH bond, the match that
+the previous search had found fell to S11 of -2.7 dB nominal and -1.4 dB
+with the passive extremes at tt (``signoff sim signoff/sopla.toml s11
+--corner tt --schematic``), and the core's S21 at code 4 from 13.4 to 8.7 dB
+at tt. The bond's 25 ohm at 4 GHz against CT's 71 ohm makes the shunt arm a
+series resonance near 8.6 GHz, so its effective capacitance rises by 1.45
+times at 4.8 GHz and the +-10% spread of the bond adds a sixth extreme. The
+search now holds the bond and its spread in the input network, and the pin
+takes two bonds (0.5 nH), whose resonance lies near 12 GHz. Searched with the
+single bond, the worst S11 over the spread was -5.78 dB in the search's
+model and -4.89 to -5.20 dB on the schematic with the passive extremes.
+
+34. The stage's ground moving under M1
+======================================
+
+With the ground plan in place, S11 on the transistors came out about 1.3 dB
+worse than the search's network at every corner, and K with every ground
+bond at 1 nH fell below 1. Runs of the s11 deck at ff_cold with one return at
+a time taken ideal (one-off edits of the run folder) put it on vssa: M1's and
+M2's bodies (0.9 dB of nominal S11) and the cascode's bypass (0.6 dB), with
+the bonds of vssa and vssb shorted giving back all of it. vssa moved because
+the stage's load current closed through Ld, the stage's decoupling and the
+vssa bond, and because CL and the trim bank returned there. Three changes
+were made: the characterisation runs of the stack put M1's and M2's bodies
+and the cascode's bypass on a bonded ground, so the search sees it; Ld ends
+on the board's decoupled supply (vdd_board), so the load current closes
+through the board and Ls; and CL and the trim switches' sources return on a
+pin of their own (vssl) with two bonds, the switches' bodies staying on
+vssa (SOPLA Design Review, section 7, G2). The search's network check agrees
+with the transistors again (within 0.4 dB of gain at typical), and S11 with
+the passive extremes at ff_cold rose from -4.29 to -6.37 dB on the schematic
+with the previous values.
+
+35. Output resistance over the corners and codes
+================================================
+
+With the AC termination, the output resistance is set by ten poly strips in
+series with 10 pF, with M4's 1/gm and the output conductance of M3 and MP in
+parallel. The strips move by -16.6% at ff_cold and +17.3% at ss_hot, nearly
+the whole of the 40 to 60 ohm window, and M3's feedback through its Cgd onto
+bg lowers Rout by about 10% from code 0 to code 7 at ff_cold. The table below
+gives the stab bench's least and greatest Rout over codes and modes on the
+schematic (``signoff sim signoff/sopla.toml stab --corner C --schematic``) for
+each strip length tried, each with the network values of its time.
+
+==============  =====================  =====================
+Strip length    Least, ff_cold (ohm)   Greatest, ss_hot (ohm)
+==============  =====================  =====================
+9 um            39.11                  57.20
+9.4 um          40.18                  58.95
+10 um           39.17                  57.77
+10.4 um         40.87                  56.41
+==============  =====================  =====================
+
+The 10 um row was taken with the load's ground vssl added, which raised
+M3's feedback, and the 10.4 um row with M3 at 4.6 mA, whose lower output
+resistance the longer strips make up.
+
+36. Noise figure with the terminated buffer
+===========================================
+
+With the Req target of 140 ohm, NF at ss_hot came out at 6.29 dB at code 7
+and 4.8 GHz on the schematic against 6 dB (``signoff sim signoff/sopla.toml
+noise --corner ss_hot --schematic``). The noise contributions of one run of
+that deck at 4.8 GHz (``print all`` of the noise analysis) gave M3 37% of the
+added output noise, Lg's loss 15%, MP 12%, the termination 9% and M1 7%:
+MP's gm of about 20 mS adds a noise current at rfout comparable to the
+termination's, and the buffer's driver ran 2.85 mA at ss_hot. M3's current
+was raised by 40% (4.6 mA at tt), which took NF to 6.04 dB on the same
+values, and the search at the Req target of 100 ohm, which the search keeps
+by its own rule, gives 5.58 dB with the gain 0.8 to 1.1 dB higher.

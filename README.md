@@ -281,6 +281,15 @@ its status is that of the run with resistance, which fails on NF and on the
 two pending rows that pass there (S11 with the passive extremes and the
 least output resistance).
 
+`make bonds` sweeps the inductance of the ground bonds of the stage, the
+load and the buffer, and that of the input ground's bond, in the stab, s11
+and core benches at ff_cold, ss_cold and ss_hot, and writes the figures with
+the largest inductance at which K, S11 with the passive extremes and the
+core's S21 all hold into SOPLA Bond Sweeps (`doc/bonds.rst`), the run and the
+commit named in it. Its configurations are generated into `build/bonds/`, so
+CI does not run them; `make bonds BONDS_SCHEMATIC=1` takes the core's
+schematic in place of its extraction.
+
 `make crossings` runs the shortest bench of every block at the crossings of
 the specification's ranges that the locked corners leave out, and the trim
 bench with Ld at -10% and +10%, on the extracted core, using two cores. Its
