@@ -78,13 +78,19 @@ def tree_state(written: Path) -> dict:
 # ----------------------------------------------------------------------------
 # Text
 # ----------------------------------------------------------------------------
-def view_text(config: dict, netlists: set[str]) -> str:
-    """The netlist that a run's figures came from, as the values name it."""
+def view_text(config: dict, netlists: set[str], core_drawn: bool = False) -> str:
+    """The netlist that a run's figures came from, as the values name it.
+
+    A configuration of kind models names its figures "schematic" whenever a
+    cell stays schematic, so the sweep's own view of the core decides there.
+    """
     if not netlists:
         return "no netlist, since the run gave no figure"
     words = []
     for netlist in sorted(netlists):
-        if netlist == "schematic":
+        if netlist == "schematic" and core_drawn and config.get("kind") == "models":
+            words.append("the extracted core (capacitance only) with the schematics of the other cells")
+        elif netlist == "schematic":
             words.append("the core's schematic and those of the other cells")
         elif netlist == "layout":
             cores = [cell for cell in config.get("cell", []) if cell.get("name") == "sopla_core"]
@@ -189,7 +195,8 @@ def document(configs: dict, values: dict, state: dict, command: str) -> tuple[st
     rows = [row for config in configs.values() for row in config["spec"]]
     corners = {corner["name"]: corner for config in configs.values() for corner in config["corner"]}
     views = {name: view_text(config, {netlist for (row, _), (_, netlist) in values.items()
-                                      if row in {entry["name"] for entry in config["spec"]}})
+                                      if row in {entry["name"] for entry in config["spec"]}},
+                             "BONDS_SCHEMATIC" not in command)
              for name, config in configs.items()}
     benches = {name: " and ".join(generator.CONFIGS[name]["benches"]) for name in configs}
     ground = generator.largest_held(generator.sweep_points("ground", rows, values))

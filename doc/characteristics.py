@@ -31,7 +31,7 @@ ROWS = (
     ("core_s21", "Gain S21 of the drawn core, least in band", "code 4, bias schematic, with resistance", "core",
      "extracted"),
     ("s11_nominal", "Input match S11, worst in band", "codes 0, 4, 7", "s11", "extracted"),
-    ("s11", "Input match S11, worst in band", "L1 CT Lg Ls Cdc at +-10%, Ld CL at +-10%", "s11", "extracted"),
+    ("s11", "Input match S11, worst in band", "L1 CT Lg Ls Cdc, vssi bond, Ld CL at +-10%", "s11", "extracted"),
     ("nf", "Noise figure, worst in band", "codes 0, 4, 7, source at 290 K", "noise", "extracted"),
     ("k", "Rollett K, least", "0.1 to 20 GHz, every code and mode", "stab", "extracted"),
     ("k_ground_return", "Rollett K, least", "with a 0.5 nH, 0.1 ohm ground return", "stab", "extracted"),

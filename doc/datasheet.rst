@@ -261,7 +261,12 @@ each figure over the four corners with a 50 ohm source and load, which are tt
 (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
 (1.89 V, -40 C) with high resistance and capacitance at the slow corners and
 low at the fast one, and each figure names the run that made it and whether
-it comes from the model, the schematic or the extracted core.
+it comes from the model, the schematic or the extracted core. The figures
+come from ``signoff run`` of both configurations on a clean clone of commit
+6cdac08, with every supply and ground pin bonded as section 9 gives. On that
+run the extracted core is not stable (K below 1 at every corner, SOPLA
+Design Failures, section 37), so these figures are not yet guaranteed in a
+package; the rows that miss are listed in ``signoff/pending``.
 
 .. include:: characteristics.rst
 
@@ -388,3 +393,65 @@ the fitted card is written as follows.
 
 SOPLA Model Records, section 1, gives the trim over the passive spread that
 was run on the fitted model of every corner.
+
+9. Application Circuit
+======================
+
+SOPLA is used with four off-chip coils, an AC-coupled 50 ohm load and a bond
+on every supply and ground pin. The coils are lumped with a Q of 10 at 4 GHz,
+and each value is the whole inductance from its pad to its far end, bond and
+board trace included; for Ld that is the loop to the board's decoupling,
+whose series inductance counts in it. The values come from the search
+(``cir/sopla_values.spice``) and are listed below with the search's +-10%
+tolerance.
+
+=====  ===========  ==========================  =================================
+Coil   Value        From                        To
+=====  ===========  ==========================  =================================
+L1     2.58 nH      the source (rfin's pad)     tn
+Lg     6.20 nH      tn                          gi
+Ls     0.378 nH     s                           the board's ground
+Ld     1.41 nH      ld                          vdd_board, decoupled on the board
+=====  ===========  ==========================  =================================
+
+The bonds that the datasheet's figures were taken with are listed below. A
+single bond is 1 nH and 0.1 ohm, two bonds in parallel 0.5 nH and 0.1 ohm.
+vssi's bond is part of the input network: the search holds it at 0.5 nH
+with +-10%. Ls ends on the board's ground beside the return of the source and
+of vssi's bonds, and the stage's load current closes through Ld, the board
+and Ls, so no ground bond carries it.
+
+=========  ======  ===================================================  ===========
+Pin        Bonds   Carries                                              Largest L
+=========  ======  ===================================================  ===========
+vssi       2       CT's arm and the input pad's return alone            0.25 nH
+vssl       2       CL's and the trim bank's AC return                   open
+vssa       2       the stage's ground, the substrate, the bias          open
+vssb       2       the buffer's ground and the output's return          open
+vdda       1       the bias, the detectors and the drivers, 12 pF       -
+vddb       2       the buffer's 4 to 8 mA, 12 pF                        -
+vdd_board  -       Ld's far end, on the board's supply and bulk
+                   decoupling
+=========  ======  ===================================================  ===========
+
+The largest ground inductance is the least of three limits, each swept at
+the worst corners (``make bonds``, SOPLA Bond Sweeps) with every ground bond
+of the stage, the load and the buffer at the same inductance: K above 1 from
+0.1 to 20 GHz at every code and mode, S11 with the passive extremes at most
+-6 dB, and the core's S21 at code 4 at least 8 dB. On the resistance
+extraction of commit 6cdac08, K at ff_cold holds with every ground bond up to
+0.65 nH (1.50) and fails at 0.75 nH (0.84); on the capacitance-only
+extraction, which joins the wiring's substrate capacitance straight onto
+vssa, K stays below 1 at every swept inductance (SOPLA Design Failures,
+section 37). S11 with the passive extremes misses -6 dB already at 0.5 nH at
+ss_cold, so no largest ground inductance is given yet, and two bonds on
+every ground pin are required. The input ground's bond holds S11 up to 0.25
+nH; at the designed 0.5 nH S11 with the passive extremes is -5.77 dB at
+ss_cold.
+
+rfout sits at a DC level of 0.45 to 0.6 V and must be AC-coupled to its load
+(100 pF in the benches). Its 50 ohm output resistance is set on chip by the
+termination, so no external resistor is needed. The board's supply at Ld's
+end reaches rfout through Ld and RL, so it needs its own bulk decoupling
+(1 uF or more) beside the RF decoupling at Ld's end. vdda, vddb and
+vdd_board take the same supply, 1.71 to 1.89 V.

@@ -818,7 +818,7 @@ Strip length    Least, ff_cold (ohm)   Greatest, ss_hot (ohm)
 9 um            39.11                  57.20
 9.4 um          40.18                  58.95
 10 um           39.17                  57.77
-10.4 um         40.87                  56.41
+10.4 um         40.84                  56.43
 ==============  =====================  =====================
 
 The 10 um row was taken with the load's ground vssl added, which raised
@@ -837,4 +837,32 @@ MP's gm of about 20 mS adds a noise current at rfout comparable to the
 termination's, and the buffer's driver ran 2.85 mA at ss_hot. M3's current
 was raised by 40% (4.6 mA at tt), which took NF to 6.04 dB on the same
 values, and the search at the Req target of 100 ohm, which the search keeps
-by its own rule, gives 5.58 dB with the gain 0.8 to 1.1 dB higher.
+by its own rule, gives 5.59 dB with the gain 0.8 to 1.1 dB higher (the
+values drawn to a fixed point, commit 6cdac08). On the capacitance-only
+extraction NF at ss_hot is 6.66 dB, and the row stays open.
+
+37. Stability of the extracted core in its package (open)
+=========================================================
+
+On the capacitance-only extraction in the package, K falls below 1 at every
+corner and code 0 and 1 are worst: mu is 0.05 to 0.12 near 5.3 GHz, where
+S21 peaks at about 23 dB above the band and S12 reaches -23 dB, and |S22|
+reaches 1.05 near 14 GHz (``signoff run signoff/sopla.toml``, stab bench).
+The schematic gives K of 2.30 at worst, and the resistance extraction 2.75 at
+ff_cold and 5.7 to 9.3 at the other corners, with mu of 1.23 at least
+(``signoff sim build/rc/sopla_rc.toml stab``, the configuration that ``make
+rc`` generates). One-off runs of the stab deck at ss_hot, code 0, on the
+capacitance-only netlist (edits of the run folder) gave K of 3.0 with every
+wiring capacitor removed, 1.5 with the wiring capacitance to vssa removed,
+and 3.2 with only the buffer's part of it removed (rfout, bg, vssb, vddb,
+the damped node, rt and vg, about 410 fF), while removing the wiring of any
+one net, or of the input side, did not help. That extraction joins every
+wire's capacitance to the substrate straight onto vssa, whose bond then
+carries the buffer's injected current under M1's body; the resistance
+extraction puts the substrate's resistance between them. Taking the bonds of
+vssa, vssb and vddb to 0.25 nH also gives K of 5.7 on the capacitance-only
+netlist. On the resistance extraction K at ff_cold is 1.76 with every ground
+bond at 0.6 nH, 1.50 at 0.65 nH and 0.84 at 0.75 nH. The k row and
+k_ground_return stay open on the capacitance-only extraction that CI signs
+off; the buffer's plates and signal wiring kept off the substrate, and a
+lower inductance on the buffer's pins, are the candidates.

@@ -374,20 +374,32 @@ takes R28, R30 and R31; the seventh (ESD and the drawn bias) takes R34.
      - high
      - Ls ends on node 0 while every on-chip ground shares one vss; with the
        fixture's 0.5 nH return K is -1.37 at 0.89 GHz at tt.
-     - A ground plan of three references with a bond on every pin.
-     - Fifth stage. The present pins are kept; k_ground_return stays open.
+     - A ground plan of three references with a bond on every pin, then
+       Ld on the board and the load's own ground vssl (section 7).
+     - Every bench in the fixture's package (CI on commit 6cdac08): K of
+       2.3 at worst on the schematic and 2.75 on the resistance
+       extraction, with the ground bonds at 0.5 nH; below 1 at every corner
+       on the capacitance-only extraction, which joins the buffer's
+       substrate capacitance onto vssa (SOPLA Design Failures, section 37);
+       open in CI.
    * - R26
      - medium
      - The output resistance spans 36.2 to 61.1 ohm over the corners.
-     - An AC termination that sets most of the 50 ohm and takes no DC.
-     - Fifth stage. rout_low and rout_high stay open.
+     - An AC termination of poly strips and 10 pF, a pfet source held by
+       an RC from rfout (section 7).
+     - stab bench (CI on commit 6cdac08): 35.34 to 51.41 ohm on the
+       capacitance-only extraction; rout_high met, rout_low open at
+       ff_cold (SOPLA Design Failures, section 35).
    * - R27
      - medium
      - NF at ss_hot reaches 5.58 dB at code 7, with the buffer's back end
        adding 0.89 of F-1.
      - More current in M3 once R26 frees it; NF printed at the procedure's
        code.
-     - Fifth and sixth stages.
+     - M3 at 4.6 mA at tt; noise bench (CI on commit 6cdac08): 6.66 dB at
+       ss_hot on the capacitance-only extraction, 5.58 dB on the schematic;
+       open (SOPLA Design Failures, section 36). NF at the procedure's code
+       is the sixth stage's.
    * - R28
      - medium
      - M1 runs 3.75 mA at ss_cold against about 6 mA designed (3.42 mA in
@@ -468,12 +480,19 @@ R36, R37 and R39.
      - A ground shared by CT, the pad and the stage keeps the first
        release's return path.
      - Three references, CT's on a pin of its own.
-     - Fifth stage.
+     - vssi carries CT and the input pad alone on two bonds, which the
+       search holds with their spread; S11 with the extremes -5.77 dB at
+       ss_cold on the capacitance-only extraction (CI on commit 6cdac08),
+       open; the bond sweep holds S11 up to 0.25 nH on vssi (``make
+       bonds``).
    * - R37
      - high
      - A poly resistor in parallel with the pfet diode draws 8 mA or more.
      - The termination takes no DC, through a MIM of 8 pF or more.
-     - Fifth stage.
+     - 10 pF and ten strips of 10.4 um; the pfet source's gate is held by
+       an RC from rfout, so M4 takes 20/300 of M3's current (buf bench: 0.31
+       mA and 1.29 V of Vsg at tt); power 19.47 mW at tt (CI on commit
+       6cdac08).
    * - R38
      - high
      - On a resistance extraction, ``sopla/wires.py`` matched whole net
@@ -498,10 +517,9 @@ R36, R37 and R39.
      - Two grounds that both tap the substrate are shorted by the
        extraction.
      - Exactly one ground taps the substrate.
-     - Fifth stage for the pins. The redrawn core already keeps the
-       buffer's ground off every tap, with M3's ring on the stage's ground,
-       and LVS shows the two pieces of vss apart (SOPLA Design Failures,
-       section 26).
+     - LVS of sopla_core on the resistance extraction (CI on commit
+       6cdac08): 71 devices and 19 pins match, with vssi, vssl, vssb, vdda
+       and vddb apart from vssa, which alone taps the substrate.
    * - R40
      - medium
      - The plan's budgets added to 92 to 95 CPU-minutes of CI.
@@ -512,3 +530,98 @@ R36, R37 and R39.
        ``make search``). The whole of ``.ci/run`` on a clean clone with an
        empty HOME took 10.0 minutes and 38.0 CPU-minutes on 8 cores; ``make
        rc`` took 70 minutes and 353 CPU-minutes.
+
+7. Review of the fifth stage's changes
+======================================
+
+The changes of the fifth stage to the plan were reviewed twice, each time by
+reading the specification and the plan with the change alone and working
+cases on stand-in decks of the kit's devices (not the project's netlists):
+first the buffer's RC-held pfet source and the ground plan as first built,
+then Ld's far end moved to the board. The findings and their fixes are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - F1
+     - medium
+     - The kit's fixed-width res_high_po cells were reported noiseless in
+       ``.noise`` (0 V/rtHz for a 599 ohm strip), which would hide RL's,
+       the termination's and Rg's noise.
+     - None needed on this machine.
+     - Not reproduced: a res_high_po_5p73 strip of 9.4 um gives 3.17
+       nV/rtHz in ``.noise`` against sqrt(4kTR) of 3.15 nV/rtHz, at 0 V and
+       at 0.5 V across it, and a 0p35 strip of 20 um its own 4kTR (one-off
+       decks on the sign-off's corner header).
+   * - F2
+     - low
+     - The output resistance fell to 40.3 ohm at ff_cold with 58 ohm of
+       strips, 39.3 ohm with 50 fF more at rfout.
+     - Longer strips, which centre Rout between its binding corners.
+     - stab bench, strips of 10.4 um: 40.84 to 56.43 ohm on the schematic;
+       35.34 ohm at ff_cold on the capacitance-only extraction (CI on commit
+       6cdac08), open (SOPLA Design Failures, section 35).
+   * - F3
+     - medium
+     - M1's body on vssa made K depend on the stage's ground bond: K of
+       -1.1 at 0.9 nH at ff_cold on the stand-in.
+     - The datasheet gives the largest ground inductance from the sweeps;
+       the stab bench holds K at it.
+     - stab bench: K of 2.3 at worst on the schematic with the fixture's
+       bonds and 2.75 on the resistance extraction (ff_cold), where it
+       holds up to 0.65 nH a ground pin; below 1 at every corner on the
+       capacitance-only extraction (CI on commit 6cdac08) and at every
+       ground inductance there (``make bonds``); open (SOPLA Design
+       Failures, section 37).
+   * - G1
+     - high
+     - The board decoupling's series inductance at Ld's end adds to Ld; 0.5
+       nH lifts S21 at 4.6 GHz by 1.07 dB on the stand-in.
+     - The datasheet defines Ld as the whole loop to the board's
+       decoupling, with its ±10% on that total.
+     - Datasheet, section 9.
+   * - G2
+     - high
+     - vssa still carried the load's capacitive current: S11 of -5.3 dB
+       with the passive extremes and a 0.5 nH ground bond on the stand-in.
+     - CL and the trim switches' sources on a pin of their own (vssl, two
+       bonds), the switches' bodies on vssa; the search returns CL and the
+       bank through that bond.
+     - s11 bench with the passive extremes and the input ground's bond at
+       +-10%: -4.29 to -6.37 dB at ff_cold on the schematic before and
+       after vssl with the same values; -5.77 dB at ss_cold on the
+       capacitance-only extraction after the search (CI on commit 6cdac08),
+       open.
+   * - G3
+     - medium
+     - With Ld on the board, the stage's power comes from vdd_board, which
+       a power figure of the chip's pins alone leaves out.
+     - The power bench reads the supply that feeds the pins and vdd_board.
+     - power bench: 19.47 mW at tt, code 4, detectors on (CI on commit
+       6cdac08), against 28.
+   * - G4
+     - medium
+     - Ld's end reaches rfout at -4.6 dB in band on the stand-in, so noise on
+       the board's supply there adds to the output.
+     - The datasheet gives that transfer and asks for bulk decoupling at
+       Ld's end.
+     - Datasheet, section 9.
+   * - G5
+     - low
+     - A fixed 1.8 V at vdd_board reads M2's headroom 88 mV high at 1.71 V.
+     - vdd_board from the corner's supply, the same rail as the pins.
+     - Every bench ties vdd_board to its supply source.
+   * - G6
+     - low
+     - The plan's decoupling "at Ld's supply end" now lies on the board; 12
+       pF at the ld pad would short Ld.
+     - The stage's decoupling sits at its vdda and vssa pins; CL and the
+       trim row take a short strap to vssl.
+     - LVS of sopla_core with the vssl pin.

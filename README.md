@@ -52,70 +52,65 @@ review in `doc/design_review.rst`, the failures met in bring-up in
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/sopla.toml`, the
-configuration that CI signs off, as `make rc` ran it on commit f9614a0, over
-the corners tt, ss_cold, ss_hot and ff_cold of the locked limits; CI on a
-clean clone of commit a86f729 gave the same figures. Every figure comes from
-that run, on the extracted core (`build/gds/sopla_core.gds`
+configuration that CI signs off, on a clean clone of commit 6cdac08, over the
+corners tt, ss_cold, ss_hot and ff_cold of the locked limits. Every figure
+comes from that run, on the extracted core (`build/gds/sopla_core.gds`
 through `signoff extract`, capacitance only) with the schematics of the
-bias, the detectors, the coils and the kit's drivers. The sign-off's own
-table marks these rows "on the schematic", because the bias and detector
-blocks are not drawn. Gain and flatness are taken at the code that the trim
-procedure picks from the detectors. The detector rows of detk2 are on
-sopla_det's schematic alone. The last column gives the worst figure of the
-same run with the core extracted with resistance (`make rc`, SOPLA
-Resistance-Extraction Runs, which sets every figure of both runs side by
-side).
+bias, the detectors, the coils and the kit's drivers, and with every supply
+and ground pin bonded in the fixture's package (SOPLA Datasheet, section 9).
+The sign-off's own table marks these rows "on the schematic", because the
+bias and detector blocks are not drawn. Gain and flatness are taken at the
+code that the trim procedure picks from the detectors. The last column gives
+the worst figure on the schematic of the core (`signoff sim
+signoff/sopla.toml BENCH --schematic`, same commit), where a bench was run
+that way.
 
-| Figure                                   | Limit        | tt         | Worst, capacitance only          | Worst, with resistance                   | Status                 |
-|------------------------------------------|--------------|------------|----------------------------------|------------------------------------------|------------------------|
-| S21 after trim, worst in band (dB)       | at least 8   | 13.28      | 11.12 (ss_cold)                  | 8.66 (ss_cold)                           | met                    |
-| S21 flatness after trim (dB)             | at most 3    | 2.35       | 2.66 (ff_cold)                   | 1.74 (ss_cold)                           | met                    |
-| S21 untrimmed, code 4 (dB)               | printed, 8   | 12.57      | 8.90 (ss_cold)                   | 5.15 (ss_cold)                           | -                      |
-| S21 flatness untrimmed, code 4 (dB)      | printed, 3   | 2.80       | 4.01 (ss_cold)                   | 4.41 (ss_cold)                           | -                      |
-| Code picked by the procedure             | inside 0..7  | 3          | 2 (ss_cold, ss_hot), 5 (ff_cold) | 2 (tt), 1 (ss_cold, ss_hot), 3 (ff_cold) | met                    |
-| End codes below the pick (dB)            | above 0.05   | 1.17       | 0.74 (ss_hot)                    | 0.25 (ss_hot)                            | met                    |
-| Detector gain at the pick against S21    | at most 1.5  | 0.19       | 0.68 (ff_cold)                   | 0.40 (ff_cold)                           | met                    |
-| Settling between the two read windows    | at most 0.1  | 0.02       | 0.04 (ss_hot)                    | 0.07 (ss_hot)                            | met                    |
-| S11, passives at +-10% (dB)              | at most -6   | -7.39      | -5.70 (ss_cold)                  | -6.23 (ss_cold)                          | open, capacitance only |
-| S11, nominal passives (dB)               | at most -7   | -10.34     | -8.54 (ff_cold)                  | -9.18 (ff_cold)                          | met                    |
-| NF (dB)                                  | at most 6    | 4.00       | 5.71 (ss_hot)                    | 8.29 (ss_hot)                            | open, with resistance  |
-| K, 0.1 to 20 GHz, every code and mode    | above 1      | 34.8       | 25.9 (ff_cold)                   | 31.0 (ff_cold)                           | met                    |
-| K with the 0.5 nH ground return          | above 1      | -1.62      | -1.81 (ff_cold)                  | -1.56 (ff_cold)                          | open                   |
-| Detector gain against AC S21 (dB)        | at most 1.5  | 0.17       | 0.62 (ff_cold)                   | 0.39 (ff_cold)                           | met                    |
-| The same, 5 mismatch samples (dB)        | at most 1.5  | 0.22       | 0.68 (ff_cold)                   | 0.43 (ff_cold)                           | met                    |
-| Supply power, code 4, detectors on (mW)  | at most 28   | 17.3       | -                                | 16.2 (tt)                                | met                    |
-| Start-up settling after the ramp (us)    | at most 5    | 0.18       | 0.40 (ss_cold)                   | 0.41 (ss_cold)                           | met                    |
-| Output resistance (ohm)                  | 40 to 60     | 50.4       | 36.7 (ff_cold), 62.1 (ss_cold)   | 42.6 (ff_cold), 65.8 (ss_cold)           | open                   |
-| K2 of a tone against the steps (dB)      | at most 0.1  | 0.12       | 0.19 (ss_hot)                    | the same, schematic                      | open                   |
-| Model S21 at 4 GHz, code 4 (dB)          | at least 8   | 15.49      | 12.86 (ss_cold)                  | 9.01 (ss_cold)                           | met                    |
-| Model S21 against transistors (dB)       | at most 1    | 0.12       | 0.13 (ss_cold)                   | 0.31 (ff_cold)                           | met                    |
-| Input IP3 on the model (dBm)             | printed, -10 | -14.31     | -16.64 (ff_cold)                 | -13.25 (ff_cold)                         | -                      |
-| Register bench failures, unknown outputs | 0, 0         | 0, 0       | -                                | the same                                 | met                    |
-| Register flow: violations                | 0            | 0          | -                                | the same                                 | met                    |
-| Register flow: setup, hold slack (ns)    | at least 0   | 0.62, 0.23 | slow and fast corners            | the same                                 | met                    |
+| Figure                                   | Limit        | tt         | Worst, extracted                 | Worst, schematic     | Status   |
+|------------------------------------------|--------------|------------|----------------------------------|----------------------|----------|
+| S21 after trim, worst in band (dB)       | at least 8   | 13.48      | 11.40 (ss_cold)                  | -                    | met      |
+| S21 flatness after trim (dB)             | at most 3    | 1.72       | 2.12 (ss_cold)                   | -                    | met      |
+| S21 untrimmed, code 4 (dB)               | printed, 8   | 13.48      | 10.53 (ss_cold)                  | -                    | -        |
+| S21 flatness untrimmed, code 4 (dB)      | printed, 3   | 1.72       | 2.99 (ff_cold)                   | -                    | -        |
+| End codes below the pick (dB)            | above 0.05   | 1.20       | 0.80 (ss_hot)                    | -                    | met      |
+| Detector gain at the pick against S21    | at most 1.5  | 0.55       | 0.80 (ff_cold)                   | -                    | met      |
+| Settling between the two read windows    | at most 0.1  | 0.14       | 0.26 (ss_cold)                   | -                    | open     |
+| S11, passives at +-10% (dB)              | at most -6   | -6.95      | -5.77 (ss_cold)                  | -5.64 (ss_hot)       | open     |
+| S11, nominal passives (dB)               | at most -7   | -9.30      | -8.57 (ss_cold)                  | -7.64 (ss_hot)       | met      |
+| NF (dB)                                  | at most 6    | 4.38       | 6.66 (ss_hot)                    | 5.59 (ss_hot)        | open     |
+| K, 0.1 to 20 GHz, every code and mode    | above 1      | below 1    | below 1 (every corner)           | 2.30 (ff_cold)       | open     |
+| K at the largest ground bond             | above 1      | below 1    | below 1 (every corner)           | -                    | open     |
+| Detector gain against AC S21 (dB)        | at most 1.5  | 0.47       | 0.76 (ff_cold)                   | -                    | met      |
+| Supply power, code 4, detectors on (mW)  | at most 28   | 19.47      | -                                | -                    | met      |
+| Start-up settling after the ramp (us)    | at most 5    | 0.18       | 0.42 (ss_cold)                   | -                    | met      |
+| Output resistance (ohm)                  | 40 to 60     | 41.7, 46.4 | 35.3 (ff_cold), 51.4 (ss_hot)    | 40.8, 56.4           | open     |
+| K2 of a tone against the steps (dB)      | at most 0.1  | 0.26       | 0.27 (ss_hot)                    | the same, schematic  | open     |
+| Model S21 at 4 GHz, code 4 (dB)          | at least 8   | 14.20      | 11.60 (ss_cold)                  | -                    | met      |
+| Model S21 against transistors (dB)       | at most 1    | 0.93       | 1.05 (ss_cold)                   | -                    | open     |
+| Input IP3 on the model (dBm)             | printed, -10 | -10.49     | -12.54 (ff_cold)                 | -                    | -        |
+| Core S21 at code 4, with resistance (dB) | at least 8   | 9.08       | 5.20 (ss_cold)                   | 11.93 (ss_cold)      | open     |
 
-S11 with the passive extremes misses the specification's -6 dB on the
-capacitance-only extraction at ss_cold, ss_hot and ff_cold. That extraction
-leaves out the 20 ohm of M1's gate path, which adds to the input's real
-part, and the network is searched to hold S11 with and without it (SOPLA
-Design Failures, section 29). The search predicted -6.56 dB at worst over its
-spread and its three views.
+The whole circuit does not yet hold in its package. On the capacitance-only
+extraction K falls below 1 at every corner, with a peak of S21 near 5.3 GHz
+and |S22| above 1 near 14 GHz: that extraction joins the buffer's wiring
+capacitance to the substrate straight onto vssa, whose bond carries it under
+M1. On the resistance extraction K is 2.75 at worst (ff_cold, `signoff sim
+build/rc/sopla_rc.toml stab`), and the output resistance 38.76 to 51.88 ohm
+(SOPLA Design Failures, section 37). S11 with the
+passive extremes, NF at ss_hot, the least output resistance, the settling of
+the trim readings at ss_cold, the model's agreement at the slow corners and
+the match of K2 between tone and steps miss as listed; the planted fault of
+the reference detector's length moves det_err from 0.47 to 1.36 dB at tt and
+is no longer caught. Open items, with their best figures, are listed in
+`signoff/pending`, which CI prints. The resistance-extraction figures of
+SOPLA Resistance-Extraction Runs come from the commit that document names.
 
 The model rows come from the model bench, which fits `model/sopla.va` at
 each corner from block runs of the extracted core and the detectors'
 schematic, and compares the model's S21 with a separate AC run of the whole
-analog top. Its input IP3 comes from a two-tone run on the model, with the
-third-order term fitted from the gain compression of the extracted core, each
-level held 40 ns. The flow rows come from `flow/run.sh` at the kit's
-ss_100C_1v60 and ff_n40C_1v95 corners with a 5% derate and a 200 MHz sclk.
-
-The plots below are made by `python3 doc/plots.py` from the same run and the
-model records: S21 of every code and S11 over the input network's extremes
-on the model, NF and K on the extracted core, and the reference detector's
-square law. The electrical characteristics of the datasheet are written by
-`python3 doc/characteristics.py` from the same run.
-The model records behind the model's plots were made again on the redrawn
-core (`make records`).
+analog top in the same package. The flow rows of the register are met as
+before (0 violations, setup and hold slack 0.62 and 0.23 ns). The plots of
+`doc/` and the model records come from the release before the package pins
+and have not been made again.
 
 ![S21 of every code](doc/sopla_s21_codes.png)
 ![S11 over the extremes](doc/sopla_s11_extremes.png)
@@ -123,23 +118,13 @@ core (`make records`).
 ![Stability](doc/sopla_k.png)
 ![Detector](doc/sopla_detector.png)
 
-Five planted faults are caught: the reference detector's channel length
-(det_err), one trim unit left out of the drawing (LVS of the core), the
-buffer's ground strap drawn 0.4 um wide with one via2 (the core's S21 at tt
-on the resistance extraction, the project's row core_s21_typ), the register's
-shift direction (the logic bench) and the replica of M1 drawn ten times too
-wide (the model's S21 at 4 GHz, the project's row model_gain).
-
-Every locked row is met on both extractions but these. S11 with the passive
-extremes misses on the capacitance-only extraction, which leaves out the gate
-path, and meets on the resistance extraction; NF misses on the resistance
-extraction at tt, ss_cold and ss_hot (SOPLA Design Failures, section 30); the
-output resistance, the match of K2 between tone and steps and the ground
-return miss on both, as on the first drawing. Open items, with their best
-figures, are listed in `signoff/pending`, which CI prints: those rows, the
-core's S21 on the resistance extraction at the slow corners, the gate path's
-budget, S11 on the schematic, the crossing runs, the search's own bounds over
-its spread, and the printed rows of untrimmed flatness and input IP3.
+Five planted faults are kept: the reference detector's channel length
+(det_err, not caught in the package, listed), one trim unit left out of the
+drawing (LVS of the core), the buffer's ground strap drawn 0.4 um wide with
+one via2 (the core's S21 at tt on the resistance extraction, the project's
+row core_s21_typ), the register's shift direction (the logic bench) and the
+replica of M1 drawn ten times too wide (the model's S21 at 4 GHz, the
+project's row model_gain).
 
 ## 3. Layout of the core
 
@@ -159,7 +144,7 @@ current at the kit's limits (the technology LEF of sky130_fd_sc_hd at 90 C),
 and the script prints each one with its current, its width or cut count and
 what it carries. The straps are sized for 10 mA in the stage, above the 9.5 mA that M1
 draws at the crossing of ss transistors with low passives (`make char`), and
-7 mA in the buffer, which draws 4.2 mA at ff_cold. M1's 40 fingers are contacted at
+8.5 mA in the buffer, which draws 4.6 mA at tt and ff_cold (buf bench). M1's 40 fingers are contacted at
 both ends, by a staple row under the diffusion and one above the vcas row,
 the two joined at both ends of the stage and fed at the middle of the top
 line; the vcas row lies between d and the g staples, which keeps d's Miller
@@ -167,19 +152,23 @@ coupling to g at about 6 fF. s and d have metal 1 over each whole finger,
 each on its own band: s leaves down a 12 um strap of metal 3 to its pin, and d
 runs on metal 3 to the load strips' heads. The strips' ld heads are joined on
 metal 2 and leave up a 4 um strap to the decoupling row, where ld is
-labelled beside the vdd label of Ld's supply end.
+labelled beside the stage's vdda label; Ld itself ends on the board's supply.
 
-The stage's ground (CT, the vcas bypass, M1's ring, the trim switches, the
-decoupling at Ld's end and the damping strips) runs on a spine beside the
-ring and a rail of metals 1 to 3 along the bottom edge, and is labelled at the
-spine's foot. The buffer's ground leaves M3 down a strap as wide as M3 to its
-own vss label, and the buffer's supply leaves M4 up a strap as wide as M4 to
-its own decoupling MIM, labelled there. Each of vss and vdd is drawn in two
-pieces and listed as joined, so the level above joins them. Only the stage's
-ground taps the substrate: M3's ring sits on it, and the buffer's ground
-touches no tap, so the two pieces stay apart in the extraction (SOPLA Design
-Failures, section 26). The trim units run t2 t1 t2 t0 t2 t1 t2 from one unit
-cell, with a dummy drawn from the same capacitor cell at each end.
+The core has six ground and supply pins, each drawn as its own net and
+labelled in the top cell. The stage's ground vssa (the vcas bypass, M1's
+ring, the trim switches' bodies, the stage's decoupling and every poly body)
+runs on a spine beside the ring and a rail of metals 1 and 2 along the bottom
+edge, and is labelled at the spine's foot; it is the only net that taps the
+substrate. CT's ground vssi is a metal 3 strap from CT to the left edge, below
+tn. The load's ground vssl takes CL's plate and the trim switches' sources on
+a metal 3 foot under the trim row. The buffer's ground vssb leaves M3 down a
+strap as wide as M3, and also takes the termination's MIMs and the buffer's
+decoupling; the buffer's supply vddb leaves MP and M4 up their own strap. None
+of vssi, vssl, vssb, vdda and vddb touches a tap, so LVS of the resistance
+extraction shows every pin apart (SOPLA Design Review, R39). The termination
+is a column of ten poly strips beside the buffer with its two MIMs above. The
+trim units run t2 t1 t2 t0 t2 t1 t2 from one unit cell, with a dummy drawn
+from the same capacitor cell at each end.
 
 The core's own configuration, `signoff/sopla_core.toml`, extracts the core
 with resistance. The table below gives the resistance of each path on that
@@ -188,15 +177,15 @@ when equal shares of it are drawn from every terminal (`make wires`, which
 writes them into `cir/sopla_wires.spice` for the search), against the first
 drawing.
 
-| Path   | From                    | To                   | Redrawn core (ohm) | First drawing (ohm) |
-|--------|-------------------------|----------------------|--------------------|---------------------|
-| gate   | g                       | M1's 40 gates        | 20.2               | 33.9                |
-| source | s                       | M1's sources         | 1.25               | 1.85                |
-| ground | the buffer's vss label  | M3's sources         | 1.71               | 18.3                |
-| supply | the buffer's vdd label  | M4's sources         | 3.44               | 10.1                |
+| Path   | From                    | To                        | This drawing (ohm) | First drawing (ohm) |
+|--------|-------------------------|---------------------------|--------------------|---------------------|
+| gate   | g                       | M1's 40 gates             | 20.2               | 33.9                |
+| source | s                       | M1's sources              | 1.25               | 1.85                |
+| ground | vssb                    | M3's sources              | 1.23               | 18.3                |
+| supply | vddb                    | MP's and M4's sources     | 1.55               | 10.1                |
 
 The ground and supply paths are mostly the contacts of each finger (about
-40 ohm a finger on M3, 100 ohm on M4), which no strap reaches. The
+40 ohm a finger on M3), which no strap reaches. The
 extraction lumps each finger's gate into one node between its two contacts,
 a quarter of the finger's poly, where a gate distributed along the finger
 gives a twelfth, so the gate path is overstated; it stays above the plan's
@@ -205,32 +194,33 @@ than they save (SOPLA Design Failures, section 25). A one-off run of the same
 reduction from the stage's vss label gave 0.30 ohm to the vcas bypass, 0.85
 ohm to CT and 2.8 ohm to the trim switches.
 
-The wiring is heavier than the first drawing's: 52 fF on g, 63 fF on s and
-96 fF on d, against 30, 38 and 56 fF (`make wires`, from the capacitance-only
-extraction). The search was run again on the redrawn core's loads and path
-resistances until the drawing of its values gave the same loads; its worst
-S11 over the spread moved from -6.98 to -6.56 dB, its trimmed gain floor from
-9.48 to 7.53 dB and its trimmed flatness from 3.44 to 4.58 dB (SOPLA Design
-Failures, section 27). `make agreement` compares the search's model with the
-core at codes 0 and 7 on both extractions (SOPLA Design Review, R38).
+The wiring carries 52 fF on g, 63 fF on s, 96 fF on d and 134 fF on rfout
+(`make wires`, from the capacitance-only extraction). The search was run
+again on these loads, and the drawing of its values gives the same loads
+(the wires file written again from that drawing is unchanged). `make
+agreement` compares the search's model with the core at codes 0 and 7 on
+both extractions (SOPLA Design Review, R38); it has not been run on this
+drawing.
 
-The figures of `signoff run signoff/sopla_core.toml` are listed below, on the
-core extracted with resistance. S21 is the worst over the band at code 4 in
-normal mode, with the coil models, the bias schematic and the bench fixture.
+The figures of `signoff run signoff/sopla_core.toml` on a clean clone of
+commit 6cdac08 are listed below, on the core extracted with resistance. S21
+is the worst over the band at code 4 in normal mode, with the coil models,
+the bias schematic and the fixture's package.
 
 | Figure                        | Limit      | tt    | ss_cold | ss_hot | ff_cold |
 |-------------------------------|------------|-------|---------|--------|---------|
 | DRC, KLayout and Magic (full) | no errors  | 0     | -       | -      | -       |
 | LVS against the schematic     | match      | match | -       | -      | -       |
-| S21 at code 4 (dB)            | at least 8 | 8.78  | 5.21    | 6.21   | 12.40   |
+| S21 at code 4 (dB)            | at least 8 | 9.08  | 5.20    | 5.92   | 12.40   |
 
-S21 at code 4 misses 8 dB at ss_cold and ss_hot on the resistance extraction;
-the capacitance-only extraction gives about 3.8 dB more at tt, and M1 runs
-3.4 mA at ss_cold against 5.5 mA at tt (SOPLA Design Failures, section 28).
-The core measures 42,224 um2. The planted fault that leaves one trim unit out
-of the drawing is caught by LVS, and the one that draws the buffer's ground
-strap 0.4 um wide with a single via2 by the core's row at tt. The picture is
-made by `make layout_png`.
+S21 at code 4 misses 8 dB at ss_cold and ss_hot on the resistance
+extraction, where the core's schematic gives 11.93 and 12.42 dB; the
+extraction's response peaks near 3.5 GHz, and M1 runs 3.4 mA at ss_cold
+against 5.5 mA at tt (SOPLA Design Failures, section 28). The core measures
+52,184 um2. The planted fault that leaves one trim unit out of the drawing is
+caught by LVS, and the one that draws the buffer's ground strap 0.4 um wide
+with a single via2 by the core's row at tt. The picture is made by `make
+layout_png`.
 
 ![Core layout](doc/sopla_core_layout.png)
 
@@ -275,11 +265,9 @@ the curves of every code, into `doc/model_records.rst` and `build/records/`.
 `make rc` runs the whole of `signoff/sopla.toml` twice, as it is and with the
 core extracted with resistance (a configuration generated into `build/rc/`),
 times every bench at ss_hot on both, and writes SOPLA Resistance-Extraction
-Runs into `doc/rc_figures.rst`, with the command and the commit. It took
-70 minutes of wall time and 353 CPU-minutes on 8 cores and stays outside CI;
-its status is that of the run with resistance, which fails on NF and on the
-two pending rows that pass there (S11 with the passive extremes and the
-least output resistance).
+Runs into `doc/rc_figures.rst`, with the command and the commit. It stays
+outside CI, and its status is that of the run with resistance; the document
+names the commit that it ran on.
 
 `make bonds` sweeps the inductance of the ground bonds of the stage, the
 load and the buffer, and that of the input ground's bond, in the stab, s11
@@ -295,7 +283,7 @@ the specification's ranges that the locked corners leave out, and the trim
 bench with Ld at -10% and +10%, on the extracted core, using two cores. Its
 configuration is generated into `build/crossings/`, outside `signoff/`, so CI
 does not run it. The results are written to `doc/crossings.rst`; they come
-from the previous drawing and have not been run again on the redrawn core.
+from the drawing before the ground plan and have not been run again.
 
 ## 5. Requirements
 
@@ -338,15 +326,17 @@ The register's logic bench and its flow run once, have no corner and do not
 depend on the core; the flow took 70 CPU-seconds and 67 s of wall time on the
 previous drawing, and the logic bench about a second.
 
-The whole of `.ci/run` on a clean clone of commit a86f729 with an empty HOME
-and a copy of the shared folder beside it, on 8 cores, took 10.0 minutes of
-wall time and 38.0 CPU-minutes (user 2227 s and system 53 s, `/usr/bin/time`),
-within the plan's budget of 60 CPU-minutes: pytest (342 tests), the core's
+The whole of `.ci/run` on a clean clone of commit 6cdac08 with an empty HOME
+and a copy of the shared folder beside it, on 8 cores, took 27.6 minutes of
+wall time and 65.6 CPU-minutes (user 3784 s and system 154 s, `/usr/bin/time`),
+over the plan's budget of 60 CPU-minutes: pytest (379 tests), the core's
 sign-off on the resistance extraction with its two faults, the search's
-rebuild at the committed Req target alone (224 CPU-seconds; the sweep of
-seven targets that `make search` keeps takes 1,715 CPU-seconds), the benches
-on the capacitance-only extraction at four corners, the 20 mismatch runs of
-det and the three faults of `signoff/sopla.toml`.
+rebuild at the committed Req target alone (about 600 CPU-seconds, twice the
+previous figure, because the input ground's bond doubles the spread; the
+sweep of seven targets that `make search` keeps took about 84 CPU-minutes),
+the benches on the capacitance-only extraction at four corners, the 20
+mismatch runs of det and the three faults of `signoff/sopla.toml`. The
+per-bench times above come from the previous drawing.
 
 ## 7. Repository
 
