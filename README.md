@@ -52,7 +52,8 @@ review in `doc/design_review.rst`, the failures met in bring-up in
 ## 2. Results
 
 The table below gives the figures of `signoff run signoff/sopla.toml`, the
-configuration that CI signs off, on a clean clone of commit 6cdac08, over the
+configuration that CI signs off, on clean clones of commits 6cdac08 and
+78b52a0 (the same figures; the second changed documents and open items alone), over the
 corners tt, ss_cold, ss_hot and ff_cold of the locked limits. Every figure
 comes from that run, on the extracted core (`build/gds/sopla_core.gds`
 through `signoff extract`, capacitance only) with the schematics of the
@@ -101,8 +102,9 @@ the trim readings at ss_cold, the model's agreement at the slow corners and
 the match of K2 between tone and steps miss as listed; the planted fault of
 the reference detector's length moves det_err from 0.47 to 1.36 dB at tt and
 is no longer caught. Open items, with their best figures, are listed in
-`signoff/pending`, which CI prints. The resistance-extraction figures of
-SOPLA Resistance-Extraction Runs come from the commit that document names.
+`signoff/pending`, which CI prints. SOPLA Resistance-Extraction Runs still
+holds the runs of commit f9614a0, before the package pins, because `make rc`
+has not been completed on this drawing.
 
 The model rows come from the model bench, which fits `model/sopla.va` at
 each corner from block runs of the extracted core and the detectors'
@@ -326,16 +328,20 @@ The register's logic bench and its flow run once, have no corner and do not
 depend on the core; the flow took 70 CPU-seconds and 67 s of wall time on the
 previous drawing, and the logic bench about a second.
 
-The whole of `.ci/run` on a clean clone of commit 6cdac08 with an empty HOME
-and a copy of the shared folder beside it, on 8 cores, took 27.6 minutes of
-wall time and 65.6 CPU-minutes (user 3784 s and system 154 s, `/usr/bin/time`),
-over the plan's budget of 60 CPU-minutes: pytest (379 tests), the core's
-sign-off on the resistance extraction with its two faults, the search's
-rebuild at the committed Req target alone (about 600 CPU-seconds, twice the
-previous figure, because the input ground's bond doubles the spread; the
-sweep of seven targets that `make search` keeps took about 84 CPU-minutes),
-the benches on the capacitance-only extraction at four corners, the 20
-mismatch runs of det and the three faults of `signoff/sopla.toml`. The
+The whole of `.ci/run` on a clean clone of commit 78b52a0 with an empty HOME
+and a copy of the shared folder beside it, on 8 cores, took 29.1 minutes of
+wall time and 61.8 CPU-minutes (user 3563 s and system 143 s, `/usr/bin/time`),
+while a run of `make rc` in another clone shared the machine; on commit
+6cdac08, alone, it took 27.6 minutes and 65.6 CPU-minutes. Both are over the
+plan's budget of 60 CPU-minutes. The run holds pytest (379 tests), the
+core's sign-off on the resistance extraction with its two faults, the
+search's rebuild at the committed Req target alone (about 600 CPU-seconds,
+twice the previous figure, because the input ground's bond doubles the
+spread; the sweep of seven targets that `make search` keeps took about 84
+CPU-minutes), the benches on the capacitance-only extraction at four
+corners, the 20 mismatch runs of det and the three faults of
+`signoff/sopla.toml`. Its verdicts are SIGNOFF OPEN for both
+configurations, with only the rows of `signoff/pending` failing. The
 per-bench times above come from the previous drawing.
 
 ## 7. Repository
