@@ -16,7 +16,7 @@ XRBB  vbb bg   vsub sky130_fd_pr__res_high_po_0p35 l=5
 
 * driver
 * M3: 0.18 um raises its output resistance to about 0.9 kohm at tt, which
-* parallels the termination; 3.4 mA at 24 uA/um
+* parallels the termination; 4.6 mA at 32 uA/um at tt
 XM3   rfout bg vss vsub sky130_fd_pr__nfet_01v8 w=144 l=0.18 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54
 
 * diode load

@@ -89,7 +89,7 @@ section 2.
 Pin        Direction  Function
 =========  =========  ===========================================================
 rfin       input      RF input, 50 ohm, DC-blocked on chip by Cdc
-rfout      output     RF output, 50 ohm, DC level 0.45 to 0.6 V, AC-couple the load
+rfout      output     RF output, 50 ohm, DC level 0.39 to 0.55 V, AC-couple the load
 vdda       supply     the stage's supply, bias, detectors and drivers, 1.71 to 1.89 V
 vssa       ground     the stage's ground, the only one that taps the substrate
 vddb       supply     the buffer's supply, 1.71 to 1.89 V
@@ -429,7 +429,7 @@ vssl       2       CL's and the trim bank's AC return                   open
 vssa       2       the stage's ground, the substrate, the bias          open
 vssb       2       the buffer's ground and the output's return          open
 vdda       1       the bias, the detectors and the drivers, 12 pF       -
-vddb       2       the buffer's 4 to 8 mA, 12 pF                        -
+vddb       2       the buffer's 2.6 to 4.6 mA, 12 pF                    -
 vdd_board  -       Ld's far end, on the board's supply and bulk
                    decoupling
 =========  ======  ===================================================  ===========
@@ -449,7 +449,7 @@ every ground pin are required. The input ground's bond holds S11 up to 0.25
 nH; at the designed 0.5 nH S11 with the passive extremes is -5.77 dB at
 ss_cold.
 
-rfout sits at a DC level of 0.45 to 0.6 V and must be AC-coupled to its load
+rfout sits at a DC level of 0.39 to 0.55 V and must be AC-coupled to its load
 (100 pF in the benches). Its 50 ohm output resistance is set on chip by the
 termination, so no external resistor is needed. The board's supply at Ld's
 end reaches rfout through Ld and RL, so it needs its own bulk decoupling
