@@ -243,7 +243,7 @@ def document(config: dict, report: dict, values: dict, command: str) -> str:
         "",
         f"The figures were made by ``{command}``. It writes the configuration with",
         "``python3 benches/crossings.py`` into ``build/crossings/`` and runs the spec",
-        "check of ``signoff run`` on it with two cores. The lock check is left out",
+        "check of ``signoff run`` on it with the jobs that the command gives. The lock check is left out",
         "because the configuration holds its own copy of the rows. The run's verdict",
         f"was {report['verdict']}, from signoff {report.get('version', 'of unknown version')}.",
         "",

@@ -284,8 +284,9 @@ schematic in place of its extraction.
 the specification's ranges that the locked corners leave out, and the trim
 bench with Ld at -10% and +10%, on the extracted core, using two cores. Its
 configuration is generated into `build/crossings/`, outside `signoff/`, so CI
-does not run it. The results are written to `doc/crossings.rst`; they come
-from the drawing before the ground plan and have not been run again.
+does not run it. The results are written to `doc/crossings.rst`; the present
+document comes from the circuits of commit 78b52a0, run by the same two steps
+without the build, with six jobs.
 
 ## 5. Requirements
 
