@@ -11,7 +11,6 @@ buf bench
 
 Vsup  vext 0 {vdd}
 XPKG  vext vdda vssa vddb vssb vssi vssl fx_package
-RSI   vssi 0 1meg
 Ven   en 0 0
 XBIAS vdda vssa en vb1 vcas vbb idet sopla_bias
 Vd    d vssa dc 1.6 ac 1

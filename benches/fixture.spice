@@ -39,7 +39,8 @@ Cblk chip ext 100p
 Rs src pin 50
 .ends fx_logic
 
-* the datasheet's largest bond inductance of a ground pin: K falls below 1
-* at ff_cold between 0.5 and 0.75 nH on every ground pin (make bonds, SOPLA
-* Bond Sweeps), so the datasheet asks for two bonds on each
+* the datasheet's largest bond inductance of a ground pin, two bonds: on the
+* resistance extraction K at ff_cold is 1.50 with every ground bond at 0.65
+* nH and 0.84 at 0.75 nH, and S11 with the extremes misses already at 0.5 nH
+* (SOPLA Bond Sweeps, SOPLA Design Failures, section 37)
 .param ground_bond_max = 0.5n

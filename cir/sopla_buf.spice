@@ -15,14 +15,14 @@ XCC2  d   bg   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRBB  vbb bg   vsub sky130_fd_pr__res_high_po_0p35 l=5
 
 * driver
-* M3: 0.18 um raises its output resistance to about 0.9 kohm at tt, which
+* M3: 0.18 um raises its output resistance to about 0.6 kohm at tt, which
 * parallels the termination; 4.6 mA at 32 uA/um at tt
 XM3   rfout bg vss vsub sky130_fd_pr__nfet_01v8 w=144 l=0.18 nf=24 ad=20.88 as=22.62 pd=150.96 ps=163.54
 
 * diode load
 * M4 and MP share one gate length and Vsg, so M4 takes 1/15 of the current
-* and its 1/gm is about 0.7 kohm. MP is a pfet source at RF: its gate sits on
-* rfout through RF and is held to vdd by CG above about 5 MHz.
+* and its 1/gm is about 0.6 kohm at tt. MP is a pfet source at RF: its gate
+* sits on rfout through RF and is held to vdd by CG above about 5 MHz.
 XM4   rfout rfout vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 XMP   rfout vg   vdd vdd sky130_fd_pr__pfet_01v8 w=280 l=0.3 nf=28 ad=40.6 as=43.5 pd=288.12 ps=308.7
 * RF, CG: 18 kohm and 1.8 pF, 33 ns

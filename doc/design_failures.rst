@@ -761,8 +761,9 @@ half. M4's 1/gm of a few hundred ohm also needs a small current, where its
 Vsg is already near the pfet threshold of about 1 V. MP's gate is now held by
 18 kohm and 1.8 pF from rfout, so at DC MP and M4 are both diodes sharing one
 Vsg and M4 carries exactly 20/300 of M3's current at every corner, while
-above about 5 MHz MP is a current source. The diode's 1/gm is then 0.66 to
-0.93 kohm (SOPLA Design Review, section 7).
+above about 5 MHz MP is a current source. The diode's 1/gm is then 0.55 to
+0.74 kohm at ff_cold, tt and ss_hot with M3 at 4.6 mA at tt (the same trial
+deck; SOPLA Design Review, section 7).
 
 33. The input ground's bond in CT's arm
 =======================================

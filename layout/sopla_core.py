@@ -153,7 +153,8 @@ CUT_LIMIT = {"mcon": 0.36e-3, "via1": 0.29e-3, "via2": 0.48e-3, "via3": 0.48e-3}
 
 # Design currents of the straps: the stage's 5.5 mA and the buffer's 4.6 mA
 # at ff_cold, raised for the crossings, where M1 runs up to 9.5 mA and M3
-# about 7.5 mA (ss transistors with low passives, make char, buf bench).
+# 7.15 mA (ss transistors with low passives: make char, and the buf bench of
+# the crossing runs).
 I_STAGE = 10e-3
 I_BUFFER = 8.5e-3
 
