@@ -261,12 +261,15 @@ each figure over the four corners with a 50 ohm source and load, which are tt
 (1.8 V, 27 C), ss_cold (1.71 V, -40 C), ss_hot (1.71 V, 85 C) and ff_cold
 (1.89 V, -40 C) with high resistance and capacitance at the slow corners and
 low at the fast one, and each figure names the run that made it and whether
-it comes from the model, the schematic or the extracted core. The figures
-come from ``signoff run`` of both configurations on a clean clone of commit
-6cdac08, with every supply and ground pin bonded as section 9 gives. On that
-run the extracted core is not stable (K below 1 at every corner, SOPLA
-Design Failures, section 37), so these figures are not yet guaranteed in a
-package; the rows that miss are listed in ``signoff/pending``.
+it comes from the model, the schematic or the extracted core. Extracted
+means the capacitance-only extraction of the core, except in the row of the
+drawn core with resistance, on which the core misses 8 dB at ss_cold and
+ss_hot. The figures come from ``signoff run`` of both configurations on a
+clean clone of commit 6cdac08, with every supply and ground pin bonded as
+section 9 gives. On that run the extracted core is not stable (K below 1 at
+every corner, SOPLA Design Failures, section 37), so these figures are not
+yet guaranteed in a package; the rows that miss are listed in
+``signoff/pending``.
 
 .. include:: characteristics.rst
 
@@ -383,9 +386,11 @@ buffer element by element. The detectors' idle levels, vcal steps and input
 admittance on their schematic give K2 and alpha. Two noise runs of the model
 against one of the transistor circuit give the noise current at d, and the
 gain compression of the core with its coils at two source amplitudes gives
-the buffer's cubic term. The bench then checks the fit at code 4 and compares
-the model's S21 at 4 GHz with that of the transistor circuit. An instance of
-the fitted card is written as follows.
+the buffer's cubic term. The cubic matches the single-tone compression, not
+the two-tone intermodulation of the transistor circuit, so the model's IIP3
+lies above the circuit's. The bench then checks the fit at code 4 and
+compares the model's S21 at 4 GHz with that of the transistor circuit. An
+instance of the fitted card is written as follows.
 
 ::
 

@@ -458,6 +458,13 @@ takes R28, R30 and R31; the seventh (ESD and the drawn bias) takes R34.
        a missing or disagreeing figure failing the bench.
      - LVS of sopla_core; fault 3 leaves the last unit out and is caught;
        the flow bench, 0 violations, with tests on a stand-in flow.
+   * - R41
+     - low
+     - The datasheet gave the model's IIP3 among circuit rows and named no
+       extraction for gain rows.
+     - Datasheet, sections 6 and 8.
+     - Two-tone transient of the capacitance-only extraction, outside the
+       benches: about 1.5 dB below the model at every corner.
 
 6. Review of the plan for the fourth stage
 ==========================================

@@ -21,6 +21,11 @@ def table(runs: Path, out: Path) -> dict:
     assert characteristics.main(["--runs", str(runs), "--out", str(out)]) == 0
     rows = {}
     for line in out.read_text().splitlines()[5:-1]:
+        if line.startswith(" "):
+            # continuation of the last row's condition
+            (parameter, condition), figures = rows.popitem()
+            rows[(parameter, f"{condition} {line.strip()}")] = figures
+            continue
         parameter, condition, low, typical, high, unit, *_ = re.split(r"\s{2,}", line.strip())
         rows[(parameter, condition)] = (low, typical, high, unit)
     return rows
@@ -61,6 +66,19 @@ def test_good_report_gives_min_typ_max(tmp_path):
     assert rows[("Input match S11, worst in band", "codes 0, 4, 7")] == ("-11.34", "-11.34", "-9.62", "dB")
     assert rows[("Gain S21 of the drawn core, least in band", "code 4, bias schematic, with resistance")] \
         == ("9.08", "12.72", "15.48", "dB")
+
+
+def test_long_condition_wraps_inside_its_column(tmp_path):
+    out = tmp_path / "table.rst"
+    rows = table(runs_folder(tmp_path), out)
+    iip3 = next(row for row in characteristics.ROWS if row[0] == "iip3")
+    assert len(iip3[2]) > characteristics.CONDITION_WIDTH
+    assert rows[(iip3[1], iip3[2])] == ("-15.89", "-13.85", "-12.32", "dBm")
+    start = out.read_text().splitlines()[2].index(" ") + 2
+    for line in out.read_text().splitlines()[5:-1]:
+        if line.startswith(" "):
+            assert line[:start].isspace()
+            assert len(line) <= start + characteristics.CONDITION_WIDTH
 
 
 def test_samples_count_at_every_corner_and_power_at_tt(tmp_path):

@@ -87,7 +87,7 @@ that way.
 | K2 of a tone against the steps (dB)      | at most 0.1  | 0.26       | 0.27 (ss_hot)                    | the same, schematic  | open     |
 | Model S21 at 4 GHz, code 4 (dB)          | at least 8   | 14.20      | 11.60 (ss_cold)                  | -                    | met      |
 | Model S21 against transistors (dB)       | at most 1    | 0.93       | 1.05 (ss_cold)                   | -                    | open     |
-| Input IP3 on the model (dBm)             | printed, -10 | -10.49     | -12.54 (ff_cold)                 | -                    | -        |
+| Model IIP3, above the circuit's (dBm)    | printed, -10 | -10.49     | -12.54 (ff_cold)                 | -                    | -        |
 | Core S21 at code 4, with resistance (dB) | at least 8   | 9.08       | 5.20 (ss_cold)                   | 11.93 (ss_cold)      | open     |
 
 The whole circuit does not yet hold in its package. On the capacitance-only
@@ -109,10 +109,12 @@ has not been completed on this drawing.
 The model rows come from the model bench, which fits `model/sopla.va` at
 each corner from block runs of the extracted core and the detectors'
 schematic, and compares the model's S21 with a separate AC run of the whole
-analog top in the same package. The flow rows of the register are met as
-before (0 violations, setup and hold slack 0.62 and 0.23 ns). The plots of
-`doc/` and the model records come from the release before the package pins
-and have not been made again.
+analog top in the same package. The model's IIP3 is not the circuit's, whose
+two-tone IIP3 on transistors is lower and misses -10 dBm at every corner,
+because the model's cubic term matches the single-tone compression alone.
+The flow rows of the register are met as before (0 violations, setup and
+hold slack 0.62 and 0.23 ns). The plots of `doc/` and the model records come
+from the release before the package pins and have not been made again.
 
 ![S21 of every code](doc/sopla_s21_codes.png)
 ![S11 over the extremes](doc/sopla_s11_extremes.png)
