@@ -335,8 +335,12 @@ The whole of `.ci/run` on a clean clone of commit 78b52a0 with an empty HOME
 and a copy of the shared folder beside it, on 8 cores, took 29.1 minutes of
 wall time and 61.8 CPU-minutes (user 3563 s and system 143 s, `/usr/bin/time`),
 while a run of `make rc` in another clone shared the machine; on commit
-6cdac08, alone, it took 27.6 minutes and 65.6 CPU-minutes. Both are over the
-plan's budget of 60 CPU-minutes. The run holds pytest (379 tests), the
+6cdac08, alone, it took 27.6 minutes and 65.6 CPU-minutes. On commit
+d3f1c58, alone and without the shared folder (so the lock was not compared),
+it took 38.2 minutes and 113.1 CPU-minutes (user 6587 s and system 200 s,
+the shell's `time`), with 380 tests; the cause of that rise has not been
+looked into. Every run is over the plan's budget of 60 CPU-minutes. The run
+holds pytest (379 tests), the
 core's sign-off on the resistance extraction with its two faults, the
 search's rebuild at the committed Req target alone (about 600 CPU-seconds,
 twice the previous figure, because the input ground's bond doubles the
