@@ -110,7 +110,8 @@ The model rows come from the model bench, which fits `model/sopla.va` at
 each corner from block runs of the extracted core and the detectors'
 schematic, and compares the model's S21 with a separate AC run of the whole
 analog top in the same package. The model's IIP3 is not the circuit's, whose
-two-tone IIP3 on transistors is lower and misses -10 dBm at every corner,
+two-tone IIP3 on transistors is lower and misses -10 dBm at every corner
+(a two-tone transient outside the benches, SOPLA Design Review, R41),
 because the model's cubic term matches the single-tone compression alone.
 The flow rows of the register are met as before (0 violations, setup and
 hold slack 0.62 and 0.23 ns). The plots of `doc/` and the model records come
@@ -339,8 +340,8 @@ while a run of `make rc` in another clone shared the machine; on commit
 d3f1c58, alone and without the shared folder (so the lock was not compared),
 it took 38.2 minutes and 113.1 CPU-minutes (user 6587 s and system 200 s,
 the shell's `time`), with 380 tests; the cause of that rise has not been
-looked into. Every run is over the plan's budget of 60 CPU-minutes. The run
-holds pytest (379 tests), the
+looked into. Every run is over the plan's budget of 60 CPU-minutes, and the
+last is over the specification's aim of 30 minutes. The run holds pytest, the
 core's sign-off on the resistance extraction with its two faults, the
 search's rebuild at the committed Req target alone (about 600 CPU-seconds,
 twice the previous figure, because the input ground's bond doubles the
